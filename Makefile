@@ -1,0 +1,34 @@
+# caytapdll: builds, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all lock test unit signoff pending clean
+
+all: rtl synth
+
+include mk/logic.mk
+
+# main job: the whole loop locking at typical, 32 MHz
+lock: all
+	signoff sim signoff/dll.toml lock --corner tt --at fref=32e6
+
+# everything CI runs: build, unit and logic tests, sign-off of every configuration
+test: all unit signoff pending
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,338 @@
+# Tap INL bench
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from caytapdll import edges, rawfile
+
+TAPS = 17
+THERM_CELLS = 63
+BINARY_BITS = 4
+CODE_MAX = 1023
+START_CODES = (300, 700)
+MAX_RUNS = 6
+SETTLE_PERIODS = 5
+START_RUN_PERIODS = SETTLE_PERIODS + 2.5
+SEARCH_RUN_PERIODS = SETTLE_PERIODS + 1.75
+MEASURED_EDGES = 4
+FROZEN_RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 0.75
+MAX_STEP = 50e-12
+PERIOD_TOLERANCE = 0.01
+DECK_NAME = "inl.sp"
+LOG_NAME = "inl.log"
+RAW_NAME = "inl.raw"
+SEARCH_CHAIN = (0, 4, 8, 12, 16)
+
+
+class InlError(Exception):
+    pass
+
+
+def inl_taps(times):
+    times = np.asarray(times, dtype=float)
+    if times.shape != (TAPS,):
+        raise InlError(f"INL needs {TAPS} crossing times, got {times.size}")
+    if not np.all(np.isfinite(times)):
+        raise InlError("crossing times hold a value that is not finite")
+    step = (times[-1] - times[0]) / (TAPS - 1)
+    if not step > 0:
+        raise InlError("the last tap does not cross after the first")
+    return float(np.max(np.abs((times - times[0]) / step - np.arange(TAPS))))
+
+
+def code_sources():
+    lines = []
+    for index in range(THERM_CELLS):
+        lines.append(f"vtherm{index} code_therm{index} 0 {{vdd*(floor(code/16) > {index})}}")
+    for bit in range(BINARY_BITS):
+        lines.append(f"vbin{bit} code_bin{bit} 0 "
+                     f"{{vdd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}")
+    return lines
+
+
+def measure_lines(label, period):
+    # Follow the first settled edge from tap 0 to tap 16 through every fourth tap, so a delay
+    # of up to four periods is still read on one edge. Each result starts at -1 because a
+    # failed meas leaves its old value in place.
+    lines = []
+    start = f"{SETTLE_PERIODS * period:.6e}"
+    for tap in SEARCH_CHAIN:
+        lines.append(f"let t{tap} = -1")
+        lines.append(f"meas tran t{tap} when v(tap_p{tap})=v(tap_n{tap}) rise=1 td={start}")
+        start = f"$&t{tap}"
+    checks = " or ".join(f"t{tap} lt 0" for tap in SEARCH_CHAIN)
+    lines += [f"if {checks}",
+              f'  echo "search failed: the edge did not reach tap 16 at code $code_{label}"',
+              "  quit 1",
+              "end",
+              f"let delay = t{SEARCH_CHAIN[-1]} - t0",
+              f'set delay_{label} = "$&delay"',
+              f'echo "search code = $code_{label} delay = $delay_{label}"']
+    return lines
+
+
+def transient_line(periods, period):
+    return f"tran {MAX_STEP:g} {periods * period:.6e} 0 {MAX_STEP:g}"
+
+
+def run_lines(label, periods, period, first=False):
+    # the deck starts at the first code, so the first run needs no reset
+    lines = [] if first else [f"alterparam code = $code_{label}", "reset"]
+    lines += [transient_line(periods, period),
+              "let next_run = $runs + 1",
+              'set runs = "$&next_run"']
+    return lines + measure_lines(label, period)
+
+
+def build_deck(header, netlist, fref, raw_path):
+    period = 1 / fref
+    therm = " ".join(f"therm{index}" for index in range(THERM_CELLS))
+    binary = " ".join(f"bin{bit}" for bit in range(BINARY_BITS))
+    taps_p = " ".join(f"tap_p{tap}" for tap in range(TAPS))
+    taps_n = " ".join(f"tap_n{tap}" for tap in range(TAPS))
+    saved = " ".join(f"v(tap_p{tap}) v(tap_n{tap})" for tap in range(TAPS))
+    kit_power = "0 0 vdd vdd"
+
+    lines = ["caytapdll tap INL at the searched code",
+             f".include {header}",
+             f".include {netlist}",
+             "",
+             f".param code={START_CODES[0]}",
+             f".param tref={period:.9e}",
+             ".options klu",
+             "",
+             "* supply, reference and bias current",
+             "vsup vsup 0 {vdd}",
+             "rsup vsup vdd 2",
+             "vref ref_source 0 pulse(0 {vdd} 0 1n 1n {tref/2-1n} {tref})",
+             "rref ref_source ref 50",
+             "ibias vsup iref 10u",
+             "rbias iref 0 20meg",
+             "cbias iref 0 1p",
+             "",
+             "* analog blocks",
+             "xbias vdd 0 iref vbp vbpc dll_bias",
+             f"xidac vdd 0 vbp vbpc {therm} {binary} ictl dll_idac",
+             f"xline vdd 0 ref ictl {taps_p} {taps_n} pd_clk pd_dat_p pd_dat_n clk_s dll_line",
+             "xpd vdd 0 pd_clk pd_dat_p pd_dat_n late dll_pd",
+             "",
+             "* code inputs through kit buffers"]
+    lines += code_sources()
+    for index in range(THERM_CELLS):
+        lines.append(f"xdrive_therm{index} code_therm{index} {kit_power} therm{index} "
+                     "sky130_fd_sc_hd__buf_1")
+    for bit in range(BINARY_BITS):
+        lines.append(f"xdrive_bin{bit} code_bin{bit} {kit_power} bin{bit} sky130_fd_sc_hd__buf_1")
+
+    lines += ["", "* tap loads: next stage estimate and sampler"]
+    for tap in range(TAPS):
+        lines.append(f"cload_p{tap} tap_p{tap} 0 10f")
+        lines.append(f"cload_n{tap} tap_n{tap} 0 10f")
+        lines.append(f"xsampler{tap} clk_s tap_p{tap} {kit_power} sample{tap} "
+                     "sky130_fd_sc_hd__dfxtp_1")
+    lines += [f"xload_late late {kit_power} late_load sky130_fd_sc_hd__buf_1",
+              f"xload_clock clk_s {kit_power} clock_load sky130_fd_sc_hd__clkbuf_4"]
+
+    # secant search on the reference period over the delay, then the frozen run
+    lines += ["", ".control",
+              "set num_threads=1",
+              f"save {saved}",
+              f"set code_a = {START_CODES[0]}",
+              f"set code_b = {START_CODES[1]}",
+              "set runs = 0"]
+    lines += run_lines("a", START_RUN_PERIODS, period, first=True)
+    lines += run_lines("b", START_RUN_PERIODS, period)
+    lines += ["set searching = 1",
+              "while $searching eq 1",
+              f"  let gain_a = {period:.9e}/$delay_a - 1",
+              f"  let gain_b = {period:.9e}/$delay_b - 1",
+              "  if gain_a eq gain_b",
+              '    echo "search failed: codes $code_a and $code_b give the same delay"',
+              "    quit 1",
+              "  end",
+              "  let next = floor($code_b - gain_b*($code_b - $code_a)/(gain_b - gain_a) + 0.5)",
+              "  if next lt 0",
+              "    let next = 0",
+              "  end",
+              f"  if next gt {CODE_MAX}",
+              f"    let next = {CODE_MAX}",
+              "  end",
+              "  if abs(next - $code_b) le 1",
+              "    set searching = 0",
+              '    set code_final = "$&next"',
+              "  else",
+              "    if next eq $code_a",
+              "      set searching = 0",
+              "      set code_final = $code_a",
+              "    else",
+              f"      if $runs ge {MAX_RUNS}",
+              f'        echo "search failed: no convergence in {MAX_RUNS} runs"',
+              "        quit 1",
+              "      end",
+              "      set code_a = $code_b",
+              "      set delay_a = $delay_b",
+              '      set code_b = "$&next"']
+    lines += ["      " + line for line in run_lines("b", SEARCH_RUN_PERIODS, period)]
+    lines += ["    end",
+              "  end",
+              "end",
+              'echo "search frozen code = $code_final runs = $runs"']
+    lines += ["alterparam code = $code_final",
+              "reset",
+              transient_line(FROZEN_RUN_PERIODS, period),
+              f"write {raw_path} {saved}",
+              "quit 0",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|failed|timestep too small|aborted", re.I)
+
+
+def code_value(word):
+    value = float(word)
+    if not value.is_integer() or not 0 <= value <= CODE_MAX:
+        raise ValueError(word)
+    return int(value)
+
+
+def parse_search_log(text):
+    runs = []
+    frozen = None
+    failures = []
+    for line in text.splitlines():
+        line = line.strip()
+        if FAILURE.search(line):
+            failures.append(line)
+            continue
+        match = re.fullmatch(r"search code = (\S+) delay = (\S+)", line)
+        if match:
+            try:
+                runs.append((code_value(match[1]), float(match[2])))
+            except ValueError:
+                raise InlError(f"unreadable search line: {line}") from None
+            continue
+        match = re.fullmatch(r"search frozen code = (\S+) runs = (\S+)", line)
+        if match:
+            try:
+                frozen = code_value(match[1])
+            except ValueError:
+                raise InlError(f"unreadable result line: {line}") from None
+    if failures:
+        own = [line for line in failures if line.startswith("search failed")]
+        raise InlError(f"ngspice reports a failure: {(own or failures)[0]}")
+    if not runs:
+        raise InlError("the log holds no search run")
+    if frozen is None:
+        raise InlError("the search did not report a frozen code")
+    return runs, frozen
+
+
+def tap_times(waves, period):
+    crossings = []
+    for tap in range(TAPS):
+        waves.require(f"tap_p{tap}", f"tap_n{tap}")
+        crossings.append(edges.differential_crossings(
+            waves.time, waves[f"tap_p{tap}"], waves[f"tap_n{tap}"], "rise"))
+
+    # take the first edges after settling, in consecutive periods
+    starts = crossings[0][crossings[0] > SETTLE_PERIODS * period][:MEASURED_EDGES]
+    if len(starts) < MEASURED_EDGES:
+        raise InlError(f"tap 0 has {len(starts)} rising crossings after settling, "
+                       f"{MEASURED_EDGES} needed")
+    spacing = np.diff(starts) / period
+    if np.any(np.abs(spacing - 1) > 0.1):
+        raise InlError(f"tap 0 edges are not one period apart (spacing {spacing} periods)")
+
+    labels = [f"tap {tap}" for tap in range(1, TAPS)]
+    return np.array([edges.follow_edge(start, crossings[1:], labels) for start in starts])
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise InlError(f"environment variable {name} is not set")
+    return value
+
+
+def run():
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    work = Path(environment("SIGNOFF_DIR"))
+    try:
+        fref = float(environment("SIGNOFF_FREF"))
+    except ValueError:
+        raise InlError(f"SIGNOFF_FREF is not a number: {os.environ['SIGNOFF_FREF']}") from None
+    for path in (header, netlist, work):
+        if not path.exists():
+            raise InlError(f"{path} does not exist")
+    period = 1 / fref
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    print(f"inl: corner {corner}, seed {seed}, reference {fref / 1e6:g} MHz", flush=True)
+
+    # write and run the deck
+    deck = work / DECK_NAME
+    raw_path = work / RAW_NAME
+    raw_path.unlink(missing_ok=True)
+    deck.write_text(build_deck(header.resolve(), netlist.resolve(), fref, raw_path.resolve()))
+    print(f"inl: running ngspice on {deck}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines = []
+    try:
+        with open(work / LOG_NAME, "w") as log, \
+                subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=work,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                 text=True) as process:
+            for line in process.stdout:
+                log.write(line)
+                lines.append(line)
+                if line.startswith("search "):
+                    print("inl: " + line.strip().replace(" = ", " "), flush=True)
+    except FileNotFoundError:
+        raise InlError("stdbuf or ngspice is not installed") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"inl: ngspice took {cpu:.1f} s of CPU time", flush=True)
+
+    # check the search
+    runs, frozen = parse_search_log("".join(lines))
+    if process.returncode != 0:
+        raise InlError(f"ngspice exited with code {process.returncode}, see {work / LOG_NAME}")
+
+    # measure the frozen run
+    waves = rawfile.read(raw_path)
+    table = tap_times(waves, period)
+    delays = table[:, -1] - table[:, 0]
+    print("inl: delays of the measured edges " + ", ".join(f"{value * 1e9:.4f}" for value in delays)
+          + " ns", flush=True)
+    times = table.mean(axis=0)
+    delay = times[-1] - times[0]
+    if abs(delay / period - 1) > PERIOD_TOLERANCE:
+        raise InlError(f"the search ended at code {frozen} with a delay of "
+                       f"{delay / period:.4f} periods, not one period")
+    print(f"lock_code = {frozen}")
+    print(f"delay_ns = {delay * 1e9:.4f}")
+    print(f"search_runs = {len(runs)}")
+    print(f"inl_tap = {inl_taps(times):.5f}")
+
+
+def main():
+    try:
+        run()
+    except (InlError, rawfile.RawFileError, edges.EdgeError) as error:
+        print(f"inl: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

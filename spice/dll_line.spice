@@ -1,0 +1,224 @@
+* dll_line: 16-phase pseudo-differential current-starved delay line
+
+* starved inverter, one half of a stage
+.subckt line_half in out vdd vss nbias pbias
+* sources: long for matching, wide enough to stay saturated at 10 uA, 1.62 V and -20 C
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* low-threshold pfet switch: the regular one eats the headroom of the slow cold corner
+xp out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+.ends line_half
+
+* weak inverter of the cross-coupled pair, starved at a quarter of the half's current
+.subckt line_keeper in out vdd vss nbias pbias
+* sources: W/L a quarter of the half's, so the keeper follows the line current
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends line_keeper
+
+* one stage: two halves and the keepers between their outputs
+.subckt line_stage ina inb outa outb vdd vss nbias pbias
+xa ina outa vdd vss nbias pbias line_half
+xb inb outb vdd vss nbias pbias line_half
+xka outa outb vdd vss nbias pbias line_keeper
+xkb outb outa vdd vss nbias pbias line_keeper
+* local wiring of each output, estimated
+cwa outa vss 1.5f
+cwb outb vss 1.5f
+.ends line_stage
+
+* tap, sense and clock buffer front end: starved inverter, then a plain one
+.subckt line_buffer in out vdd vss nbias pbias
+* starved at half the stage current, so its delay tracks the line and a slow input edge draws no crowbar current
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xp mid in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn mid in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* output inverter: drives 10 fF and a sampler
+xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends line_buffer
+
+* gate-only dummy of a buffer input, so every stage node carries one load
+.subckt line_dummy in vdd vss
+xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends line_dummy
+
+* loads of one stage output: tap buffers, and dummies of the sense and clock buffers
+.subckt line_taps outa outb tapa tapb vdd vss nbias pbias
+xta outa tapa vdd vss nbias pbias line_buffer
+xtb outb tapb vdd vss nbias pbias line_buffer
+xsa outa vdd vss line_dummy
+xsb outb vdd vss line_dummy
+xca outa vdd vss line_dummy
+xcb outb vdd vss line_dummy
+.ends line_taps
+
+* stage 16 loads: real sense buffers for the phase detector's data
+.subckt line_taps_sense outa outb tapa tapb sensea senseb vdd vss nbias pbias
+xta outa tapa vdd vss nbias pbias line_buffer
+xtb outb tapb vdd vss nbias pbias line_buffer
+xsa outa sensea vdd vss nbias pbias line_buffer
+xsb outb senseb vdd vss nbias pbias line_buffer
+xca outa vdd vss line_dummy
+xcb outb vdd vss line_dummy
+.ends line_taps_sense
+
+* stage 0 loads: real sense buffers for the phase detector's clock, and the logic clock buffer on half a
+.subckt line_taps_clock outa outb tapa tapb sensea senseb clk vdd vss nbias pbias
+xta outa tapa vdd vss nbias pbias line_buffer
+xtb outb tapb vdd vss nbias pbias line_buffer
+xsa outa sensea vdd vss nbias pbias line_buffer
+xsb outb senseb vdd vss nbias pbias line_buffer
+xca outa clk vdd vss nbias pbias line_clkbuf
+xcb outb vdd vss line_dummy
+.ends line_taps_clock
+
+* gate load of a phase detector input, on the unused sense output of stage 0
+.subckt line_pd_dummy in vdd vss
+* the phase detector's gate area on each input: three nfet widths and four precharge pfets
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends line_pd_dummy
+
+* clock buffer for the logic: the tap buffer front end and two more inverters
+.subckt line_clkbuf in out vdd vss nbias pbias
+xf in mid vdd vss nbias pbias line_buffer
+xp1 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 midb mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* last inverter: drives the clock gate and samplers of the logic
+xp2 out midb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends line_clkbuf
+
+.subckt dll_line vdd vss ref ictl
++ tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
++ tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
++ pd_clk pd_dat_p pd_dat_n clk_s
+
+* bias mirror: ictl sinks into four source units, so each stage source carries a quarter of it
+xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnd2 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnd3 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnd4 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* supply-tracking share: about 100 kohm of high-resistance poly from vdd into the diode, sized so the
+* delay moves less than 0.25 tap for 20 mV at both ends of the corner spread
+xr1 vdd tr1 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xr2 tr1 tr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xr3 tr2 tr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xr4 tr3 ictl vss sky130_fd_pr__res_high_po w=0.35 l=27
+
+* pbias leg: the same four nfet units into four pfet source units
+xnm1 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnm2 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnm3 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xnm4 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+
+* decoupling: small, because the source gates already hold each bias to its rail and a larger cap slows the search
+xcn vss ictl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias lines along the row, about 250 um each, estimated
+cwn ictl vss 40f
+cwp pbias vss 40f
+
+* input buffer and splitter: the pass gate matches the second inverter's delay
+xpi1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1 refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpi2 spa refb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni2 spa refb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpt spb vss refb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xnt spb vdd refb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* switching dummy stage: gives stage 0 an input edge like every other stage
+xsw spa spb da db vdd vss ictl pbias line_stage
+
+* stages 0 to 16; the true phase is half a on even stages and half b on odd ones
+x0 da db s0a s0b vdd vss ictl pbias line_stage
+x1 s0a s0b s1a s1b vdd vss ictl pbias line_stage
+x2 s1a s1b s2a s2b vdd vss ictl pbias line_stage
+x3 s2a s2b s3a s3b vdd vss ictl pbias line_stage
+x4 s3a s3b s4a s4b vdd vss ictl pbias line_stage
+x5 s4a s4b s5a s5b vdd vss ictl pbias line_stage
+x6 s5a s5b s6a s6b vdd vss ictl pbias line_stage
+x7 s6a s6b s7a s7b vdd vss ictl pbias line_stage
+x8 s7a s7b s8a s8b vdd vss ictl pbias line_stage
+x9 s8a s8b s9a s9b vdd vss ictl pbias line_stage
+x10 s9a s9b s10a s10b vdd vss ictl pbias line_stage
+x11 s10a s10b s11a s11b vdd vss ictl pbias line_stage
+x12 s11a s11b s12a s12b vdd vss ictl pbias line_stage
+x13 s12a s12b s13a s13b vdd vss ictl pbias line_stage
+x14 s13a s13b s14a s14b vdd vss ictl pbias line_stage
+x15 s14a s14b s15a s15b vdd vss ictl pbias line_stage
+x16 s15a s15b s16a s16b vdd vss ictl pbias line_stage
+
+* load-only dummy stage: stage 16 sees a next stage like every other
+xld s16a s16b lda ldb vdd vss ictl pbias line_stage
+xlda lda vdd vss line_dummy
+xldb ldb vdd vss line_dummy
+xldc lda vdd vss line_dummy
+xldd ldb vdd vss line_dummy
+
+* tap buffers with sense and clock dummies
+xt0 s0a s0b tap_p0 tap_n0 pd_clk sense0n clk_s vdd vss ictl pbias line_taps_clock
+xpdd sense0n vdd vss line_pd_dummy
+xt1 s1a s1b tap_n1 tap_p1 vdd vss ictl pbias line_taps
+xt2 s2a s2b tap_p2 tap_n2 vdd vss ictl pbias line_taps
+xt3 s3a s3b tap_n3 tap_p3 vdd vss ictl pbias line_taps
+xt4 s4a s4b tap_p4 tap_n4 vdd vss ictl pbias line_taps
+xt5 s5a s5b tap_n5 tap_p5 vdd vss ictl pbias line_taps
+xt6 s6a s6b tap_p6 tap_n6 vdd vss ictl pbias line_taps
+xt7 s7a s7b tap_n7 tap_p7 vdd vss ictl pbias line_taps
+xt8 s8a s8b tap_p8 tap_n8 vdd vss ictl pbias line_taps
+xt9 s9a s9b tap_n9 tap_p9 vdd vss ictl pbias line_taps
+xt10 s10a s10b tap_p10 tap_n10 vdd vss ictl pbias line_taps
+xt11 s11a s11b tap_n11 tap_p11 vdd vss ictl pbias line_taps
+xt12 s12a s12b tap_p12 tap_n12 vdd vss ictl pbias line_taps
+xt13 s13a s13b tap_n13 tap_p13 vdd vss ictl pbias line_taps
+xt14 s14a s14b tap_p14 tap_n14 vdd vss ictl pbias line_taps
+xt15 s15a s15b tap_n15 tap_p15 vdd vss ictl pbias line_taps
+xt16 s16a s16b tap_p16 tap_n16 pd_dat_p pd_dat_n vdd vss ictl pbias line_taps_sense
+* tap port wiring, estimated
+cwt0 tap_p0 vss 2f
+cwt0n tap_n0 vss 2f
+cwt1 tap_p1 vss 2f
+cwt1n tap_n1 vss 2f
+cwt2 tap_p2 vss 2f
+cwt2n tap_n2 vss 2f
+cwt3 tap_p3 vss 2f
+cwt3n tap_n3 vss 2f
+cwt4 tap_p4 vss 2f
+cwt4n tap_n4 vss 2f
+cwt5 tap_p5 vss 2f
+cwt5n tap_n5 vss 2f
+cwt6 tap_p6 vss 2f
+cwt6n tap_n6 vss 2f
+cwt7 tap_p7 vss 2f
+cwt7n tap_n7 vss 2f
+cwt8 tap_p8 vss 2f
+cwt8n tap_n8 vss 2f
+cwt9 tap_p9 vss 2f
+cwt9n tap_n9 vss 2f
+cwt10 tap_p10 vss 2f
+cwt10n tap_n10 vss 2f
+cwt11 tap_p11 vss 2f
+cwt11n tap_n11 vss 2f
+cwt12 tap_p12 vss 2f
+cwt12n tap_n12 vss 2f
+cwt13 tap_p13 vss 2f
+cwt13n tap_n13 vss 2f
+cwt14 tap_p14 vss 2f
+cwt14n tap_n14 vss 2f
+cwt15 tap_p15 vss 2f
+cwt15n tap_n15 vss 2f
+cwt16 tap_p16 vss 2f
+cwt16n tap_n16 vss 2f
+.ends dll_line

@@ -1,0 +1,10 @@
+/* Converter test: a statement cut short */
+
+module garbled(a, y);
+  input a;
+  output y;
+
+  sky130_fd_sc_hd__inv_1 u_inv (
+    .A(a),
+    .Y(y
+endmodule

@@ -1,0 +1,11 @@
+/* Converter test: an input pin not listed */
+
+module missing_pin(a, y);
+  input a;
+  output y;
+
+  sky130_fd_sc_hd__nand2_1 u_nand (
+    .A(a),
+    .Y(y)
+  );
+endmodule

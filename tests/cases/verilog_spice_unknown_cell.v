@@ -1,0 +1,13 @@
+/* Converter test: a cell that the kit does not have */
+
+module unknown_cell(a, b, y);
+  input a;
+  input b;
+  output y;
+
+  sky130_fd_sc_hd__nand7_1 u_bad (
+    .A(a),
+    .B(b),
+    .Y(y)
+  );
+endmodule

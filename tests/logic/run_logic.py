@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# Logic test runner
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = ROOT / "tests" / "logic"
+BUILD = ROOT / "build" / "logic"
+RTL = [ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "dll_ctrl.sv"]
+
+# Line cases: name, period ns, duty, D(0) ns, D(1023) ns, fixed ns, bias poles ns, clock skew ns
+LINE_CASES = [
+    ("typical_24MHz", 41.667, 0.5, 60.0, 18.0, 1.3, 8.0, 0.0, 0.0),
+    ("typical_40MHz", 25.0, 0.5, 60.0, 18.0, 1.3, 8.0, 0.0, 0.0),
+    ("slow_24MHz", 41.667, 0.4, 75.0, 22.5, 1.6, 12.0, 8.0, -0.5),
+    ("slow_40MHz", 25.0, 0.6, 75.0, 22.5, 1.6, 12.0, 8.0, 0.25),
+    ("fast_24MHz", 41.667, 0.6, 46.0, 12.5, 1.0, 5.0, 0.0, 0.5),
+    ("fast_40MHz", 25.0, 0.4, 46.0, 12.5, 1.0, 5.0, 0.0, 0.25),
+    ("hyperbolic_24MHz", 41.667, 0.5, 60.0, 9.81194, 0.0, 8.0, 8.0, 0.0),
+    ("hyperbolic_40MHz", 25.0, 0.5, 60.0, 9.81194, 0.0, 8.0, 8.0, -0.25),
+]
+
+# Time-outs only catch a hung simulator, and a time-out fails its check.
+ICARUS_TIMEOUT = 120
+NGSPICE_TIMEOUT = 900
+
+
+class Tally:
+    def __init__(self):
+        self.passed = 0
+        self.failed = 0
+        self.figures = {}
+
+    def record(self, ok, label, detail=""):
+        if ok:
+            self.passed += 1
+        else:
+            self.failed += 1
+        print(f"{'PASS' if ok else 'FAIL'} {label}{': ' + detail if detail else ''}", flush=True)
+
+
+def run(command, cwd=ROOT, timeout=ICARUS_TIMEOUT):
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        return None, f"timed out after {timeout} s: {' '.join(map(str, command))}"
+    except FileNotFoundError as error:
+        return None, f"cannot run {command[0]}: {error}"
+    return result, result.stdout + result.stderr
+
+
+def compile_bench(name, sources, tally, top=None):
+    output = BUILD / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(output)]
+    if top:
+        command += ["-s", top]
+    command += [str(source) for source in sources]
+    result, text = run(command)
+    ok = result is not None and result.returncode == 0 and output.exists()
+    if not ok:
+        tally.record(False, f"compile {name}", text.strip())
+    return output if ok else None
+
+
+# Run one Icarus bench and collect its FAIL, RESULT and END lines
+def run_bench(vvp, label, arguments, tally):
+    result, text = run(["vvp", "-n", str(vvp)] + arguments)
+    if result is None:
+        tally.record(False, label, text)
+        return None
+    for line in text.splitlines():
+        if line.startswith("FAIL"):
+            print("  " + line, flush=True)
+    end = re.search(r"^END \S+ failures=(\d+)", text, re.M)
+    if result.returncode != 0 or not end:
+        tally.record(False, label, f"bench did not finish (exit {result.returncode})")
+        print(text[-2000:])
+        return None
+    return text
+
+
+def rtl_tests(tally, reset_only=False):
+    print("== Icarus benches", flush=True)
+    lock_vvp = None if reset_only else compile_bench("tb_lock", RTL + [HERE / "tb_lock.sv"], tally)
+    directed_vvp = None if reset_only else compile_bench("tb_directed", RTL + [HERE / "tb_directed.sv"], tally)
+    reset_vvp = compile_bench("tb_reset", RTL + [HERE / "tb_reset.sv"], tally)
+
+    # Lock with a behavioural line
+    if lock_vvp:
+        for name, period, duty, delay0, delay1023, fixed, tau1, tau2, skew in LINE_CASES:
+            arguments = [f"+case={name}", f"+period={period}", f"+duty={duty}", f"+d0={delay0}",
+                         f"+d1023={delay1023}", f"+fixed={fixed}", f"+tau1={tau1}",
+                         f"+tau2={tau2}", f"+skew={skew}"]
+            text = run_bench(lock_vvp, f"lock {name}", arguments, tally)
+            if text is None:
+                continue
+            failures = len(re.findall(r"^FAIL", text, re.M))
+            found = re.search(r"^RESULT \S+ (.*)$", text, re.M)
+            detail = found.group(1) if found else "no result line"
+            tally.record(failures == 0 and found is not None, f"lock {name}", detail)
+
+    # Directed sequences
+    if directed_vvp:
+        text = run_bench(directed_vvp, "directed", [], tally)
+        if text is not None:
+            record_steps(text, "directed", tally)
+
+    # Reset to known outputs
+    if reset_vvp:
+        text = run_bench(reset_vvp, "reset", [], tally)
+        if text is not None:
+            record_steps(text, "reset", tally)
+            found = re.search(r"unknown_outputs=(\d+)", text)
+            if found:
+                unknown = int(found.group(1))
+                tally.figures["unknown_outputs"] = unknown
+                tally.record(unknown == 0, "reset unknown outputs", str(unknown))
+            else:
+                tally.record(False, "reset unknown outputs", "not reported")
+
+
+# Record each step's summary line, and fail on checks outside any step
+def record_steps(text, group, tally):
+    failed_steps = 0
+    for line in text.splitlines():
+        if re.match(r"^FAIL \S+: .* at [\d.]+ ns$", line):
+            continue
+        match = re.match(r"^(PASS|FAIL) ([^\s:]+):?\s*(.*)$", line)
+        if match:
+            failed_steps += match.group(1) == "FAIL"
+            tally.record(match.group(1) == "PASS", f"{group} {match.group(2)}", match.group(3))
+    failures = int(re.search(r"^END \S+ failures=(\d+)", text, re.M).group(1))
+    if failures and not failed_steps:
+        tally.record(False, f"{group} checks", f"{failures} failing checks")
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def levels(waves, names, time):
+    index = int(np.searchsorted(waves["time"], time))
+    bits = ""
+    for name in names:
+        value = waves[f"v({name})"][index]
+        bits += "1" if value > 1.2 else "0" if value < 0.6 else "x"
+    return bits
+
+
+def first_rise(waves, name, level=0.9):
+    time = waves["time"]
+    value = waves[f"v({name})"]
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if len(index) == 0:
+        return None
+    i = index[0]
+    return time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])
+
+
+def cosim_tests(tally):
+    print("== d_cosim deck", flush=True)
+    wrapper = [ROOT / "rtl" / "dll_ctrl_cosim.sv"] + RTL
+    if not compile_bench("dll_ctrl_cosim", wrapper, tally, top="dll_ctrl_cosim"):
+        return
+    output_dir = BUILD / "cosim"
+    output_dir.mkdir(parents=True, exist_ok=True)
+    waves_path = output_dir / "cosim_smoke.txt"
+    waves_path.unlink(missing_ok=True)
+
+    # The deck names its files from the project root.
+    result, text = run(["ngspice", "-b", str(HERE / "cosim_smoke.cir")], timeout=NGSPICE_TIMEOUT)
+    (output_dir / "run.log").write_text(text)
+    problem = re.search(r"^.*(error|unable to open|abort).*$", text, re.I | re.M)
+    if result is None or result.returncode != 0 or problem or not waves_path.exists():
+        tally.record(False, "cosim run", problem.group(0) if problem else text[-1000:])
+        return
+    waves = read_wrdata(waves_path)
+
+    # Check bit order, timing and values
+    code_bits = [f"code{i}" for i in range(10)]
+    watched = code_bits + ["locked", "bin0", "bin1", "bin2", "bin3",
+                           "therm0", "therm31", "therm32", "therm62"]
+    checks = [
+        ("cosim reset", 20e-9, "0" * 19),
+        ("cosim first trial 512", 100e-9, "0000000001" + "0" + "0000" + "1100"),
+        ("cosim search 1023", 1.6e-6, "1111111111" + "0" + "1111" + "1111"),
+        ("cosim test_force 678", 2.0e-6, "0110010101" + "0" + "0110" + "1110"),
+    ]
+    for label, time, expected in checks:
+        seen = levels(waves, watched, time)
+        tally.record(seen == expected, label, f"{seen} at {time * 1e9:.0f} ns, expected {expected}")
+
+    # The first trial lands on clock edge 3 after release (87.5 ns), the second on edge 11
+    for name, edge_ns in (("code9", 87.5), ("code8", 287.5)):
+        rise = first_rise(waves, name)
+        ok = rise is not None and edge_ns < rise * 1e9 < edge_ns + 0.5
+        shown = f"{rise * 1e9:.3f} ns" if rise is not None else "never"
+        tally.record(ok, f"cosim {name} rise", f"{shown}, clock edge at {edge_ns} ns")
+
+
+def gate_tests(tally):
+    print("== gate-level netlist", flush=True)
+    synth_dir = ROOT / "build" / "synth"
+
+    # Build the netlists as the make target does
+    result, text = run(["yosys", "-q", "-l", str(synth_dir / "synth.log"), "-c",
+                        str(ROOT / "scripts" / "synth.tcl")], timeout=NGSPICE_TIMEOUT)
+    if result is None or result.returncode != 0:
+        tally.record(False, "synthesis", text[-2000:])
+        return
+    result, text = run([sys.executable, "-m", "caytapdll.verilog_spice",
+                        str(synth_dir / "dll_ctrl.v"), "-o", str(synth_dir / "dll_ctrl.spice")])
+    if result is None or result.returncode != 0:
+        tally.record(False, "verilog_spice", text)
+        return
+    cells = re.search(r"\((\d+) cells\)", text)
+    tally.record(True, "netlist", f"{cells.group(1) if cells else '?'} cells")
+
+    # Simulate with the kit's typical models
+    work = BUILD / "gates"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    waves_path = work / "gate_reset.txt"
+    waves_path.unlink(missing_ok=True)
+    print("running ngspice on the gate-level netlist (about a minute)", flush=True)
+    result, text = run(["ngspice", "-b", str(HERE / "gate_reset.cir")], cwd=work,
+                       timeout=NGSPICE_TIMEOUT)
+    (work / "run.log").write_text(text)
+    problem = re.search(r"^.*(error|abort).*$", text, re.I | re.M)
+    if result is None or result.returncode != 0 or problem or not waves_path.exists():
+        tally.record(False, "gate-level run", problem.group(0) if problem else text[-1000:])
+        return
+    waves = read_wrdata(waves_path)
+
+    outputs = ([f"therm{i}" for i in range(63)] + [f"bin{i}" for i in range(4)] + ["locked"]
+               + [f"code{i}" for i in range(10)])
+    zero = "0" * 78
+    trial = "1" * 32 + "0" * 31 + "0000" + "0" + "0" * 9 + "1"
+
+    # Reset holds code 0 until the first trial at clock edge 3 (113 ns)
+    bad = [t for t in waves["time"] if 1e-9 <= t <= 112e-9 and levels(waves, outputs, t) != zero]
+    tally.record(not bad, "gates reset code 0",
+                 "every output low to 112 ns" if not bad else f"not all low at {bad[0] * 1e9:.1f} ns")
+    bad = [t for t in waves["time"] if t >= 116e-9 and levels(waves, outputs, t) != trial]
+    tally.record(not bad, "gates first trial 512",
+                 "therm 0 to 31 and code9 high from 116 ns" if not bad
+                 else f"{levels(waves, outputs, bad[0])} at {bad[0] * 1e9:.1f} ns")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build and run the dll_ctrl tests.")
+    parser.add_argument("--only", action="append", choices=["rtl", "reset", "cosim", "gates"],
+                        help="run one group (may repeat); default: all")
+    arguments = parser.parse_args(argv)
+    groups = arguments.only or ["rtl", "cosim", "gates"]
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    tally = Tally()
+    for tool in ("iverilog", "vvp") + (("ngspice",) if {"cosim", "gates"} & set(groups) else ()) \
+            + (("yosys",) if "gates" in groups else ()):
+        if shutil.which(tool) is None:
+            tally.record(False, f"tool {tool}", "not on PATH")
+    if "gates" in groups and not os.environ.get("PDK_ROOT"):
+        tally.record(False, "PDK_ROOT", "not set")
+
+    if tally.failed == 0:
+        if "rtl" in groups or "reset" in groups:
+            rtl_tests(tally, reset_only="rtl" not in groups)
+        if "cosim" in groups:
+            cosim_tests(tally)
+        if "gates" in groups:
+            gate_tests(tally)
+
+    # Print no failure count for the reset test alone, so it is never read as the bench around the model
+    if groups != ["reset"]:
+        print(f"failures = {tally.failed}")
+    for name, value in tally.figures.items():
+        print(f"{name} = {value}")
+    print(f"{tally.passed} passed, {tally.failed} failed")
+    return 1 if tally.failed or tally.passed == 0 else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,339 @@
+# Tap INL bench tests
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from caytapdll import inl, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 32e6
+PERIOD = 1 / FREF
+
+
+# formula
+
+def test_perfect_line_has_no_inl():
+    assert inl.inl_taps(np.arange(17) * 1.9e-9 + 3e-9) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("tap, shift", [(5, 0.1), (5, -0.1), (1, 0.1), (15, -0.1)])
+def test_one_tap_moved(tap, shift):
+    times = np.arange(17) * 2e-9
+    times[tap] += shift * 2e-9
+    assert inl.inl_taps(times) == pytest.approx(0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("height", [0.07, -0.07])
+def test_bow(height):
+    # the bow is zero at both ends, so the end-point line keeps its step
+    taps = np.arange(17)
+    times = (taps + height * taps * (16 - taps) / 64) * 2e-9
+    assert inl.inl_taps(times) == pytest.approx(0.07, abs=1e-9)
+
+
+def test_end_points_set_the_step():
+    # a line 10 % long everywhere is still linear
+    assert inl.inl_taps(np.arange(17) * 2.2e-9) == pytest.approx(0, abs=1e-12)
+    times = np.arange(17) * 2e-9
+    times[16] += 0.16 * 2e-9
+    assert inl.inl_taps(times) == pytest.approx(15 * 0.01 / 1.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [16, 18, 0])
+def test_wrong_count_fails(count):
+    with pytest.raises(inl.InlError, match="17 crossing times"):
+        inl.inl_taps(np.arange(count) * 1e-9)
+
+
+def test_reversed_line_fails():
+    with pytest.raises(inl.InlError, match="last tap"):
+        inl.inl_taps(-np.arange(17) * 1e-9)
+    times = np.arange(17) * 1e-9
+    times[3] = math.nan
+    with pytest.raises(inl.InlError, match="finite"):
+        inl.inl_taps(times)
+
+
+# code inputs, evaluated by ngspice before and after alterparam and reset
+
+def source_levels(tmp_path, first, second):
+    deck = ["code sources", ".param vdd=1.8", f".param code={first}"]
+    deck += inl.code_sources()
+    names = [f"v(code_therm{index})" for index in range(63)]
+    names += [f"v(code_bin{bit})" for bit in range(4)]
+    deck += [".control", "set num_threads=1", "op", "print " + " ".join(names),
+             f"alterparam code={second}", "reset", "op", "print " + " ".join(names),
+             ".endc", ".end"]
+    (tmp_path / "codes.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = re.findall(r"^v\(code_(\w+?)(\d+)\) = (\S+)", result.stdout, re.M)
+    assert len(values) == 2 * 67, result.stdout
+    levels = []
+    for half in (values[:67], values[67:]):
+        therm = [float(value) for kind, _, value in half if kind == "therm"]
+        binary = [float(value) for kind, _, value in half if kind == "bin"]
+        levels.append((therm, binary))
+    return levels
+
+
+def test_code_sources(tmp_path):
+    (therm, binary), (therm_after, binary_after) = source_levels(tmp_path, 0x2A5, 0x15A)
+    (therm_back, binary_back), _ = source_levels(tmp_path, 0x15A, 0x2A5)
+
+    # 0x2A5: 42 unary cells and binary 0101
+    assert therm == [1.8] * 42 + [0.0] * 21
+    assert binary == [1.8, 0.0, 1.8, 0.0]
+
+    # 0x15A: 21 unary cells and binary 1010, from the start and after a reset
+    assert therm_after == [1.8] * 21 + [0.0] * 42 == therm_back
+    assert binary_after == [0.0, 1.8, 0.0, 1.8] == binary_back
+
+
+def test_code_sources_at_the_ends(tmp_path):
+    (therm, binary), (therm_full, binary_full) = source_levels(tmp_path, 0, 1023)
+    assert therm == [0.0] * 63 and binary == [0.0] * 4
+    assert therm_full == [1.8] * 63 and binary_full == [1.8] * 4
+
+
+# deck text
+
+def test_deck_connects_the_blocks(tmp_path):
+    deck = inl.build_deck(Path("/h/header.spice"), Path("/n/cells.spice"), FREF, tmp_path / "x.raw")
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
+    instance = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
+    assert instance["xidac"][-2:] == ["ictl", "dll_idac"] and len(instance["xidac"]) == 73
+    assert instance["xline"][:4] == ["vdd", "0", "ref", "ictl"] and len(instance["xline"]) == 43
+    assert instance["xline"][4] == "tap_p0" and instance["xline"][21] == "tap_n0"
+    assert instance["xpd"] == ["vdd", "0", "pd_clk", "pd_dat_p", "pd_dat_n", "late", "dll_pd"]
+    assert instance["xdrive_therm62"] == ["code_therm62", "0", "0", "vdd", "vdd", "therm62",
+                                          "sky130_fd_sc_hd__buf_1"]
+    assert instance["xsampler16"][:2] == ["clk_s", "tap_p16"]
+    assert "rref ref_source ref 50" in lines and "rsup vsup vdd 2" in lines
+    assert f".param tref={PERIOD:.9e}" in lines
+    assert sum(line.startswith("cload_") for line in lines) == 34
+
+
+# search log
+
+GOOD_LOG = """Circuit: caytapdll tap inl at the searched code
+t0                  =  4.1e-09 targ=  4.1e-09
+search code = 300 delay = 4.51E-08
+search code = 700 delay = 2.61E-08
+search code = 512 delay = 3.1255E-08
+search code = 513 delay = 3.1230E-08
+search frozen code = 512 runs = 4
+"""
+
+
+def test_search_log_is_read():
+    runs, frozen = inl.parse_search_log(GOOD_LOG)
+    assert runs == [(300, 4.51e-8), (700, 2.61e-8), (512, 3.1255e-8), (513, 3.123e-8)]
+    assert frozen == 512
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran t8 when v(tap_p8)=vexprint5 rise=1 td=2.5e-08 failed!",
+    "Error: measure  t8  when(WHEN) : out of interval",
+    "search failed: no convergence in 6 runs",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.25e-22: trouble with node",
+])
+def test_failure_in_log_fails(line):
+    log = GOOD_LOG.replace("search code = 513", line + "\nsearch code = 513")
+    with pytest.raises(inl.InlError, match="failure"):
+        inl.parse_search_log(log)
+
+
+def test_missing_frozen_code_fails():
+    with pytest.raises(inl.InlError, match="frozen code"):
+        inl.parse_search_log(GOOD_LOG.replace("search frozen code = 512 runs = 4\n", ""))
+
+
+def test_garbled_lines_fail():
+    with pytest.raises(inl.InlError, match="unreadable"):
+        inl.parse_search_log(GOOD_LOG.replace("delay = 2.61E-08", "delay = 2.61E-0x"))
+    with pytest.raises(inl.InlError, match="unreadable"):
+        inl.parse_search_log(GOOD_LOG.replace("search code = 300", "search code = 30.5"))
+    with pytest.raises(inl.InlError, match="no search run"):
+        inl.parse_search_log("search frozen code = 512 runs = 4\n")
+
+
+# tap times from a frozen run
+
+def frozen_waves(path, tap_times_of_edge, swapped=()):
+    events = {tap: [] for tap in range(17)}
+    cycles = inl.SETTLE_PERIODS + inl.MEASURED_EDGES + 3
+    for cycle in range(cycles):
+        for tap, offset in enumerate(tap_times_of_edge):
+            rise = cycle * PERIOD + offset
+            events[tap] += [rise, rise + PERIOD / 2]
+    points = sorted({0.0, cycles * PERIOD} | {time + delta for times in events.values()
+                                         for time in times for delta in (-0.1e-9, 0.1e-9)})
+    grid = np.array(points)
+    vectors = {}
+    for tap, times in events.items():
+        knots = [0.0]
+        levels = [0.0]
+        for index, time in enumerate(times):
+            rising = index % 2 == 0
+            knots += [time - 0.1e-9, time + 0.1e-9]
+            levels += [0.0, 1.8] if rising else [1.8, 0.0]
+        true_half = np.interp(grid, knots, levels)
+        pair = (1.8 - true_half, true_half) if tap in swapped else (true_half, 1.8 - true_half)
+        vectors[f"tap_p{tap}"], vectors[f"tap_n{tap}"] = pair
+    rawfile.write(path, grid, vectors)
+    return rawfile.read(path)
+
+
+def test_tap_times_follow_each_edge(tmp_path):
+    step = PERIOD / 16
+    offsets = 3e-9 + np.arange(17) * step
+    offsets[6] += 0.1 * step
+    table = inl.tap_times(frozen_waves(tmp_path / "frozen.raw", offsets), PERIOD)
+    assert table.shape == (inl.MEASURED_EDGES, 17)
+    assert table[0, 0] == pytest.approx(inl.SETTLE_PERIODS * PERIOD + 3e-9)
+    assert np.allclose(table[:, -1] - table[:, 0], PERIOD, rtol=1e-9)
+    assert inl.inl_taps(table.mean(axis=0)) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_tap_times_of_a_line_two_periods_long(tmp_path):
+    offsets = 3e-9 + np.arange(17) * 2 * PERIOD / 16
+    table = inl.tap_times(frozen_waves(tmp_path / "frozen.raw", offsets), PERIOD)
+    assert np.allclose(table[:, -1] - table[:, 0], 2 * PERIOD, rtol=1e-9)
+
+
+def test_swapped_pair_shows_in_inl(tmp_path):
+    offsets = 3e-9 + np.arange(17) * PERIOD / 16
+    table = inl.tap_times(frozen_waves(tmp_path / "frozen.raw", offsets, swapped=(7,)), PERIOD)
+    assert inl.inl_taps(table.mean(axis=0)) > 1
+
+
+def test_missing_tap_fails(tmp_path):
+    offsets = 3e-9 + np.arange(17) * PERIOD / 16
+    waves = frozen_waves(tmp_path / "frozen.raw", offsets)
+    del waves.vectors["tap_n9"]
+    with pytest.raises(rawfile.RawFileError, match="tap_n9"):
+        inl.tap_times(waves, PERIOD)
+
+
+# whole command on a behavioural stand-in of the blocks
+
+def standin_netlist():
+    # every stage delays by RC ln 2 with a conductance of standin_gain * v(ictl)^standin_power,
+    # and ictl is linear in the code, so the code for one period is known
+    therm = " ".join(f"therm{index}" for index in range(63))
+    binary = " ".join(f"bin{bit}" for bit in range(4))
+    taps_p = " ".join(f"tap_p{tap}" for tap in range(17))
+    taps_n = " ".join(f"tap_n{tap}" for tap in range(17))
+    lines = ["* behavioural stand-in of the blocks and kit cells for the command tests",
+             ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X", "r1 A X 100", ".ends",
+             ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q",
+             "r1 D VGND 10meg", "r2 CLK VGND 10meg", "r3 Q VGND 1meg", ".ends",
+             ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X",
+             "r1 A VGND 10meg", "r2 X VGND 1meg", ".ends",
+             ".subckt dll_bias vdd vss iref vbp vbpc", "r1 iref vss 50k", "r2 vdd vbp 1meg",
+             "r3 vbp vbpc 1meg", "r4 vbpc vss 1meg", ".ends",
+             f".subckt dll_idac vdd vss vbp vbpc {therm}", f"+ {binary} ictl",
+             "rbase vdd ictl 2564.1", "rload ictl vss 100", "rbias vbp vbpc 1meg"]
+    lines += [f"rtherm{index} therm{index} ictl 62.5k" for index in range(63)]
+    lines += [f"rbin{bit} bin{bit} ictl {1e6 / 2 ** bit:g}" for bit in range(4)]
+    lines += [".ends", f".subckt dll_line vdd vss ref ictl {taps_p}",
+              f"+ {taps_n} pd_clk pd_dat_p pd_dat_n clk_s"]
+    previous = "ref"
+    for tap in range(17):
+        lines += [f"bcharge{tap} {previous} rc{tap} "
+                  f"i=(v({previous})-v(rc{tap}))*{{standin_gain}}*pow(v(ictl),{{standin_power}})",
+                  f"c{tap} rc{tap} vss 1p",
+                  f"rleak{tap} {previous} rc{tap} 1e9",
+                  f"bstage{tap} stage{tap} vss v=v(vdd)/2*(1+tanh(40*(v(rc{tap})-v(vdd)/2)))",
+                  f"btap_p{tap} tap_p{tap} vss v=v(stage{tap})",
+                  f"btap_n{tap} tap_n{tap} vss v=v(vdd)-v(stage{tap})"]
+        previous = f"stage{tap}"
+    lines += ["rclock stage0 pd_clk 1k", "rdata_p stage16 pd_dat_p 1k",
+              "rdata_n tap_n16 pd_dat_n 1k",
+              "rsampler stage0 clk_s 1k", ".ends",
+              ".subckt dll_pd vdd vss clk inp inn late", "r1 clk vss 10meg", "r2 inp vss 10meg",
+              "r3 inn vss 10meg", "r4 late vss 1meg", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def ictl(code):
+    return 1.8 * (390 + code) * 1e-6 / (1e-2 + (390 + 63 * 16 + 15) * 1e-6)
+
+
+def run_command(tmp_path, gain_scale=1.0, power=1, netlist=None):
+    # choose the gain that puts one period at code 512
+    conductance = math.log(2) * 1e-12 / (PERIOD / 16)
+    gain = gain_scale * conductance / ictl(512) ** power
+    (tmp_path / "header.spice").write_text(
+        f"* test header\n.param vdd=1.8\n.param standin_gain={gain:.9e} standin_power={power}\n")
+    (tmp_path / "cells.spice").write_text(netlist if netlist is not None else standin_netlist())
+    work = tmp_path / "work"
+    work.mkdir()
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(work),
+                       SIGNOFF_FREF=str(FREF), SIGNOFF_VDD="1.8", SIGNOFF_SEED="1",
+                       SIGNOFF_CORNER="tt", PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "caytapdll.inl"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result, figures
+
+
+@pytest.mark.parametrize("power", [1, 2])
+def test_command_finds_one_period(tmp_path, power):
+    result, figures = run_command(tmp_path, power=power)
+    assert result.returncode == 0, result.stdout + result.stderr
+    # the buffer threshold makes a stage slightly slower than RC ln 2, so the code lands near 512
+    assert abs(int(figures["lock_code"]) - 512) <= 3
+    assert float(figures["delay_ns"]) == pytest.approx(PERIOD * 1e9, rel=0.01)
+    assert float(figures["inl_tap"]) < 0.005
+    assert int(figures["search_runs"]) <= inl.MAX_RUNS
+    assert (tmp_path / "work" / inl.DECK_NAME).is_file()
+
+
+def test_command_fails_when_the_line_is_too_fast(tmp_path):
+    result, figures = run_command(tmp_path, gain_scale=4)
+    assert result.returncode != 0
+    assert "not one period" in result.stderr
+    assert "inl_tap" not in figures
+
+
+def test_command_fails_when_the_line_is_too_slow(tmp_path):
+    result, figures = run_command(tmp_path, gain_scale=0.5)
+    assert result.returncode != 0
+    assert "code 1023" in result.stderr and "not one period" in result.stderr
+    assert "inl_tap" not in figures
+
+
+def test_command_fails_when_the_edge_stays_in_the_line(tmp_path):
+    result, figures = run_command(tmp_path, gain_scale=0.3)
+    assert result.returncode != 0
+    assert "did not reach tap 16" in result.stderr
+    assert "inl_tap" not in figures
+
+
+def test_command_fails_on_a_broken_netlist(tmp_path):
+    netlist = standin_netlist().replace(".subckt dll_pd", ".subckt dll_pdx")
+    result, figures = run_command(tmp_path, netlist=netlist)
+    assert result.returncode != 0
+    assert "inl_tap" not in figures
+
+
+def test_command_fails_without_its_environment(tmp_path):
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "-m", "caytapdll.inl"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
