@@ -1,4 +1,4 @@
-* IDAC transfer and code step
+IDAC transfer and step response
 
 .param vdd=1.8
 .param code=480
@@ -8,13 +8,15 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dll_bias.spice
 .include ../spice/dll_idac.spice
+
+* Tight tolerances because a step of one LSB is 1e-3 of full scale.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
-* supply through its source resistance
+* supply
 vsup supply 0 {vdd}
 rsup supply vdd 2
 
-* reference current with its source impedance
+* reference current and its source impedance
 iref vdd iref dc 10u
 rref iref 0 20meg
 cref iref 0 1p
@@ -33,96 +35,174 @@ xidac vdd 0 vbp vbpc
 + bin1 bin2 bin3
 + ictl dll_idac
 
-* load standing in for the line's bias diode and its gates
+* stand-in for the line's bias diode and gate load
 vsense ictl load 0
-xload0 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xload1 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xload2 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xload3 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xload0 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
+xload1 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
+xload2 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
+xload3 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
 cload load 0 1.2p
 
-* supply-tracking share of the line, switched on at the last sweep point to
-* lift the load node for the headroom check
+* Stand in for the line's supply-tracking share. It is switched on at the
+* last sweep point only, to lift the load node for the headroom check.
 xshare_res vdd share_top 0 sky130_fd_pr__res_high_po w=0.35 l=27
 xshare_sw load share_gate share_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 rshare_gate share_drive share_gate 10k
 bshare_gate share_drive 0 v=v(sweep) > 26.5 ? 0 : {vdd}
 
-* code: the .param code, or the sweep table while vsweep runs from 0 to 27
+* Code from .param code, or from this table while vsweep steps through it.
+* The last entry repeats code 1023 for the headroom check.
 vsweep sweep 0 -1
-bcode code 0 v=v(sweep) < -0.5 ? {code} : pwl(v(sweep), 0,0, 1,1, 2,2, 3,3, 4,4, 5,7, 6,8, 7,15, 8,16, 9,31, 10,32, 11,255, 12,256, 13,480, 14,511, 15,512, 16,767, 17,768, 18,1007, 19,1008, 20,1015, 21,1016, 22,1017, 23,1018, 24,1019, 25,1020, 26,1023, 27,1023)
+bcode code 0 v=v(sweep) < -0.5 ? {code} : pwl(v(sweep),
++ 0,0, 1,1, 2,2, 3,3, 4,4, 5,7, 6,8,
++ 7,15, 8,16, 9,31, 10,32, 11,255, 12,256, 13,480,
++ 14,511, 15,512, 16,767, 17,768, 18,1007, 19,1008, 20,1015,
++ 21,1016, 22,1017, 23,1018, 24,1019, 25,1020, 26,1023, 27,1023)
+
+* code_next takes over at the select edge
 vcodenext codenext 0 {code_next}
 vselect select 0 pwl(0 0 20n 0 20.1n 1)
 
-* logic levels, code before the select edge and code_next after it
-bt0 dt0 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 0 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 0 ? 1 : 0))
-bt1 dt1 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 1 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 1 ? 1 : 0))
-bt2 dt2 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 2 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 2 ? 1 : 0))
-bt3 dt3 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 3 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 3 ? 1 : 0))
-bt4 dt4 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 4 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 4 ? 1 : 0))
-bt5 dt5 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 5 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 5 ? 1 : 0))
-bt6 dt6 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 6 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 6 ? 1 : 0))
-bt7 dt7 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 7 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 7 ? 1 : 0))
-bt8 dt8 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 8 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 8 ? 1 : 0))
-bt9 dt9 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 9 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 9 ? 1 : 0))
-bt10 dt10 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 10 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 10 ? 1 : 0))
-bt11 dt11 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 11 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 11 ? 1 : 0))
-bt12 dt12 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 12 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 12 ? 1 : 0))
-bt13 dt13 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 13 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 13 ? 1 : 0))
-bt14 dt14 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 14 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 14 ? 1 : 0))
-bt15 dt15 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 15 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 15 ? 1 : 0))
-bt16 dt16 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 16 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 16 ? 1 : 0))
-bt17 dt17 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 17 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 17 ? 1 : 0))
-bt18 dt18 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 18 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 18 ? 1 : 0))
-bt19 dt19 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 19 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 19 ? 1 : 0))
-bt20 dt20 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 20 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 20 ? 1 : 0))
-bt21 dt21 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 21 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 21 ? 1 : 0))
-bt22 dt22 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 22 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 22 ? 1 : 0))
-bt23 dt23 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 23 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 23 ? 1 : 0))
-bt24 dt24 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 24 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 24 ? 1 : 0))
-bt25 dt25 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 25 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 25 ? 1 : 0))
-bt26 dt26 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 26 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 26 ? 1 : 0))
-bt27 dt27 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 27 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 27 ? 1 : 0))
-bt28 dt28 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 28 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 28 ? 1 : 0))
-bt29 dt29 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 29 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 29 ? 1 : 0))
-bt30 dt30 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 30 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 30 ? 1 : 0))
-bt31 dt31 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 31 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 31 ? 1 : 0))
-bt32 dt32 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 32 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 32 ? 1 : 0))
-bt33 dt33 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 33 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 33 ? 1 : 0))
-bt34 dt34 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 34 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 34 ? 1 : 0))
-bt35 dt35 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 35 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 35 ? 1 : 0))
-bt36 dt36 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 36 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 36 ? 1 : 0))
-bt37 dt37 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 37 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 37 ? 1 : 0))
-bt38 dt38 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 38 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 38 ? 1 : 0))
-bt39 dt39 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 39 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 39 ? 1 : 0))
-bt40 dt40 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 40 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 40 ? 1 : 0))
-bt41 dt41 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 41 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 41 ? 1 : 0))
-bt42 dt42 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 42 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 42 ? 1 : 0))
-bt43 dt43 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 43 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 43 ? 1 : 0))
-bt44 dt44 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 44 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 44 ? 1 : 0))
-bt45 dt45 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 45 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 45 ? 1 : 0))
-bt46 dt46 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 46 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 46 ? 1 : 0))
-bt47 dt47 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 47 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 47 ? 1 : 0))
-bt48 dt48 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 48 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 48 ? 1 : 0))
-bt49 dt49 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 49 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 49 ? 1 : 0))
-bt50 dt50 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 50 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 50 ? 1 : 0))
-bt51 dt51 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 51 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 51 ? 1 : 0))
-bt52 dt52 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 52 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 52 ? 1 : 0))
-bt53 dt53 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 53 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 53 ? 1 : 0))
-bt54 dt54 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 54 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 54 ? 1 : 0))
-bt55 dt55 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 55 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 55 ? 1 : 0))
-bt56 dt56 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 56 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 56 ? 1 : 0))
-bt57 dt57 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 57 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 57 ? 1 : 0))
-bt58 dt58 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 58 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 58 ? 1 : 0))
-bt59 dt59 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 59 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 59 ? 1 : 0))
-bt60 dt60 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 60 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 60 ? 1 : 0))
-bt61 dt61 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 61 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 61 ? 1 : 0))
-bt62 dt62 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 62 ? 1 : 0) + v(select)*(floor((v(codenext)+0.5)/16) > 62 ? 1 : 0))
-bb0 db0 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2)) + v(select)*(floor((v(codenext)+0.5)/1) - 2*floor((v(codenext)+0.5)/2)))
-bb1 db1 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4)) + v(select)*(floor((v(codenext)+0.5)/2) - 2*floor((v(codenext)+0.5)/4)))
-bb2 db2 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8)) + v(select)*(floor((v(codenext)+0.5)/4) - 2*floor((v(codenext)+0.5)/8)))
-bb3 db3 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16)) + v(select)*(floor((v(codenext)+0.5)/8) - 2*floor((v(codenext)+0.5)/16)))
+* thermometer and binary levels
+bt0 dt0 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 0 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 0 ? 1 : 0))
+bt1 dt1 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 1 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 1 ? 1 : 0))
+bt2 dt2 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 2 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 2 ? 1 : 0))
+bt3 dt3 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 3 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 3 ? 1 : 0))
+bt4 dt4 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 4 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 4 ? 1 : 0))
+bt5 dt5 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 5 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 5 ? 1 : 0))
+bt6 dt6 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 6 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 6 ? 1 : 0))
+bt7 dt7 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 7 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 7 ? 1 : 0))
+bt8 dt8 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 8 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 8 ? 1 : 0))
+bt9 dt9 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 9 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 9 ? 1 : 0))
+bt10 dt10 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 10 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 10 ? 1 : 0))
+bt11 dt11 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 11 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 11 ? 1 : 0))
+bt12 dt12 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 12 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 12 ? 1 : 0))
+bt13 dt13 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 13 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 13 ? 1 : 0))
+bt14 dt14 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 14 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 14 ? 1 : 0))
+bt15 dt15 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 15 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 15 ? 1 : 0))
+bt16 dt16 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 16 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 16 ? 1 : 0))
+bt17 dt17 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 17 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 17 ? 1 : 0))
+bt18 dt18 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 18 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 18 ? 1 : 0))
+bt19 dt19 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 19 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 19 ? 1 : 0))
+bt20 dt20 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 20 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 20 ? 1 : 0))
+bt21 dt21 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 21 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 21 ? 1 : 0))
+bt22 dt22 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 22 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 22 ? 1 : 0))
+bt23 dt23 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 23 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 23 ? 1 : 0))
+bt24 dt24 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 24 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 24 ? 1 : 0))
+bt25 dt25 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 25 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 25 ? 1 : 0))
+bt26 dt26 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 26 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 26 ? 1 : 0))
+bt27 dt27 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 27 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 27 ? 1 : 0))
+bt28 dt28 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 28 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 28 ? 1 : 0))
+bt29 dt29 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 29 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 29 ? 1 : 0))
+bt30 dt30 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 30 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 30 ? 1 : 0))
+bt31 dt31 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 31 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 31 ? 1 : 0))
+bt32 dt32 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 32 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 32 ? 1 : 0))
+bt33 dt33 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 33 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 33 ? 1 : 0))
+bt34 dt34 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 34 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 34 ? 1 : 0))
+bt35 dt35 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 35 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 35 ? 1 : 0))
+bt36 dt36 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 36 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 36 ? 1 : 0))
+bt37 dt37 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 37 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 37 ? 1 : 0))
+bt38 dt38 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 38 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 38 ? 1 : 0))
+bt39 dt39 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 39 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 39 ? 1 : 0))
+bt40 dt40 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 40 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 40 ? 1 : 0))
+bt41 dt41 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 41 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 41 ? 1 : 0))
+bt42 dt42 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 42 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 42 ? 1 : 0))
+bt43 dt43 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 43 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 43 ? 1 : 0))
+bt44 dt44 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 44 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 44 ? 1 : 0))
+bt45 dt45 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 45 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 45 ? 1 : 0))
+bt46 dt46 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 46 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 46 ? 1 : 0))
+bt47 dt47 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 47 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 47 ? 1 : 0))
+bt48 dt48 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 48 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 48 ? 1 : 0))
+bt49 dt49 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 49 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 49 ? 1 : 0))
+bt50 dt50 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 50 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 50 ? 1 : 0))
+bt51 dt51 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 51 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 51 ? 1 : 0))
+bt52 dt52 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 52 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 52 ? 1 : 0))
+bt53 dt53 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 53 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 53 ? 1 : 0))
+bt54 dt54 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 54 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 54 ? 1 : 0))
+bt55 dt55 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 55 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 55 ? 1 : 0))
+bt56 dt56 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 56 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 56 ? 1 : 0))
+bt57 dt57 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 57 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 57 ? 1 : 0))
+bt58 dt58 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 58 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 58 ? 1 : 0))
+bt59 dt59 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 59 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 59 ? 1 : 0))
+bt60 dt60 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 60 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 60 ? 1 : 0))
+bt61 dt61 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 61 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 61 ? 1 : 0))
+bt62 dt62 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/16) > 62 ? 1 : 0)
++ + v(select)*(floor((v(codenext)+0.5)/16) > 62 ? 1 : 0))
+bb0 db0 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
++ + v(select)*(floor((v(codenext)+0.5)/1) - 2*floor((v(codenext)+0.5)/2)))
+bb1 db1 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
++ + v(select)*(floor((v(codenext)+0.5)/2) - 2*floor((v(codenext)+0.5)/4)))
+bb2 db2 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
++ + v(select)*(floor((v(codenext)+0.5)/4) - 2*floor((v(codenext)+0.5)/8)))
+bb3 db3 0 v={vdd}*((1-v(select))*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
++ + v(select)*(floor((v(codenext)+0.5)/8) - 2*floor((v(codenext)+0.5)/16)))
 
 * kit buffers drive the IDAC inputs
 xdt0 dt0 0 0 vdd vdd therm0 sky130_fd_sc_hd__buf_1
@@ -196,13 +276,12 @@ xdb3 db3 0 0 vdd vdd bin3 sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 
-* Sweep the code table, share path on at the last point
+* Sweep the code table
 dc vsweep 0 27 1
-rusage time
 let current = i(vsense)
 let node = v(load)
 if length(current) <> 28
-  echo "error: code sweep stopped after $&length(current) of 28 points"
+  echo "error: the code sweep did not complete"
   quit 1
 end
 
@@ -216,15 +295,15 @@ let i_code512 = current[15]
 let i_code1023 = current[26]
 let lsb = (i_code1023 - i_code0)/1023
 if lsb <= 0
-  echo "error: output current falls with code"
+  echo "error: the output current does not rise with code"
   quit 1
 end
 let lsb_na = lsb*1e9
 let range_ratio = i_code1023/i_code0
 let fullscale_error_pct = 100*(i_code1023/22.46e-6 - 1)
 
-* Check unit steps at every carry of the table
-let step = vector(15)
+* Compare every unit step of the table with the mean LSB
+let step = vector(16)
 let step[0] = current[1] - current[0]
 let step[1] = current[2] - current[1]
 let step[2] = current[3] - current[2]
@@ -239,44 +318,43 @@ let step[10] = current[19] - current[18]
 let step[11] = current[21] - current[20]
 let step[12] = current[22] - current[21]
 let step[13] = current[23] - current[22]
-let step[14] = current[25] - current[24]
+let step[14] = current[24] - current[23]
+let step[15] = current[25] - current[24]
 let step_lsb = step/lsb
 let step_error_lsb = vecmax(abs(step_lsb - 1))
 let min_step_lsb = vecmin(step_lsb)
 
 * Check headroom with the load node lifted
 let compliance_lsb = (current[26] - current[27])/lsb
-let ictl_share_v = node[27]
 let ictl_1023_v = node[26]
+let ictl_share_v = node[27]
 
-* Band of 0.5 LSB around the final node voltage of the 32-LSB step
-let node480 = node[13]
-let node512 = node[15]
-let band = abs(node512 - node480)/64
-set final = "$&node512"
+* Set a band of 0.5 LSB around the final node voltage of the 32-LSB step
+let node_from = node[13]
+let node_to = node[15]
+let band = abs(node_to - node_from)/64
+set final = "$&node_to"
 set band = "$&band"
 
 print i_code0 i_code1 i_code15 i_code16 i_code511 i_code512 i_code1023
 print lsb_na range_ratio fullscale_error_pct step_error_lsb min_step_lsb
 print compliance_lsb ictl_1023_v ictl_share_v
 
-* Step 480 to 512 at 20 ns
+* Step the code at 20 ns and time the entry into the band
 tran 1n 300n
 let error = abs(v(load) - $final)
 let tlast = -1
 meas tran tlast when error=$band cross=last
 if tlast < 20e-9
-  echo "error: the node never left the 0.5 LSB band after the step"
+  echo "error: the load node never left the 0.5 LSB band after the step"
   quit 1
 end
 if error[length(error)-1] > $band
-  echo "error: the node is still outside the 0.5 LSB band at 300 ns"
+  echo "error: the load node is still outside the 0.5 LSB band at 300 ns"
   quit 1
 end
 let settle_ns = (tlast - 20e-9)*1e9
-rusage time
 print settle_ns
-rusage totalcputime
 .endc
 
 .end

@@ -214,7 +214,9 @@ aout [
 + ] to_analog
 clocked locked 0 5f
 
-.options klu
+* ngspice cuts trtol to 1 under XSPICE, which tripled the run time; at 7 the Icarus bridge
+* stopped on a time reversal, and 3 ran through
+.options klu xtrtol=3
 .tran 0.2n {112/fref}
 .control
 save v(ref) v(rst_n) v(locked) v(vsup) v(tap_p0) v(tap_n0) v(tap_p4) v(tap_n4) v(tap_p8) v(tap_n8)

@@ -15,15 +15,25 @@ TAPS = 17
 THERM_CELLS = 63
 BINARY_BITS = 4
 CODE_MAX = 1023
-START_CODES = (300, 700)
-MAX_RUNS = 6
-SETTLE_PERIODS = 5
-START_RUN_PERIODS = SETTLE_PERIODS + 2.5
-SEARCH_RUN_PERIODS = SETTLE_PERIODS + 1.75
+# Start code and codes per neper of delay error for each process at 32 MHz: tt from a nominal
+# run, ss and ff estimated from the line's delay against current. The first run usually lands
+# within the tolerance, and a second one almost always does.
+START = {"tt": (497, 1230), "ss": (300, 820), "ff": (700, 1700)}
+MAX_RUNS = 5
 MEASURED_EDGES = 4
-FROZEN_RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 0.75
-MAX_STEP = 50e-12
-PERIOD_TOLERANCE = 0.01
+
+# The line delay creeps up by a few percent over the first periods after the operating
+# point while the bias settles, so every edge is taken after SETTLE_PERIODS.
+SETTLE_PERIODS = 5
+RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 0.75
+
+# A delay within 1.5 % of the period is one period for the INL: the figure is taken against
+# the line through the end taps, so a small stretch of the whole line does not enter it.
+PERIOD_TOLERANCE = 0.015
+
+# ngspice's own step control lets tap times err by hundredths of a tap, so the step is capped.
+# 100 ps erred by 0.003 tap at most against 25 ps, and takes 40 % less time than 50 ps.
+MAX_STEP = 100e-12
 DECK_NAME = "inl.sp"
 LOG_NAME = "inl.log"
 RAW_NAME = "inl.raw"
@@ -81,16 +91,16 @@ def transient_line(periods, period):
     return f"tran {MAX_STEP:g} {periods * period:.6e} 0 {MAX_STEP:g}"
 
 
-def run_lines(label, periods, period, first=False):
+def run_lines(label, period, first=False):
     # the deck starts at the first code, so the first run needs no reset
     lines = [] if first else [f"alterparam code = $code_{label}", "reset"]
-    lines += [transient_line(periods, period),
+    lines += [transient_line(RUN_PERIODS, period),
               "let next_run = $runs + 1",
               'set runs = "$&next_run"']
     return lines + measure_lines(label, period)
 
 
-def build_deck(header, netlist, fref, raw_path):
+def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
     period = 1 / fref
     therm = " ".join(f"therm{index}" for index in range(THERM_CELLS))
     binary = " ".join(f"bin{bit}" for bit in range(BINARY_BITS))
@@ -103,7 +113,7 @@ def build_deck(header, netlist, fref, raw_path):
              f".include {header}",
              f".include {netlist}",
              "",
-             f".param code={START_CODES[0]}",
+             f".param code={start[0]}",
              f".param tref={period:.9e}",
              ".options klu",
              "",
@@ -139,59 +149,58 @@ def build_deck(header, netlist, fref, raw_path):
     lines += [f"xload_late late {kit_power} late_load sky130_fd_sc_hd__buf_1",
               f"xload_clock clk_s {kit_power} clock_load sky130_fd_sc_hd__clkbuf_4"]
 
-    # secant search on the reference period over the delay, then the frozen run
+    # every run measures four edges; the search stops on the first run within the tolerance,
+    # the first step uses the corner's gain and later ones the secant of the last two runs
     lines += ["", ".control",
               "set num_threads=1",
               f"save {saved}",
-              f"set code_a = {START_CODES[0]}",
-              f"set code_b = {START_CODES[1]}",
+              f"set code_b = {start[0]}",
               "set runs = 0"]
-    lines += run_lines("a", START_RUN_PERIODS, period, first=True)
-    lines += run_lines("b", START_RUN_PERIODS, period)
-    lines += ["set searching = 1",
+    lines += run_lines("b", period, first=True)
+    lines += [f"let error_b = ln($delay_b/{period:.9e})",
+              f"let next = floor($code_b + {start[1]}*error_b + 0.5)",
+              "set searching = 1",
+              f"if abs(error_b) le {PERIOD_TOLERANCE}",
+              "  set searching = 0",
+              "end",
               "while $searching eq 1",
-              f"  let gain_a = {period:.9e}/$delay_a - 1",
-              f"  let gain_b = {period:.9e}/$delay_b - 1",
-              "  if gain_a eq gain_b",
-              '    echo "search failed: codes $code_a and $code_b give the same delay"',
-              "    quit 1",
-              "  end",
-              "  let next = floor($code_b - gain_b*($code_b - $code_a)/(gain_b - gain_a) + 0.5)",
               "  if next lt 0",
               "    let next = 0",
               "  end",
               f"  if next gt {CODE_MAX}",
               f"    let next = {CODE_MAX}",
               "  end",
-              "  if abs(next - $code_b) le 1",
+              "  if next eq $code_b",
+              "    break",
+              "  end",
+              f"  if $runs ge {MAX_RUNS}",
+              f'    echo "search failed: no convergence in {MAX_RUNS} runs"',
+              "    quit 1",
+              "  end",
+              "  set code_a = $code_b",
+              # a vector belongs to the plot of its run, so the last error is kept as a variable
+              '  set error_a = "$&error_b"',
+              '  set code_b = "$&next"']
+    lines += ["  " + line for line in run_lines("b", period)]
+    lines += [f"  let error_b = ln($delay_b/{period:.9e})",
+              f"  if abs(error_b) le {PERIOD_TOLERANCE}",
               "    set searching = 0",
-              '    set code_final = "$&next"',
               "  else",
-              "    if next eq $code_a",
-              "      set searching = 0",
-              "      set code_final = $code_a",
-              "    else",
-              f"      if $runs ge {MAX_RUNS}",
-              f'        echo "search failed: no convergence in {MAX_RUNS} runs"',
-              "        quit 1",
-              "      end",
-              "      set code_a = $code_b",
-              "      set delay_a = $delay_b",
-              '      set code_b = "$&next"']
-    lines += ["      " + line for line in run_lines("b", SEARCH_RUN_PERIODS, period)]
-    lines += ["    end",
+              "    if error_b eq $error_a",
+              '      echo "search failed: codes $code_a and $code_b give the same delay"',
+              "      quit 1",
+              "    end",
+              "    let next = floor($code_b - error_b*($code_b - $code_a)/(error_b - $error_a) + 0.5)",
               "  end",
               "end",
-              'echo "search frozen code = $code_final runs = $runs"']
-    lines += ["alterparam code = $code_final",
-              "reset",
-              transient_line(FROZEN_RUN_PERIODS, period),
-              f"write {raw_path} {saved}",
+              'echo "search frozen code = $code_b runs = $runs"']
+    lines += [f"write {raw_path} {saved}",
               "quit 0",
               ".endc",
               ".end",
               ""]
     return "\n".join(lines)
+
 
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|failed|timestep too small|aborted", re.I)
@@ -283,7 +292,11 @@ def run():
     deck = work / DECK_NAME
     raw_path = work / RAW_NAME
     raw_path.unlink(missing_ok=True)
-    deck.write_text(build_deck(header.resolve(), netlist.resolve(), fref, raw_path.resolve()))
+    process_name = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process_name not in START:
+        raise InlError(f"no start code for process {process_name}")
+    deck.write_text(build_deck(header.resolve(), netlist.resolve(), fref, raw_path.resolve(),
+                               START[process_name]))
     print(f"inl: running ngspice on {deck}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines = []

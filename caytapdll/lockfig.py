@@ -142,6 +142,13 @@ def figures(waves, vdd, fref):
     print(f"lockfig: release at {release * 1e9:.2f} ns, lock at {lock * 1e9:.2f} ns, "
           f"supply steps at {first_step * 1e9:.2f} and {second_step * 1e9:.2f} ns", flush=True)
 
+    # a lock too late for the hold window gives its lock figure alone, so the delay rows fail
+    # as unmeasured rather than on figures of an unlocked line
+    if lock > first_step - (WINDOW_EDGES + 1) * period:
+        print(f"lockfig: locked at {lock * 1e9:.2f} ns, too late for the hold window before "
+              f"{first_step * 1e9:.2f} ns; delay figures not measured", flush=True)
+        return results
+
     # take the delay windows
     found = line_edges(waves)
     windows = {}
@@ -206,9 +213,10 @@ def main():
         print("lockfig: locked never rises after reset, so no lock figures")
         return 0
     print(f"lock_cycles = {results['lock_cycles']}")
-    print(f"delay_periods = {results['delay_periods']:.5f}")
-    print(f"phase_error_ps = {results['phase_error_ps']:.2f}")
-    print(f"supply_shift_tap = {results['supply_shift_tap']:.5f}")
+    if "delay_periods" in results:
+        print(f"delay_periods = {results['delay_periods']:.5f}")
+        print(f"phase_error_ps = {results['phase_error_ps']:.2f}")
+        print(f"supply_shift_tap = {results['supply_shift_tap']:.5f}")
     return 0
 
 

@@ -42,6 +42,17 @@ xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends line_buffer
 
+* sense buffer for the phase detector: two more inverters square up the edges, because the
+* strongARM decides on the sign of inp - inn and a slow rising half shifts that by 200 ps
+.subckt line_sense in out vdd vss nbias pbias
+xf in mid vdd vss nbias pbias line_buffer
+xp1 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 midb mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* last inverter: drives one phase detector input
+xp2 out midb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends line_sense
+
 * gate-only dummy of a buffer input, so every stage node carries one load
 .subckt line_dummy in vdd vss
 xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -62,8 +73,8 @@ xcb outb vdd vss line_dummy
 .subckt line_taps_sense outa outb tapa tapb sensea senseb vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa sensea vdd vss nbias pbias line_buffer
-xsb outb senseb vdd vss nbias pbias line_buffer
+xsa outa sensea vdd vss nbias pbias line_sense
+xsb outb senseb vdd vss nbias pbias line_sense
 xca outa vdd vss line_dummy
 xcb outb vdd vss line_dummy
 .ends line_taps_sense
@@ -72,16 +83,16 @@ xcb outb vdd vss line_dummy
 .subckt line_taps_clock outa outb tapa tapb sensea senseb clk vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa sensea vdd vss nbias pbias line_buffer
-xsb outb senseb vdd vss nbias pbias line_buffer
+xsa outa sensea vdd vss nbias pbias line_sense
+xsb outb senseb vdd vss nbias pbias line_sense
 xca outa clk vdd vss nbias pbias line_clkbuf
 xcb outb vdd vss line_dummy
 .ends line_taps_clock
 
 * gate load of a phase detector input, on the unused sense output of stage 0
 .subckt line_pd_dummy in vdd vss
-* the phase detector's gate area on each input: three nfet widths and four precharge pfets
-xn vss in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the phase detector's gate area on each input: six nfet widths and four precharge pfets
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends line_pd_dummy
 

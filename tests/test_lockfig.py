@@ -134,9 +134,10 @@ def test_missing_step_fails(tmp_path):
         measure(tmp_path, steps=())
 
 
-def test_late_lock_fails(tmp_path):
-    with pytest.raises(lockfig.LockFigureError, match="before"):
-        measure(tmp_path, lock_at=86 * PERIOD)
+def test_late_lock_gives_lock_cycles_alone(tmp_path):
+    results = measure(tmp_path, lock_at=86 * PERIOD)
+    assert results["lock_cycles"] == 83
+    assert "delay_periods" not in results and "phase_error_ps" not in results
 
 
 def test_short_record_fails(tmp_path):
