@@ -4,7 +4,6 @@ IDAC transfer and step response
 .param code=480
 .param code_next=512
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dll_bias.spice
 .include ../spice/dll_idac.spice
@@ -53,16 +52,18 @@ xshare_res vdd share_top 0 sky130_fd_pr__res_high_po w=0.35 l=27
 xshare_sw load share_gate share_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 rshare_gate share_drive share_gate 10k
-bshare_gate share_drive 0 v=v(sweep) > 26.5 ? 0 : {vdd}
+bshare_gate share_drive 0 v=v(sweep) > 27.5 ? 0 : {vdd}
 
 * Code from .param code, or from this table while vsweep steps through it.
-* The last entry repeats code 1023 for the headroom check.
+* The table ends with both codes of the step and with code 1023 again for
+* the headroom check.
 vsweep sweep 0 -1
 bcode code 0 v=v(sweep) < -0.5 ? {code} : pwl(v(sweep),
 + 0,0, 1,1, 2,2, 3,3, 4,4, 5,7, 6,8,
-+ 7,15, 8,16, 9,31, 10,32, 11,255, 12,256, 13,480,
-+ 14,511, 15,512, 16,767, 17,768, 18,1007, 19,1008, 20,1015,
-+ 21,1016, 22,1017, 23,1018, 24,1019, 25,1020, 26,1023, 27,1023)
++ 7,15, 8,16, 9,31, 10,32, 11,255, 12,256, 13,511,
++ 14,512, 15,767, 16,768, 17,1007, 18,1008, 19,1015, 20,1016,
++ 21,1017, 22,1018, 23,1019, 24,1020, 25,1023, 26,{code}, 27,{code_next},
++ 28,1023)
 
 * code_next takes over at the select edge
 vcodenext codenext 0 {code_next}
@@ -277,10 +278,10 @@ xdb3 db3 0 0 vdd vdd bin3 sky130_fd_sc_hd__buf_1
 set num_threads=1
 
 * Sweep the code table
-dc vsweep 0 27 1
+dc vsweep 0 28 1
 let current = i(vsense)
 let node = v(load)
-if length(current) <> 28
+if length(current) <> 29
   echo "error: the code sweep did not complete"
   quit 1
 end
@@ -290,9 +291,9 @@ let i_code0 = current[0]
 let i_code1 = current[1]
 let i_code15 = current[7]
 let i_code16 = current[8]
-let i_code511 = current[14]
-let i_code512 = current[15]
-let i_code1023 = current[26]
+let i_code511 = current[13]
+let i_code512 = current[14]
+let i_code1023 = current[25]
 let lsb = (i_code1023 - i_code0)/1023
 if lsb <= 0
   echo "error: the output current does not rise with code"
@@ -312,27 +313,32 @@ let step[4] = current[6] - current[5]
 let step[5] = current[8] - current[7]
 let step[6] = current[10] - current[9]
 let step[7] = current[12] - current[11]
-let step[8] = current[15] - current[14]
-let step[9] = current[17] - current[16]
-let step[10] = current[19] - current[18]
-let step[11] = current[21] - current[20]
-let step[12] = current[22] - current[21]
-let step[13] = current[23] - current[22]
-let step[14] = current[24] - current[23]
-let step[15] = current[25] - current[24]
+let step[8] = current[14] - current[13]
+let step[9] = current[16] - current[15]
+let step[10] = current[18] - current[17]
+let step[11] = current[20] - current[19]
+let step[12] = current[21] - current[20]
+let step[13] = current[22] - current[21]
+let step[14] = current[23] - current[22]
+let step[15] = current[24] - current[23]
 let step_lsb = step/lsb
 let step_error_lsb = vecmax(abs(step_lsb - 1))
 let min_step_lsb = vecmin(step_lsb)
 
 * Check headroom with the load node lifted
-let compliance_lsb = (current[26] - current[27])/lsb
-let ictl_1023_v = node[26]
-let ictl_share_v = node[27]
+let compliance_lsb = (current[25] - current[28])/lsb
+let ictl_1023_v = node[25]
+let ictl_share_v = node[28]
 
-* Set a band of 0.5 LSB around the final node voltage of the 32-LSB step
-let node_from = node[13]
-let node_to = node[15]
-let band = abs(node_to - node_from)/64
+* Set a band of 0.5 LSB around the final node voltage of the step
+let node_from = node[26]
+let node_to = node[27]
+let code_step = abs(v(code)[27] - v(code)[26])
+if code_step < 0.5
+  echo "error: code and code_next must differ"
+  quit 1
+end
+let band = abs(node_to - node_from)/(2*code_step)
 set final = "$&node_to"
 set band = "$&band"
 
@@ -343,9 +349,9 @@ print compliance_lsb ictl_1023_v ictl_share_v
 * Step the code at 20 ns and time the entry into the band
 tran 1n 300n
 let error = abs(v(load) - $final)
-let tlast = -1
-meas tran tlast when error=$band cross=last
-if tlast < 20e-9
+let band_entry_s = -1
+meas tran band_entry_s when error=$band cross=last
+if band_entry_s < 20e-9
   echo "error: the load node never left the 0.5 LSB band after the step"
   quit 1
 end
@@ -353,7 +359,7 @@ if error[length(error)-1] > $band
   echo "error: the load node is still outside the 0.5 LSB band at 300 ns"
   quit 1
 end
-let settle_ns = (tlast - 20e-9)*1e9
+let settle_ns = (band_entry_s - 20e-9)*1e9
 print settle_ns
 .endc
 

@@ -1,6 +1,6 @@
 pd: phase detector offset in time
 .include ../spice/dll_pd.spice
-.param vdd=1.8 period=20n vernier=5p start=-60p edge=0.6n
+.param vdd=1.8 period=20n vernier=10p start=-100p edge=0.6n
 
 * supply through its source impedance
 vsup vsup 0 {vdd}
@@ -27,14 +27,15 @@ xload late 0 0 vdd vdd lateq sky130_fd_sc_hd__buf_1
 * a 5 ps step: coarser steps stop on the pulse breakpoints of the vernier
 .control
 save v(clk) v(inp) v(inn) v(late)
-tran 5p 520n
+tran 5p 660n
 meas tran tclk0 when v(clk)=0.9 rise=1
 meas tran tdat0 when v(inp)=v(inn) rise=1
 meas tran tflip when v(late)=0.9 rise=1 td=15n
 
-* convert the flipping cycle into the skew between data and clock there
+* convert the flipping cycle into the skew between data and clock there; period and vernier
+* repeat the .param values, which the control section cannot read
 let period = 20e-9
-let vernier = 5e-12
+let vernier = 10e-12
 let cycle = floor((tflip - tclk0) / period)
 let skew0 = tdat0 - tclk0
 let pd_offset_ps = (skew0 + (cycle - 0.5) * vernier) * 1e12

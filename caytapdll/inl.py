@@ -18,7 +18,7 @@ CODE_MAX = 1023
 # Start code and codes per neper of delay error for each process at 32 MHz: tt from a nominal
 # run, ss and ff estimated from the line's delay against current. The first run usually lands
 # within the tolerance, and a second one almost always does.
-START = {"tt": (497, 1230), "ss": (300, 820), "ff": (700, 1700)}
+START = {"tt": (384, 980), "ss": (220, 660), "ff": (540, 1360)}
 MAX_RUNS = 5
 MEASURED_EDGES = 4
 

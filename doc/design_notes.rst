@@ -39,3 +39,42 @@ Phase detector bench stopped on the vernier breakpoints
 With a 20 ps step the phase detector bench stopped with 'timestep too small'
 where the data pulse, 5 ps longer in period than the clock, ended an edge. A
 5 ps step runs through.
+
+Lock point 200 ps late from the phase detector's inputs
+-------------------------------------------------------
+
+The first whole-loop run at tt and 32 MHz locked in 74 cycles, but 203 ps
+long. The detector compared tap 16's two halves, each through a sense buffer
+whose first inverter is starved. A buffer whose input falls fires about
+200 ps before one whose input rises, so at the clock edge the complement had
+already fallen and the detector read "early" until the line was 200 ps too
+long. Two inverters now square up each sense output, and the strongARM
+compares tap 16's true half, which rises like the clock's, against a
+mid-rail reference from kit poly. The complement sense output is a load
+only. The same run then gave 96 ps. The detector bench still reads a 125 ps
+aperture offset with kit-cell drivers, against a budget of 20 ps.
+
+Run time of the lock bench under XSPICE
+---------------------------------------
+
+ngspice cuts trtol to 1 when XSPICE devices are present, and the lock bench
+took 50 CPU minutes at tt and 32 MHz. With `xtrtol=7` the Icarus bridge
+stopped on a time reversal after 197 ns, because a rejected step had already
+advanced the logic. `xtrtol=3` ran the whole record and took 16 minutes.
+
+A lock later than the hold window
+---------------------------------
+
+One run locked at cycle 80, after the start of the window in which the hold
+delay is taken, and the figure script stopped with an error. It now prints
+`lock_cycles` alone in that case, so the lock row fails on its figure and the
+delay rows fail as unmeasured.
+
+INL search too long for thirty samples
+--------------------------------------
+
+The first INL command searched from codes 300 and 700 and ran up to seven
+transients, 38 periods and 12 to 19 CPU minutes a sample. Each run now
+measures four edges after settling, and the search stops on the first run
+whose delay is within 1.5 % of a period, starting from a code for the process
+corner. One sample then takes 100 to 180 s at tt.

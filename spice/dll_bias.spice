@@ -9,11 +9,12 @@
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20
 + ad=11.6 as=11.6 pd=91.6 ps=91.6
 
-* Set the LSB here. Four of the twenty reference fingers give 2 uA into the
-* 100 replica source fingers, so 20 nA a finger. Scale nf and w of this
-* device to rescale every IDAC cell together.
-xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Set the LSB here. Five of the twenty reference fingers give 2.5 uA into the
+* 100 replica source fingers, so 25 nA a finger: full scale 28 uA reaches one
+* period at 40 MHz on the fast hot corner. Scale nf and w of this device to
+* rescale every IDAC cell together.
+xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5
++ ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * cascode gate sink, two reference fingers for 1 uA
 xncas vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2
@@ -23,7 +24,7 @@ xncas vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2
 xpsrc xref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=6 nf=100
 + ad=43.5 as=43.5 pd=358 ps=358
 
-* Close the diode through a replica cascode at the cells' density (80 nA a
+* Close the diode through a replica cascode at the cells' density (100 nA a
 * 1.2/1.5 finger), so xref sits where every cell's source drain sits.
 xpcas vbp vbpc xref vdd sky130_fd_pr__pfet_01v8 w=30 l=1.5 nf=25
 + ad=8.7 as=8.7 pd=74.5 ps=74.5
