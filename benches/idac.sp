@@ -3,12 +3,13 @@ IDAC transfer and step response
 .param vdd=1.8
 .param code=480
 .param code_next=512
+.param lsb_design=25n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dll_bias.spice
 .include ../spice/dll_idac.spice
 
-* Tight tolerances because a step of one LSB is 1e-3 of full scale.
+* Tighten the tolerances, because one LSB is 1e-3 of full scale.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 * supply
@@ -64,6 +65,10 @@ bcode code 0 v=v(sweep) < -0.5 ? {code} : pwl(v(sweep),
 + 14,512, 15,767, 16,768, 17,1007, 18,1008, 19,1015, 20,1016,
 + 21,1017, 22,1018, 23,1019, 24,1020, 25,1023, 26,{code}, 27,{code_next},
 + 28,1023)
+
+* Carry the design LSB into the control section. It must follow the xnsink
+* share of the reference in dll_bias (5 of 20 fingers, 25 nA).
+vlsb lsb_design 0 {lsb_design}
 
 * code_next takes over at the select edge
 vcodenext codenext 0 {code_next}
@@ -301,7 +306,7 @@ if lsb <= 0
 end
 let lsb_na = lsb*1e9
 let range_ratio = i_code1023/i_code0
-let fullscale_error_pct = 100*(i_code1023/22.46e-6 - 1)
+let fullscale_error_pct = 100*(i_code1023/(1123*v(lsb_design)[0]) - 1)
 
 * Compare every unit step of the table with the mean LSB
 let step = vector(16)

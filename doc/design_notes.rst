@@ -78,3 +78,22 @@ transients, 38 periods and 12 to 19 CPU minutes a sample. Each run now
 measures four edges after settling, and the search stops on the first run
 whose delay is within 1.5 % of a period, starting from a code for the process
 corner. One sample then takes 100 to 180 s at tt.
+
+Search misjudged by a slow bias
+-------------------------------
+
+With the LSB at 25 nA the loop at tt and 32 MHz ended its search 44 LSB long
+and locked only at cycle 80, the limit. The line delay went on settling for
+about 20 cycles after each code change. The bias lines carry about 3 pF of
+source gates on `nbias` and 4 pF on `pbias`, against about 140 uS of diode
+transconductance each, so the two poles add up to about 45 ns where the plan
+allows 8 ns, and the W = 4 trials are judged before the bias has moved. This
+is not fixed yet. The fix is less gate area on the bias lines (shorter
+sources, with the mismatch that costs) or more diode current.
+
+Static phase error at the slow cold corner
+------------------------------------------
+
+At ss, 1.62 V and -20 C the loop locks 316 ps (24 MHz) and 346 ps (40 MHz)
+long. The strongARM's reference side is weak there, so tap 16 still wins the
+race when it arrives that much after the clock. This is not fixed yet.

@@ -89,54 +89,60 @@ current density.
      - 1
      - 6
 
-With the nominal LSB of 20 nA the base cell gives 2.0 uA and code 1023 gives
-22.5 uA, a range of 11.2.
+With the design LSB of 25 nA the base cell gives 2.5 uA and code 1023 gives
+28.1 uA, a range of 11.2.
 
-Two minimum pfets steer the cascode drain to ``ictl`` or to ``vss``. Each cell
-has its own driver of three inverters. The switch gates are driven make before
-break: both gates fall through strong nfets and rise through long pfets (0.5
-um on the dump gate, 2 um on the output gate), so a switch always turns on
-before the other turns off. In transient runs at all three corners the
-cascode drain never rose above its settled levels during a change, and the
-source drain moved by less than 1 mV.
+Two minimum pfets steer the cascode drain to ``ictl`` or to ``vss``. The base
+cell's pair carries 2.5 uA through the same minimum size.
+Each cell has its own driver of three inverters. The switch gates are driven
+make before break: both gates fall through strong nfets and rise through long
+pfets (0.5 um on the dump gate, 2 um on the output gate), so a switch always
+turns on before the other turns off. In transient runs at all three corners
+the cascode drain never rose above its settled levels during a change, and the
+source drain moved by 1 mV at most.
 
 Bias
 ----
 
 The bench current flows into a diode of 20 nfet fingers (2/4 um). The sink
-``xnsink`` takes four of these fingers, so 2 uA, through a replica of the base
-cell: 100 source fingers, diode-connected through a cascode at the cells'
+``xnsink`` takes five of these fingers, so 2.5 uA, through a replica of the
+base cell: 100 source fingers, diode-connected through a cascode at the cells'
 density. The replica's source drain therefore sits where every cell's source
-drain sits. The LSB is 10 uA x 4/20 / 100 = 20 nA, and ``xnsink`` alone sets
+drain sits. The LSB is 10 uA x 5/20 / 100 = 25 nA, and ``xnsink`` alone sets
 it. To rescale every cell together, you change the ``nf`` and ``w`` of
-``xnsink``.
+``xnsink`` (and ``lsb_design`` in the bench).
 
 The cascode gate ``vbpc`` comes from a pfet diode of 1.2/3 um at 1 uA from a
 second sink of two fingers. Its gate voltage exceeds a cell cascode's by the
-headroom left across the sources, 0.18 to 0.25 V over the corners.
+headroom left across the sources, 0.19 to 0.24 V over the corners.
 
-The bias draws 3 uA besides the reference. It has no loop. Each pfet branch is
-a diode fed by an nfet sink that mirrors the reference, so it has exactly one
-operating point. From a supply ramp of 1 us at typical, the output current
-came within 0.1 % of the operating point value after about 20 us, because the
-2 uA sink slews ``vbp`` across the 1,223 source fingers of gate capacitance.
-A bench that starts from a supply ramp must allow for this.
+The bias draws 3.5 uA besides the reference. It has no loop. Each pfet branch
+is a diode fed by an nfet sink that mirrors the reference, so it has exactly
+one operating point. From a supply ramp of 1 us at typical (with a 20 nA LSB),
+the output current came within 0.2 % of its operating point after 20 us,
+because the sink slews ``vbp`` across the gate capacitance of 1,223 source
+fingers. A bench that starts from a supply ramp must allow for this.
 
 Headroom
 --------
 
 The ``ictl`` node can reach 1.15 V at 1.62 V supply. At ss, -20 C and 1.62 V
-with code 1023 the load node was at 1.146 V. The sources then had 0.20 V
-across them and the unary cascodes 0.26 V. The bench also lifts the node with
-a stand-in for the line's supply-tracking share (a kit poly resistor from
-``vdd``) and reports how far the code 1023 current moves. At ss it moved by
-0.07 LSB with the node at 1.28 V.
+with code 1023 the load node was at 1.21 V. The sources then had 0.19 V across
+them and the cascodes 0.20 V. The bench also lifts the node with a stand-in
+for the line's supply-tracking share (a kit poly resistor from ``vdd``) and
+reports how far the code 1023 current moves. At ss it moved by 0.12 LSB with
+the node at 1.31 V, where the cascodes are down to 0.1 V.
 
 Results
 -------
 
-These are schematic figures from ``benches/idac.sp`` at each corner. The load
-is four nfet units of 0.6/3.5 um, diode-connected, with 1.2 pF.
+These are schematic figures from ``benches/idac.sp``, run at each corner of
+the sign-off configuration by ``signoff sim``. The load is four nfet units of
+0.6/3.5 um, diode-connected, with 1.2 pF.
+
+The runs of this table had the base cell's switches at 2 um. The design as it
+stands keeps them at minimum size, and the table was not run again after that
+change.
 
 .. list-table::
    :header-rows: 1
@@ -147,79 +153,79 @@ is four nfet units of 0.6/3.5 um, diode-connected, with 1.2 pF.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``i_code0`` (uA)
-     - 2.019
-     - 1.962
-     - 2.065
+     - 2.521
+     - 2.455
+     - 2.576
    * - ``i_code1`` (uA)
-     - 2.039
-     - 1.981
-     - 2.086
+     - 2.547
+     - 2.479
+     - 2.602
    * - ``i_code15`` (uA)
-     - 2.321
-     - 2.255
-     - 2.376
+     - 2.900
+     - 2.821
+     - 2.964
    * - ``i_code16`` (uA)
-     - 2.342
-     - 2.276
-     - 2.396
+     - 2.925
+     - 2.848
+     - 2.988
    * - ``i_code511`` (uA)
-     - 12.334
-     - 11.974
-     - 12.629
+     - 15.405
+     - 14.982
+     - 15.751
    * - ``i_code512`` (uA)
-     - 12.354
-     - 11.995
-     - 12.648
+     - 15.430
+     - 15.009
+     - 15.775
    * - ``i_code1023`` (uA)
-     - 22.669
-     - 22.006
-     - 23.212
+     - 28.313
+     - 27.535
+     - 28.950
    * - ``lsb_na``
-     - 20.19
-     - 19.59
-     - 20.67
+     - 25.21
+     - 24.52
+     - 25.78
    * - ``range_ratio``
      - 11.23
      - 11.21
      - 11.24
    * - ``fullscale_error_pct``
-     - 0.93
-     - -2.02
-     - 3.35
+     - 0.85
+     - -1.92
+     - 3.12
    * - ``step_error_lsb``
      - 0.001
-     - 0.082
-     - 0.062
+     - 0.081
+     - 0.060
    * - ``min_step_lsb``
-     - 0.9996
+     - 0.999
      - 0.975
-     - 0.938
+     - 0.940
    * - ``compliance_lsb``
-     - 0.030
-     - 0.066
-     - 0.025
+     - 0.039
+     - 0.120
+     - 0.033
    * - ``ictl_1023_v``
-     - 1.133
-     - 1.146
-     - 1.121
+     - 1.207
+     - 1.213
+     - 1.203
    * - ``settle_ns``
-     - 109
-     - 101
-     - 117
+     - 100
+     - 95
+     - 108
 
-The full-scale error is taken against 2.0 uA + 1023 x 20 nA = 22.46 uA. The
-step error is the worst of 16 unit steps at the binary and unary carries,
-against the mean LSB. A copy of the bench that swept all 1024 codes was run
-by hand at each corner, and the transfer was monotonic at all three. Its worst
-step was 0.94 LSB (ff, 15 to 16), and its worst integral error was 0.08 LSB.
+The full-scale error is taken against 1123 design LSBs (28.08 uA). The step
+error is the worst of 16 unit steps at the binary and unary carries, against
+the mean LSB. A copy of the bench that swept all 1024 codes was run by hand at
+each corner, and the transfer was monotonic at all three. The smallest step
+was 0.94 LSB (ff, code 15 to 16) and the largest integral error 0.08 LSB (ss).
 
 The settling target for a 32 LSB step is 0.5 LSB within 50 ns. It is not met
 with this load, and the load itself sets the limit. The load node has a time
-constant of C/gm, about 22 ns at typical for 1.2 pF on four 0.6/3.5 diodes at
-12 uA. An ideal current step into the load alone needs 91 ns to reach 0.5 LSB.
-The IDAC adds about 20 ns through the cascode drains of the conducting cells.
-A 50 ns settling needs about 2.5 times the diode transconductance, or less
-gate load, in the line.
+constant of C/gm, about 20 ns at typical for 1.2 pF on four 0.6/3.5 diodes at
+15 uA. An ideal current step into the load alone needs 84 ns to reach
+0.5 LSB. The IDAC adds about 16 ns through the cascode drains of the
+conducting cells. A settling of 50 ns needs about twice the diode
+transconductance, or half the gate load, in the line.
 
 Running the bench
 -----------------
@@ -228,13 +234,20 @@ You run the bench from ``benches``::
 
     cd benches && ngspice -b idac.sp
 
-It prints every figure as ``name = value``. A sweep that stops early, a
+Your ``.spiceinit`` must hold ``set ngbehavior=hsa``, as the sign-off command
+sets for this kit. Without it ngspice picks the model bin of a multi-finger
+device by its total width, and the 1, 2 and 4 LSB cells come out 1.5 to 2.4
+times too strong.
+
+The bench prints every figure as ``name = value``. A sweep that stops early, a
 current that does not rise with code, and a step that never leaves or never
 re-enters its band each print a line starting with ``error:`` and end the run
-with exit code 1. For the other corners you change the ``.lib`` section,
-``.temp`` and ``.param vdd`` in a copy. One run takes 28 s of CPU time at tt,
-30 s at ss and 39 s at ff on one thread, 10 s of which is reading the kit
-models. The sign-off command replaces the model line with its own.
+with exit code 1. For the other corners you change the ``.lib`` section and
+``.param vdd`` in a copy and add a ``.temp`` line. The sign-off command
+replaces the model line with its own and sets the temperature, so the bench
+must not set one. One run takes 30 to 50 s of CPU time at tt on one thread,
+10 s of which is reading the kit models, and up to 2 minutes at ss, where
+more of the code table needs gmin stepping.
 
 The step is set by ``.param code`` and ``.param code_next`` (480 and 512). The
 select edge at 20 ns switches the inputs from one code to the other through

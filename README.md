@@ -22,7 +22,35 @@ phase accumulator selects. Tap INL is the main figure.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no block is drawn yet), simulated in ngspice
+with the kit's models by `signoff run signoff/dll.toml`, the run that CI makes;
+the rows were run at the corners that they name (tt at 1.8 V and 27 C,
+ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C). The INL figure is
+from the tt samples of that run; its ss_cold and ff_hot samples and the
+supply run had not finished when this table was written. A row that is not
+met is listed, with its reason, in `signoff/pending`.
+
+| Row of the specification | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 80 cycles | tt | met |
+| Lock from reset (`lock`) | at most 80 cycles | 77 cycles | ss_cold, 24 and 40 MHz | met |
+| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.9989 to 1.0138 periods | ff_hot 24 MHz, ss_cold 40 MHz | met |
+| Static phase error (`phase_error`) | at most 150 ps | 346 ps | ss_cold, 40 MHz | not met |
+| Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.176 tap | tt, 40 MHz | met |
+| Tap INL at 32 MHz, mean + 3 sigma of 30 samples (`inl`) | at most 0.15 tap | about 0.29 tap | tt | not met |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | no figure: not locked by cycle 84 (see below) | tt | not met |
+| Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
+| Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
+| Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
+| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.238 ns, 0.234 ns, 0 | slow and fast Liberty, 5 % derate | met |
+
+The supply figure comes from a `signoff sim` run of the supply bench with
+the IDAC's LSB at 20 nA, before it was raised to 25 nA; the mean current over
+cycles 84 to 88 was 168 uA there, with the loop still searching.
+
+The project adds one row of its own: the routed sampler clock must arrive within
+0.5 ns of the clock port. The flow gives 0.5095 ns at the slow corner, so it is
+not met yet.
 
 ## Commands
 
