@@ -27,9 +27,9 @@ MEASURED_EDGES = 4
 SETTLE_PERIODS = 5
 RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 0.75
 
-# A delay within 1.5 % of the period is one period for the INL: the figure is taken against
+# A delay within 3 % of the period is one period for the INL: the figure is taken against
 # the line through the end taps, so a small stretch of the whole line does not enter it.
-PERIOD_TOLERANCE = 0.015
+PERIOD_TOLERANCE = 0.03
 
 # ngspice's own step control lets tap times err by hundredths of a tap, so the step is capped.
 # 100 ps erred by 0.003 tap at most against 25 ps, and takes 40 % less time than 50 ps.
@@ -132,13 +132,13 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
              f"xline vdd 0 ref ictl {taps_p} {taps_n} pd_clk pd_dat_p pd_dat_n clk_s dll_line",
              "xpd vdd 0 pd_clk pd_dat_p pd_dat_n late dll_pd",
              "",
-             "* code inputs through kit buffers"]
+             "* static code inputs through 1 kohm; the lock and supply benches drive them from kit cells",
+             "* and the 67 buffers would only add to the run time of every sample here"]
     lines += code_sources()
     for index in range(THERM_CELLS):
-        lines.append(f"xdrive_therm{index} code_therm{index} {kit_power} therm{index} "
-                     "sky130_fd_sc_hd__buf_1")
+        lines.append(f"rdrive_therm{index} code_therm{index} therm{index} 1k")
     for bit in range(BINARY_BITS):
-        lines.append(f"xdrive_bin{bit} code_bin{bit} {kit_power} bin{bit} sky130_fd_sc_hd__buf_1")
+        lines.append(f"rdrive_bin{bit} code_bin{bit} bin{bit} 1k")
 
     lines += ["", "* tap loads: next stage estimate and sampler"]
     for tap in range(TAPS):

@@ -115,8 +115,8 @@ def test_deck_connects_the_blocks(tmp_path):
     assert instance["xline"][:4] == ["vdd", "0", "ref", "ictl"] and len(instance["xline"]) == 43
     assert instance["xline"][4] == "tap_p0" and instance["xline"][21] == "tap_n0"
     assert instance["xpd"] == ["vdd", "0", "pd_clk", "pd_dat_p", "pd_dat_n", "late", "dll_pd"]
-    assert instance["xdrive_therm62"] == ["code_therm62", "0", "0", "vdd", "vdd", "therm62",
-                                          "sky130_fd_sc_hd__buf_1"]
+    assert "rdrive_therm62 code_therm62 therm62 1k" in lines
+    assert "rdrive_bin0 code_bin0 bin0 1k" in lines
     assert instance["xsampler16"][:2] == ["clk_s", "tap_p16"]
     assert "rref ref_source ref 50" in lines and "rsup vsup vdd 2" in lines
     assert f".param tref={PERIOD:.9e}" in lines
