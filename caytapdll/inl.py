@@ -140,12 +140,12 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
     for bit in range(BINARY_BITS):
         lines.append(f"rdrive_bin{bit} code_bin{bit} bin{bit} 1k")
 
-    lines += ["", "* tap loads: next stage estimate and sampler"]
+    # a kit buffer's input stands for the sampler, as in the lock bench, at a sixth of the devices
+    lines += ["", "* tap loads: next stage estimate and sampler input"]
     for tap in range(TAPS):
         lines.append(f"cload_p{tap} tap_p{tap} 0 10f")
         lines.append(f"cload_n{tap} tap_n{tap} 0 10f")
-        lines.append(f"xsampler{tap} clk_s tap_p{tap} {kit_power} sample{tap} "
-                     "sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"xsampler{tap} tap_p{tap} {kit_power} sample{tap} sky130_fd_sc_hd__buf_1")
     lines += [f"xload_late late {kit_power} late_load sky130_fd_sc_hd__buf_1",
               f"xload_clock clk_s {kit_power} clock_load sky130_fd_sc_hd__clkbuf_4"]
 

@@ -117,7 +117,8 @@ def test_deck_connects_the_blocks(tmp_path):
     assert instance["xpd"] == ["vdd", "0", "pd_clk", "pd_dat_p", "pd_dat_n", "late", "dll_pd"]
     assert "rdrive_therm62 code_therm62 therm62 1k" in lines
     assert "rdrive_bin0 code_bin0 bin0 1k" in lines
-    assert instance["xsampler16"][:2] == ["clk_s", "tap_p16"]
+    assert instance["xsampler16"] == ["tap_p16", "0", "0", "vdd", "vdd", "sample16",
+                                      "sky130_fd_sc_hd__buf_1"]
     assert "rref ref_source ref 50" in lines and "rsup vsup vdd 2" in lines
     assert f".param tref={PERIOD:.9e}" in lines
     assert sum(line.startswith("cload_") for line in lines) == 34

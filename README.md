@@ -26,8 +26,11 @@ Figures are from the schematic (no block is drawn yet), simulated in ngspice
 with the kit's models by `signoff run signoff/dll.toml`, the run that CI makes;
 the rows were run at the corners that they name (tt at 1.8 V and 27 C,
 ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C). The INL figure is
-from the tt samples of that run; its ss_cold and ff_hot samples and the
-supply run had not finished when this table was written. A row that is not
+from the tt samples of that run, made with an INL command that has since
+changed (a 1.5 % search tolerance in place of 3 %, kit flip-flops in place of
+kit buffers as sampler loads, kit buffers in place of 1 kohm on the code
+inputs); its ss_cold and ff_hot samples had not finished when this table was
+written. A row that is not
 met is listed, with its reason, in `signoff/pending`.
 
 | Row of the specification | Limit | Worst figure | Where | Status |
