@@ -97,3 +97,17 @@ Static phase error at the slow cold corner
 At ss, 1.62 V and -20 C the loop locks 316 ps (24 MHz) and 346 ps (40 MHz)
 long. The strongARM's reference side is weak there, so tap 16 still wins the
 race when it arrives that much after the clock. This is not fixed yet.
+
+Sign-off run longer than CI allows
+----------------------------------
+
+The first whole sign-off run in a clean clone took 41 to 51 minutes for each
+lock run, with other simulations sharing the machine, and 170 to 420 s for
+each INL sample, and it would not have finished within the two hours that CI
+allows. The supply run starts only after the ninety INL samples are handed
+out, so the INL samples set most of the length. The INL command now accepts a
+delay within 3 % of a period, loads its taps with kit buffer inputs as the
+lock bench does, and drives the forced code through 1 kohm in place of 67 kit
+buffers. A nominal sample at tt went from 158 s to 100 s with the same INL
+(0.036 tap). A coarser step of 150 ps was tried and dropped, because it read
+0.008 tap on a perfect stand-in line.
