@@ -111,3 +111,7 @@ lock bench does, and drives the forced code through 1 kohm in place of 67 kit
 buffers. A nominal sample at tt went from 158 s to 100 s with the same INL
 (0.036 tap). A coarser step of 150 ps was tried and dropped, because it read
 0.008 tap on a perfect stand-in line.
+
+The supply bench, with the logic as 331 kit cells, ran for over 60 minutes at
+tt without finishing. It is limited to 30 minutes so that CI ends within its
+two hours, and its row stays open until the bench is made shorter.

@@ -41,15 +41,17 @@ met is listed, with its reason, in `signoff/pending`.
 | Static phase error (`phase_error`) | at most 150 ps | 346 ps | ss_cold, 40 MHz | not met |
 | Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.176 tap | tt, 40 MHz | met |
 | Tap INL at 32 MHz, mean + 3 sigma of 30 samples (`inl`) | at most 0.15 tap | about 0.29 tap | tt | not met |
-| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | no figure: not locked by cycle 84 (see below) | tt | not met |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | no figure (see below) | tt | not met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
 | Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.238 ns, 0.234 ns, 0 | slow and fast Liberty, 5 % derate | met |
 
-The supply figure comes from a `signoff sim` run of the supply bench with
-the IDAC's LSB at 20 nA, before it was raised to 25 nA; the mean current over
-cycles 84 to 88 was 168 uA there, with the loop still searching.
+The supply bench, with the logic as kit cells, takes over an hour of CPU at
+tt and is limited to 30 minutes so that CI fits in its two hours, so the row
+has no figure. An earlier `signoff sim` run of that bench, with the IDAC's
+LSB at 20 nA, had not locked by cycle 84; the mean current over cycles 84 to
+88 was 168 uA there, with the loop still searching.
 
 The project adds one row of its own: the routed sampler clock must arrive within
 0.5 ns of the clock port. The flow gives 0.5095 ns at the slow corner, so it is
