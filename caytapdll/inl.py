@@ -156,8 +156,9 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
               f"save {saved}",
               f"set code_b = {start[0]}",
               "set runs = 0"]
+    error = f"let error_b = ln($delay_b/{period:.9e})"
     lines += run_lines("b", period, first=True)
-    lines += [f"let error_b = ln($delay_b/{period:.9e})",
+    lines += [error,
               f"let next = floor($code_b + {start[1]}*error_b + 0.5)",
               "set searching = 1",
               f"if abs(error_b) le {PERIOD_TOLERANCE}",
@@ -182,7 +183,7 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
               '  set error_a = "$&error_b"',
               '  set code_b = "$&next"']
     lines += ["  " + line for line in run_lines("b", period)]
-    lines += [f"  let error_b = ln($delay_b/{period:.9e})",
+    lines += ["  " + error,
               f"  if abs(error_b) le {PERIOD_TOLERANCE}",
               "    set searching = 0",
               "  else",
