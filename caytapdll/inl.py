@@ -129,8 +129,8 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
              "* analog blocks",
              "xbias vdd 0 iref vbp vbpc dll_bias",
              f"xidac vdd 0 vbp vbpc {therm} {binary} ictl dll_idac",
-             f"xline vdd 0 ref ictl {taps_p} {taps_n} pd_clk pd_dat_p pd_dat_n clk_s dll_line",
-             "xpd vdd 0 pd_clk pd_dat_p pd_dat_n late dll_pd",
+             f"xline vdd 0 ref ictl {taps_p} {taps_n} s0 s16 clk_s dll_line",
+             "xpd vdd 0 s0 s16 late dll_pd",
              "",
              "* static code inputs through 1 kohm; the lock and supply benches drive them from kit cells",
              "* and the 67 buffers would only add to the run time of every sample here"]

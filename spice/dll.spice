@@ -29,14 +29,14 @@ xline vdd vss ref ictl
 + tap_p13 tap_p14 tap_p15 tap_p16
 + tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12
 + tap_n13 tap_n14 tap_n15 tap_n16
-+ pd_clk pd_dat_p pd_dat_n clk_s dll_line
-xpd vdd vss pd_clk pd_dat_p pd_dat_n late dll_pd
++ s0 s16 clk_s dll_line
+xpd vdd vss s0 s16 late dll_pd
 
 * routing between the blocks, estimated
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
 cwict ictl vss 30f
-cwclk pd_clk vss 5f
-cwdp pd_dat_p vss 5f
-cwdn pd_dat_n vss 5f
+* sense wires of equal length
+cws0 s0 vss 5f
+cws16 s16 vss 5f
 .ends dll

@@ -42,15 +42,13 @@ xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends line_buffer
 
-* sense buffer for the phase detector: two more inverters square up the edges, because the
-* strongARM decides on the sign of inp - inn and a slow rising half shifts that by 200 ps
+* sense buffer for the phase detector: the tap buffer's starved front end alone, so its output
+* is a slow ramp that the strongARM compares against the other sense ramp, never squared up
 .subckt line_sense in out vdd vss nbias pbias
-xf in mid vdd vss nbias pbias line_buffer
-xp1 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 midb mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* last inverter: drives one phase detector input
-xp2 out midb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 .ends line_sense
 
 * gate-only dummy of a buffer input, so every stage node carries one load
@@ -69,32 +67,25 @@ xca outa vdd vss line_dummy
 xcb outb vdd vss line_dummy
 .ends line_taps
 
-* stage 16 loads: real sense buffers for the phase detector's data
-.subckt line_taps_sense outa outb tapa tapb sensea senseb vdd vss nbias pbias
+* stage 16 loads: the sense buffer on the falling half, so the detector sees a rising ramp
+.subckt line_taps_sense outa outb tapa tapb sense vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa sensea vdd vss nbias pbias line_sense
-xsb outb senseb vdd vss nbias pbias line_sense
+xsa outa vdd vss line_dummy
+xsb outb sense vdd vss nbias pbias line_sense
 xca outa vdd vss line_dummy
 xcb outb vdd vss line_dummy
 .ends line_taps_sense
 
-* stage 0 loads: real sense buffers for the phase detector's clock, and the logic clock buffer on half a
-.subckt line_taps_clock outa outb tapa tapb sensea senseb clk vdd vss nbias pbias
+* stage 0 loads: the same sense buffer, and the logic clock buffer on the true half
+.subckt line_taps_clock outa outb tapa tapb sense clk vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa sensea vdd vss nbias pbias line_sense
-xsb outb senseb vdd vss nbias pbias line_sense
+xsa outa vdd vss line_dummy
+xsb outb sense vdd vss nbias pbias line_sense
 xca outa clk vdd vss nbias pbias line_clkbuf
 xcb outb vdd vss line_dummy
 .ends line_taps_clock
-
-* gate load of a phase detector input, on the unused sense output of stage 0
-.subckt line_pd_dummy in vdd vss
-* the phase detector's gate area on each input: six nfet widths and four precharge pfets
-xn vss in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-.ends line_pd_dummy
 
 * clock buffer for the logic: the tap buffer front end and two more inverters
 .subckt line_clkbuf in out vdd vss nbias pbias
@@ -109,7 +100,7 @@ xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 .subckt dll_line vdd vss ref ictl
 + tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
 + tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
-+ pd_clk pd_dat_p pd_dat_n clk_s
++ s0 s16 clk_s
 
 * bias mirror: ictl sinks into four source units, so each stage source carries a quarter of it
 xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
@@ -179,8 +170,7 @@ xldc lda vdd vss line_dummy
 xldd ldb vdd vss line_dummy
 
 * tap buffers with sense and clock dummies
-xt0 s0a s0b tap_p0 tap_n0 pd_clk sense0n clk_s vdd vss ictl pbias line_taps_clock
-xpdd sense0n vdd vss line_pd_dummy
+xt0 s0a s0b tap_p0 tap_n0 s0 clk_s vdd vss ictl pbias line_taps_clock
 xt1 s1a s1b tap_n1 tap_p1 vdd vss ictl pbias line_taps
 xt2 s2a s2b tap_p2 tap_n2 vdd vss ictl pbias line_taps
 xt3 s3a s3b tap_n3 tap_p3 vdd vss ictl pbias line_taps
@@ -196,7 +186,7 @@ xt12 s12a s12b tap_p12 tap_n12 vdd vss ictl pbias line_taps
 xt13 s13a s13b tap_n13 tap_p13 vdd vss ictl pbias line_taps
 xt14 s14a s14b tap_p14 tap_n14 vdd vss ictl pbias line_taps
 xt15 s15a s15b tap_n15 tap_p15 vdd vss ictl pbias line_taps
-xt16 s16a s16b tap_p16 tap_n16 pd_dat_p pd_dat_n vdd vss ictl pbias line_taps_sense
+xt16 s16a s16b tap_p16 tap_n16 s16 vdd vss ictl pbias line_taps_sense
 * tap port wiring, estimated
 cwt0 tap_p0 vss 2f
 cwt0n tap_n0 vss 2f

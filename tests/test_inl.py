@@ -112,9 +112,9 @@ def test_deck_connects_the_blocks(tmp_path):
     assert lines[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
     instance = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
     assert instance["xidac"][-2:] == ["ictl", "dll_idac"] and len(instance["xidac"]) == 73
-    assert instance["xline"][:4] == ["vdd", "0", "ref", "ictl"] and len(instance["xline"]) == 43
+    assert instance["xline"][:4] == ["vdd", "0", "ref", "ictl"] and len(instance["xline"]) == 42
     assert instance["xline"][4] == "tap_p0" and instance["xline"][21] == "tap_n0"
-    assert instance["xpd"] == ["vdd", "0", "pd_clk", "pd_dat_p", "pd_dat_n", "late", "dll_pd"]
+    assert instance["xpd"] == ["vdd", "0", "s0", "s16", "late", "dll_pd"]
     assert "rdrive_therm62 code_therm62 therm62 1k" in lines
     assert "rdrive_bin0 code_bin0 bin0 1k" in lines
     assert instance["xsampler16"] == ["tap_p16", "0", "0", "vdd", "vdd", "sample16",
@@ -248,7 +248,7 @@ def standin_netlist():
     lines += [f"rtherm{index} therm{index} ictl 62.5k" for index in range(63)]
     lines += [f"rbin{bit} bin{bit} ictl {1e6 / 2 ** bit:g}" for bit in range(4)]
     lines += [".ends", f".subckt dll_line vdd vss ref ictl {taps_p}",
-              f"+ {taps_n} pd_clk pd_dat_p pd_dat_n clk_s"]
+              f"+ {taps_n} s0 s16 clk_s"]
     previous = "ref"
     for tap in range(17):
         lines += [f"bcharge{tap} {previous} rc{tap} "
@@ -259,11 +259,10 @@ def standin_netlist():
                   f"btap_p{tap} tap_p{tap} vss v=v(stage{tap})",
                   f"btap_n{tap} tap_n{tap} vss v=v(vdd)-v(stage{tap})"]
         previous = f"stage{tap}"
-    lines += ["rclock stage0 pd_clk 1k", "rdata_p stage16 pd_dat_p 1k",
-              "rdata_n tap_n16 pd_dat_n 1k",
+    lines += ["rsense0 stage0 s0 1k", "rsense16 stage16 s16 1k",
               "rsampler stage0 clk_s 1k", ".ends",
-              ".subckt dll_pd vdd vss clk inp inn late", "r1 clk vss 10meg", "r2 inp vss 10meg",
-              "r3 inn vss 10meg", "r4 late vss 1meg", ".ends"]
+              ".subckt dll_pd vdd vss s0 s16 late", "r1 s0 vss 10meg", "r2 s16 vss 10meg",
+              "r4 late vss 1meg", ".ends"]
     return "\n".join(lines) + "\n"
 
 
