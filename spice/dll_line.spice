@@ -97,12 +97,9 @@ xp2 out midb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends line_clkbuf
 
-.subckt dll_line vdd vss ref ictl
-+ tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
-+ tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
-+ s0 s16 clk_s
-
-* bias mirror: ictl sinks into four source units, so each stage source carries a quarter of it
+* bias mirror of the line: ictl is the nfet diode, pbias the pfet one
+.subckt line_bias vdd vss ictl pbias
+* nfet diode: ictl sinks into four source units, so each stage source carries a quarter of it
 xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xnd2 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xnd3 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
@@ -131,6 +128,15 @@ xcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * bias lines along the row, about 250 um each, estimated
 cwn ictl vss 40f
 cwp pbias vss 40f
+.ends line_bias
+
+.subckt dll_line vdd vss ref ictl
++ tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
++ tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
++ s0 s16 clk_s
+
+* bias mirror
+xbias vdd vss ictl pbias line_bias
 
 * input buffer and splitter: the pass gate matches the second inverter's delay
 xpi1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
