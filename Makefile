@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lock test unit signoff pending clean
+.PHONY: all lock test unit signoff pending clean supply-compare
 
 all: rtl synth
 
@@ -25,6 +25,11 @@ signoff: all
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# one-time check of the split supply bench against the whole run with kit-cell logic (over an hour)
+supply-compare: all
+	signoff sim signoff/dll.toml supply --corner tt --at fref=40e6
+	signoff sim mk/supply_whole.toml supply_whole --corner tt --at fref=40e6
 
 pending:
 	@echo "Open items (signoff/pending):"

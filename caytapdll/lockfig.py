@@ -1,14 +1,9 @@
 # Lock bench figures
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from caytapdll import edges, rawfile
+from caytapdll import edges
 
-RAW_NAME = "lock.raw"
 CHAIN = (0, 4, 8, 12, 16)
 TAPS_PER_PERIOD = 16
 WINDOW_EDGES = 4
@@ -21,16 +16,6 @@ STEP_TOLERANCE = 0.25
 
 class LockFigureError(Exception):
     pass
-
-
-def environment_number(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LockFigureError(f"environment variable {name} is not set")
-    try:
-        return float(value)
-    except ValueError:
-        raise LockFigureError(f"{name} is not a number: {value}") from None
 
 
 def step_start(time, vsup, crossing, level_before):
@@ -108,21 +93,21 @@ def level(time, vsup, start, end):
     return float(np.median(vsup[inside]))
 
 
-def figures(waves, vdd, fref):
-    waves.require("ref", "rst_n", "locked", "vsup",
-                  *[f"tap_{half}{tap}" for tap in CHAIN for half in "pn"])
-    time = waves.time
-    period = 1 / fref
-    results = {}
-
-    # check the reference against SIGNOFF_FREF
-    reference = edges.crossings(time, waves["ref"], vdd / 2, "rise")
+def reference_edges(waves, vdd, period):
+    reference = edges.crossings(waves.time, waves["ref"], vdd / 2, "rise")
     if len(reference) < 2:
         raise LockFigureError("ref has fewer than two rising edges")
     overall = float(np.mean(np.diff(reference)))
     if abs(overall / period - 1) > PERIOD_TOLERANCE:
         raise LockFigureError(f"reference period is {overall * 1e9:.4f} ns, "
                               f"expected {period * 1e9:.4f} ns from SIGNOFF_FREF")
+    return reference
+
+
+def lock_cycles(waves, vdd, fref):
+    waves.require("ref", "rst_n", "locked")
+    time = waves.time
+    reference = reference_edges(waves, vdd, 1 / fref)
 
     # count reference cycles from reset release to lock
     releases = edges.crossings(time, waves["rst_n"], vdd / 2, "rise")
@@ -132,27 +117,43 @@ def figures(waves, vdd, fref):
     locks = edges.crossings(time, waves["locked"], vdd / 2, "rise")
     locks = locks[locks > release]
     if len(locks) == 0:
-        return results
-    lock = locks[0]
-    results["lock_cycles"] = int(np.count_nonzero((reference > release) & (reference <= lock)))
+        return None, None
+    lock = float(locks[0])
+    return int(np.count_nonzero((reference > release) & (reference <= lock))), lock
+
+
+def code_at(waves, vdd, moment, bits):
+    # read the code readback after it has settled at moment; every bit must sit at a rail
+    waves.require(*[f"code{bit}" for bit in range(bits)])
+    after = np.nonzero(waves.time >= moment)[0]
+    if len(after) == 0:
+        raise LockFigureError(f"the record ends before {moment * 1e9:.2f} ns")
+    index = after[-1]
+    code = 0
+    for bit in range(bits):
+        level = float(waves[f"code{bit}"][index])
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise LockFigureError(f"code{bit} is at {level:.3f} V, between the rails")
+        code |= int(level > vdd / 2) << bit
+    return code
+
+
+def hold_figures(waves, vdd, fref, settle):
+    waves.require("ref", "vsup", *[f"tap_{half}{tap}" for tap in CHAIN for half in "pn"])
+    time = waves.time
+    period = 1 / fref
+    reference = reference_edges(waves, vdd, period)
 
     # find the supply steps
     vsup = waves["vsup"]
     first_step, second_step = supply_steps(time, vsup, vdd)
-    print(f"lockfig: release at {release * 1e9:.2f} ns, lock at {lock * 1e9:.2f} ns, "
-          f"supply steps at {first_step * 1e9:.2f} and {second_step * 1e9:.2f} ns", flush=True)
-
-    # a lock too late for the hold window gives its lock figure alone, so the delay rows fail
-    # as unmeasured rather than on figures of an unlocked line
-    if lock > first_step - (WINDOW_EDGES + 1) * period:
-        print(f"lockfig: locked at {lock * 1e9:.2f} ns, too late for the hold window before "
-              f"{first_step * 1e9:.2f} ns; delay figures not measured", flush=True)
-        return results
+    print(f"lockfig: supply steps at {first_step * 1e9:.2f} and {second_step * 1e9:.2f} ns",
+          flush=True)
 
     # take the delay windows
     found = line_edges(waves)
     windows = {}
-    for name, boundary, low in (("before the steps", first_step, lock),
+    for name, boundary, low in (("before the steps", first_step, settle),
                                 ("after the upward step", second_step, first_step),
                                 ("after the downward step", time[-1], second_step)):
         chosen = window(found, boundary, period, f"window {name}")
@@ -189,36 +190,7 @@ def figures(waves, vdd, fref):
     delay = {name: float(np.mean(chosen[:, -1] - chosen[:, 0])) for name, chosen in windows.items()}
     held_delay = delay["before the steps"]
     tap = measured_period / TAPS_PER_PERIOD
-    results["delay_periods"] = held_delay / measured_period
-    results["phase_error_ps"] = abs(held_delay - measured_period) * 1e12
-    results["supply_shift_tap"] = max(abs(delay["after the upward step"] - held_delay),
-                                      abs(delay["after the downward step"] - held_delay)) / tap
-    return results
-
-
-def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise LockFigureError("environment variable SIGNOFF_DIR is not set")
-        vdd = environment_number("SIGNOFF_VDD")
-        fref = environment_number("SIGNOFF_FREF")
-        waves = rawfile.read(Path(folder) / RAW_NAME)
-        results = figures(waves, vdd, fref)
-    except (LockFigureError, rawfile.RawFileError, edges.EdgeError) as error:
-        print(f"lockfig: {error}", file=sys.stderr)
-        return 1
-
-    if "lock_cycles" not in results:
-        print("lockfig: locked never rises after reset, so no lock figures")
-        return 0
-    print(f"lock_cycles = {results['lock_cycles']}")
-    if "delay_periods" in results:
-        print(f"delay_periods = {results['delay_periods']:.5f}")
-        print(f"phase_error_ps = {results['phase_error_ps']:.2f}")
-        print(f"supply_shift_tap = {results['supply_shift_tap']:.5f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return {"delay_periods": held_delay / measured_period,
+            "phase_error_ps": abs(held_delay - measured_period) * 1e12,
+            "supply_shift_tap": max(abs(delay["after the upward step"] - held_delay),
+                                    abs(delay["after the downward step"] - held_delay)) / tap}

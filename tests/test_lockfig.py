@@ -1,16 +1,10 @@
 # Lock bench figure tests
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from caytapdll import lockfig, rawfile
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 FREF = 32e6
 PERIOD = 1 / FREF
@@ -29,7 +23,7 @@ def ramps(events, ramp, low, high, start):
 
 
 def lock_waves(lock_at=40.6 * PERIOD, delays=(PERIOD + 40e-12, None, None), swapped=(),
-               steps=(88 * PERIOD, 100 * PERIOD), end=112.25 * PERIOD, drop=()):
+               steps=(8 * PERIOD, 15 * PERIOD), end=22.25 * PERIOD, drop=(), code=419):
     held, up, down = delays
     up = held if up is None else up
     down = held if down is None else down
@@ -44,6 +38,9 @@ def lock_waves(lock_at=40.6 * PERIOD, delays=(PERIOD + 40e-12, None, None), swap
     signals["ref"] = ramps(reference, 1e-9, 0, VDD, 0)
     signals["rst_n"] = ramps([(2.3 * PERIOD, True)], 1e-9, 0, VDD, 0)
     signals["locked"] = ramps([(lock_at, True)] if lock_at else [], 0.2e-9, 0, VDD, 0)
+    for bit in range(10):
+        level = VDD if code >> bit & 1 else 0.0
+        signals[f"code{bit}"] = [(0.0, VDD - level), (1e-9, level)]
 
     # supply: up 20 mV, then down to 20 mV below nominal
     supply = [(0.0, VDD)]
@@ -75,22 +72,18 @@ def lock_waves(lock_at=40.6 * PERIOD, delays=(PERIOD + 40e-12, None, None), swap
                   if name not in drop}
 
 
-def measure(tmp_path, **options):
+def record(tmp_path, **options):
     time, vectors = lock_waves(**options)
     rawfile.write(tmp_path / "lock.raw", time, vectors)
-    return lockfig.figures(rawfile.read(tmp_path / "lock.raw"), VDD, FREF)
+    return rawfile.read(tmp_path / "lock.raw")
 
 
-def run_script(folder, fref=FREF):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD),
-                       SIGNOFF_FREF=str(fref), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "caytapdll.lockfig"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
+def measure(tmp_path, settle=2 * PERIOD, **options):
+    return lockfig.hold_figures(record(tmp_path, **options), VDD, FREF, settle)
 
 
-def test_locked_line(tmp_path):
+def test_held_line(tmp_path):
     found = measure(tmp_path)
-    assert found["lock_cycles"] == 38
     assert found["delay_periods"] == pytest.approx(1 + 40e-12 / PERIOD, abs=1e-6)
     assert found["phase_error_ps"] == pytest.approx(40, abs=0.05)
     assert found["supply_shift_tap"] == pytest.approx(0, abs=1e-4)
@@ -99,7 +92,25 @@ def test_locked_line(tmp_path):
 @pytest.mark.parametrize("lock_at, cycles", [(40 * PERIOD + 0.5e-9, 38), (40 * PERIOD + 0.3e-9, 37),
                                              (10.9 * PERIOD, 8)])
 def test_lock_cycles(tmp_path, lock_at, cycles):
-    assert measure(tmp_path, lock_at=lock_at)["lock_cycles"] == cycles
+    found, when = lockfig.lock_cycles(record(tmp_path, lock_at=lock_at, end=45 * PERIOD), VDD, FREF)
+    assert found == cycles
+    assert when == pytest.approx(lock_at, abs=0.2e-9)
+
+
+def test_no_lock_gives_no_cycles(tmp_path):
+    assert lockfig.lock_cycles(record(tmp_path, lock_at=None), VDD, FREF) == (None, None)
+
+
+@pytest.mark.parametrize("code", [0, 419, 604, 1023])
+def test_code_readback(tmp_path, code):
+    assert lockfig.code_at(record(tmp_path, code=code), VDD, 5 * PERIOD, 10) == code
+
+
+def test_code_between_rails_fails(tmp_path):
+    waves = record(tmp_path)
+    waves.vectors["code3"] = np.full_like(waves.time, VDD / 2)
+    with pytest.raises(lockfig.LockFigureError, match="code3"):
+        lockfig.code_at(waves, VDD, 5 * PERIOD, 10)
 
 
 @pytest.mark.parametrize("periods", [2.0, 0.5])
@@ -134,66 +145,21 @@ def test_missing_step_fails(tmp_path):
         measure(tmp_path, steps=())
 
 
-def test_late_lock_gives_lock_cycles_alone(tmp_path):
-    results = measure(tmp_path, lock_at=86 * PERIOD)
-    assert results["lock_cycles"] == 83
-    assert "delay_periods" not in results and "phase_error_ps" not in results
+def test_window_before_settling_fails(tmp_path):
+    with pytest.raises(lockfig.LockFigureError, match="before"):
+        measure(tmp_path, settle=6 * PERIOD)
 
 
 def test_short_record_fails(tmp_path):
     with pytest.raises(lockfig.LockFigureError, match="downward step"):
-        measure(tmp_path, end=102.5 * PERIOD)
+        measure(tmp_path, end=17.5 * PERIOD)
 
 
-def test_script_prints_figures(tmp_path):
-    time, vectors = lock_waves()
-    rawfile.write(tmp_path / "lock.raw", time, vectors)
-    result = run_script(tmp_path)
-    assert result.returncode == 0, result.stderr
-    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert lines["lock_cycles"] == "38"
-    assert float(lines["delay_periods"]) == pytest.approx(1.00128, abs=1e-5)
-    assert float(lines["phase_error_ps"]) == pytest.approx(40, abs=0.01)
-    assert "supply_shift_tap" in lines
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError, match="vsup"):
+        measure(tmp_path, drop=("vsup",))
 
 
-def test_script_without_lock_prints_no_figure(tmp_path):
-    time, vectors = lock_waves(lock_at=None)
-    rawfile.write(tmp_path / "lock.raw", time, vectors)
-    result = run_script(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "=" not in result.stdout
-    assert "never rises" in result.stdout
-
-
-def test_script_missing_vector_fails(tmp_path):
-    time, vectors = lock_waves(drop=("vsup",))
-    rawfile.write(tmp_path / "lock.raw", time, vectors)
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "vsup" in result.stderr
-    assert "=" not in result.stdout
-
-
-def test_script_missing_file_fails(tmp_path):
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "lock.raw" in result.stderr and "not found" in result.stderr
-
-
-def test_script_cut_off_file_fails(tmp_path):
-    time, vectors = lock_waves()
-    rawfile.write(tmp_path / "lock.raw", time, vectors)
-    data = (tmp_path / "lock.raw").read_bytes()
-    (tmp_path / "lock.raw").write_bytes(data[:-1000])
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "cut off" in result.stderr
-
-
-def test_script_wrong_reference_frequency_fails(tmp_path):
-    time, vectors = lock_waves()
-    rawfile.write(tmp_path / "lock.raw", time, vectors)
-    result = run_script(tmp_path, fref=40e6)
-    assert result.returncode != 0
-    assert "period" in result.stderr
+def test_wrong_reference_frequency_fails(tmp_path):
+    with pytest.raises(lockfig.LockFigureError, match="period"):
+        lockfig.hold_figures(record(tmp_path), VDD, 40e6, 2 * PERIOD)
