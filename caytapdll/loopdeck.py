@@ -10,8 +10,10 @@ KIT_POWER = "0 0 vdd vdd"
 BUFFER = "sky130_fd_sc_hd__buf_1"
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 
-# The Icarus shim stopped on a time reversal with xtrtol=7; 3 held in every lock run.
-SEARCH_OPTIONS = ".options klu xtrtol=3"
+# With the logic's outputs 200 ps after its inputs, the Icarus shim no longer stops on a time
+# reversal (tests/logic/cosim_reset.cir), so XSPICE's truncation tolerance can stay at 7.
+SEARCH_OPTIONS = ".options klu xtrtol=7"
+LOGIC_DELAY = "200p"
 HOLD_OPTIONS = ".options klu"
 
 
@@ -108,7 +110,7 @@ def logic_lines(root):
              "",
              "* logic in Icarus; bridges at 50 ps in place of the 1 ns default",
              f'.model dll_logic d_cosim simulation="ivlng" '
-             f'sim_args=["{root}/build/logic/dll_ctrl_cosim.vvp"] delay=50p',
+             f'sim_args=["{root}/build/logic/dll_ctrl_cosim.vvp"] delay={LOGIC_DELAY}',
              ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p)",
              ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
              "t_rise=50p t_fall=50p)",

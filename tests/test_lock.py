@@ -61,7 +61,7 @@ def test_search_deck_stops_at_lock(tmp_path):
     tran = next(line for line in lines if line.startswith("tran "))
     assert float(tran.split()[2]) == pytest.approx(86 / 40e6)
     assert lines.index("stop when v(locked) > 0.9") < lines.index(tran)
-    assert "dll_ctrl_cosim.vvp" in deck and "xtrtol=3" in deck
+    assert "dll_ctrl_cosim.vvp" in deck and "xtrtol=7" in deck and "delay=200p" in deck
 
 
 def test_search_deck_bridges_the_code_readback(tmp_path):
