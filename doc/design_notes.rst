@@ -115,3 +115,37 @@ buffers. A nominal sample at tt went from 158 s to 100 s with the same INL
 The supply bench, with the logic as 331 kit cells, ran for over 60 minutes at
 tt without finishing. It is limited to 30 minutes so that CI ends within its
 two hours, and its row stays open until the bench is made shorter.
+
+Lock run of 35 CPU minutes that did not lock
+--------------------------------------------
+
+The first search run of the split lock bench (symmetric detector not yet
+sized, first-cut line, bias and logic) ran the 86 cycles of its limit at tt
+and 40 MHz in 2113 s of CPU, with the machine shared, and did not lock. The
+binary search ended at code 572 and tracking then stepped down by one LSB
+every three cycles to 562, because each trial had been judged on a bias that
+had not settled. The fixes are the redundant search with saturating trial
+codes, tracking steps judged after the bias has settled, and a faster bias.
+The run also showed 24.6 s of CPU a cycle with ``xtrtol=3``, against about
+15 s without co-simulation, so the logic now runs 200 ps behind its inputs,
+which keeps the Icarus shim from stopping on a time reversal at ``xtrtol=7``.
+
+Netlist reading that grows with the square of the devices
+---------------------------------------------------------
+
+A deck of the whole loop spent about 70 s of CPU before its first time step,
+and the time grows with the square of the kit devices (200, 400 and 800 nfet
+instances took 1.4, 2.9 and 11.1 s). Each kit transistor is a subcircuit that
+carries its own copies of the model bins, and ngspice finds them by name in
+one list. The IDAC and its 67 kit-cell drivers are more than half of the
+loop's devices: the line, bias and detector alone with a fixed control current
+ran five cycles at 24 MHz in 74 s of CPU, against 169 s with the IDAC and its
+drivers. Every transistor bench pays this once a run, so the lock bench makes
+two runs and no more, and each INL sample one.
+
+Device bypass moved the line delay
+----------------------------------
+
+``.options bypass=1`` cut the hold run's CPU time by about a fifth, but moved
+the delay from tap 0 to tap 16 by 0.41 to 0.44 ns against a 20 ps reference
+run, and together with ``chgtol=1e-13`` by 0.19 ns. It is not used.
