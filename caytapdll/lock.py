@@ -135,7 +135,7 @@ def run():
     if cycles is None:
         print(f"lock: locked never rises within {SEARCH_CYCLES} cycles, so no lock figures")
         return
-    code = lockfig.code_at(waves, vdd, lock + 0.1e-9, loopdeck.CODE_BITS)
+    code = lockfig.code_at(waves, vdd, waves.time[-1], loopdeck.CODE_BITS)
     print(f"lock: locked after {cycles} cycles at code {code}", flush=True)
     print(f"lock_cycles = {cycles}")
     print(f"lock_code = {code}")

@@ -129,11 +129,13 @@ def logic_deck(header, cells_path, waves, end):
 
 
 def mean_current(time, current, start, end):
-    if not time[0] <= start < end <= time[-1]:
+    # a window may end on the last sample, which ngspice places within a rounding error
+    if not time[0] <= start < end <= time[-1] + 1e-12:
         raise SupplyError(f"the window {start * 1e9:.2f} to {end * 1e9:.2f} ns is outside the "
                           f"record of {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns")
     inside = (time > start) & (time < end)
     grid = np.concatenate([[start], time[inside], [end]])
+    grid = np.minimum(grid, time[-1])
     values = np.interp(grid, time, current)
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (end - start))
 
