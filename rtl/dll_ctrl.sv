@@ -21,6 +21,8 @@ module dll_ctrl (
     TRACK
   } phase_t;
 
+  localparam logic [3:0] LAST_STEP = 4'd9;
+
   logic        gclk;
   logic [1:0]  reset_sync;
   logic        reset_n;
@@ -33,7 +35,10 @@ module dll_ctrl (
 
   phase_t      phase;
   logic [9:0]  search_code;
-  logic [3:0]  trial_bit;
+  logic [3:0]  step;
+  logic [8:0]  step_size;
+  logic [10:0] code_up;
+  logic [9:0]  code_down;
   logic [2:0]  wait_count;
   logic [2:0]  wait_last;
   logic        decide;
@@ -86,13 +91,35 @@ module dll_ctrl (
 
   assign too_long = |(rise_below & ~sample);
 
-  // Set the wait of each trial
-  // A trial applied at edge m is judged on the samples of edge m+W-1 and
-  // decided at edge m+W, which gives the bias W-2 cycles before the sampled
-  // edge enters the line.
+  // Look up the search step
+  // Each step is less than twice the next, so a decision misjudged by a bias
+  // that has not settled is undone by the steps after it.
   always_comb
-    if (phase == SEARCH) wait_last = (trial_bit >= 4'd6) ? 3'd7 : 3'd3;
-    else                 wait_last = 3'd2;
+    case (step)
+      4'd0:    step_size = 9'd256;
+      4'd1:    step_size = 9'd150;
+      4'd2:    step_size = 9'd88;
+      4'd3:    step_size = 9'd52;
+      4'd4:    step_size = 9'd30;
+      4'd5:    step_size = 9'd18;
+      4'd6:    step_size = 9'd11;
+      4'd7:    step_size = 9'd6;
+      4'd8:    step_size = 9'd4;
+      default: step_size = 9'd2;
+    endcase
+
+  // Saturate the next code at both ends
+  assign code_up   = {1'b0, search_code} + {2'b00, step_size};
+  assign code_down = (search_code > {1'b0, step_size}) ? search_code - {1'b0, step_size} : 10'd0;
+
+  // Set the wait of each decision
+  // A code applied at edge m is judged on the samples of edge m+W-1 and
+  // decided at edge m+W, which gives the bias W-2 cycles before the sampled
+  // edge enters the line. The first trial steps from code 0 and gets W = 5,
+  // every later trial and tracking step W = 4.
+  always_comb
+    if (phase == SEARCH && step == 4'd0) wait_last = 3'd4;
+    else                                 wait_last = 3'd3;
 
   assign decide = (phase != START) && (wait_count == wait_last);
 
@@ -105,7 +132,7 @@ module dll_ctrl (
     if (!reset_n) begin
       phase       <= START;
       search_code <= '0;
-      trial_bit   <= 4'd9;
+      step        <= '0;
       wait_count  <= '0;
       stepped     <= 1'b0;
       step_up     <= 1'b0;
@@ -115,20 +142,17 @@ module dll_ctrl (
 
       case (phase)
         START: begin
-          search_code[9] <= 1'b1;
-          wait_count     <= 3'd0;
-          phase          <= SEARCH;
+          search_code <= 10'd512;
+          wait_count  <= 3'd0;
+          phase       <= SEARCH;
         end
 
         SEARCH:
           if (decide) begin
-            search_code[trial_bit] <= too_long;
-            if (trial_bit == 4'd0) begin
-              phase <= TRACK;
-            end else begin
-              search_code[trial_bit - 4'd1] <= 1'b1;
-              trial_bit                     <= trial_bit - 4'd1;
-            end
+            if (too_long) search_code <= code_up[10] ? 10'd1023 : code_up[9:0];
+            else          search_code <= code_down;
+            if (step == LAST_STEP) phase <= TRACK;
+            else                   step  <= step + 4'd1;
           end
 
         // At the second reversal the step is skipped: the code just judged is frozen.

@@ -54,10 +54,23 @@ module tb_directed;
 
   // Decision edges counted from reset release: search, then tracking
   function automatic int decision_edge(input int index);
-    int edge_number = 3;
-    for (int i = 0; i <= index; i++)
-      edge_number += (i < 4) ? 8 : (i < 10) ? 4 : 3;
-    return edge_number;
+    return 8 + 4 * index;
+  endfunction
+
+  // Search steps of the design
+  function automatic int step_size(input int index);
+    case (index)
+      0: return 256;
+      1: return 150;
+      2: return 88;
+      3: return 52;
+      4: return 30;
+      5: return 18;
+      6: return 11;
+      7: return 6;
+      8: return 4;
+      default: return 2;
+    endcase
   endfunction
 
   // Test plan, filled in before each run
@@ -114,8 +127,9 @@ module tb_directed;
     lock_edge = -1;
     for (int n = 0; n < 256; n++) expected_code[n] = 0;
 
+    code_now = 512;
     for (int i = 0; i < 10; i++) begin
-      trial = code_now | (1 << (9 - i));
+      trial = code_now;
       if (constant_pattern) begin
         sample = {!fixed_pattern.late, fixed_pattern.taps};
         seen_one = 0;
@@ -128,7 +142,8 @@ module tb_directed;
         outcome[i] = (trial < threshold);
       end
       for (int n = (i == 0) ? 3 : decision_edge(i - 1); n < 256; n++) expected_code[n] = trial;
-      code_now = outcome[i] ? trial : code_now;
+      code_now = outcome[i] ? trial + step_size(i) : trial - step_size(i);
+      code_now = (code_now < 0) ? 0 : (code_now > 1023) ? 1023 : code_now;
       for (int n = decision_edge(i); n < 256; n++) expected_code[n] = code_now;
     end
 
@@ -177,7 +192,7 @@ module tb_directed;
   bit  watching = 0;
 
   always @(dut.gclk or dut.reset_sync or dut.tap_q or dut.tap0_q or dut.late_q or
-           dut.phase or dut.search_code or dut.trial_bit or dut.wait_count or
+           dut.phase or dut.search_code or dut.step or dut.wait_count or
            dut.stepped or dut.step_up or dut.reversed or locked or therm or bin or code)
     if (watching) toggles++;
 
@@ -297,6 +312,10 @@ module tb_directed;
     search_test("late_threshold_601", 0, 601);
     search_test("taps_threshold_347", 1, 347);
 
+    // Saturation at both ends of the code range
+    search_test("late_threshold_5", 0, 5);
+    search_test("taps_threshold_1020", 1, 1020);
+
     // Decision rule: a falling edge above a rising one
     rule_test("rule_all_low", 15'b000000000000000, 1'b0, 0);
     rule_test("rule_all_low_late", 15'b000000000000000, 1'b1, 0);
@@ -309,11 +328,11 @@ module tb_directed;
     rule_test("rule_half", 15'b111111110000000, 1'b0, 0);
 
     // Tracking: the code judged at the second reversal is frozen
-    track_test("track_up_first", 0, 601, 16'b101, 3, 600, 68);
+    track_test("track_up_first", 0, 601, 16'b101, 3, 601, 56);
     force_test();
-    track_test("track_down_first", 1, 601, 16'b0110, 4, 601, 71);
-    track_test("track_long_run", 0, 300, 16'b100111, 6, 300, 77);
-    track_test("track_saturated", 0, 1024, 16'b101, 3, 1022, 68);
+    track_test("track_down_first", 1, 601, 16'b0110, 4, 602, 60);
+    track_test("track_long_run", 0, 300, 16'b100111, 6, 300, 68);
+    track_test("track_saturated", 0, 1024, 16'b101, 3, 1022, 56);
 
     $display("END directed failures=%0d checks=%0d", failures, checks);
     $finish;

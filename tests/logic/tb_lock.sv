@@ -5,19 +5,37 @@
 module tb_lock;
 
   // Case settings
-  string case_name        = "default";
-  real   period_ns        = 25.0;
-  real   duty             = 0.5;
-  real   delay_code0_ns   = 60.0;
+  string case_name         = "default";
+  real   period_ns         = 25.0;
+  real   duty              = 0.5;
+  real   delay_code0_ns    = 60.0;
   real   delay_code1023_ns = 18.0;
-  real   fixed_ns         = 1.3;
-  real   bias_tau1_ns     = 8.0;
-  real   bias_tau2_ns     = 0.0;
-  real   clock_skew_ns    = 0.0;
-  real   input_delay_ns   = 1.0;
-  real   pd_delay_ns      = 0.4;
-  int    lock_limit       = 80;
-  int    hold_cycles      = 40;
+  real   fixed_ns          = 1.3;
+  real   bias_tau_ns       = 37.5;
+  real   clock_skew_ns     = 0.0;
+  real   input_delay_ns    = 1.0;
+  real   pd_delay_ns       = 0.4;
+  int    reset_at          = 0;
+  int    reset_locked      = 0;
+  int    force_locked      = 0;
+  int    lock_limit        = 80;
+  int    hold_cycles       = 40;
+
+  // Search steps of the design
+  function automatic int step_size(input int index);
+    case (index)
+      0: return 256;
+      1: return 150;
+      2: return 88;
+      3: return 52;
+      4: return 30;
+      5: return 18;
+      6: return 11;
+      7: return 6;
+      8: return 4;
+      default: return 2;
+    endcase
+  endfunction
 
   // Line constants: D(c) = fixed + gain / (c + offset)
   real line_gain;
@@ -66,19 +84,19 @@ module tb_lock;
     return 16 * ones + binary;
   endfunction
 
-  // Bias: code through one or two first-order lags, 20 ps steps
+  // Bias: code through two equal first-order lags, 20 ps steps
+  // The effective time constant is the time to settle to 10 % of a step over
+  // ln 10. Two equal poles reach 10 % after 3.8897 of their own time constants.
   real bias_target = 0.0;
   real bias_stage1 = 0.0;
   real bias_level = 0.0;
-  real alpha1;
-  real alpha2;
+  real alpha;
 
   always @(therm or bin) bias_target = idac_code(therm, bin);
 
   always #0.02 begin
-    bias_stage1 = bias_stage1 + (bias_target - bias_stage1) * alpha1;
-    bias_level = (bias_tau2_ns > 0.0) ? bias_level + (bias_stage1 - bias_level) * alpha2
-                                      : bias_stage1;
+    bias_stage1 = bias_stage1 + (bias_target - bias_stage1) * alpha;
+    bias_level = bias_level + (bias_stage1 - bias_level) * alpha;
   end
 
   // Reference with the chosen duty cycle
@@ -123,20 +141,37 @@ module tb_lock;
     return 0;
   endfunction
 
+  function automatic int clamp(input int value);
+    return (value < 0) ? 0 : (value > 1023) ? 1023 : value;
+  endfunction
+
   int          cycle = 0;
   bit          counting = 1'b0;
   logic [15:1] seen_taps [0:1023];
   logic        seen_late [0:1023];
 
-  int model_code = 0;
-  bit model_locked = 0;
-  int model_trial_bit = 9;
-  int model_next_edge = 3;
-  bit model_tracking = 0;
-  bit model_stepped = 0;
-  bit model_up = 0;
-  int model_reversals = 0;
-  int lock_cycle = -1;
+  int model_code;
+  bit model_locked;
+  int model_step;
+  int model_next_edge;
+  bit model_tracking;
+  bit model_stepped;
+  bit model_up;
+  int model_reversals;
+  int lock_cycle;
+
+  task automatic model_reset();
+    cycle = 0;
+    model_code = 0;
+    model_locked = 0;
+    model_step = 0;
+    model_next_edge = 3;
+    model_tracking = 0;
+    model_stepped = 0;
+    model_up = 0;
+    model_reversals = 0;
+    lock_cycle = -1;
+  endtask
 
   always @(negedge clk)
     if (counting) seen_late[cycle] = late;
@@ -150,18 +185,15 @@ module tb_lock;
       if (!model_locked && cycle == model_next_edge) begin
         if (cycle == 3) begin
           model_code = 512;
-          model_next_edge = cycle + 8;
+          model_next_edge = cycle + 5;
         end else if (!model_tracking) begin
-          if (!too_long(seen_taps[cycle - 1], seen_late[cycle - 1]))
-            model_code -= (1 << model_trial_bit);
-          if (model_trial_bit == 0) begin
-            model_tracking = 1;
-            model_next_edge = cycle + 3;
-          end else begin
-            model_trial_bit--;
-            model_code += (1 << model_trial_bit);
-            model_next_edge = cycle + ((model_trial_bit >= 6) ? 8 : 4);
-          end
+          if (too_long(seen_taps[cycle - 1], seen_late[cycle - 1]))
+            model_code = clamp(model_code + step_size(model_step));
+          else
+            model_code = clamp(model_code - step_size(model_step));
+          if (model_step == 9) model_tracking = 1;
+          else                 model_step++;
+          model_next_edge = cycle + 4;
         end else begin
           bit up;
           up = seen_late[cycle - 1];
@@ -173,7 +205,7 @@ module tb_lock;
             if (!up && model_code > 0) model_code--;
             model_stepped = 1;
             model_up = up;
-            model_next_edge = cycle + 3;
+            model_next_edge = cycle + 4;
           end
         end
       end
@@ -182,23 +214,24 @@ module tb_lock;
 
   // Compare with the design after every edge
   always @(posedge clk) begin
-    if (counting) begin
-      #1;
-      if (^{therm, bin, code, locked} === 1'bx)
-        fail("unknown output");
-      else begin
-        if (code !== model_code[9:0])
-          fail($sformatf("code %0d, expected %0d at edge %0d", code, model_code, cycle));
-        if (idac_code(therm, bin) != code)
-          fail($sformatf("IDAC inputs give %0d for code %0d", idac_code(therm, bin), code));
-        for (int i = 0; i < 62; i++)
-          if (therm[i + 1] && !therm[i]) begin
-            fail("therm is not a thermometer code");
-            break;
-          end
-        if (locked !== model_locked)
-          fail($sformatf("locked %b, expected %b at edge %0d", locked, model_locked, cycle));
-      end
+    #1;
+    if (^{therm, bin, code, locked} === 1'bx)
+      fail("unknown output");
+    else if (!rst_n) begin
+      if (code !== (test_force ? test_code : 10'd0) || locked !== 1'b0)
+        fail($sformatf("code %0d, locked %b in reset", code, locked));
+    end else if (counting) begin
+      if (code !== (test_force ? test_code : model_code[9:0]))
+        fail($sformatf("code %0d, expected %0d at edge %0d", code, model_code, cycle));
+      if (idac_code(therm, bin) != code)
+        fail($sformatf("IDAC inputs give %0d for code %0d", idac_code(therm, bin), code));
+      for (int i = 0; i < 62; i++)
+        if (therm[i + 1] && !therm[i]) begin
+          fail("therm is not a thermometer code");
+          break;
+        end
+      if (locked !== model_locked)
+        fail($sformatf("locked %b, expected %b at edge %0d", locked, model_locked, cycle));
       if (locked && lock_cycle < 0) lock_cycle = cycle;
     end
   end
@@ -208,13 +241,42 @@ module tb_lock;
   bit watching = 0;
 
   always @(dut.gclk or dut.reset_sync or dut.tap_q or dut.tap0_q or dut.late_q or
-           dut.phase or dut.search_code or dut.trial_bit or dut.wait_count or
+           dut.phase or dut.search_code or dut.step or dut.wait_count or
            dut.stepped or dut.step_up or dut.reversed or locked or therm or bin or code)
     if (watching) toggles++;
+
+  // Assert reset a third of a period after this edge, release it four edges later
+  task automatic pulse_reset(input string why);
+    #(period_ns / 3.0);
+    $display("INFO %s: reset asserted %s at edge %0d", case_name, why, cycle);
+    rst_n = 1'b0;
+    counting = 1'b0;
+    repeat (4) @(posedge clk);
+    #(period_ns / 3.0);
+    model_reset();
+    rst_n = 1'b1;
+    counting = 1'b1;
+  endtask
+
+  // Wait for lock by edge count and report it
+  string lock_list = "";
+
+  task automatic wait_lock(input string label);
+    while (!locked && cycle < lock_limit + 40) @(posedge clk);
+    #1;
+    if (!locked) begin
+      fail($sformatf("no lock in %0d cycles after %s", cycle, label));
+    end else begin
+      if (lock_cycle > lock_limit)
+        fail($sformatf("lock took %0d cycles after %s", lock_cycle, label));
+      lock_list = {lock_list, (lock_list == "") ? "" : ",", $sformatf("%0d", lock_cycle)};
+    end
+  endtask
 
   initial begin
     real ideal_code;
     real final_periods;
+    int  frozen;
 
     rst_n = 1'b0;
     void'($value$plusargs("case=%s", case_name));
@@ -223,12 +285,14 @@ module tb_lock;
     void'($value$plusargs("d0=%f", delay_code0_ns));
     void'($value$plusargs("d1023=%f", delay_code1023_ns));
     void'($value$plusargs("fixed=%f", fixed_ns));
-    void'($value$plusargs("tau1=%f", bias_tau1_ns));
-    void'($value$plusargs("tau2=%f", bias_tau2_ns));
+    void'($value$plusargs("tau=%f", bias_tau_ns));
     void'($value$plusargs("skew=%f", clock_skew_ns));
+    void'($value$plusargs("reset_at=%d", reset_at));
+    void'($value$plusargs("reset_locked=%d", reset_locked));
+    void'($value$plusargs("force=%d", force_locked));
 
-    alpha1 = 1.0 - $exp(-0.02 / bias_tau1_ns);
-    alpha2 = (bias_tau2_ns > 0.0) ? 1.0 - $exp(-0.02 / bias_tau2_ns) : 1.0;
+    alpha = 1.0 - $exp(-0.02 / (bias_tau_ns * $ln(10.0) / 3.8897));
+    model_reset();
 
     // Fit the line to its end points
     begin
@@ -244,13 +308,37 @@ module tb_lock;
     rst_n = 1'b1;
     counting = 1'b1;
 
-    // Wait for lock, by edge count
-    while (!locked && cycle < lock_limit + 40) @(posedge clk);
-    #1;
+    // Restart the search from the middle of it
+    if (reset_at > 0) begin
+      while (cycle < reset_at) @(posedge clk);
+      pulse_reset("mid-search");
+    end
 
-    if (!locked) begin
-      fail($sformatf("no lock in %0d cycles", cycle));
-    end else begin
+    wait_lock("release");
+
+    // Restart once more from lock
+    if (locked && reset_locked) begin
+      repeat (10) @(posedge clk);
+      pulse_reset("while locked");
+      wait_lock("release while locked");
+    end
+
+    // Force a code while locked, then hand the IDAC back
+    if (locked && force_locked) begin
+      frozen = code;
+      repeat (5) @(posedge clk);
+      #(period_ns / 5.0);
+      test_code = 10'd100;
+      test_force = 1'b1;
+      repeat (12) @(posedge clk);
+      #(period_ns / 5.0);
+      test_force = 1'b0;
+      #1;
+      if (code !== frozen[9:0] || !locked)
+        fail($sformatf("code %0d, locked %b after test_force, frozen %0d", code, locked, frozen));
+    end
+
+    if (locked) begin
       // Watch for toggles from the first edge after the lock edge
       @(posedge clk);
       watching = 1'b1;
@@ -258,10 +346,8 @@ module tb_lock;
       watching = 1'b0;
 
       ideal_code = line_gain / (period_ns - fixed_ns) - line_offset;
-      final_periods = line_delay(code) / period_ns;
+      final_periods = line_delay(bias_level) / period_ns;
 
-      if (lock_cycle > lock_limit)
-        fail($sformatf("lock took %0d cycles", lock_cycle));
       if (final_periods < 0.75 || final_periods > 1.5)
         fail($sformatf("harmonic lock, delay %0.3f periods", final_periods));
       if (code - ideal_code > 1.0 || ideal_code - code > 1.0)
@@ -269,8 +355,8 @@ module tb_lock;
       if (toggles != 0)
         fail($sformatf("%0d changes in %0d cycles after lock", toggles, hold_cycles));
 
-      $display("RESULT %s lock_cycles=%0d code=%0d ideal=%0.2f delay_periods=%0.4f toggles=%0d",
-               case_name, lock_cycle, code, ideal_code, final_periods, toggles);
+      $display("RESULT %s lock_cycles=%s code=%0d ideal=%0.2f delay_periods=%0.4f toggles=%0d",
+               case_name, lock_list, code, ideal_code, final_periods, toggles);
     end
 
     $display("END %s failures=%0d", case_name, failures);

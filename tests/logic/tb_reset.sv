@@ -66,7 +66,7 @@ module tb_reset;
     else if (in_reset && outputs != '0)
       fail($sformatf("outputs %h in reset", outputs));
     if (^{dut.reset_sync, dut.tap_q, dut.tap0_q, dut.late_q, dut.phase, dut.search_code,
-          dut.trial_bit, dut.wait_count, dut.stepped, dut.step_up, dut.reversed} === 1'bx)
+          dut.step, dut.wait_count, dut.stepped, dut.step_up, dut.reversed} === 1'bx)
       fail("unknown register state");
   endtask
 
