@@ -5,7 +5,7 @@
 * leads the input list and din[0] (clk) ends it, dout[77] (code[9]) leads the
 * output list and dout[0] (therm[0]) ends it.
 
-.model dll_logic d_cosim simulation="ivlng" sim_args=["build/logic/dll_ctrl_cosim.vvp"] delay=50p
+.model dll_logic d_cosim simulation="ivlng" sim_args=["build/logic/dll_ctrl_cosim.vvp"] delay=200p
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p)
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 

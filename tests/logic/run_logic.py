@@ -248,12 +248,98 @@ def cosim_tests(tally):
         seen = levels(waves, watched, time)
         tally.record(seen == expected, label, f"{seen} at {time * 1e9:.0f} ns, expected {expected}")
 
-    # The first trial lands on clock edge 3 after release (87.5 ns), the second on edge 11
-    for name, edge_ns in (("code9", 87.5), ("code8", 287.5)):
+    # The first trial lands on clock edge 3 after release (87.5 ns), the second on edge 8
+    for name, edge_ns in (("code9", 87.5), ("code8", 212.5)):
         rise = first_rise(waves, name)
         ok = rise is not None and edge_ns < rise * 1e9 < edge_ns + 0.5
         shown = f"{rise * 1e9:.3f} ns" if rise is not None else "never"
         tally.record(ok, f"cosim {name} rise", f"{shown}, clock edge at {edge_ns} ns")
+
+
+# Messages of the d_cosim model and the Icarus shim that end a trustworthy run
+SHIM_TROUBLE = r"^.*(time reversal|time is behind|in the past|impossible delay|error|abort" \
+               r"|unable to open).*$"
+
+
+def run_reset_deck(work, deck_text, tally, label):
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (work / "cosim_reset.cir").write_text(deck_text)
+    waves_path = work / "cosim_reset.txt"
+    waves_path.unlink(missing_ok=True)
+    print(f"running ngspice on the {label} deck (under a minute)", flush=True)
+    result, text = run(["ngspice", "-b", "cosim_reset.cir"], cwd=work, timeout=NGSPICE_TIMEOUT)
+    (work / "run.log").write_text(text)
+    return result, text, waves_path
+
+
+def cosim_reset_tests(tally):
+    print("== d_cosim with kit cells and an asynchronous reset", flush=True)
+    if not os.environ.get("PDK_ROOT"):
+        tally.record(False, "cosim reset", "PDK_ROOT not set")
+        return
+    if not (BUILD / "dll_ctrl_cosim.vvp").exists():
+        tally.record(False, "cosim reset", "build/logic/dll_ctrl_cosim.vvp missing")
+        return
+    deck = (HERE / "cosim_reset.cir").read_text()
+    if "delay=200p" not in deck:
+        tally.record(False, "cosim reset", "the deck no longer sets the d_cosim delay to 200 ps")
+        return
+
+    # Run the deck with the setting under test
+    result, text, waves_path = run_reset_deck(BUILD / "cosim_reset", deck, tally, "reset")
+    problem = re.search(SHIM_TROUBLE, text, re.I | re.M)
+    clean = result is not None and result.returncode == 0 and not problem and waves_path.exists()
+    tally.record(clean, "cosim reset run at 200 ps",
+                 "no shim message" if clean else (problem.group(0) if problem else text[-1000:]))
+    if not waves_path.exists():
+        return
+    waves = read_wrdata(waves_path)
+
+    # Check the code through two releases and one reset mid-search
+    code_bits = [f"code{i}" for i in range(10)]
+    checks = [
+        ("cosim reset held", 20e-9, 0),
+        ("cosim reset first trial", 100e-9, 512),
+        ("cosim reset mid-search", 160e-9, 0),
+        ("cosim reset released again", 230e-9, 0),
+        ("cosim reset first trial again", 245e-9, 512),
+        ("cosim reset second trial", 375e-9, 256),
+    ]
+    for label, time, expected in checks:
+        bits = levels(waves, code_bits, time)
+        seen = int(bits[::-1], 2) if "x" not in bits else None
+        tally.record(seen == expected, label, f"code {seen} at {time * 1e9:.0f} ns, expected {expected}")
+    locked = levels(waves, ["locked"], 375e-9)
+    tally.record(locked == "0", "cosim reset locked low", f"locked {locked}")
+
+    # Time code9 against the reset and the clock edges
+    time = waves["time"]
+    code9 = waves["v(code9)"] > 0.9
+    reset = waves["v(rst_n)"] > 0.9
+    code9_moves = time[1:][np.diff(code9.astype(int)) != 0] * 1e9
+    reset_falls = time[1:][np.diff(reset.astype(int)) < 0] * 1e9
+    expected_moves = [(87.5, 88.5, "rise at edge 3"), (None, 1.0, "fall after reset"),
+                      (237.5, 238.5, "rise at edge 3 after the second release"),
+                      (362.5, 363.5, "fall at edge 8 after the second release")]
+    if len(code9_moves) != len(expected_moves) or len(reset_falls) != 1:
+        tally.record(False, "cosim reset code9 timing",
+                     f"code9 moves at {np.round(code9_moves, 3)} ns, reset falls at "
+                     f"{np.round(reset_falls, 3)} ns")
+    else:
+        for (low, high, what), moved in zip(expected_moves, code9_moves):
+            if low is None:
+                low, high = reset_falls[0], reset_falls[0] + high
+            tally.record(low < moved < high, f"cosim reset code9 {what}",
+                         f"{moved:.3f} ns, window {low:.3f} to {high:.3f} ns")
+
+    # Show that the deck still provokes the failure at the former 50 ps
+    result, text, _ = run_reset_deck(BUILD / "cosim_reset_50ps", deck.replace("delay=200p", "delay=50p"),
+                                     tally, "50 ps control")
+    reversal = result is not None and re.search(r"time reversal", text)
+    tally.record(bool(reversal), "cosim reset control at 50 ps",
+                 "the shim reports a time reversal, as expected" if reversal
+                 else "no time reversal, so the deck no longer tests the setting")
 
 
 def gate_tests(tally):
@@ -326,6 +412,7 @@ def main(argv=None):
             rtl_tests(tally, reset_only="rtl" not in groups)
         if "cosim" in groups:
             cosim_tests(tally)
+            cosim_reset_tests(tally)
         if "gates" in groups:
             gate_tests(tally)
 
