@@ -95,11 +95,12 @@ otherwise. A step that would leave the range stops at 0 or 1023.
      - 4
      - 2
 
-The steps shrink by a factor of 1.5 to 1.8, so the steps that follow any
-decision add up to more than that decision's own step. A decision misjudged
-because the bias has not settled is therefore undone by the later ones, at
-a cost of a few more tracking steps. The last step (4 to 2) halves, and the
-tracking steps of one LSB carry on from there.
+The steps shrink by a factor of 1.5 to 1.8, so from the first step down to
+the step of 11 the later steps add up to more than the step itself (361
+after 256, 12 after 11). A decision misjudged because the bias has not settled
+is therefore undone by the later ones. The last step (4 to 2) halves, and the
+steps of 6, 4 and 2 rely on the tracking steps of one LSB that follow them,
+at a cost of one tracking decision for each LSB left over.
 
 A code applied at edge m is judged on the samples of edge m+W-1 and decided
 at edge m+W, where the next code is applied. The bias thus has W-2 cycles
