@@ -150,21 +150,21 @@ Results
      - Value
      - Corner
    * - ``setup_slack_ns``
-     - 1.2378
+     - 1.2771
      - slow, tap paths
    * - ``hold_slack_ns``
-     - 0.2341
+     - 0.2355
      - fast, removal of the internal reset
    * - ``route_violations``
      - 0
      -
    * - ``sampler_clock_skew_ns``
-     - 0.5095
+     - 0.5384
      - slow, late
    * - Sampler clock arrival, fast corner
      - 0.1837 ns
      - fast, late
-   * - Registers, instances with fill
+   * - Registers, instances with fill (first-cut logic)
      - 42, 1321
      -
    * - Placed cells without fill, utilization
@@ -177,7 +177,10 @@ Results
      - 151 s
      -
 
-The sampler clock misses its 0.5 ns budget by 10 ps at the slow corner. The
+The figures above the registers' row are from ``flow/run_flow.py`` on the
+logic with the redundant search (421 cells); the rows below it are from the
+first-cut logic. The sampler clock misses its 0.5 ns budget by 38 ps at the
+slow corner (10 ps with the first-cut logic). The
 clock gate alone takes 0.46 ns of it there, driving 27 fF of clock pins and
 8 fF of wire with the 1.05 late derate. Sizing and placement can't recover
 more than a few picoseconds, so only samplers clocked ahead of the gate would
