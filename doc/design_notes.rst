@@ -61,6 +61,13 @@ ngspice cuts trtol to 1 when XSPICE devices are present, and the lock bench
 took 50 CPU minutes at tt and 32 MHz. With `xtrtol=7` the Icarus bridge
 stopped on a time reversal after 197 ns, because a rejected step had already
 advanced the logic. `xtrtol=3` ran the whole record and took 16 minutes.
+A later deck with kit-cell drivers (``tests/logic/cosim_reset.cir``) showed
+that ``xtrtol=3`` does not prevent the reversal: with the logic's outputs
+50 ps behind its inputs, the shim reported a reversal at both first trials
+(ngspice at 87.662 ns against 87.700 ns in the logic), because after an output
+change ngspice cuts its step back and can land before an input event that the
+logic has already taken. With the outputs 200 ps behind, the deck ran clean at
+``xtrtol=3`` and 7, and the lock bench now uses 200 ps and ``xtrtol=7``.
 
 A lock later than the hold window
 ---------------------------------
@@ -149,3 +156,14 @@ Device bypass moved the line delay
 ``.options bypass=1`` cut the hold run's CPU time by about a fifth, but moved
 the delay from tap 0 to tap 16 by 0.41 to 0.44 ns against a 20 ps reference
 run, and together with ``chgtol=1e-13`` by 0.19 ns. It is not used.
+
+Frozen code just over one LSB from the ideal
+--------------------------------------------
+
+In the Icarus lock test with a hyperbolic line whose ideal code falls on a
+whole code, and the bias at 1.5 times 25 ns, the code frozen at the second
+reversal lands 1.002 and 1.0001 LSB from the ideal (89 and 279). The bias
+still lags by about 0.2 LSB when each tracking step is judged. With a bias of
+25 ns or 1 ns the same cases freeze 88 and 281 and pass. Freezing the code of
+the decision before the reversal would mend it but changes the lock rule, so
+both cases stay in the test as listed misses.
