@@ -20,11 +20,12 @@ CODE_MAX = 1023
 # within the tolerance, and a second one almost always does.
 START = {"tt": (384, 980), "ss": (262, 640), "ff": (540, 1360)}
 MAX_RUNS = 5
-MEASURED_EDGES = 4
+MEASURED_EDGES = 2
 
-# The line delay creeps up by a few percent over the first periods after the operating
-# point while the bias settles, so every edge is taken after SETTLE_PERIODS.
-SETTLE_PERIODS = 5
+# The line delay creeps up over the first periods after the operating point while the bias
+# settles from the line's own switching, so every edge is taken after SETTLE_PERIODS, six
+# time constants of the slower bias pole at 32 MHz.
+SETTLE_PERIODS = 4
 RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 0.75
 
 # A delay within 3 % of the period is one period for the INL: the figure is taken against
