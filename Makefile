@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all lock test unit signoff pending clean supply-compare
 
-all: rtl synth
+all: rtl synth gates
 
 include mk/logic.mk
 

@@ -88,7 +88,7 @@ def top_lines(header, netlist, top, fref, supply, bench_supply="vsup"):
     return lines
 
 
-def logic_lines(root):
+def logic_lines(root, vvp="dll_ctrl_cosim.vvp"):
     # d_cosim wants one input and one output vector; the order is that of rtl/dll_ctrl_cosim.sv
     inputs = (["tie"] * 11 + [f"tap{tap}" for tap in range(15, -1, -1)]
               + ["lateb", "rst_n", "clk"])
@@ -110,7 +110,7 @@ def logic_lines(root):
              "",
              "* logic in Icarus; bridges at 50 ps in place of the 1 ns default",
              f'.model dll_logic d_cosim simulation="ivlng" '
-             f'sim_args=["{root}/build/logic/dll_ctrl_cosim.vvp"] delay={LOGIC_DELAY}',
+             f'sim_args=["{root}/build/logic/{vvp}"] delay={LOGIC_DELAY}',
              ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p)",
              ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
              "t_rise=50p t_fall=50p)",

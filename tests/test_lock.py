@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from caytapdll import lock, loopdeck, supply
+from caytapdll import gates_cosim, lock, loopdeck, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = Path("/h/header.spice")
@@ -79,21 +79,7 @@ def test_loop_deck_keeps_the_reference_current_apart(tmp_path):
     found = instances(deck)
     assert found["iiref"][:2] == ["vbench", "iref"]
     assert found["vbench"] == ["vbench", "0", "{vdd}"]
-    assert "resume" in deck
-
-
-def test_replay_keeps_edges_and_drops_flat_stretches():
-    time = np.linspace(0, 10e-9, 1001)
-    values = np.clip((time - 5e-9) / 0.2e-9, 0, 1) * 1.8
-    kept_time, kept = supply.replay_points(time, values)
-    assert len(kept_time) < 40
-    assert np.max(np.abs(np.interp(time, kept_time, kept) - values)) < 0.01
-    assert kept_time[0] == 0 and kept_time[-1] == pytest.approx(10e-9)
-
-
-def test_replay_of_garbled_record_fails():
-    with pytest.raises(supply.SupplyError):
-        supply.replay_points([0.0, 1.0], [0.0])
+    assert "resume" in deck and "i(vsup)" in deck
 
 
 @pytest.mark.parametrize("start, end, expected", [(0.0, 2.0, 1.0), (1.0, 2.0, 1.5), (0.0, 1.0, 0.5)])
@@ -107,12 +93,70 @@ def test_mean_current_outside_record_fails():
         supply.mean_current(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 2.0)
 
 
-def test_kit_cells_are_found_and_missing_ones_fail():
-    library = ".subckt sky130_fd_sc_hd__inv_1 A Y\nm1 Y A 0 0 n\n.ends\n"
-    netlist = "x1 a y sky130_fd_sc_hd__inv_1\n"
-    assert ".subckt sky130_fd_sc_hd__inv_1" in supply.kit_cells(netlist, library)
-    with pytest.raises(supply.SupplyError, match="nand2_1"):
-        supply.kit_cells(netlist + "x2 a b y sky130_fd_sc_hd__nand2_1\n", library)
+REPORT = """Annotated 1646 pin activities.
+Group                  Internal  Switching    Leakage      Total
+Sequential             7.14e-05   3.04e-06   5.52e-10   7.44e-05  70.5%
+Total                  8.14e-05   2.41e-05   1.30e-09   1.05e-04 100.0%
+"""
+
+
+def test_total_power_reads_the_total_row():
+    assert supply.total_power(REPORT) == pytest.approx(1.05e-4)
+
+
+@pytest.mark.parametrize("report, message", [
+    (REPORT.replace("1646", "12"), "activity"),
+    (REPORT.replace("Total                  8.14e-05", "Sum 8.14e-05"), "Total row"),
+    (REPORT.replace("1.05e-04 100.0%", "2.10e-04 100.0%"), "add up"),
+    (REPORT.replace("2.41e-05", "two"), "unreadable"),
+    ("", "activity")])
+def test_garbled_power_report_fails(report, message):
+    with pytest.raises(supply.SupplyError, match=message):
+        supply.total_power(report)
+
+
+def test_power_script_reads_the_window_activity():
+    script = supply.power_script(40e6, Path("/w/window.vcd")).splitlines()
+    assert "create_clock -name clk -period 25.0000 [get_ports clk]" in script
+    assert "read_vcd -scope dll_ctrl_gates_cosim/core /w/window.vcd" in script
+    assert script.index("link_design dll_ctrl") < script.index("report_power")
+
+
+def test_loop_deck_runs_the_kit_cell_logic(tmp_path):
+    deck = supply.loop_deck(HEADER, NETLIST, 40e6, tmp_path / "loop.raw")
+    assert "build/logic/dll_ctrl_gates_cosim.vvp" in deck
+
+
+NETLIST_PORTS = ("module dll_ctrl(clk, rst_n, late, " + ", ".join(f"\\tap[{tap}] " for tap in range(16))
+                 + ", test_force, " + ", ".join(f"\\test_code[{bit}] " for bit in range(10))
+                 + ", " + ", ".join(f"\\therm[{index}] " for index in range(63))
+                 + ", " + ", ".join(f"\\bin[{bit}] " for bit in range(4)) + ", locked, "
+                 + ", ".join(f"\\code[{bit}] " for bit in range(10)) + ");\n")
+
+
+def test_gate_wrapper_maps_ports_to_vector_bits():
+    ports = gates_cosim.module_ports(NETLIST_PORTS)
+    assert len(ports) == 108
+    assert [gates_cosim.connection(port) for port in ports[:4]] == ["din[0]", "din[1]", "din[2]",
+                                                                     "din[3]"]
+    assert gates_cosim.connection("\\tap[15]") == "din[18]"
+    assert gates_cosim.connection("\\test_code[9]") == "din[29]"
+    assert gates_cosim.connection("\\therm[62]") == "dout[62]"
+    assert gates_cosim.connection("\\bin[0]") == "dout[63]"
+    assert gates_cosim.connection("locked") == "dout[67]"
+    assert gates_cosim.connection("\\code[9]") == "dout[77]"
+    text = gates_cosim.wrapper(ports)
+    assert "@(posedge dout[67]);" in text and "repeat (4) @(posedge din[0]);" in text
+
+
+def test_gate_wrapper_rejects_unknown_or_missing_ports():
+    ports = gates_cosim.module_ports(NETLIST_PORTS)
+    with pytest.raises(gates_cosim.WrapperError, match="spare"):
+        gates_cosim.wrapper(ports + ["spare"])
+    with pytest.raises(gates_cosim.WrapperError, match="77 of the 78"):
+        gates_cosim.wrapper([port for port in ports if port != "locked"])
+    with pytest.raises(gates_cosim.WrapperError, match="no module"):
+        gates_cosim.module_ports("module other(a);")
 
 
 @pytest.mark.parametrize("module", ["caytapdll.lock", "caytapdll.supply"])
