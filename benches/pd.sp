@@ -232,7 +232,7 @@ xclock clk_s 0 0 vdd vdd clock_load sky130_fd_sc_hd__clkbuf_4
 
 .options klu
 .control
-save v(s0) v(s16) v(late) v(s0a) v(s0b) v(s1a) v(s1b) v(xpd.clk) v(vsup) v(period)
+save v(s0) v(s16) v(late) v(s0a) v(s0b) v(s1a) v(s1b) v(s16b) v(xpd.clk) v(vsup) v(period)
 save i(vitaps0) i(vitaps1) i(vitaps16) i(vipd)
 
 * time stage 1 at the deck's code and at a second one
@@ -400,10 +400,14 @@ repeat 10
   let late_time = $short_stop - 0.2e-9
   meas tran decision find v(late) at=$&late_time
   let mid_level = 0.5*$vddv
+  meas tran fall0 when v(s0b)=$&mid_level fall=1
+  meas tran fall16 when v(s16b)=$&mid_level fall=1
+  let stage_skew = (fall16 - fall0)*1e12 - $middle
+  set stage_skew = "$&stage_skew"
   if decision gt mid_level
     set high = $middle
     meas tran tclock when v(xpd.clk)=$&mid_level rise=1
-    meas tran tlate when v(late)=$&mid_level rise=1
+    meas tran tlate when v(late)=$&mid_level rise=1 td=$&tclock
     let settle = (tlate - tclock)*1e9
     set settle = "$&settle"
   else
@@ -412,9 +416,12 @@ repeat 10
   echo "skew $middle ps: late $&decision"
 end
 let pd_offset_ps = ($low + $high)/2
+
+* refer the flip to the falling stage outputs that feed the sense buffers, which removes the stages' own skew
+let path_offset_ps = pd_offset_ps + $stage_skew
 let late_settle_ns = $settle
 let lock_code = $code
 let line_periods = $line_periods
-print lock_code line_periods pd_offset_ps late_settle_ns
+print lock_code line_periods pd_offset_ps path_offset_ps late_settle_ns
 .endc
 .end
