@@ -406,12 +406,20 @@ repeat 10
   set stage_skew = "$&stage_skew"
   if decision gt mid_level
     set high = $middle
-    meas tran tclock when v(xpd.clk)=$&mid_level rise=1
-    meas tran tlate when v(late)=$&mid_level rise=1 td=$&tclock
-    let settle = (tlate - tclock)*1e9
-    set settle = "$&settle"
   else
     set low = $middle
+  end
+
+  * time the latch from the clock whenever this decision changed late, and keep the slowest
+  meas tran tclock when v(xpd.clk)=$&mid_level rise=1
+  meas tran start_level find v(late) at=$&tclock
+  let changed = (start_level lt mid_level) ne (decision lt mid_level)
+  if changed
+    meas tran tlate when v(late)=$&mid_level cross=1 td=$&tclock
+    let settle = (tlate - tclock)*1e9
+    if settle gt $settle
+      set settle = "$&settle"
+    end
   end
   echo "skew $middle ps: late $&decision"
 end
