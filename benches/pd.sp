@@ -171,7 +171,7 @@ cwvbp vbp 0 20f
 cwvbpc vbpc 0 20f
 cwict ictl 0 30f
 
-* complementary references with 1 ns edges; the control section moves the stage 16 pair
+* complementary references with 1 ns edges, the stage 16 pair moved by the control section
 vref0a ref0as 0 pulse(0 {vdd} 1.5n 1n 1n {tref/2-1n} {tref})
 vref0b ref0bs 0 pulse({vdd} 0 1.5n 1n 1n {tref/2-1n} {tref})
 vref16a ref16as 0 pulse(0 {vdd} 1.5n 1n 1n {tref/2-1n} {tref})
@@ -181,8 +181,8 @@ rref0b ref0bs ref0b 50
 rref16a ref16as ref16a 50
 rref16b ref16bs ref16b 50
 
-* stage 0 copy: switching stage, stage 0 with its taps, sense and clock buffers, then stages 1 and 2;
-* stage 1 carries plain taps and is the one timed for the lock code
+* stage 0 copy with stages 1 and 2 after it
+* Stage 1 carries plain taps like most of the line, so it is the stage timed for the lock code.
 xsw0 ref0a ref0b d0a d0b vdd 0 ictl pbias line_stage
 xst0 d0a d0b s0a s0b vdd 0 ictl pbias line_stage
 xtap0 s0a s0b tap_p0 tap_n0 s0 clk_s vdd_taps0 0 ictl pbias line_taps_clock
@@ -194,7 +194,7 @@ xld2b s2b vdd 0 line_dummy
 xld2c s2a vdd 0 line_dummy
 xld2d s2b vdd 0 line_dummy
 
-* stage 16 copy: switching stage, stage 16 with its taps and sense buffer, the load-only dummy stage
+* stage 16 copy with the line's load-only dummy stage after it
 xsw16 ref16a ref16b d16a d16b vdd 0 ictl pbias line_stage
 xst16 d16a d16b s16a s16b vdd 0 ictl pbias line_stage
 xtap16 s16a s16b tap_p16 tap_n16 s16 vdd_taps16 0 ictl pbias line_taps_sense
@@ -227,7 +227,7 @@ xpd vdd_pd 0 s0 s16 late dll_pd
 xlate late 0 0 vdd vdd late_load sky130_fd_sc_hd__buf_1
 xclock clk_s 0 0 vdd vdd clock_load sky130_fd_sc_hd__clkbuf_4
 
-* start the SR latch with late low, so a decision for late shows its settling
+* start the latch with late low, because its operating point is otherwise either state
 .nodeset v(xpd.qb)=0 v(xpd.q)={vdd}
 
 .options klu
@@ -240,6 +240,8 @@ set code = 150
 set code_a = 150
 set code_b = 600
 set first = 1.5e-9
+
+* Cap the step at 50 ps. Against 10 ps and reltol 1e-4 it moved the flip by 2 ps at tt.
 set step = 50p
 tran $step 14n
 let vddv = v(vsup)[0]
