@@ -85,7 +85,8 @@ Note that the sense switches are much larger than the gate-only dummies of the
 sense buffer on the other stages (0.42/0.15 pfet and nfet). Stages 0 and 16
 therefore carry more load than the others, about 30 % more stage delay in the
 testbench, unless the dummies on every stage are made equal to the sense
-buffer's input.
+buffer's input. The two sense sources also put 60 um2 of gate on ``pbias``,
+about 0.5 pF, which the bias settling must allow for.
 
 Ports
 -----

@@ -42,16 +42,16 @@ xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends line_buffer
 
-* sense buffer for the phase detector: a starved inverter whose output ramp the strongARM compares
-* with the other sense ramp, never squared up. The pfet switch sets the rising edge, because the
-* nfet side is starved to a quarter of the pfet current.
+* sense buffer of the phase detector
+* Its output is a ramp for the strongARM and is never squared up. The nfet side is starved to about
+* a quarter of the pfet current, so the pfet switch alone starts the ramp.
 .subckt line_sense in out vdd vss nbias pbias
-* source: three times a half's current for a ramp of about 1.4 ns at 40 MHz, long for matching
+* source at three times a half's current for a 1.4 ns ramp at 40 MHz, long for matching
 xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* switches: their thresholds over the stage's edge rate are the largest mismatch term
+* switches lengthened, because their thresholds over the stage's edge rate dominate the mismatch
 xp out in sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak pull-down: only has to return the ramp within half a period
+* weak pull-down, which only has to return the ramp within half a period
 xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=3.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
 .ends line_sense
 
