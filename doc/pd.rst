@@ -83,9 +83,10 @@ same load.
 
 Note that the sense switches are much larger than the gate-only dummies of the
 sense buffer on the other stages (0.42/0.15 pfet and nfet). Stages 0 and 16
-therefore carry more load than the others, about 30 % more stage delay in the
-testbench, unless the dummies on every stage are made equal to the sense
-buffer's input. The two sense sources also put 60 um2 of gate on ``pbias``,
+therefore carry more load than the others. In the testbench at tt, 40 MHz and
+code 503, stage 0 took 1.83 ns and stage 1 took 1.57 ns. The dummies on every
+stage must be made equal to the sense buffer's input to keep the line
+uniform. The two sense sources also put 60 um2 of gate on ``pbias``,
 about 0.5 pF, which the bias settling must allow for.
 
 Ports
