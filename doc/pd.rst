@@ -267,7 +267,7 @@ IDAC.
 
 ``late`` was low with tap 16 300 ps early and high with it 300 ps late in
 every run (``late_lead`` below 1e-4, ``late_lag`` above 0.9998). The ramp's
-10 to 90 % time is 4.6 to 10.6 times the clock delay. The latch settles
+10 to 90 % time is 4.6 to 16.6 times the clock delay. The latch settles
 within 1.42 ns of the clock, and within 1.14 ns at ss_cold and 40 MHz, where
 half a period is 12.5 ns.
 
