@@ -167,3 +167,43 @@ still lags by about 0.2 LSB when each tracking step is judged. With a bias of
 25 ns or 1 ns the same cases freeze 88 and 281 and pass. Freezing the code of
 the decision before the reversal would mend it but changes the lock rule, so
 both cases stay in the test as listed misses.
+
+Detector offset set by the line's end loads
+-------------------------------------------
+
+The symmetric detector's first cut read -13 to -175 ps of offset on two copies
+of the end stages (worst at ss_cold and 24 MHz), against a 20 ps target. With
+the stage 16 copy given the next-stage loads that stage 0 sees in stage 1, the
+offset fell to within 1 ps at all six corner and frequency points. The cause is
+the load-only dummy stage after stage 16, which carries gate dummies only,
+while stage 1 carries tap buffers and drives stage 2. The fix belongs to the
+line: the dummy stage after stage 16 carries the loads of stage 1.
+
+Sense path mismatch over its budget
+-----------------------------------
+
+Moving one device at a time by its threshold sigma gave 23 ps a sigma for the
+sense buffer's pfet switch (2/0.5), 6 ps for its nfet switch and 5 ps for the
+input pair, about 34 ps in all against a 15 ps budget. The pfet switch's
+threshold is divided by the stage's edge rate of about 0.3 V/ns at 24 MHz, so
+10 ps would need about ten times its gate area, with the gate-only dummies on
+every stage made to match. That conflicts with the 20 fF node budget, and the
+budget is open.
+
+Detector latch disturbing the race
+----------------------------------
+
+A NAND latch straight on the strongARM outputs, with unequal loads on its two
+nodes, moved the offset by about 18 ps, and the held state leaked into the
+next decision. The outputs now go through low-threshold inverters into a NOR
+latch, and the latch node opposite ``late`` carries an identical buffer.
+
+Detector bench over its CPU budget
+----------------------------------
+
+A 5 ps print step capped ngspice's step, and 200 ns took 6 minutes, so one
+vernier sweep of plus and minus 300 ps in one transient was far over the
+2-minute budget. The bench now bisects the skew on a 2 ps grid with short
+single-decision runs and a 50 ps step cap, checked against a 10 ps step with
+``reltol=1e-4`` (2 ps apart). It still takes about 115 s a run and 230 s a
+corner for both frequencies, most of it in the IDAC's devices.
