@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lock test unit signoff pending clean supply-compare
+.PHONY: all lock test unit signoff pending clean supply-compare layout
 
 all: rtl synth
 
@@ -30,6 +30,10 @@ signoff: all
 supply-compare: all
 	signoff sim signoff/dll.toml supply --corner tt --at fref=40e6
 	signoff sim mk/supply_whole.toml supply_whole --corner tt --at fref=40e6
+
+# drawn core of the line, for its sign-off configuration
+layout:
+	$(PYTHON) layout/dll_line.py
 
 pending:
 	@echo "Open items (signoff/pending):"

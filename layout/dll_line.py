@@ -1,0 +1,570 @@
+#!/usr/bin/env python3
+"""Drawn core of the delay line"""
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+# Device sizes from spice/dll_line.spice: (w, l) in um
+SIZES = {
+    "half_psource": (3.2, 2), "half_pswitch": (0.84, 0.35),
+    "half_nswitch": (0.42, 0.15), "half_nsource": (1.2, 3.5),
+    "keeper_psource": (0.8, 2), "keeper_pswitch": (0.42, 0.15),
+    "keeper_nswitch": (0.42, 0.15), "keeper_nsource": (0.42, 4.9),
+    "buffer_psource": (1.6, 2), "buffer_pswitch": (0.42, 0.15),
+    "buffer_nswitch": (0.42, 0.15), "buffer_nsource": (0.6, 3.5),
+    "buffer_pout": (1, 0.15), "buffer_nout": (0.5, 0.15),
+    "sense_psource": (1.6, 2), "sense_pswitch": (0.42, 0.15),
+    "sense_nswitch": (0.42, 0.15), "sense_nsource": (0.6, 3.5),
+    "dummy_p": (0.42, 0.15), "dummy_n": (0.42, 0.15),
+    "clock_p1": (1, 0.15), "clock_n1": (0.5, 0.15),
+    "clock_p2": (4, 0.15), "clock_n2": (2, 0.15),
+    "input_p": (1, 0.15), "input_n": (0.5, 0.15),
+    "pass_p": (0.5, 0.15), "pass_n": (0.42, 0.15),
+    "bias_ndiode": (1.2, 3.5), "bias_nmirror": (1.2, 3.5), "bias_pdiode": (3.2, 2),
+    "bias_ndecap": (4, 4), "bias_pdecap": (4, 4),
+    "track_resistor": (0.35, 27),
+}
+BIAS_UNITS = 4
+RESISTORS = 4
+
+# GDS layers of sky130A
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+}
+
+# Rules used below, in um
+DIFF_END = 0.29          # diffusion beyond each gate edge, as counted in the schematic
+CONTACT = 0.17
+PAD_GAP = 0.24           # poly contact to p diffusion needs 0.235
+ENDCAP = 0.13
+TRACK = 0.7              # channel track pitch
+RAIL = 0.48
+TAP_HALF = 0.205
+STACK_START = 0.505      # first diffusion edge from a rail centre
+IMPLANT_SPLIT = 0.355    # tap implant meets the device implant here
+COLUMN_GAP = 0.9
+GRID = 0.005
+
+# Channel tracks, bottom to top. M lies between the stage outputs A and B, because they switch in opposite
+# directions and their coupling counts twice.
+TRACKS = ["T", "A", "M", "B", "C"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def cell(self, name):
+        return self.layout.create_cell(name)
+
+    def box(self, cell, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        cell.shapes(self.layer[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, cell, layer, x, y, size):
+        self.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, cell, layer, text, x, y):
+        cell.shapes(self.layer[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+class Device:
+    """One transistor of a stack; kind None is an empty stretch that keeps the next one in place."""
+
+    def __init__(self, kind, size, gate):
+        self.kind = kind
+        self.w, self.l = SIZES[size] if isinstance(size, str) else size
+        self.gate = gate  # "bias", "in" or a net name handled by the caller
+
+
+class Column:
+    def __init__(self, p=(), n=(), gate=None, out=None, tie=False, outer=None, diode=None):
+        self.p, self.n = list(p), list(n)
+        self.gate, self.out, self.tie, self.outer, self.diode = gate, out, tie, outer, diode
+        widths = [device.w for device in self.p + self.n if device.kind]
+        self.width = max(widths)
+
+    @staticmethod
+    def depth(stack):
+        return sum(device.l for device in stack) + 2 * DIFF_END * len(stack)
+
+
+class Row:
+    """Vertical frame shared by every cell of the line: rails, bias lines and channel tracks."""
+
+    def __init__(self, columns):
+        self.n_depth = max(Column.depth(column.n) for column in columns)
+        self.p_depth = max(Column.depth(column.p) for column in columns)
+        self.n_top = snap(STACK_START + self.n_depth)
+        self.track = {name: snap(self.n_top + TRACK * (index + 1)) for index, name in enumerate(TRACKS)}
+        self.p_bottom = snap(self.track[TRACKS[-1]] + TRACK)
+        self.height = snap(self.p_bottom + self.p_depth + STACK_START)
+        self.nbias = snap(STACK_START + DIFF_END + 0.08 + CONTACT / 2)
+        self.pbias = snap(self.height - STACK_START - DIFF_END - 0.08 - CONTACT / 2)
+
+
+class Builder:
+    def __init__(self, drawing, row):
+        self.d, self.row = drawing, row
+
+    # rails, taps, wells, implants and bias lines across a cell
+    def frame(self, cell, width):
+        d, row, top = self.d, self.row, self.row.height
+        for y, implant, well in ((0, "psdm", False), (top, "nsdm", True)):
+            d.box(cell, "met1", 0, y - RAIL / 2, width, y + RAIL / 2)
+            d.box(cell, "tap", 0, y - TAP_HALF, width, y + TAP_HALF)
+            d.box(cell, implant, 0, y - IMPLANT_SPLIT, width, y + IMPLANT_SPLIT)
+            d.box(cell, "li", 0, y - CONTACT / 2, width, y + CONTACT / 2)
+            count = int((width - 0.6) / 0.34) + 1
+            start = (width - (count - 1) * 0.34) / 2
+            for index in range(count):
+                x = start + index * 0.34
+                d.square(cell, "licon", x, y, CONTACT)
+                if index % 2 == 0:
+                    d.square(cell, "mcon", x, y, CONTACT)
+        d.box(cell, "nsdm", 0, IMPLANT_SPLIT, width, row.n_top + 0.3)
+        d.box(cell, "psdm", 0, row.p_bottom - 0.3, width, top - IMPLANT_SPLIT)
+        d.box(cell, "nwell", 0, row.p_bottom - 0.45, width, top + 0.6)
+        for y in (row.nbias, row.pbias):
+            d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
+        d.box(cell, "boundary", 0, 0, width, top)
+
+    # one stack of devices from the rail inwards; returns its contact rows and gate pads
+    def stack(self, cell, xl, stack, side):
+        d = self.d
+        sign = 1 if side == "n" else -1
+        edge = STACK_START if side == "n" else self.row.height - STACK_START
+        rows, pads = [], []
+        position = edge
+        previous = None
+        for device in stack:
+            start = position
+            gate0 = start + sign * DIFF_END
+            gate1 = gate0 + sign * device.l
+            position = gate1 + sign * DIFF_END
+            if device.kind is None:
+                previous = None
+                continue
+            w = device.w
+            d.box(cell, "diff", xl, start, xl + w, position)
+            d.box(cell, "poly", xl - PAD_GAP - CONTACT - 0.05, gate0, xl + w + ENDCAP, gate1)
+            if device.kind == "pfet_lvt":
+                d.box(cell, "lvtn", xl - 0.18, gate0 - sign * 0.18, xl + w + 0.18, gate1 + sign * 0.18)
+            # contact rows at the ends of a run of devices
+            if previous is None:
+                rows.append(self.contact_row(cell, xl, w, start + sign * DIFF_END / 2, "outer"))
+            previous = device
+            # gate pad on the left of the diffusion
+            low, high = sorted((gate0, gate1))
+            if device.gate == "bias":
+                if side == "n":
+                    cy = low + 0.08 + CONTACT / 2
+                else:
+                    cy = high - 0.08 - CONTACT / 2
+            else:
+                cy = (low + high) / 2
+            px = xl - PAD_GAP - CONTACT / 2
+            d.box(cell, "poly", px - 0.135, cy - 0.165, px + 0.135, cy + 0.165)
+            d.square(cell, "licon", px, cy, CONTACT)
+            d.square(cell, "npc", px, cy, CONTACT + 0.2)
+            d.box(cell, "li", px - CONTACT / 2, cy - 0.165, px + CONTACT / 2, cy + 0.165)
+            if device.gate == "bias":
+                d.square(cell, "mcon", px, cy, CONTACT)
+            pads.append((device.gate, px, cy))
+            # inner end of the stack
+            if device is stack[-1]:
+                rows.append(self.contact_row(cell, xl, w, position - sign * DIFF_END / 2, "inner"))
+        return rows, pads
+
+    def contact_row(self, cell, xl, w, y, role):
+        d = self.d
+        count = max(1, int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1)
+        span = (2 * count - 1) * CONTACT
+        start = snap(xl + (w - span) / 2)
+        for index in range(count):
+            d.box(cell, "licon", start + 0.34 * index, y - CONTACT / 2, start + 0.34 * index + CONTACT, y + CONTACT / 2)
+        d.box(cell, "li", min(start - 0.08, xl + 0.045), y - CONTACT / 2, start + span + 0.08, y + CONTACT / 2)
+        return (role, y)
+
+    # a column of one p stack over one n stack; returns its connection points on the channel tracks
+    def column(self, cell, xl, column):
+        d, row = self.d, self.row
+        p_rows, p_pads = self.stack(cell, xl, column.p, "p") if column.p else ([], [])
+        n_rows, n_pads = self.stack(cell, xl, column.n, "n") if column.n else ([], [])
+        out_x = xl + 0.21
+        points = []
+
+        # rail ends, or both ends when tied
+        for rows, rail in ((p_rows, row.height), (n_rows, 0)):
+            for role, y in rows:
+                if column.tie or (role == "outer" and column.outer is None):
+                    d.box(cell, "li", out_x - CONTACT / 2, y, out_x + CONTACT / 2, rail)
+
+        # inner ends to the output
+        if column.out:
+            inner = [y for role, y in p_rows + n_rows if role == "inner"]
+            low = min(inner + [row.track[column.out[0]]])
+            high = max(inner + [row.track[column.out[0]]])
+            d.box(cell, "li", out_x - CONTACT / 2, low - CONTACT / 2, out_x + CONTACT / 2, high + CONTACT / 2)
+            points.append((column.out, out_x))
+
+        # switch gates to the input
+        if column.gate:
+            ins = [cy for gate, px, cy in p_pads + n_pads if gate == "in"]
+            px = xl - PAD_GAP - CONTACT / 2
+            y = row.track[column.gate[0]]
+            d.box(cell, "li", px - CONTACT / 2, min(ins + [y]) - 0.165, px + CONTACT / 2, max(ins + [y]) + 0.165)
+            points.append((column.gate, px))
+
+        # diode: the bias pad of one side joins the output
+        if column.diode:
+            pads = p_pads if column.diode == "p" else n_pads
+            y = row.track[column.out[0]]
+            for gate, px, cy in pads:
+                if gate == "bias":
+                    d.box(cell, "li", px - CONTACT / 2, min(cy, y) - 0.165, px + CONTACT / 2, max(cy, y) + 0.165)
+                    points.append((column.out, px))
+
+        # outer ends to a signal, on the right of the diffusion
+        if column.outer:
+            right = xl + column.width + 0.2 + CONTACT / 2
+            outer = [y for role, y in p_rows + n_rows if role == "outer"]
+            for y in outer:
+                d.box(cell, "li", xl + 0.045, y - CONTACT / 2, right + CONTACT / 2, y + CONTACT / 2)
+            y = row.track[column.outer[0]]
+            d.box(cell, "li", right - CONTACT / 2, min(outer + [y]) - CONTACT / 2, right + CONTACT / 2, max(outer + [y]) + CONTACT / 2)
+            points.append((column.outer, right))
+
+        for (track, net), x in points:
+            y = row.track[track]
+            d.square(cell, "mcon", x, y, CONTACT)
+            d.box(cell, "met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+        return [(track, net, x) for (track, net), x in points], p_pads + n_pads
+
+    # a cell of columns side by side
+    def columns(self, name, columns, width=0):
+        cell = self.d.cell(name)
+        x = 0.6
+        points, pads = [], []
+        for column in columns:
+            found, column_pads = self.column(cell, x, column)
+            points += found
+            pads.append(column_pads)
+            x = snap(x + column.width + COLUMN_GAP + (0.4 if column.outer else 0))
+        width = max(width, snap(x - 0.1))
+        self.frame(cell, width)
+        return Placed(cell, width, points, pads)
+
+
+class Placed:
+    def __init__(self, cell, width, points, pads):
+        self.cell, self.width, self.points, self.pads = cell, width, points, pads
+
+
+# device shorthands
+def p(size, gate="in", kind="pfet"):
+    return Device(kind, size, gate)
+
+
+def n(size, gate="in"):
+    return Device("nfet", size, gate)
+
+
+def gap(size):
+    return Device(None, size, None)
+
+
+def starved(prefix, gate, out, pkind="pfet"):
+    return Column([p(prefix + "_psource", "bias"), p(prefix + "_pswitch", kind=pkind)],
+                  [n(prefix + "_nsource", "bias"), n(prefix + "_nswitch")], gate, out)
+
+
+def inverter(psize, nsize, gate, out):
+    return Column([p(psize)], [n(nsize)], gate, out)
+
+
+def dummy(gate, width_of=None):
+    column = Column([gap("sense_psource"), p("dummy_p")], [gap("sense_nsource"), n("dummy_n")], gate, None, tie=True)
+    if width_of:
+        column.width = max(SIZES[width_of + "_psource"][0], SIZES[width_of + "_nsource"][0])
+    return column
+
+
+def sense(gate, out):
+    return starved("sense", gate, out)
+
+
+# cells of the line
+def stage_columns():
+    return [starved("half", ("A", "in_a"), ("A", "out_a"), "pfet_lvt"),
+            starved("half", ("B", "in_b"), ("B", "out_b"), "pfet_lvt"),
+            starved("keeper", ("B", "out_b"), ("A", "out_a")),
+            starved("keeper", ("A", "out_a"), ("B", "out_b"))]
+
+
+def taps_columns(kind):
+    columns = [starved("buffer", ("A", "out_a"), ("M", "mid_a")),
+               inverter("buffer_pout", "buffer_nout", ("M", "mid_a"), ("T", "tap_a")),
+               starved("buffer", ("B", "out_b"), ("M", "mid_b")),
+               inverter("buffer_pout", "buffer_nout", ("M", "mid_b"), ("T", "tap_b")),
+               dummy(("A", "out_a"))]
+    columns.append(sense(("B", "out_b"), ("T", "sense")) if kind in ("sense", "clock") else dummy(("B", "out_b"), "sense"))
+    columns.append(sense(("A", "out_a"), ("T", "clock_ramp")) if kind == "clock" else dummy(("A", "out_a"), "sense"))
+    columns.append(dummy(("B", "out_b")))
+    return columns
+
+
+def load_columns():
+    return [dummy(("A", "out_a")), dummy(("B", "out_b"), "sense"), dummy(("A", "out_a"), "sense"), dummy(("B", "out_b"))]
+
+
+def clock_columns():
+    return [inverter("buffer_pout", "buffer_nout", ("T", "clock_ramp"), ("M", "clock_mid")),
+            inverter("clock_p1", "clock_n1", ("M", "clock_mid"), ("M", "clock_midb")),
+            inverter("clock_p2", "clock_n2", ("M", "clock_midb"), ("T", "clk_s"))]
+
+
+def input_columns():
+    return [inverter("input_p", "input_n", ("T", "ref"), ("M", "refb")),
+            inverter("input_p", "input_n", ("M", "refb"), ("A", "spa")),
+            Column([p("pass_p", "low")], [n("pass_n", "high")], None, ("B", "spb"), outer=("M", "refb"))]
+
+
+def bias_columns():
+    columns = []
+    for unit in range(BIAS_UNITS):
+        columns.append(Column([p("bias_pdiode", "bias")], [n("bias_nmirror", "bias")], None, ("B", "pbias"), diode="p"))
+    for unit in range(BIAS_UNITS):
+        columns.append(Column([], [n("bias_ndiode", "bias")], None, ("M", "ictl"), diode="n"))
+    columns.append(Column([p("bias_pdecap", "bias")], [n("bias_ndecap", "bias")], None, None, tie=True))
+    return columns
+
+
+# high-resistance poly, drawn along x as the kit's generator draws it along y
+def resistors(drawing, name):
+    d = drawing
+    cell = d.cell(name)
+    w, l = SIZES["track_resistor"]
+    head = 2.08
+    heads = []
+    for index in range(RESISTORS):
+        y = -2.2 * (index + 1)
+        x0, x1 = 0.6 + 0.4, 0.6 + 0.4 + 2 * head + l
+        body0, body1 = x0 + head, x1 - head
+        d.box(cell, "poly", x0, y - w / 2, x1, y + w / 2)
+        d.box(cell, "polyres", body0, y - w / 2, body1, y + w / 2)
+        d.box(cell, "rpm", x0 - 0.2, y - 0.635, x1 + 0.2, y + 0.635)
+        d.box(cell, "npc", x0 - 0.095, y - 0.27, x1 + 0.095, y + 0.27)
+        for start, end in ((x0 + 0.08, body0 - 0.0), (body1, x1 - 0.08)):
+            middle = (start + end) / 2
+            d.box(cell, "licon", middle - 1.0, y - 0.095, middle + 1.0, y + 0.095)
+            d.box(cell, "li", start, y - w / 2, end, y + w / 2)
+            for step in range(5):
+                d.square(cell, "mcon", start + 0.3 + 0.36 * step, y, CONTACT)
+            d.box(cell, "met1", start + 0.025, y - 0.125, end - 0.025, y + 0.125)
+            heads.append((index, middle, y))
+    d.box(cell, "psdm", x0 - 0.775, -2.2 * RESISTORS - 0.95, x1 + 0.775, -2.2 + 0.95)
+
+    # series straps: right ends of 0 and 1, left ends of 1 and 2, right ends of 2 and 3
+    ends = {(index, "left" if x < 10 else "right"): (x, y) for index, x, y in heads}
+    for first, side in ((0, "right"), (1, "left"), (2, "right")):
+        (x, y0), (_, y1) = ends[(first, side)], ends[(first + 1, side)]
+        d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
+    return cell, ends
+
+
+def via1(drawing, cell, x, y):
+    drawing.square(cell, "via1", x, y, 0.15)
+    drawing.square(cell, "met1", x, y, 0.32)
+    drawing.square(cell, "met2", x, y, 0.32)
+
+
+def via2(drawing, cell, x, y):
+    drawing.square(cell, "via2", x, y, 0.2)
+    drawing.square(cell, "met2", x, y, 0.37)
+    drawing.square(cell, "met3", x, y, 0.4)
+
+
+def tap_names(stage):
+    true, complement = f"tap_p{stage}", f"tap_n{stage}"
+    return (true, complement) if stage % 2 == 0 else (complement, true)
+
+
+def build(path):
+    drawing = Drawing()
+    d = drawing
+    sets = {"stage": stage_columns(), "taps": taps_columns("plain"), "taps_sense": taps_columns("sense"),
+            "taps_clock": taps_columns("clock"), "load": load_columns(), "clock": clock_columns(),
+            "input": input_columns(), "bias": bias_columns()}
+    row = Row([column for columns in sets.values() for column in columns])
+    builder = Builder(drawing, row)
+
+    # cells
+    print("drawing cells")
+    stage = builder.columns("line_stage", sets["stage"])
+    taps = builder.columns("line_taps", sets["taps"])
+    width = taps.width
+    taps_sense = builder.columns("line_taps_sense", sets["taps_sense"], width)
+    taps_clock = builder.columns("line_taps_clock", sets["taps_clock"], width)
+    load = builder.columns("line_load", sets["load"], width)
+    clock = builder.columns("line_clock", sets["clock"], width)
+    entry = builder.columns("line_input", sets["input"])
+    bias = builder.columns("line_bias", sets["bias"])
+    assert taps_sense.width == width and taps_clock.width == width, "tap cells differ in width"
+    resistor_cell, resistor_ends = resistors(drawing, "line_resistor")
+
+    # tie the pass gate to the rails
+    (_, p_x, p_y), = [pad for pad in entry.pads[2] if pad[0] == "low"]
+    (_, n_x, n_y), = [pad for pad in entry.pads[2] if pad[0] == "high"]
+    low, high = row.track["C"], row.track["T"]
+    d.box(entry.cell, "li", p_x - CONTACT / 2, low - 0.165, p_x + CONTACT / 2, p_y + 0.165)
+    d.box(entry.cell, "li", n_x - CONTACT / 2, n_y - 0.165, n_x + CONTACT / 2, high + 0.165)
+    for x, y in ((p_x, low), (n_x, high)):
+        d.square(entry.cell, "mcon", x, y, CONTACT)
+        d.box(entry.cell, "met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+    via1(d, entry.cell, p_x, low)
+    d.box(entry.cell, "met2", p_x - 0.16, 0, p_x + 0.16, low)
+    via1(d, entry.cell, p_x, 0)
+    jog = n_x + 0.8
+    d.box(entry.cell, "met1", n_x, high - 0.115, jog + 0.16, high + 0.115)
+    via1(d, entry.cell, jog, high)
+    d.box(entry.cell, "met2", jog - 0.16, high, jog + 0.16, row.height)
+    via1(d, entry.cell, jog, row.height)
+
+    # floorplan: bias, input, switching dummy, stages 0 to 16, load dummy
+    top = d.cell("dll_line")
+    x = 0.0
+    placements = []
+
+    def place(placed, x, nets):
+        top.insert(db.DCellInstArray(placed.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+        placements.append((placed, x, nets))
+
+    place(bias, x, {"pbias": "pbias", "ictl": "ictl"})
+    top.insert(db.DCellInstArray(resistor_cell.cell_index(), db.DTrans(db.DVector(x, 0))))
+    x += bias.width
+    place(entry, x, {"ref": "ref", "refb": "refb", "spa": "spa", "spb": "spb"})
+    x += entry.width
+    pitch = stage.width + width
+    slots = []
+    for slot in range(19):
+        stage_index = slot - 1
+        slots.append(x)
+        if slot == 0:
+            nets = {"in_a": "spa", "in_b": "spb", "out_a": "da", "out_b": "db"}
+        elif slot == 18:
+            nets = {"in_a": "s16a", "in_b": "s16b", "out_a": "lda", "out_b": "ldb"}
+        else:
+            before = "d" if stage_index == 0 else f"s{stage_index - 1}"
+            nets = {"in_a": before + "a", "in_b": before + "b",
+                    "out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b"}
+        place(stage, x, nets)
+        if slot == 0:
+            place(clock, x + stage.width, {"clock_ramp": "clock_ramp", "clock_mid": "clock_mid",
+                                           "clock_midb": "clock_midb", "clk_s": "clk_s"})
+        elif slot == 18:
+            place(load, x + stage.width, {"out_a": "lda", "out_b": "ldb"})
+        else:
+            tap_a, tap_b = tap_names(stage_index)
+            nets = {"out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b",
+                    "mid_a": f"mid{stage_index}a", "mid_b": f"mid{stage_index}b",
+                    "tap_a": tap_a, "tap_b": tap_b, "sense": f"s{stage_index}", "clock_ramp": "clock_ramp"}
+            kind = {0: taps_clock, 16: taps_sense}.get(stage_index, taps)
+            place(kind, x + stage.width, nets)
+        x += pitch
+    length = x
+
+    # channel tracks between cells
+    print("wiring the channel")
+    wires = {}
+    for placed, origin, nets in placements:
+        for track, net, px in placed.points:
+            wires.setdefault((track, nets[net]), []).append(origin + px)
+    by_track = {}
+    for (track, net), xs in wires.items():
+        if track == "T":
+            continue
+        start, end = min(xs) - 0.145, max(xs) + 0.145
+        by_track.setdefault(track, []).append((start, end, net))
+        if len(xs) > 1:
+            y = row.track[track]
+            d.box(top, "met1", start, y - 0.115, end, y + 0.115)
+    for track, spans in by_track.items():
+        spans.sort()
+        for (start0, end0, net0), (start1, end1, net1) in zip(spans, spans[1:]):
+            assert start1 - end0 >= 0.14, f"{net0} and {net1} overlap on track {track}"
+
+    # ports above the row; the clock ramp and the sense wires go over it on met3
+    ports = {}
+    clock_y = row.height - 3.2
+    for (track, net), xs in wires.items():
+        if track != "T":
+            continue
+        for px in xs:
+            via1(d, top, px, row.track["T"])
+        if net == "clock_ramp":
+            for px in xs:
+                d.box(top, "met2", px - 0.15, row.track["T"], px + 0.15, clock_y)
+                via2(d, top, px, clock_y)
+            d.box(top, "met3", min(xs), clock_y - 0.15, max(xs), clock_y + 0.15)
+            continue
+        (px,) = xs
+        if net in ("s0", "s16"):
+            ports[net] = px
+            continue
+        d.box(top, "met2", px - 0.15, row.track["T"], px + 0.15, row.height + 1.0)
+        d.label(top, "met2", net, px, row.height + 0.8)
+    sense_y = row.height - 2.0
+    middle = (ports["s0"] + ports["s16"]) / 2
+    for net, end in (("s0", middle - 1.0), ("s16", middle + 1.0)):
+        px = ports[net]
+        d.box(top, "met2", px - 0.15, row.track["T"], px + 0.15, sense_y)
+        via2(d, top, px, sense_y)
+        d.box(top, "met3", px, sense_y - 0.25, end, sense_y + 0.25)
+        d.label(top, "met3", net, end - (0.2 if net == "s0" else -0.2), sense_y)
+
+    # tracking resistor to vdd and ictl
+    (vdd_x, vdd_y), (ictl_x, ictl_y) = resistor_ends[(0, "left")], resistor_ends[(RESISTORS - 1, "left")]
+    for x, y, to in ((vdd_x - 0.5, vdd_y, row.height), (ictl_x + 0.5, ictl_y, row.nbias)):
+        via1(d, top, x, y)
+        d.box(top, "met2", x - 0.16, y, x + 0.16, to)
+        via1(d, top, x, to)
+
+    # well past the ends of the tap strip
+    d.box(top, "nwell", -0.4, row.p_bottom - 0.45, length + 0.4, row.height + 0.6)
+
+    # rails and bias line labels
+    d.label(top, "met1", "vss", 0.5, 0)
+    d.label(top, "met1", "vdd", 0.5, row.height)
+    d.label(top, "met1", "ictl", 0.3, row.nbias)
+
+    top_box = top.dbbox()
+    print(f"dll_line: {top_box.width():.2f} x {top_box.height():.2f} um, row pitch {pitch:.2f} um, row {length:.2f} um")
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    d.layout.write(path)
+    print(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/dll_line.gds")
+    build(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
