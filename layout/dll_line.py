@@ -27,6 +27,7 @@ SIZES = {
     "bias_ndecap": (4, 4), "bias_pdecap": (4, 4),
     "track_resistor": (0.35, 27),
 }
+STAGES = 17
 BIAS_UNITS = 4
 RESISTORS = 4
 
@@ -37,7 +38,8 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "via3": (70, 44), "met4": (71, 20),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 
 # Rules used below, in um
@@ -45,17 +47,18 @@ DIFF_END = 0.29          # diffusion beyond each gate edge, as counted in the sc
 CONTACT = 0.17
 PAD_GAP = 0.24           # poly contact to p diffusion needs 0.235
 ENDCAP = 0.13
-TRACK = 0.7              # channel track pitch
+TRACK = 0.5              # channel track pitch
 RAIL = 0.48
 TAP_HALF = 0.205
 STACK_START = 0.505      # first diffusion edge from a rail centre
 IMPLANT_SPLIT = 0.355    # tap implant meets the device implant here
-COLUMN_GAP = 0.9
+COLUMN_GAP = 0.8
 GRID = 0.005
 
-# Channel tracks, bottom to top. M lies between the stage outputs A and B, because they switch in opposite
-# directions and their coupling counts twice.
-TRACKS = ["T", "A", "M", "B", "C"]
+# Channel tracks, bottom to top. The stage outputs A and B switch in opposite directions, so their coupling
+# counts twice: they run on met2 with M between them.
+TRACKS = ["A", "M", "B"]
+TRACK_LAYER = {"A": "met2", "M": "met1", "B": "met2", "LA": "met1", "LB": "met1", "T": "met1"}
 
 
 def snap(value):
@@ -89,13 +92,14 @@ class Device:
     def __init__(self, kind, size, gate):
         self.kind = kind
         self.w, self.l = SIZES[size] if isinstance(size, str) else size
-        self.gate = gate  # "bias", "in" or a net name handled by the caller
+        self.gate = gate  # "bias", "in" or "rail"
 
 
 class Column:
-    def __init__(self, p=(), n=(), gate=None, out=None, tie=False, outer=None, diode=None):
+    def __init__(self, p=(), n=(), gate=None, out=None, tie=False, outer=None, diode=None, gate_rail=None):
         self.p, self.n = list(p), list(n)
         self.gate, self.out, self.tie, self.outer, self.diode = gate, out, tie, outer, diode
+        self.gate_rail = gate_rail
         widths = [device.w for device in self.p + self.n if device.kind]
         self.width = max(widths)
 
@@ -112,6 +116,10 @@ class Row:
         self.p_depth = max(Column.depth(column.p) for column in columns)
         self.n_top = snap(STACK_START + self.n_depth)
         self.track = {name: snap(self.n_top + TRACK * (index + 1)) for index, name in enumerate(TRACKS)}
+        # pads that go up to met3 share the middle track with the local nets; the bias cell keeps its own
+        # nets on met1 at the heights of A and B
+        self.track["T"] = self.track["M"]
+        self.track["LA"], self.track["LB"] = self.track["A"], self.track["B"]
         self.p_bottom = snap(self.track[TRACKS[-1]] + TRACK)
         self.height = snap(self.p_bottom + self.p_depth + STACK_START)
         self.nbias = snap(STACK_START + DIFF_END + 0.08 + CONTACT / 2)
@@ -122,10 +130,10 @@ class Builder:
     def __init__(self, drawing, row):
         self.d, self.row = drawing, row
 
-    # rails, taps, wells, implants and bias lines across a cell
+    # draw rails, taps, wells, implants and bias lines across a cell
     def frame(self, cell, width):
         d, row, top = self.d, self.row, self.row.height
-        for y, implant, well in ((0, "psdm", False), (top, "nsdm", True)):
+        for y, implant in ((0, "psdm"), (top, "nsdm")):
             d.box(cell, "met1", 0, y - RAIL / 2, width, y + RAIL / 2)
             d.box(cell, "tap", 0, y - TAP_HALF, width, y + TAP_HALF)
             d.box(cell, implant, 0, y - IMPLANT_SPLIT, width, y + IMPLANT_SPLIT)
@@ -144,11 +152,12 @@ class Builder:
             d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
         d.box(cell, "boundary", 0, 0, width, top)
 
-    # one stack of devices from the rail inwards; returns its contact rows and gate pads
+    # draw one stack, listed from the rail inwards and ending at the channel; returns contact rows and gate pads
     def stack(self, cell, xl, stack, side):
         d = self.d
         sign = 1 if side == "n" else -1
-        edge = STACK_START if side == "n" else self.row.height - STACK_START
+        depth = Column.depth(stack)
+        edge = self.row.n_top - depth if side == "n" else self.row.p_bottom + depth
         rows, pads = [], []
         position = edge
         previous = None
@@ -184,7 +193,9 @@ class Builder:
             d.square(cell, "npc", px, cy, CONTACT + 0.2)
             d.box(cell, "li", px - CONTACT / 2, cy - 0.165, px + CONTACT / 2, cy + 0.165)
             if device.gate == "bias":
-                d.square(cell, "mcon", px, cy, CONTACT)
+                line = self.row.nbias if side == "n" else self.row.pbias
+                d.box(cell, "li", px - CONTACT / 2, min(cy, line) - 0.165, px + CONTACT / 2, max(cy, line) + 0.165)
+                d.square(cell, "mcon", px, line, CONTACT)
             pads.append((device.gate, px, cy))
             # inner end of the stack
             if device is stack[-1]:
@@ -201,7 +212,7 @@ class Builder:
         d.box(cell, "li", min(start - 0.08, xl + 0.045), y - CONTACT / 2, start + span + 0.08, y + CONTACT / 2)
         return (role, y)
 
-    # a column of one p stack over one n stack; returns its connection points on the channel tracks
+    # draw one p stack over one n stack; returns the connection points on the channel tracks
     def column(self, cell, xl, column):
         d, row = self.d, self.row
         p_rows, p_pads = self.stack(cell, xl, column.p, "p") if column.p else ([], [])
@@ -214,6 +225,13 @@ class Builder:
             for role, y in rows:
                 if column.tie or (role == "outer" and column.outer is None):
                     d.box(cell, "li", out_x - CONTACT / 2, y, out_x + CONTACT / 2, rail)
+
+        # Run the tie of a gate-only dummy across the channel, where the sense buffer that it stands for has
+        # its output, so the stage output sees the same wiring next to both.
+        if column.tie and column.gate:
+            (p_inner,) = [y for role, y in p_rows if role == "inner"]
+            (n_inner,) = [y for role, y in n_rows if role == "inner"]
+            d.box(cell, "li", out_x - CONTACT / 2, n_inner, out_x + CONTACT / 2, p_inner - 2 * CONTACT)
 
         # inner ends to the output
         if column.out:
@@ -230,6 +248,12 @@ class Builder:
             y = row.track[column.gate[0]]
             d.box(cell, "li", px - CONTACT / 2, min(ins + [y]) - 0.165, px + CONTACT / 2, max(ins + [y]) + 0.165)
             points.append((column.gate, px))
+
+        # gate held at a rail
+        if column.gate_rail:
+            rail = 0 if column.gate_rail == "vss" else row.height
+            for gate, px, cy in p_pads + n_pads:
+                d.box(cell, "li", px - CONTACT / 2, min(cy - 0.165, rail), px + CONTACT / 2, max(cy + 0.165, rail))
 
         # diode: the bias pad of one side joins the output
         if column.diode:
@@ -254,26 +278,26 @@ class Builder:
             y = row.track[track]
             d.square(cell, "mcon", x, y, CONTACT)
             d.box(cell, "met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-        return [(track, net, x) for (track, net), x in points], p_pads + n_pads
+            if TRACK_LAYER[track] == "met2":
+                via1(d, cell, x, y)
+        return [(track, net, x) for (track, net), x in points]
 
-    # a cell of columns side by side
+    # place columns side by side in a new cell
     def columns(self, name, columns, width=0):
         cell = self.d.cell(name)
         x = 0.6
-        points, pads = [], []
+        points = []
         for column in columns:
-            found, column_pads = self.column(cell, x, column)
-            points += found
-            pads.append(column_pads)
+            points += self.column(cell, x, column)
             x = snap(x + column.width + COLUMN_GAP + (0.4 if column.outer else 0))
         width = max(width, snap(x - 0.1))
         self.frame(cell, width)
-        return Placed(cell, width, points, pads)
+        return Placed(cell, width, points)
 
 
 class Placed:
-    def __init__(self, cell, width, points, pads):
-        self.cell, self.width, self.points, self.pads = cell, width, points, pads
+    def __init__(self, cell, width, points):
+        self.cell, self.width, self.points = cell, width, points
 
 
 # device shorthands
@@ -342,26 +366,27 @@ def clock_columns():
 def input_columns():
     return [inverter("input_p", "input_n", ("T", "ref"), ("M", "refb")),
             inverter("input_p", "input_n", ("M", "refb"), ("A", "spa")),
-            Column([p("pass_p", "low")], [n("pass_n", "high")], None, ("B", "spb"), outer=("M", "refb"))]
+            Column([p("pass_p", "rail")], [], None, ("B", "spb"), outer=("M", "refb"), gate_rail="vss"),
+            Column([], [n("pass_n", "rail")], None, ("B", "spb"), outer=("M", "refb"), gate_rail="vdd")]
 
 
 def bias_columns():
     columns = []
     for unit in range(BIAS_UNITS):
-        columns.append(Column([p("bias_pdiode", "bias")], [n("bias_nmirror", "bias")], None, ("B", "pbias"), diode="p"))
+        columns.append(Column([p("bias_pdiode", "bias")], [n("bias_nmirror", "bias")], None, ("LB", "pbias"), diode="p"))
     for unit in range(BIAS_UNITS):
-        columns.append(Column([], [n("bias_ndiode", "bias")], None, ("M", "ictl"), diode="n"))
+        columns.append(Column([], [n("bias_ndiode", "bias")], None, ("LA", "ictl"), diode="n"))
     columns.append(Column([p("bias_pdecap", "bias")], [n("bias_ndecap", "bias")], None, None, tie=True))
     return columns
 
 
-# high-resistance poly, drawn along x as the kit's generator draws it along y
+# draw the high-resistance poly along x, with the heads of the kit's generator; returns the free ends
 def resistors(drawing, name):
     d = drawing
     cell = d.cell(name)
     w, l = SIZES["track_resistor"]
     head = 2.08
-    heads = []
+    ends = {}
     for index in range(RESISTORS):
         y = -2.2 * (index + 1)
         x0, x1 = 0.6 + 0.4, 0.6 + 0.4 + 2 * head + l
@@ -370,20 +395,20 @@ def resistors(drawing, name):
         d.box(cell, "polyres", body0, y - w / 2, body1, y + w / 2)
         d.box(cell, "rpm", x0 - 0.2, y - 0.635, x1 + 0.2, y + 0.635)
         d.box(cell, "npc", x0 - 0.095, y - 0.27, x1 + 0.095, y + 0.27)
-        for start, end in ((x0 + 0.08, body0 - 0.0), (body1, x1 - 0.08)):
+        for side, start, end in (("left", x0 + 0.08, body0), ("right", body1, x1 - 0.08)):
             middle = (start + end) / 2
             d.box(cell, "licon", middle - 1.0, y - 0.095, middle + 1.0, y + 0.095)
             d.box(cell, "li", start, y - w / 2, end, y + w / 2)
             for step in range(5):
                 d.square(cell, "mcon", start + 0.3 + 0.36 * step, y, CONTACT)
             d.box(cell, "met1", start + 0.025, y - 0.125, end - 0.025, y + 0.125)
-            heads.append((index, middle, y))
+            ends[(index, side)] = (middle, y)
     d.box(cell, "psdm", x0 - 0.775, -2.2 * RESISTORS - 0.95, x1 + 0.775, -2.2 + 0.95)
 
-    # series straps: right ends of 0 and 1, left ends of 1 and 2, right ends of 2 and 3
-    ends = {(index, "left" if x < 10 else "right"): (x, y) for index, x, y in heads}
-    for first, side in ((0, "right"), (1, "left"), (2, "right")):
-        (x, y0), (_, y1) = ends[(first, side)], ends[(first + 1, side)]
+    # join them in series, right and left ends in turn
+    for first in range(RESISTORS - 1):
+        side = "right" if first % 2 == 0 else "left"
+        (x, y0), (_, y1) = ends.pop((first, side)), ends.pop((first + 1, side))
         d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
     return cell, ends
 
@@ -400,6 +425,12 @@ def via2(drawing, cell, x, y):
     drawing.square(cell, "met3", x, y, 0.4)
 
 
+def via3(drawing, cell, x, y):
+    drawing.square(cell, "via3", x, y, 0.2)
+    drawing.square(cell, "met3", x, y, 0.4)
+    drawing.square(cell, "met4", x, y, 0.4)
+
+
 def tap_names(stage):
     true, complement = f"tap_p{stage}", f"tap_n{stage}"
     return (true, complement) if stage % 2 == 0 else (complement, true)
@@ -414,7 +445,7 @@ def build(path):
     row = Row([column for columns in sets.values() for column in columns])
     builder = Builder(drawing, row)
 
-    # cells
+    # draw the cells
     print("drawing cells")
     stage = builder.columns("line_stage", sets["stage"])
     taps = builder.columns("line_taps", sets["taps"])
@@ -428,25 +459,7 @@ def build(path):
     assert taps_sense.width == width and taps_clock.width == width, "tap cells differ in width"
     resistor_cell, resistor_ends = resistors(drawing, "line_resistor")
 
-    # tie the pass gate to the rails
-    (_, p_x, p_y), = [pad for pad in entry.pads[2] if pad[0] == "low"]
-    (_, n_x, n_y), = [pad for pad in entry.pads[2] if pad[0] == "high"]
-    low, high = row.track["C"], row.track["T"]
-    d.box(entry.cell, "li", p_x - CONTACT / 2, low - 0.165, p_x + CONTACT / 2, p_y + 0.165)
-    d.box(entry.cell, "li", n_x - CONTACT / 2, n_y - 0.165, n_x + CONTACT / 2, high + 0.165)
-    for x, y in ((p_x, low), (n_x, high)):
-        d.square(entry.cell, "mcon", x, y, CONTACT)
-        d.box(entry.cell, "met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-    via1(d, entry.cell, p_x, low)
-    d.box(entry.cell, "met2", p_x - 0.16, 0, p_x + 0.16, low)
-    via1(d, entry.cell, p_x, 0)
-    jog = n_x + 0.8
-    d.box(entry.cell, "met1", n_x, high - 0.115, jog + 0.16, high + 0.115)
-    via1(d, entry.cell, jog, high)
-    d.box(entry.cell, "met2", jog - 0.16, high, jog + 0.16, row.height)
-    via1(d, entry.cell, jog, row.height)
-
-    # floorplan: bias, input, switching dummy, stages 0 to 16, load dummy
+    # place bias, input, switching dummy, stages 0 to 16 and load dummy in one row
     top = d.cell("dll_line")
     x = 0.0
     placements = []
@@ -461,13 +474,12 @@ def build(path):
     place(entry, x, {"ref": "ref", "refb": "refb", "spa": "spa", "spb": "spb"})
     x += entry.width
     pitch = stage.width + width
-    slots = []
-    for slot in range(19):
+    last = STAGES + 1
+    for slot in range(STAGES + 2):
         stage_index = slot - 1
-        slots.append(x)
         if slot == 0:
             nets = {"in_a": "spa", "in_b": "spb", "out_a": "da", "out_b": "db"}
-        elif slot == 18:
+        elif slot == last:
             nets = {"in_a": "s16a", "in_b": "s16b", "out_a": "lda", "out_b": "ldb"}
         else:
             before = "d" if stage_index == 0 else f"s{stage_index - 1}"
@@ -477,78 +489,84 @@ def build(path):
         if slot == 0:
             place(clock, x + stage.width, {"clock_ramp": "clock_ramp", "clock_mid": "clock_mid",
                                            "clock_midb": "clock_midb", "clk_s": "clk_s"})
-        elif slot == 18:
+        elif slot == last:
             place(load, x + stage.width, {"out_a": "lda", "out_b": "ldb"})
         else:
             tap_a, tap_b = tap_names(stage_index)
             nets = {"out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b",
                     "mid_a": f"mid{stage_index}a", "mid_b": f"mid{stage_index}b",
                     "tap_a": tap_a, "tap_b": tap_b, "sense": f"s{stage_index}", "clock_ramp": "clock_ramp"}
-            kind = {0: taps_clock, 16: taps_sense}.get(stage_index, taps)
+            kind = {0: taps_clock, STAGES - 1: taps_sense}.get(stage_index, taps)
             place(kind, x + stage.width, nets)
         x += pitch
     length = x
 
-    # channel tracks between cells
+    # join the cells along the channel tracks, and check that no two nets share a stretch of track
     print("wiring the channel")
     wires = {}
     for placed, origin, nets in placements:
         for track, net, px in placed.points:
-            wires.setdefault((track, nets[net]), []).append(origin + px)
+            wires.setdefault((track, nets.get(net, net)), []).append(origin + px)
     by_track = {}
     for (track, net), xs in wires.items():
         if track == "T":
+            for x in xs:
+                by_track.setdefault("M", []).append((x - 0.175, x + 0.175, net))
             continue
         start, end = min(xs) - 0.145, max(xs) + 0.145
         by_track.setdefault(track, []).append((start, end, net))
         if len(xs) > 1:
             y = row.track[track]
-            d.box(top, "met1", start, y - 0.115, end, y + 0.115)
+            d.box(top, TRACK_LAYER[track], start, y - 0.07, end, y + 0.07)
+    for name in ("A", "B"):
+        by_track.setdefault("L" + name, []).extend(by_track.pop(name, []))
     for track, spans in by_track.items():
         spans.sort()
         for (start0, end0, net0), (start1, end1, net1) in zip(spans, spans[1:]):
             assert start1 - end0 >= 0.14, f"{net0} and {net1} overlap on track {track}"
 
-    # ports above the row; the clock ramp and the sense wires go over it on met3
+    # bring the ports above the row on met3; run the clock ramp and the sense wires over it on met4
     ports = {}
     clock_y = row.height - 3.2
+    t = row.track["T"]
     for (track, net), xs in wires.items():
         if track != "T":
             continue
         for px in xs:
-            via1(d, top, px, row.track["T"])
+            via1(d, top, px, t)
+            via2(d, top, px, t)
         if net == "clock_ramp":
             for px in xs:
-                d.box(top, "met2", px - 0.15, row.track["T"], px + 0.15, clock_y)
-                via2(d, top, px, clock_y)
-            d.box(top, "met3", min(xs), clock_y - 0.15, max(xs), clock_y + 0.15)
+                d.box(top, "met3", px - 0.15, t, px + 0.15, clock_y)
+                via3(d, top, px, clock_y)
+            d.box(top, "met4", min(xs), clock_y - 0.15, max(xs), clock_y + 0.15)
             continue
         (px,) = xs
         if net in ("s0", "s16"):
             ports[net] = px
             continue
-        d.box(top, "met2", px - 0.15, row.track["T"], px + 0.15, row.height + 1.0)
-        d.label(top, "met2", net, px, row.height + 0.8)
+        d.box(top, "met3", px - 0.15, t, px + 0.15, row.height + 1.0)
+        d.label(top, "met3", net, px, row.height + 0.8)
     sense_y = row.height - 2.0
     middle = (ports["s0"] + ports["s16"]) / 2
     for net, end in (("s0", middle - 1.0), ("s16", middle + 1.0)):
         px = ports[net]
-        d.box(top, "met2", px - 0.15, row.track["T"], px + 0.15, sense_y)
-        via2(d, top, px, sense_y)
-        d.box(top, "met3", px, sense_y - 0.25, end, sense_y + 0.25)
-        d.label(top, "met3", net, end - (0.2 if net == "s0" else -0.2), sense_y)
+        d.box(top, "met3", px - 0.15, t, px + 0.15, sense_y)
+        via3(d, top, px, sense_y)
+        d.box(top, "met4", px, sense_y - 0.15, end, sense_y + 0.15)
+        d.label(top, "met4", net, end - (0.2 if net == "s0" else -0.2), sense_y)
 
-    # tracking resistor to vdd and ictl
-    (vdd_x, vdd_y), (ictl_x, ictl_y) = resistor_ends[(0, "left")], resistor_ends[(RESISTORS - 1, "left")]
+    # join the tracking resistor to vdd and ictl
+    (vdd_x, vdd_y), (ictl_x, ictl_y) = sorted(resistor_ends.values(), key=lambda end: -end[1])
     for x, y, to in ((vdd_x - 0.5, vdd_y, row.height), (ictl_x + 0.5, ictl_y, row.nbias)):
         via1(d, top, x, y)
         d.box(top, "met2", x - 0.16, y, x + 0.16, to)
         via1(d, top, x, to)
 
-    # well past the ends of the tap strip
+    # extend the well past the ends of the tap strip
     d.box(top, "nwell", -0.4, row.p_bottom - 0.45, length + 0.4, row.height + 0.6)
 
-    # rails and bias line labels
+    # label the rails and the control input
     d.label(top, "met1", "vss", 0.5, 0)
     d.label(top, "met1", "vdd", 0.5, row.height)
     d.label(top, "met1", "ictl", 0.3, row.nbias)
