@@ -55,8 +55,8 @@ IMPLANT_SPLIT = 0.355    # tap implant meets the device implant here
 COLUMN_GAP = 0.8
 GRID = 0.005
 
-# Channel tracks, bottom to top. The stage outputs A and B switch in opposite directions, so their coupling
-# counts twice: they run on met2 with M between them.
+# Channel tracks, bottom to top. The stage outputs A and B run on met2 with M between them, because they
+# switch in opposite directions and their coupling counts twice.
 TRACKS = ["A", "M", "B"]
 TRACK_LAYER = {"A": "met2", "M": "met1", "B": "met2", "LA": "met1", "LB": "met1", "T": "met1"}
 
@@ -116,8 +116,8 @@ class Row:
         self.p_depth = max(Column.depth(column.p) for column in columns)
         self.n_top = snap(STACK_START + self.n_depth)
         self.track = {name: snap(self.n_top + TRACK * (index + 1)) for index, name in enumerate(TRACKS)}
-        # pads that go up to met3 share the middle track with the local nets; the bias cell keeps its own
-        # nets on met1 at the heights of A and B
+        # Pads that go up to met3 share the middle track with the local nets. The bias cell keeps its own
+        # nets on met1 at the heights of A and B.
         self.track["T"] = self.track["M"]
         self.track["LA"], self.track["LB"] = self.track["A"], self.track["B"]
         self.p_bottom = snap(self.track[TRACKS[-1]] + TRACK)
@@ -152,7 +152,7 @@ class Builder:
             d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
         d.box(cell, "boundary", 0, 0, width, top)
 
-    # draw one stack, listed from the rail inwards and ending at the channel; returns contact rows and gate pads
+    # draw one stack from the rail inwards, ending at the channel, and return its contact rows and gate pads
     def stack(self, cell, xl, stack, side):
         d = self.d
         sign = 1 if side == "n" else -1
@@ -174,11 +174,11 @@ class Builder:
             d.box(cell, "poly", xl - PAD_GAP - CONTACT - 0.05, gate0, xl + w + ENDCAP, gate1)
             if device.kind == "pfet_lvt":
                 d.box(cell, "lvtn", xl - 0.18, gate0 - sign * 0.18, xl + w + 0.18, gate1 + sign * 0.18)
-            # contact rows at the ends of a run of devices
+            # contact the start of a run of devices
             if previous is None:
                 rows.append(self.contact_row(cell, xl, w, start + sign * DIFF_END / 2, "outer"))
             previous = device
-            # gate pad on the left of the diffusion
+            # add the gate pad left of the diffusion
             low, high = sorted((gate0, gate1))
             if device.gate == "bias":
                 if side == "n":
@@ -197,7 +197,7 @@ class Builder:
                 d.box(cell, "li", px - CONTACT / 2, min(cy, line) - 0.165, px + CONTACT / 2, max(cy, line) + 0.165)
                 d.square(cell, "mcon", px, line, CONTACT)
             pads.append((device.gate, px, cy))
-            # inner end of the stack
+            # contact the inner end of the stack
             if device is stack[-1]:
                 rows.append(self.contact_row(cell, xl, w, position - sign * DIFF_END / 2, "inner"))
         return rows, pads
@@ -212,7 +212,7 @@ class Builder:
         d.box(cell, "li", min(start - 0.08, xl + 0.045), y - CONTACT / 2, start + span + 0.08, y + CONTACT / 2)
         return (role, y)
 
-    # draw one p stack over one n stack; returns the connection points on the channel tracks
+    # draw one p stack over one n stack and return its connection points on the channel tracks
     def column(self, cell, xl, column):
         d, row = self.d, self.row
         p_rows, p_pads = self.stack(cell, xl, column.p, "p") if column.p else ([], [])
@@ -220,7 +220,7 @@ class Builder:
         out_x = xl + 0.21
         points = []
 
-        # rail ends, or both ends when tied
+        # tie the rail ends, or both ends of a dummy
         for rows, rail in ((p_rows, row.height), (n_rows, 0)):
             for role, y in rows:
                 if column.tie or (role == "outer" and column.outer is None):
@@ -233,7 +233,7 @@ class Builder:
             (n_inner,) = [y for role, y in n_rows if role == "inner"]
             d.box(cell, "li", out_x - CONTACT / 2, n_inner, out_x + CONTACT / 2, p_inner - 2 * CONTACT)
 
-        # inner ends to the output
+        # join the inner ends to the output
         if column.out:
             inner = [y for role, y in p_rows + n_rows if role == "inner"]
             low = min(inner + [row.track[column.out[0]]])
@@ -241,7 +241,7 @@ class Builder:
             d.box(cell, "li", out_x - CONTACT / 2, low - CONTACT / 2, out_x + CONTACT / 2, high + CONTACT / 2)
             points.append((column.out, out_x))
 
-        # switch gates to the input
+        # join the switch gates to the input
         if column.gate:
             ins = [cy for gate, px, cy in p_pads + n_pads if gate == "in"]
             px = xl - PAD_GAP - CONTACT / 2
@@ -249,13 +249,13 @@ class Builder:
             d.box(cell, "li", px - CONTACT / 2, min(ins + [y]) - 0.165, px + CONTACT / 2, max(ins + [y]) + 0.165)
             points.append((column.gate, px))
 
-        # gate held at a rail
+        # hold the gate at a rail
         if column.gate_rail:
             rail = 0 if column.gate_rail == "vss" else row.height
             for gate, px, cy in p_pads + n_pads:
                 d.box(cell, "li", px - CONTACT / 2, min(cy - 0.165, rail), px + CONTACT / 2, max(cy + 0.165, rail))
 
-        # diode: the bias pad of one side joins the output
+        # join the diode's bias pad to its output
         if column.diode:
             pads = p_pads if column.diode == "p" else n_pads
             y = row.track[column.out[0]]
@@ -264,7 +264,7 @@ class Builder:
                     d.box(cell, "li", px - CONTACT / 2, min(cy, y) - 0.165, px + CONTACT / 2, max(cy, y) + 0.165)
                     points.append((column.out, px))
 
-        # outer ends to a signal, on the right of the diffusion
+        # take the outer ends to a signal, right of the diffusion
         if column.outer:
             right = xl + column.width + 0.2 + CONTACT / 2
             outer = [y for role, y in p_rows + n_rows if role == "outer"]
@@ -300,7 +300,7 @@ class Placed:
         self.cell, self.width, self.points = cell, width, points
 
 
-# device shorthands
+# build devices and columns
 def p(size, gate="in", kind="pfet"):
     return Device(kind, size, gate)
 
@@ -333,7 +333,7 @@ def sense(gate, out):
     return starved("sense", gate, out)
 
 
-# cells of the line
+# list the columns of each cell
 def stage_columns():
     return [starved("half", ("A", "in_a"), ("A", "out_a"), "pfet_lvt"),
             starved("half", ("B", "in_b"), ("B", "out_b"), "pfet_lvt"),
@@ -380,7 +380,7 @@ def bias_columns():
     return columns
 
 
-# draw the high-resistance poly along x, with the heads of the kit's generator; returns the free ends
+# draw the high-resistance poly along x, with the heads of the kit's generator, and return the free ends
 def resistors(drawing, name):
     d = drawing
     cell = d.cell(name)
