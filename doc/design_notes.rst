@@ -207,3 +207,30 @@ vernier sweep of plus and minus 300 ps in one transient was far over the
 single-decision runs and a 50 ps step cap, checked against a 10 ps step with
 ``reltol=1e-4`` (2 ps apart). It still takes about 115 s a run and 230 s a
 corner for both frequencies, most of it in the IDAC's devices.
+
+Stage output wiring four times the estimate
+-------------------------------------------
+
+The first drawn line (``layout/dll_line.py``, drawn from the schematic before
+the line was resized for matching) extracts 6.6 to 6.8 fF of wiring on each
+stage output, against the 1.5 fF that the schematic carries. Each output
+reaches five gate loads across a 27.84 um slot. At 16 uA of control current
+the line from tap 0 to tap 16 took 46.9 ns extracted against 25.2 ns on the
+schematic at tt (44.2 against 21.6 ns at ss_cold, 52.5 against 30.6 ns at
+ff_hot), about 4 ns of line delay for each femtofarad on a stage output.
+Moving the outputs to met2, placing the stacks against the channel and
+narrowing the columns took it down from 9.8 fF and 58.7 ns; a vss shield
+between the two outputs removed their coupling but added the same to ground.
+The bias lines run the whole 566 um row and extract 177 fF (``ictl``) and
+150 fF (``pbias``) against 40 fF estimated, and the sense wires 20.5 and
+20.4 fF. The line must be sized against these figures before the extracted
+INL can be signed off.
+
+First DRC run of the core
+-------------------------
+
+KLayout's and Magic's decks found the resistor implants too close together
+(``psdm.1``), unenclosed contacts at the resistor ends (``ct.4``,
+``met1.4``), poly contacts closer than 0.235 um to p diffusion (Magic
+``licon.9``) and a well that did not cover the tap strip at the row ends. All
+were mended in the script, and both decks now report zero errors.
