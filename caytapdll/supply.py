@@ -50,6 +50,8 @@ def loop_deck(header, netlist, fref, raw_path):
               f"{lock.SEARCH_MAX_STEP:g}",
               # carry on past lock to the end of the window; a loop that never locks ends here
               f"let window_end = time[length(time) - 1] + {RUN_PAST_LOCK / fref:.6e}",
+              # the lock condition still holds, so it is deleted before the run resumes
+              "delete all",
               "stop when time > $&window_end",
               "resume",
               f"write {raw_path} {saved}",

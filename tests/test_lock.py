@@ -80,6 +80,8 @@ def test_loop_deck_keeps_the_reference_current_apart(tmp_path):
     assert found["iiref"][:2] == ["vbench", "iref"]
     assert found["vbench"] == ["vbench", "0", "{vdd}"]
     assert "resume" in deck and "i(vsup)" in deck
+    lines = deck.splitlines()
+    assert lines.index("delete all") < lines.index("resume")
 
 
 @pytest.mark.parametrize("start, end, expected", [(0.0, 2.0, 1.0), (1.0, 2.0, 1.5), (0.0, 1.0, 0.5)])
