@@ -1,13 +1,14 @@
 IDAC transfer and step response
 
 .param vdd=1.8
-.param code=480
-.param code_next=512
+.param code=640
+.param code_next=656
 .param lsb_design=25n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dll_bias.spice
 .include ../spice/dll_idac.spice
+.include ../spice/dll_line.spice
 
 * Tighten the tolerances, because one LSB is 1e-3 of full scale.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
@@ -35,20 +36,30 @@ xidac vdd 0 vbp vbpc
 + bin1 bin2 bin3
 + ictl dll_idac
 
-* stand-in for the line's bias diode and gate load
+* Load: the line's bias mirror with its supply-tracking share, and the 16
+* stages that it biases. Their inputs are held, so every source sits at zero
+* drain voltage and shows its full gate capacitance, as in an idle line.
 vsense ictl load 0
-xload0 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
-xload1 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
-xload2 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
-xload3 load load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 nf=1
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
-cload load 0 1.2p
+xlinebias vdd 0 load pbias nbuf pbuf line_bias
+xstage1 0 vdd out1a out1b vdd 0 load pbias nbuf pbuf line_stage
+xstage2 0 vdd out2a out2b vdd 0 load pbias nbuf pbuf line_stage
+xstage3 0 vdd out3a out3b vdd 0 load pbias nbuf pbuf line_stage
+xstage4 0 vdd out4a out4b vdd 0 load pbias nbuf pbuf line_stage
+xstage5 0 vdd out5a out5b vdd 0 load pbias nbuf pbuf line_stage
+xstage6 0 vdd out6a out6b vdd 0 load pbias nbuf pbuf line_stage
+xstage7 0 vdd out7a out7b vdd 0 load pbias nbuf pbuf line_stage
+xstage8 0 vdd out8a out8b vdd 0 load pbias nbuf pbuf line_stage
+xstage9 0 vdd out9a out9b vdd 0 load pbias nbuf pbuf line_stage
+xstage10 0 vdd out10a out10b vdd 0 load pbias nbuf pbuf line_stage
+xstage11 0 vdd out11a out11b vdd 0 load pbias nbuf pbuf line_stage
+xstage12 0 vdd out12a out12b vdd 0 load pbias nbuf pbuf line_stage
+xstage13 0 vdd out13a out13b vdd 0 load pbias nbuf pbuf line_stage
+xstage14 0 vdd out14a out14b vdd 0 load pbias nbuf pbuf line_stage
+xstage15 0 vdd out15a out15b vdd 0 load pbias nbuf pbuf line_stage
+xstage16 0 vdd out16a out16b vdd 0 load pbias nbuf pbuf line_stage
 
-* Stand in for the line's supply-tracking share. It is switched on at the
-* last sweep point only, to lift the load node for the headroom check.
+* Add a second share, switched on at the last sweep point only, to lift the
+* load node further for the headroom check.
 xshare_res vdd share_top 0 sky130_fd_pr__res_high_po w=0.35 l=27
 xshare_sw load share_gate share_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -335,37 +346,51 @@ let compliance_lsb = (current[25] - current[28])/lsb
 let ictl_1023_v = node[25]
 let ictl_share_v = node[28]
 
-* Set a band of 0.5 LSB around the final node voltage of the step
-let node_from = node[26]
-let node_to = node[27]
 let code_step = abs(v(code)[27] - v(code)[26])
 if code_step < 0.5
   echo "error: code and code_next must differ"
   quit 1
 end
-let band = abs(node_to - node_from)/(2*code_step)
-set final = "$&node_to"
-set band = "$&band"
+set code_step = "$&code_step"
 
 print i_code0 i_code1 i_code15 i_code16 i_code511 i_code512 i_code1023
 print lsb_na range_ratio fullscale_error_pct step_error_lsb min_step_lsb
 print compliance_lsb ictl_1023_v ictl_share_v
 
-* Step the code at 20 ns and time the entry into the band
-tran 1n 300n
-let error = abs(v(load) - $final)
-let band_entry_s = -1
-meas tran band_entry_s when error=$band cross=last
-if band_entry_s < 20e-9
-  echo "error: the load node never left the 0.5 LSB band after the step"
-  quit 1
+* Step the code at 20 ns. Each bias line's effective time constant is its
+* time to settle within a tenth of the step, over 2.3; its time to settle
+* within 0.1 LSB is also given. The final level is the mean of the last 40 ns.
+tran 1n 500n
+set lines = ( nbias pbias )
+foreach index 1 2
+  set line = $lines[$index]
+  if $index = 1
+    let level = v(load)
+  else
+    let level = v(pbias)
+  end
+  meas tran start find level at=19n
+  meas tran final avg level from=460n to=500n
+  let step = abs(final - start)
+  let error = abs(level - final)
+  let tenth = step/10
+  let lsb_tenth = step/(10*$code_step)
+  let t_tenth = -1
+  let t_lsb = -1
+  meas tran t_tenth when error=tenth cross=last
+  meas tran t_lsb when error=lsb_tenth cross=last
+  if t_tenth < 20e-9 or t_lsb < 20e-9
+    echo "error: $line never left its band after the step"
+    quit 1
+  end
+  if t_lsb > 440e-9
+    echo "error: $line is still outside 0.1 LSB near the end of the run"
+    quit 1
+  end
+  let {$line}_tau_ns = (t_tenth - 20e-9)/2.3*1e9
+  let {$line}_settle_ns = (t_lsb - 20e-9)*1e9
+  print {$line}_tau_ns {$line}_settle_ns
 end
-if error[length(error)-1] > $band
-  echo "error: the load node is still outside the 0.5 LSB band at 300 ns"
-  quit 1
-end
-let settle_ns = (band_entry_s - 20e-9)*1e9
-print settle_ns
 .endc
 
 .end

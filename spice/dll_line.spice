@@ -2,29 +2,38 @@
 
 * starved inverter, one half of a stage
 .subckt line_half in out vdd vss nbias pbias
-* sources: long for matching, wide enough to stay saturated at 10 uA, 1.62 V and -20 C
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-* low-threshold pfet switch: the regular one eats the headroom of the slow cold corner
-xp out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Sources long for matching. The pfet source keeps a W/L of 1.6, because at
+* 2/4 um its saturation voltage cut the top of the swing, where the next
+* stage's low-threshold pfet switch turns off, and the stage needed 3 times
+* the current. The nfet source is kept small, because its gate sits on ictl
+* and sets how fast the bias follows a code step.
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The switch that turns off sets the edge, so its threshold is a direct delay
+* term. The nfet is widened and lengthened to 0.25 um, out of the size bin
+* that multiplies its mismatch by 4. Longer switches limited the current.
+xp out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn out in sn vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends line_half
 
-* weak inverter of the cross-coupled pair, starved at a quarter of the half's current
+* weak inverter of the cross-coupled pair, starved at an eighth of the half's current
 .subckt line_keeper in out vdd vss nbias pbias
-* sources: W/L a quarter of the half's, so the keeper follows the line current
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The keeper flips while the halves cross, so its switches weigh on the
+* edge as much as the main ones and are lengthened too.
+xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends line_keeper
 
-* one stage: two halves and the keepers between their outputs
-.subckt line_stage ina inb outa outb vdd vss nbias pbias
+* One stage: two halves and the keepers between their outputs. The keepers
+* run from the buffer pair (nkeep, pkeep), because their long sources would
+* add half again to the gate load on ictl.
+.subckt line_stage ina inb outa outb vdd vss nbias pbias nkeep pkeep
 xa ina outa vdd vss nbias pbias line_half
 xb inb outb vdd vss nbias pbias line_half
-xka outa outb vdd vss nbias pbias line_keeper
-xkb outb outa vdd vss nbias pbias line_keeper
+xka outa outb vdd vss nkeep pkeep line_keeper
+xkb outb outa vdd vss nkeep pkeep line_keeper
 * local wiring of each output, estimated
 cwa outa vss 1.5f
 cwb outb vss 1.5f
@@ -33,13 +42,14 @@ cwb outb vss 1.5f
 * tap, sense and clock buffer front end: starved inverter, then a plain one
 .subckt line_buffer in out vdd vss nbias pbias
 * starved at half the stage current, so its delay tracks the line and a slow input edge draws no crowbar current
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xp mid in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn mid in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* output inverter: drives 10 fF and a sampler
-xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp mid in sp vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xn mid in sn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Output inverter: drives 10 fF and a sampler. The nfet is lengthened
+* because its threshold over the slope of mid was 0.8 % of a tap at 0.15 um.
+xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends line_buffer
 
 * sense buffer for the phase detector: the tap buffer's starved front end alone, so its output
@@ -51,45 +61,58 @@ xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 .ends line_sense
 
-* gate-only dummy of a buffer input, so every stage node carries one load
+* Gate-only dummy of the sense buffer's input. It must carry the same switches
+* as line_sense, because stage 16 holds a sense buffer where every other
+* stage holds this dummy.
 .subckt line_dummy in vdd vss
-xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends line_dummy
 
-* loads of one stage output: tap buffers, and dummies of the sense and clock buffers
+* Gate-only load of one stage output: the next stage's switches and keeper,
+* a tap buffer and a dummy. The load-only stage drives it, so stage 16 sees a
+* next stage that switches like every other.
+.subckt line_load in vdd vss
+xps vdd in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xns vss in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpk vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnk vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpb vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xnb vss in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd in vdd vss line_dummy
+.ends line_load
+
+* loads of one stage output: a tap buffer and a dummy of the sense or clock buffer on each half
 .subckt line_taps outa outb tapa tapb vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa vdd vss line_dummy
-xsb outb vdd vss line_dummy
-xca outa vdd vss line_dummy
-xcb outb vdd vss line_dummy
+xda outa vdd vss line_dummy
+xdb outb vdd vss line_dummy
 .ends line_taps
 
 * stage 16 loads: the sense buffer on the falling half, so the detector sees a rising ramp
 .subckt line_taps_sense outa outb tapa tapb sense vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa vdd vss line_dummy
+xda outa vdd vss line_dummy
 xsb outb sense vdd vss nbias pbias line_sense
-xca outa vdd vss line_dummy
-xcb outb vdd vss line_dummy
 .ends line_taps_sense
 
 * stage 0 loads: the same sense buffer, and the logic clock buffer on the true half
 .subckt line_taps_clock outa outb tapa tapb sense clk vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xsa outa vdd vss line_dummy
-xsb outb sense vdd vss nbias pbias line_sense
 xca outa clk vdd vss nbias pbias line_clkbuf
-xcb outb vdd vss line_dummy
+xsb outb sense vdd vss nbias pbias line_sense
 .ends line_taps_clock
 
-* clock buffer for the logic: the tap buffer front end and two more inverters
+* Clock buffer for the logic: the sense buffer's starved front end, so stage
+* 0 carries the same input on both halves as every stage carries its dummies,
+* then three inverters.
 .subckt line_clkbuf in out vdd vss nbias pbias
-xf in mid vdd vss nbias pbias line_buffer
+xf in ramp vdd vss nbias pbias line_sense
+xp0 mid ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0 mid ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp1 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 midb mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * last inverter: drives the clock gate and samplers of the logic
@@ -97,13 +120,19 @@ xp2 out midb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends line_clkbuf
 
-* bias mirror of the line: ictl is the nfet diode, pbias the pfet one
-.subckt line_bias vdd vss ictl pbias
-* nfet diode: ictl sinks into four source units, so each stage source carries a quarter of it
-xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xnd2 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xnd3 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xnd4 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Bias mirror of the line. ictl is the nfet diode and pbias the pfet one;
+* they bias the halves of stages 1 to 16 and nothing else. Every source kicks its gate line
+* when its switch opens or closes, and 16 stages at lock hold exactly two
+* edges at all times, so the kicks sum to a constant. The buffers, stage 0 and
+* the two dummy stages run from a separate pair, nbuf and pbuf, which is
+* heavily decoupled.
+.subckt line_bias vdd vss ictl pbias nbuf pbuf
+* Three source units in the nfet diode, so each stage source carries a third
+* of ictl: the stage node grew with the mismatch sizes, and the IDAC's range
+* is kept.
+xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd2 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd3 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply-tracking share: about 100 kohm of high-resistance poly from vdd into the diode, sized so the
 * delay moves less than 0.25 tap for 20 mV at both ends of the corner spread
@@ -112,22 +141,48 @@ xr2 tr1 tr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr3 tr2 tr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr4 tr3 ictl vss sky130_fd_pr__res_high_po w=0.35 l=27
 
-* pbias leg: the same four nfet units into four pfet source units
-xnm1 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xnm2 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xnm3 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xnm4 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* pbias leg: six nfet units into six pfet diode units, twice ictl, so the
+* pfet diode has twice the transconductance against the gates of 32 sources
+xnm1 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm2 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm3 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm4 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm5 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm6 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* decoupling: small, because the source gates already hold each bias to its rail and a larger cap slows the search
-xcn vss ictl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Buffer pair: a stack of three units from ictl into a stack of three pfet
+* units, and the same back into an nfet stack, so each leg carries a ninth of
+* ictl. Stacks of units rather than long devices keep the units' size bin,
+* so stage 0 runs at the current of every other stage.
+xnb1 pbuf ictl nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb2 nb1 ictl nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb3 nb2 ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdb1 pb1 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdb2 pb2 pbuf pb1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdb3 pbuf pbuf pb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb1 pb3 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb2 pb4 pbuf pb3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb3 nbuf pbuf pb4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndb1 nbuf nbuf nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndb2 nb3 nbuf nb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndb3 nb4 nbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Decouple the buffer pair only. A cap on ictl or pbias slows the bias after
+* a code step; the buffers' bias may settle slowly, because every tap, both
+* sense outputs and the clock move together with it.
+xcnb vss nbuf vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcpb vdd pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * bias lines along the row, about 250 um each, estimated
 cwn ictl vss 40f
 cwp pbias vss 40f
+cwnb nbuf vss 40f
+cwpb pbuf vss 40f
 .ends line_bias
 
 .subckt dll_line vdd vss ref ictl
@@ -136,7 +191,7 @@ cwp pbias vss 40f
 + s0 s16 clk_s
 
 * bias mirror
-xbias vdd vss ictl pbias line_bias
+xbias vdd vss ictl pbias nbuf pbuf line_bias
 
 * input buffer and splitter: the pass gate matches the second inverter's delay
 xpi1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -147,52 +202,56 @@ xpt spb vss refb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.5
 xnt spb vdd refb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * switching dummy stage: gives stage 0 an input edge like every other stage
-xsw spa spb da db vdd vss ictl pbias line_stage
+xsw spa spb da db vdd vss nbuf pbuf nbuf pbuf line_stage
+xdsa da vdd vss line_dummy
+xdsb db vdd vss line_dummy
+xdsc da vdd vss line_dummy
+xdsd db vdd vss line_dummy
 
 * stages 0 to 16; the true phase is half a on even stages and half b on odd ones
-x0 da db s0a s0b vdd vss ictl pbias line_stage
-x1 s0a s0b s1a s1b vdd vss ictl pbias line_stage
-x2 s1a s1b s2a s2b vdd vss ictl pbias line_stage
-x3 s2a s2b s3a s3b vdd vss ictl pbias line_stage
-x4 s3a s3b s4a s4b vdd vss ictl pbias line_stage
-x5 s4a s4b s5a s5b vdd vss ictl pbias line_stage
-x6 s5a s5b s6a s6b vdd vss ictl pbias line_stage
-x7 s6a s6b s7a s7b vdd vss ictl pbias line_stage
-x8 s7a s7b s8a s8b vdd vss ictl pbias line_stage
-x9 s8a s8b s9a s9b vdd vss ictl pbias line_stage
-x10 s9a s9b s10a s10b vdd vss ictl pbias line_stage
-x11 s10a s10b s11a s11b vdd vss ictl pbias line_stage
-x12 s11a s11b s12a s12b vdd vss ictl pbias line_stage
-x13 s12a s12b s13a s13b vdd vss ictl pbias line_stage
-x14 s13a s13b s14a s14b vdd vss ictl pbias line_stage
-x15 s14a s14b s15a s15b vdd vss ictl pbias line_stage
-x16 s15a s15b s16a s16b vdd vss ictl pbias line_stage
+* stage 0 runs from the buffer pair: its delay comes before tap 0 and so
+* before every tap and both sense outputs
+x0 da db s0a s0b vdd vss nbuf pbuf nbuf pbuf line_stage
+x1 s0a s0b s1a s1b vdd vss ictl pbias nbuf pbuf line_stage
+x2 s1a s1b s2a s2b vdd vss ictl pbias nbuf pbuf line_stage
+x3 s2a s2b s3a s3b vdd vss ictl pbias nbuf pbuf line_stage
+x4 s3a s3b s4a s4b vdd vss ictl pbias nbuf pbuf line_stage
+x5 s4a s4b s5a s5b vdd vss ictl pbias nbuf pbuf line_stage
+x6 s5a s5b s6a s6b vdd vss ictl pbias nbuf pbuf line_stage
+x7 s6a s6b s7a s7b vdd vss ictl pbias nbuf pbuf line_stage
+x8 s7a s7b s8a s8b vdd vss ictl pbias nbuf pbuf line_stage
+x9 s8a s8b s9a s9b vdd vss ictl pbias nbuf pbuf line_stage
+x10 s9a s9b s10a s10b vdd vss ictl pbias nbuf pbuf line_stage
+x11 s10a s10b s11a s11b vdd vss ictl pbias nbuf pbuf line_stage
+x12 s11a s11b s12a s12b vdd vss ictl pbias nbuf pbuf line_stage
+x13 s12a s12b s13a s13b vdd vss ictl pbias nbuf pbuf line_stage
+x14 s13a s13b s14a s14b vdd vss ictl pbias nbuf pbuf line_stage
+x15 s14a s14b s15a s15b vdd vss ictl pbias nbuf pbuf line_stage
+x16 s15a s15b s16a s16b vdd vss ictl pbias nbuf pbuf line_stage
 
 * load-only dummy stage: stage 16 sees a next stage like every other
-xld s16a s16b lda ldb vdd vss ictl pbias line_stage
-xlda lda vdd vss line_dummy
-xldb ldb vdd vss line_dummy
-xldc lda vdd vss line_dummy
-xldd ldb vdd vss line_dummy
+xld s16a s16b lda ldb vdd vss nbuf pbuf nbuf pbuf line_stage
+xlda lda vdd vss line_load
+xldb ldb vdd vss line_load
 
-* tap buffers with sense and clock dummies
-xt0 s0a s0b tap_p0 tap_n0 s0 clk_s vdd vss ictl pbias line_taps_clock
-xt1 s1a s1b tap_n1 tap_p1 vdd vss ictl pbias line_taps
-xt2 s2a s2b tap_p2 tap_n2 vdd vss ictl pbias line_taps
-xt3 s3a s3b tap_n3 tap_p3 vdd vss ictl pbias line_taps
-xt4 s4a s4b tap_p4 tap_n4 vdd vss ictl pbias line_taps
-xt5 s5a s5b tap_n5 tap_p5 vdd vss ictl pbias line_taps
-xt6 s6a s6b tap_p6 tap_n6 vdd vss ictl pbias line_taps
-xt7 s7a s7b tap_n7 tap_p7 vdd vss ictl pbias line_taps
-xt8 s8a s8b tap_p8 tap_n8 vdd vss ictl pbias line_taps
-xt9 s9a s9b tap_n9 tap_p9 vdd vss ictl pbias line_taps
-xt10 s10a s10b tap_p10 tap_n10 vdd vss ictl pbias line_taps
-xt11 s11a s11b tap_n11 tap_p11 vdd vss ictl pbias line_taps
-xt12 s12a s12b tap_p12 tap_n12 vdd vss ictl pbias line_taps
-xt13 s13a s13b tap_n13 tap_p13 vdd vss ictl pbias line_taps
-xt14 s14a s14b tap_p14 tap_n14 vdd vss ictl pbias line_taps
-xt15 s15a s15b tap_n15 tap_p15 vdd vss ictl pbias line_taps
-xt16 s16a s16b tap_p16 tap_n16 s16 vdd vss ictl pbias line_taps_sense
+* tap buffers with sense and clock dummies, on the buffer pair
+xt0 s0a s0b tap_p0 tap_n0 s0 clk_s vdd vss nbuf pbuf line_taps_clock
+xt1 s1a s1b tap_n1 tap_p1 vdd vss nbuf pbuf line_taps
+xt2 s2a s2b tap_p2 tap_n2 vdd vss nbuf pbuf line_taps
+xt3 s3a s3b tap_n3 tap_p3 vdd vss nbuf pbuf line_taps
+xt4 s4a s4b tap_p4 tap_n4 vdd vss nbuf pbuf line_taps
+xt5 s5a s5b tap_n5 tap_p5 vdd vss nbuf pbuf line_taps
+xt6 s6a s6b tap_p6 tap_n6 vdd vss nbuf pbuf line_taps
+xt7 s7a s7b tap_n7 tap_p7 vdd vss nbuf pbuf line_taps
+xt8 s8a s8b tap_p8 tap_n8 vdd vss nbuf pbuf line_taps
+xt9 s9a s9b tap_n9 tap_p9 vdd vss nbuf pbuf line_taps
+xt10 s10a s10b tap_p10 tap_n10 vdd vss nbuf pbuf line_taps
+xt11 s11a s11b tap_n11 tap_p11 vdd vss nbuf pbuf line_taps
+xt12 s12a s12b tap_p12 tap_n12 vdd vss nbuf pbuf line_taps
+xt13 s13a s13b tap_n13 tap_p13 vdd vss nbuf pbuf line_taps
+xt14 s14a s14b tap_p14 tap_n14 vdd vss nbuf pbuf line_taps
+xt15 s15a s15b tap_n15 tap_p15 vdd vss nbuf pbuf line_taps
+xt16 s16a s16b tap_p16 tap_n16 s16 vdd vss nbuf pbuf line_taps_sense
 * tap port wiring, estimated
 cwt0 tap_p0 vss 2f
 cwt0n tap_n0 vss 2f
