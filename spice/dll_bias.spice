@@ -9,12 +9,12 @@
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20
 + ad=11.6 as=11.6 pd=91.6 ps=91.6
 
-* Set the LSB here. Five of the twenty reference fingers give 2.5 uA into the
-* 100 replica source fingers, so 25 nA a finger: full scale 28 uA reaches one
-* period at 40 MHz on the fast hot corner. Scale nf and w of this device to
-* rescale every IDAC cell together.
-xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5
-+ ad=2.9 as=2.9 pd=22.9 ps=22.9
+* Set the LSB here. Six of the twenty reference fingers give 3 uA into the
+* 100 replica source fingers, so 30 nA a finger: full scale 33.7 uA brings
+* the line under 22.5 ns at the fast hot corner. Scale nf and w of this
+* device to rescale every IDAC cell together.
+xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6
++ ad=3.48 as=3.48 pd=27.48 ps=27.48
 
 * cascode gate sink, two reference fingers for 1 uA
 xncas vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2
