@@ -89,11 +89,11 @@ current density.
      - 1
      - 6
 
-With the design LSB of 25 nA the base cell gives 2.5 uA and code 1023 gives
-28.1 uA, a range of 11.2.
+With the design LSB of 30 nA the base cell gives 3 uA and code 1023 gives
+33.7 uA, a range of 11.2.
 
 Two minimum pfets steer the cascode drain to ``ictl`` or to ``vss``. The base
-cell's pair carries 2.5 uA through the same minimum size.
+cell's pair carries 3 uA through the same minimum size.
 Each cell has its own driver of three inverters. The switch gates are driven
 make before break: both gates fall through strong nfets and rise through long
 pfets (0.5 um on the dump gate, 2 um on the output gate), so a switch always
@@ -105,10 +105,10 @@ Bias
 ----
 
 The bench current flows into a diode of 20 nfet fingers (2/4 um). The sink
-``xnsink`` takes five of these fingers, so 2.5 uA, through a replica of the
+``xnsink`` takes six of these fingers, so 3 uA, through a replica of the
 base cell: 100 source fingers, diode-connected through a cascode at the cells'
 density. The replica's source drain therefore sits where every cell's source
-drain sits. The LSB is 10 uA x 5/20 / 100 = 25 nA, and ``xnsink`` alone sets
+drain sits. The LSB is 10 uA x 6/20 / 100 = 30 nA, and ``xnsink`` alone sets
 it. To rescale every cell together, you change the ``nf`` and ``w`` of
 ``xnsink`` (and ``lsb_design`` in the bench).
 
@@ -116,7 +116,7 @@ The cascode gate ``vbpc`` comes from a pfet diode of 1.2/3 um at 1 uA from a
 second sink of two fingers. Its gate voltage exceeds a cell cascode's by the
 headroom left across the sources, 0.19 to 0.24 V over the corners.
 
-The bias draws 3.5 uA besides the reference. It has no loop. Each pfet branch
+The bias draws 4 uA besides the reference. It has no loop. Each pfet branch
 is a diode fed by an nfet sink that mirrors the reference, so it has exactly
 one operating point. From a supply ramp of 1 us at typical (with a 20 nA LSB),
 the output current came within 0.2 % of its operating point after 20 us,
@@ -126,23 +126,21 @@ fingers. A bench that starts from a supply ramp must allow for this.
 Headroom
 --------
 
-The ``ictl`` node can reach 1.15 V at 1.62 V supply. At ss, -20 C and 1.62 V
-with code 1023 the load node was at 1.21 V. The sources then had 0.19 V across
-them and the cascodes 0.20 V. The bench also lifts the node with a stand-in
-for the line's supply-tracking share (a kit poly resistor from ``vdd``) and
-reports how far the code 1023 current moves. At ss it moved by 0.12 LSB with
-the node at 1.31 V, where the cascodes are down to 0.1 V.
+The ``ictl`` node can reach 1.15 V at 1.62 V supply. With the 25 nA LSB, at
+ss, -20 C and 1.62 V with code 1023, the load node was at 1.21 V, the sources
+had 0.19 V across them and the cascodes 0.20 V. The bench also lifts the node
+with a second share (a kit poly resistor from ``vdd``) at the last sweep point
+and reports how far the code 1023 current moves, as ``compliance_lsb``.
 
 Results
 -------
 
 These are schematic figures from ``benches/idac.sp``, run at each corner of
-the sign-off configuration by ``signoff sim``. The load is four nfet units of
-0.6/3.5 um, diode-connected, with 1.2 pF.
-
-The runs of this table had the base cell's switches at 2 um. The design as it
-stands keeps them at minimum size, and the table was not run again after that
-change.
+the sign-off configuration by ``signoff sim``. The code sweep runs into a
+stand-in load of four nfet units of 0.6/3.5 um, diode-connected, with 1.2 pF.
+The step response runs into the line's own bias mirror (``line_bias``) with
+its supply-tracking share and the 16 stages that it biases, with their inputs
+held.
 
 .. list-table::
    :header-rows: 1
@@ -153,79 +151,80 @@ change.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``i_code0`` (uA)
-     - 2.521
-     - 2.455
-     - 2.576
-   * - ``i_code1`` (uA)
-     - 2.547
-     - 2.479
-     - 2.602
-   * - ``i_code15`` (uA)
-     - 2.900
-     - 2.821
-     - 2.964
-   * - ``i_code16`` (uA)
-     - 2.925
-     - 2.848
-     - 2.988
-   * - ``i_code511`` (uA)
-     - 15.405
-     - 14.982
-     - 15.751
-   * - ``i_code512`` (uA)
-     - 15.430
-     - 15.009
-     - 15.775
+     - 3.024
+     - 2.948
+     - 3.086
    * - ``i_code1023`` (uA)
-     - 28.313
-     - 27.535
-     - 28.950
+     - 33.95
+     - 33.06
+     - 34.68
    * - ``lsb_na``
-     - 25.21
-     - 24.52
-     - 25.78
+     - 30.23
+     - 29.43
+     - 30.89
    * - ``range_ratio``
      - 11.23
      - 11.21
      - 11.24
    * - ``fullscale_error_pct``
-     - 0.85
-     - -1.92
-     - 3.12
+     - 0.7805
+     - -1.87
+     - 2.948
    * - ``step_error_lsb``
-     - 0.001
-     - 0.081
-     - 0.060
+     - 0.00153
+     - 0.08064
+     - 0.05916
    * - ``min_step_lsb``
-     - 0.999
-     - 0.975
-     - 0.940
+     - 0.9993
+     - 0.9752
+     - 0.9408
    * - ``compliance_lsb``
-     - 0.039
-     - 0.120
-     - 0.033
+     - 0.02687
+     - 0.04033
+     - 0.02728
    * - ``ictl_1023_v``
-     - 1.207
-     - 1.213
-     - 1.203
-   * - ``settle_ns``
-     - 100
-     - 95
+     - 1.17
+     - 1.158
+     - 1.192
+   * - ``ictl_share_v``
+     - 1.289
+     - 1.234
+     - 1.363
+   * - ``nbias_tau_ns``
+     - 12.16
+     - 11.72
+     - 12.79
+   * - ``pbias_tau_ns``
+     - 18.14
+     - 16.76
+     - 19.67
+   * - ``nbias_settle_ns``
+     - 60.84
+     - 60.88
+     - 61.77
+   * - ``pbias_settle_ns``
+     - 77.08
+     - 73.39
+     - 81.06
+   * - CPU time (s)
      - 108
+     - 238
+     - 100
 
-The full-scale error is taken against 1123 design LSBs (28.08 uA). The step
+
+The full-scale error is taken against 1123 design LSBs (33.69 uA). The step
 error is the worst of 16 unit steps at the binary and unary carries, against
-the mean LSB. A copy of the bench that swept all 1024 codes was run by hand at
-each corner, and the transfer was monotonic at all three. The smallest step
-was 0.94 LSB (ff, code 15 to 16) and the largest integral error 0.08 LSB (ss).
+the mean LSB. The monotonicity sweep of all 1024 codes was run by hand at the
+25 nA LSB only, and was monotonic at all three corners.
 
-The settling target for a 32 LSB step is 0.5 LSB within 50 ns. It is not met
-with this load, and the load itself sets the limit. The load node has a time
-constant of C/gm, about 20 ns at typical for 1.2 pF on four 0.6/3.5 diodes at
-15 uA. An ideal current step into the load alone needs 84 ns to reach
-0.5 LSB. The IDAC adds about 16 ns through the cascode drains of the
-conducting cells. A settling of 50 ns needs about twice the diode
-transconductance, or half the gate load, in the line.
+The step response moves the code from 640 to 656 at 20 ns. Code 640 lies
+below the 40 MHz lock code at every corner (about 690 at tt and 790 at ss,
+from the stage bench), so the line current is lower and the settling slower
+than at lock. ``nbias_tau_ns`` and ``pbias_tau_ns`` are the effective time
+constants of ``ictl`` and ``pbias``: the time to settle within a tenth of the
+step, over 2.3. ``pbias`` is the later of the two poles and must be 25 ns or
+less. ``nbias_settle_ns`` and ``pbias_settle_ns`` are the times to settle
+within 0.1 LSB of the 16 LSB step.
 
 Running the bench
 -----------------
@@ -245,10 +244,10 @@ re-enters its band each print a line starting with ``error:`` and end the run
 with exit code 1. For the other corners you change the ``.lib`` section and
 ``.param vdd`` in a copy and add a ``.temp`` line. The sign-off command
 replaces the model line with its own and sets the temperature, so the bench
-must not set one. One run takes 30 to 50 s of CPU time at tt on one thread,
-10 s of which is reading the kit models, and up to 2 minutes at ss, where
-more of the code table needs gmin stepping.
+must not set one. One run takes about 100 s of CPU time at tt and ff on one
+thread and 4 minutes at ss, where more of the code table needs gmin stepping.
+The ss run is over the 2 minutes that a design bench may take.
 
-The step is set by ``.param code`` and ``.param code_next`` (480 and 512). The
+The step is set by ``.param code`` and ``.param code_next`` (640 and 656). The
 select edge at 20 ns switches the inputs from one code to the other through
 the kit buffers.

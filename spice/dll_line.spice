@@ -9,8 +9,9 @@
 * and sets how fast the bias follows a code step.
 xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The switch that turns off sets the edge, so its threshold is a direct delay
-* term. The nfet is widened and lengthened to 0.25 um, out of the size bin
-* that multiplies its mismatch by 4. Longer switches limited the current.
+* term. The nfet is widened and lengthened to 0.25 um, because at 0.42/0.15
+* the model multiplies its mismatch by about 4. Longer switches limited the
+* current.
 xp out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn out in sn vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
