@@ -26,7 +26,7 @@ xnt spb vdd refb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 
 * Run the edge through two stages before the one under test (x2), so its input
 * slope is the line's own, and two after it, so its output sees a real load.
-* Bias pairs as in the line: the halves of stages 1 on run from ictl and pbias.
+* Bias pairs as in the line: the halves of stages 1 to 4 run from ictl and pbias.
 xsw spa spb da db vdd 0 nbuf pbuf nbuf pbuf line_stage
 xdsa da vdd 0 line_dummy
 xdsb db vdd 0 line_dummy
@@ -136,7 +136,12 @@ foreach device $devices
   set path = m.{$device}.{$models[$index]}
 
   * read the size and the corner's own threshold shift
+  let w = -1
   let w = @{$path}[w]*1e6
+  if w < 0
+    echo "error: no device $path; the model list must follow the line"
+    quit 1
+  end
   let l = @{$path}[l]*1e6
   let base = @{$path}[delvto]
   if $kinds[$index] = 0
