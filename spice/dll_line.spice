@@ -44,8 +44,10 @@ cwb outb vss 1.5f
 .subckt line_buffer in out vdd vss nbias pbias
 * starved at half the stage current, so its delay tracks the line and a slow input edge draws no crowbar current
 xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp mid in sp vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xn mid in sn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Wide switches: at the slow cold corner a 0.55 um pfet switch turned on late
+* and weakly, and its threshold set 1.85 % of a tap.
+xp mid in sp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn mid in sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * Output inverter: drives 10 fF and a sampler. The nfet is lengthened
 * because its threshold over the slope of mid was 0.8 % of a tap at 0.15 um.
@@ -78,8 +80,8 @@ xps vdd in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 p
 xns vss in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xpk vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnk vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpb vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xnb vss in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpb vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnb vss in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd in vdd vss line_dummy
 .ends line_load
 
