@@ -89,11 +89,11 @@ current density.
      - 1
      - 6
 
-With the design LSB of 30 nA the base cell gives 3 uA and code 1023 gives
-33.7 uA, a range of 11.2.
+With the design LSB of 35 nA the base cell gives 3.5 uA and code 1023 gives
+39.3 uA, a range of 11.2.
 
 Two minimum pfets steer the cascode drain to ``ictl`` or to ``vss``. The base
-cell's pair carries 3 uA through the same minimum size.
+cell's pair carries 3.5 uA through the same minimum size.
 Each cell has its own driver of three inverters. The switch gates are driven
 make before break: both gates fall through strong nfets and rise through long
 pfets (0.5 um on the dump gate, 2 um on the output gate), so a switch always
@@ -105,10 +105,10 @@ Bias
 ----
 
 The bench current flows into a diode of 20 nfet fingers (2/4 um). The sink
-``xnsink`` takes six of these fingers, so 3 uA, through a replica of the
+``xnsink`` takes seven of these fingers, so 3.5 uA, through a replica of the
 base cell: 100 source fingers, diode-connected through a cascode at the cells'
 density. The replica's source drain therefore sits where every cell's source
-drain sits. The LSB is 10 uA x 6/20 / 100 = 30 nA, and ``xnsink`` alone sets
+drain sits. The LSB is 10 uA x 7/20 / 100 = 35 nA, and ``xnsink`` alone sets
 it. To rescale every cell together, you change the ``nf`` and ``w`` of
 ``xnsink`` (and ``lsb_design`` in the bench).
 
@@ -116,7 +116,7 @@ The cascode gate ``vbpc`` comes from a pfet diode of 1.2/3 um at 1 uA from a
 second sink of two fingers. Its gate voltage exceeds a cell cascode's by the
 headroom left across the sources, 0.19 to 0.24 V over the corners.
 
-The bias draws 4 uA besides the reference. It has no loop. Each pfet branch
+The bias draws 4.5 uA besides the reference. It has no loop. Each pfet branch
 is a diode fed by an nfet sink that mirrors the reference, so it has exactly
 one operating point. From a supply ramp of 1 us at typical (with a 20 nA LSB),
 the output current came within 0.2 % of its operating point after 20 us,
@@ -151,68 +151,67 @@ held.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``i_code0`` (uA)
-     - 3.024
-     - 2.948
-     - 3.086
+     - 3.525
+     - 3.44
+     - 3.595
    * - ``i_code1023`` (uA)
-     - 33.95
-     - 33.06
-     - 34.68
+     - 39.59
+     - 38.58
+     - 40.41
    * - ``lsb_na``
-     - 30.23
-     - 29.43
-     - 30.89
+     - 35.25
+     - 34.35
+     - 35.99
    * - ``range_ratio``
      - 11.23
      - 11.21
      - 11.24
    * - ``fullscale_error_pct``
-     - 0.7805
-     - -1.87
-     - 2.948
+     - 0.7217
+     - -1.845
+     - 2.818
    * - ``step_error_lsb``
-     - 0.00153
-     - 0.08064
-     - 0.05916
+     - 0.001907
+     - 0.07985
+     - 0.05798
    * - ``min_step_lsb``
-     - 0.9993
-     - 0.9752
-     - 0.9408
+     - 0.9991
+     - 0.9753
+     - 0.942
    * - ``compliance_lsb``
-     - 0.02687
-     - 0.04033
-     - 0.02728
+     - 0.03278
+     - 0.06973
+     - 0.03106
    * - ``ictl_1023_v``
-     - 1.17
-     - 1.158
-     - 1.192
+     - 1.213
+     - 1.197
+     - 1.239
    * - ``ictl_share_v``
-     - 1.289
-     - 1.234
-     - 1.363
+     - 1.32
+     - 1.264
+     - 1.396
    * - ``nbias_tau_ns``
-     - 12.16
-     - 11.72
-     - 12.79
+     - 11.79
+     - 11.43
+     - 12.4
    * - ``pbias_tau_ns``
-     - 18.14
-     - 16.76
-     - 19.67
+     - 17.21
+     - 16.09
+     - 18.81
    * - ``nbias_settle_ns``
-     - 60.84
-     - 60.88
-     - 61.77
+     - 60.95
+     - 61.94
+     - 61.55
    * - ``pbias_settle_ns``
-     - 77.08
-     - 73.39
-     - 81.06
+     - 75.1
+     - 73.27
+     - 79.15
    * - CPU time (s)
-     - 108
-     - 238
-     - 100
+     - 118
+     - 187
+     - 190
 
-
-The full-scale error is taken against 1123 design LSBs (33.69 uA). The step
+The full-scale error is taken against 1123 design LSBs (39.31 uA). The step
 error is the worst of 16 unit steps at the binary and unary carries, against
 the mean LSB. The monotonicity sweep of all 1024 codes was run by hand at the
 25 nA LSB only, and was monotonic at all three corners.
@@ -244,9 +243,9 @@ re-enters its band each print a line starting with ``error:`` and end the run
 with exit code 1. For the other corners you change the ``.lib`` section and
 ``.param vdd`` in a copy and add a ``.temp`` line. The sign-off command
 replaces the model line with its own and sets the temperature, so the bench
-must not set one. One run takes about 100 s of CPU time at tt and ff on one
-thread and 4 minutes at ss, where more of the code table needs gmin stepping.
-The ss run is over the 2 minutes that a design bench may take.
+must not set one. One run took 118 s of CPU time at tt and about 190 s at
+ss and ff on one thread, over the 2 minutes that a design bench may take at
+those corners. The same ff run took 100 s on a less loaded machine.
 
 The step is set by ``.param code`` and ``.param code_next`` (640 and 656). The
 select edge at 20 ns switches the inputs from one code to the other through

@@ -123,10 +123,10 @@ Sizes
      - 14.8, 14.0
      - The keeper flips while the halves cross
    * - Tap buffer, pfet and nfet switch
-     - 0.55/0.25, 0.6/0.25
-     - 15.8, 20.4
-     - 14.9, 22.2
-     - Input on the stage node
+     - 1.2/0.25, 0.84/0.25
+     - 10.7, 14.5
+     - 11.3, 15.4
+     - At 0.55 um the pfet switch turned on late at ss and gave 1.85 %
    * - Tap buffer, pfet and nfet source
      - 2/2.5, 0.6/3.5
      - 2.62, 3.30
@@ -161,6 +161,8 @@ crowbar charge with the node capacitance.
 
 The table holds schematic figures of the mismatch bench, in percent of a
 stage delay (stage rows) and of a tap (buffer rows), which are equal at lock.
+``ictl_ua`` is the bench current that gives the 32 MHz stage delay
+``stage_ns``.
 
 .. list-table::
    :header-rows: 1
@@ -171,104 +173,107 @@ stage delay (stage rows) and of a tap (buffer rows), which are equal at lock.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``switch_p_pct``
-     - 0.57
+     - 0.56
      - 0.47
      - 0.65
    * - ``switch_n_pct``
-     - 0.40
-     - 0.50
-     - 0.40
+     - 0.39
+     - 0.53
+     - 0.39
    * - ``source_p_pct``
-     - 0.78
-     - 0.80
-     - 0.75
+     - 0.74
+     - 0.79
+     - 0.72
    * - ``source_n_pct``
-     - 0.45
-     - 0.46
+     - 0.44
+     - 0.43
      - 0.38
    * - ``keeper_switch_p_pct``
      - 0.28
-     - 0.35
+     - 0.34
      - 0.21
    * - ``keeper_switch_n_pct``
-     - 0.42
      - 0.39
-     - 0.41
+     - 0.35
+     - 0.40
    * - ``keeper_source_p_pct``
      - 0.03
      - 0.01
      - 0.05
    * - ``keeper_source_n_pct``
-     - 0.13
-     - 0.10
-     - 0.13
+     - 0.11
+     - 0.09
+     - 0.12
    * - ``stage_sigma_pct``
+     - 1.20
      - 1.25
-     - 1.27
-     - 1.24
+     - 1.20
    * - ``buffer_switch_p_pct``
-     - 0.77
-     - 1.85
-     - 0.43
+     - 0.40
+     - 0.79
+     - 0.25
    * - ``buffer_switch_n_pct``
-     - 0.41
-     - 0.50
-     - 0.52
+     - 0.37
+     - 0.53
+     - 0.47
    * - ``buffer_source_p_pct``
-     - 0.14
-     - 0.18
-     - 0.19
+     - 0.27
+     - 0.30
+     - 0.28
    * - ``buffer_source_n_pct``
-     - 0.04
-     - 0.26
-     - 0.22
+     - 0.21
+     - 0.36
+     - 0.19
    * - ``buffer_output_p_pct``
      - 0.20
-     - 0.32
-     - 0.14
+     - 0.35
+     - 0.15
    * - ``buffer_output_n_pct``
-     - 0.30
-     - 0.45
-     - 0.28
+     - 0.39
+     - 0.51
+     - 0.35
    * - ``buffer_sigma_pct``
-     - 0.95
-     - 2.02
-     - 0.80
+     - 0.78
+     - 1.23
+     - 0.74
    * - ``ictl_ua``
-     - 15.39
-     - 15.53
-     - 17.70
+     - 17.38
+     - 17.77
+     - 19.87
    * - ``stage_ns``
+     - 1.96
      - 1.93
-     - 1.89
-     - 1.97
+     - 1.99
    * - ``node_ff``
-     - 24.06
-     - 19.34
-     - 32.00
+     - 25.69
+     - 20.65
+     - 34.01
    * - CPU time (s)
-     - 94
-     - 86
-     - 107
-
+     - 63
+     - 63
+     - 74
 
 The budgets are a stage sigma of 1.3 % and a tap buffer sigma of 1.0 % of a
 tap. The stage meets its budget at all three corners. The tap buffer meets
-it at tt and ff but reads 2.0 % at ss, where its pfet switch alone gives
-1.85 %. A low-threshold pfet switch of 0.84/0.35 um gave 1.7 % there in a
-hand run, so the cause is not the threshold sigma alone and is still open.
+it at tt and ff and reads 1.23 % at ss, where its pfet switch and output nfet
+lead. With a 0.55/0.25 um pfet switch the buffer read 2.0 % at ss, 1.85 % from
+that switch alone, because it turned on late and weakly near the top of the
+swing; a low-threshold switch of 1.2/0.35 um gave no better in a hand run.
 
-``node_ff`` is over the budget of 20 fF a half at tt and ff. The first cut's
-sizes drew 15.4 fF in the same bench, at a stage delay of 1.36 ns. The line
-current rises with it: the line reaches the 32 MHz lock delay at 15.4 uA of
-bench current into three diode units, where the first cut needed 11 uA into
-four. The supply current was not run.
+``node_ff`` is over the budget of 20 fF a half at tt (25.7 fF) and ff
+(34.0 fF), and 20.7 fF at ss. The first cut's sizes drew 15.4 fF in the same
+bench, at a stage delay of 1.36 ns. The line current rises with it: the line
+reaches the 32 MHz lock delay at 17.4 uA of bench current into three diode
+units at tt, where the first cut needed 11 uA into four. The supply current
+was not run.
 
 Nominal INL
 -----------
 
-The ``inl`` command at tt, one nominal sample at 32 MHz, searched code 440
-in two runs (30.90 ns) and gave 0.0138 tap. It took 302 s of CPU time.
+The ``inl`` command at tt, one nominal sample at 32 MHz, searched code 521
+in two runs (30.81 ns, with the 30 nA LSB of that run) and gave 0.0153 tap.
+It took 293 s of CPU time, over the 60 s that the plan gives an INL sample
+on the schematic.
 
 In hand runs of the whole line from a fixed bench current near lock, three
 causes of nominal INL showed up, and each was removed in turn:
@@ -305,7 +310,7 @@ that code with the supply 20 mV up. It prints ``line_code0_ns``,
 code in percent, from the 16-code step) and ``supply_shift_tap``.
 
 These are schematic figures of the stage bench. The lock code is
-interpolated, so ``line_lock_ns`` is within 11 % of the period; the step at
+interpolated, so ``line_lock_ns`` is within 12 % of the period; the step at
 the exact lock code differs from ``step_pct`` by about as much.
 
 .. list-table::
@@ -317,34 +322,37 @@ the exact lock code differs from ``step_pct`` by about as much.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``line_code0_ns``
-     - 62.63
-     - 62.07
-     - 63.85
+     - 65.39
+     - 64.58
+     - 66.81
    * - ``line_code1023_ns``
-     - 19.35
-     - 21.26
-     - 20.6
+     - 19.38
+     - 21.82
+     - 20.21
    * - ``lock_code_24mhz``
-     - 230
-     - 261
-     - 259
+     - 245
+     - 287
+     - 268
    * - ``line_lock_ns``
-     - 39.95
-     - 37
-     - 41.22
+     - 39.01
+     - 36.06
+     - 40.78
    * - ``step_pct``
-     - 0.1562
-     - 0.1333
-     - 0.1343
+     - 0.1625
+     - 0.1268
+     - 0.1481
    * - ``supply_shift_tap``
-     - 0.0737
-     - -0.07841
-     - 0.05788
+     - 0.07255
+     - -0.1197
+     - 0.06206
    * - CPU time (s)
-     - 94
-     - 99
      - 115
+     - 116
+     - 113
 
 The budgets are 22.5 ns or less at code 1023 at ff, 46 to 75 ns at code 0 at
-ss, 0.25 % or less for the step and 0.15 tap or less for the supply step.
+ss, 0.25 % or less for the step and 0.15 tap or less for the supply step. The
+slow cold corner is no longer the shortest per unit current: with the 30 nA
+LSB its code 1023 gave 23.3 ns, longer than at ff, so the LSB was raised to
+35 nA and code 1023 now holds 22.5 ns at every corner.
 
