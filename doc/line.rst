@@ -290,27 +290,17 @@ causes of nominal INL showed up, and each was removed in turn:
   size bin, so stage 0 ran at another current. The clock buffer now starts
   with the sense front end, and the buffer pair is made of stacked units.
 
-After these changes the hand run gave 0.009 tap at a line delay of 32.1 ns.
+After these changes, and before the tap buffer switches were widened, the
+hand run gave 0.009 tap at a line delay of 32.1 ns.
 The kicks of the main bias pair cancel exactly at lock only, so the nominal
 INL grows with the distance from lock: at 37.3 ns (19 % off) it was 0.044
 tap.
 
-Running the benches
--------------------
-
-You run the mismatch bench at a corner with::
-
-    signoff sim signoff/dll.toml mismatch --corner tt
-
-and the stage bench the same way. The stage bench forces the IDAC code
-through static levels, reads the line delay at codes 0 and 1023, finds the
-24 MHz lock code from them, and then times that code, 16 codes above it and
-that code with the supply 20 mV up. It prints ``line_code0_ns``,
-``line_code1023_ns``, ``lock_code_24mhz``, ``step_pct`` (delay change of one
-code in percent, from the 16-code step) and ``supply_shift_tap``.
+Range and supply step
+---------------------
 
 These are schematic figures of the stage bench. The lock code is
-interpolated, so ``line_lock_ns`` is within 12 % of the period; the step at
+interpolated, so ``line_lock_ns`` is within 14 % of the period; the step at
 the exact lock code differs from ``step_pct`` by about as much.
 
 .. list-table::
@@ -356,3 +346,16 @@ slow cold corner is no longer the shortest per unit current: with the 30 nA
 LSB its code 1023 gave 23.3 ns, longer than at ff, so the LSB was raised to
 35 nA and code 1023 now holds 22.5 ns at every corner.
 
+Running the benches
+-------------------
+
+You run the mismatch bench at a corner with::
+
+    signoff sim signoff/dll.toml mismatch --corner tt
+
+and the stage bench the same way. The stage bench forces the IDAC code
+through static levels, reads the line delay at codes 0 and 1023, finds the
+24 MHz lock code from them, and then times that code, 16 codes above it and
+that code with the supply 20 mV up. It prints ``line_code0_ns``,
+``line_code1023_ns``, ``lock_code_24mhz``, ``step_pct`` (delay change of one
+code in percent, from the 16-code step) and ``supply_shift_tap``.
