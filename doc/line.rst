@@ -68,11 +68,13 @@ first cut. An ideal 10 nF on both bias lines took the nominal INL of the first
 cut from 0.057 to 0.001 tap in a hand run at fixed current.
 
 The nfet diode has three source units, so a stage source carries a third of
-``ictl``. The pbias leg has six nfet units into six pfet diode units, so the
-pfet diode carries twice ``ictl`` and settles twice as fast against the 32
-source gates on ``pbias``. The buffer pair is made of stacks of three units,
-so each leg draws a ninth of ``ictl``, and is decoupled by 256 um2 of MOS
-capacitance on each line. It settles slowly after a code step. This is
+the diode current (``ictl`` and the supply-tracking share). The pbias leg has
+six nfet units into six pfet diode units, so the pfet diode carries twice the
+diode current and settles twice as fast against the 32 source gates on
+``pbias``. This costs about 60 uA at the 40 MHz lock code at tt, where one
+times the diode current was drawn before. The buffer pair is made of stacks
+of three units, so each leg draws a ninth of the diode current, and is
+decoupled by 256 um2 of MOS capacitance on each line. It settles slowly after a code step. This is
 harmless to the search and to the detector, because all taps, both sense
 ramps and the clock move together with it. Stage 0 also runs from the buffer
 pair, because its delay comes before tap 0 and before ``s0``.
