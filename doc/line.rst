@@ -277,6 +277,12 @@ in two runs (30.81 ns, with the 30 nA LSB of that run) and gave 0.0153 tap.
 It took 293 s of CPU time, over the 60 s that the plan gives an INL sample
 on the schematic.
 
+The same command with 10 mismatch samples at tt (seed of the sign-off
+command) gave a mean of 0.049 tap and a sigma of 0.020 tap, so mean plus 3
+sigma is 0.110 tap on the schematic, against the specification's 0.15 tap
+and its stretch of 0.08 tap. The ten samples took 45 minutes of CPU time. The
+slow and fast corners were not run with samples.
+
 In hand runs of the whole line from a fixed bench current near lock, three
 causes of nominal INL showed up, and each was removed in turn:
 
