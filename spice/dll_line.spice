@@ -72,8 +72,8 @@ xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=3.5 ad=0.23 as=0.23 pd=2.18
 * as line_sense, because stage 16 holds a sense buffer where every other
 * stage holds this dummy.
 .subckt line_dummy in vdd vss
-xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends line_dummy
 
 * Gate-only load of one stage output: the next stage's switches and keeper,
