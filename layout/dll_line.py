@@ -9,26 +9,28 @@ import klayout.db as db
 
 # Device sizes from spice/dll_line.spice: (w, l) in um
 SIZES = {
-    "half_psource": (3.2, 2), "half_pswitch": (0.84, 0.35),
-    "half_nswitch": (0.42, 0.15), "half_nsource": (1.2, 3.5),
-    "keeper_psource": (0.8, 2), "keeper_pswitch": (0.42, 0.15),
-    "keeper_nswitch": (0.42, 0.15), "keeper_nsource": (0.42, 4.9),
-    "buffer_psource": (1.6, 2), "buffer_pswitch": (0.42, 0.15),
-    "buffer_nswitch": (0.42, 0.15), "buffer_nsource": (0.6, 3.5),
-    "buffer_pout": (1, 0.15), "buffer_nout": (0.5, 0.15),
-    "sense_psource": (1.6, 2), "sense_pswitch": (0.42, 0.15),
-    "sense_nswitch": (0.42, 0.15), "sense_nsource": (0.6, 3.5),
-    "dummy_p": (0.42, 0.15), "dummy_n": (0.42, 0.15),
-    "clock_p1": (1, 0.15), "clock_n1": (0.5, 0.15),
-    "clock_p2": (4, 0.15), "clock_n2": (2, 0.15),
+    "half_psource": (4, 2.5), "half_pswitch": (0.84, 0.35),
+    "half_nswitch": (1.2, 0.25), "half_nsource": (1.0, 2.9),
+    "keeper_psource": (0.5, 2.5), "keeper_pswitch": (0.42, 0.3),
+    "keeper_nswitch": (0.42, 0.6), "keeper_nsource": (0.42, 9.8),
+    "buffer_psource": (2, 2.5), "buffer_pswitch": (1.2, 0.25),
+    "buffer_nswitch": (0.84, 0.25), "buffer_nsource": (0.6, 3.5),
+    "buffer_pout": (1.2, 0.3), "buffer_nout": (0.6, 0.4),
+    "sense_psource": (12, 2.5), "sense_pswitch": (2, 0.5),
+    "sense_nswitch": (1, 0.5), "sense_nsource": (0.8, 3.5),
+    "dummy_p": (2, 0.5), "dummy_n": (1, 0.5),
+    "clock_p": (1, 0.15), "clock_n": (0.5, 0.15),
+    "clock_pout": (4, 0.15), "clock_nout": (2, 0.15),
     "input_p": (1, 0.15), "input_n": (0.5, 0.15),
     "pass_p": (0.5, 0.15), "pass_n": (0.42, 0.15),
-    "bias_ndiode": (1.2, 3.5), "bias_nmirror": (1.2, 3.5), "bias_pdiode": (3.2, 2),
-    "bias_ndecap": (4, 4), "bias_pdecap": (4, 4),
+    "bias_ndiode": (1, 2.9), "bias_nmirror": (1, 2.9), "bias_pdiode": (4, 2.5),
+    "decap": (16, 16),
     "track_resistor": (0.35, 27),
 }
 STAGES = 17
-BIAS_UNITS = 4
+DIODE_UNITS = 3
+MIRROR_UNITS = 6
+BUFFER_UNITS = 3
 RESISTORS = 4
 
 # GDS layers of sky130A
@@ -50,10 +52,12 @@ ENDCAP = 0.13
 TRACK = 0.5              # channel track pitch
 RAIL = 0.48
 TAP_HALF = 0.205
-STACK_START = 0.505      # first diffusion edge from a rail centre
+STACK_START = 0.555      # first diffusion edge from a rail centre
+BUFFER_LINE = 0.55       # buffer bias line from a rail centre; the stage line lies inside it
 IMPLANT_SPLIT = 0.355    # tap implant meets the device implant here
 COLUMN_GAP = 0.8
 GRID = 0.005
+BIAS_GATES = ("stage", "buffer", "either")
 
 # Channel tracks, bottom to top. The stage outputs A and B run on met2 with M between them, because they
 # switch in opposite directions and their coupling counts twice.
@@ -92,7 +96,7 @@ class Device:
     def __init__(self, kind, size, gate):
         self.kind = kind
         self.w, self.l = SIZES[size] if isinstance(size, str) else size
-        self.gate = gate  # "bias", "in" or "rail"
+        self.gate = gate  # "in", "rail", a bias line ("stage", "buffer") or "either"
 
 
 class Column:
@@ -122,8 +126,11 @@ class Row:
         self.track["LA"], self.track["LB"] = self.track["A"], self.track["B"]
         self.p_bottom = snap(self.track[TRACKS[-1]] + TRACK)
         self.height = snap(self.p_bottom + self.p_depth + STACK_START)
-        self.nbias = snap(STACK_START + DIFF_END + 0.08 + CONTACT / 2)
-        self.pbias = snap(self.height - STACK_START - DIFF_END - 0.08 - CONTACT / 2)
+        stage_line = snap(STACK_START + DIFF_END + 0.08 + CONTACT / 2)
+        self.lines = {("n", "stage"): stage_line, ("n", "buffer"): BUFFER_LINE,
+                      ("p", "stage"): snap(self.height - stage_line),
+                      ("p", "buffer"): snap(self.height - BUFFER_LINE)}
+        self.nbias = self.lines[("n", "stage")]
 
 
 class Builder:
@@ -148,7 +155,7 @@ class Builder:
         d.box(cell, "nsdm", 0, IMPLANT_SPLIT, width, row.n_top + 0.3)
         d.box(cell, "psdm", 0, row.p_bottom - 0.3, width, top - IMPLANT_SPLIT)
         d.box(cell, "nwell", 0, row.p_bottom - 0.45, width, top + 0.6)
-        for y in (row.nbias, row.pbias):
+        for y in row.lines.values():
             d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
         d.box(cell, "boundary", 0, 0, width, top)
 
@@ -180,7 +187,7 @@ class Builder:
             previous = device
             # add the gate pad left of the diffusion
             low, high = sorted((gate0, gate1))
-            if device.gate == "bias":
+            if device.gate in BIAS_GATES:
                 if side == "n":
                     cy = low + 0.08 + CONTACT / 2
                 else:
@@ -192,10 +199,16 @@ class Builder:
             d.square(cell, "licon", px, cy, CONTACT)
             d.square(cell, "npc", px, cy, CONTACT + 0.2)
             d.box(cell, "li", px - CONTACT / 2, cy - 0.165, px + CONTACT / 2, cy + 0.165)
-            if device.gate == "bias":
-                line = self.row.nbias if side == "n" else self.row.pbias
+            # Run the pad of a source that may sit on either line to the outer one, and leave its contact to
+            # the placement, so every stage is the same cell.
+            if device.gate in BIAS_GATES:
+                choice = "buffer" if device.gate == "either" else device.gate
+                line = self.row.lines[(side, choice)]
                 d.box(cell, "li", px - CONTACT / 2, min(cy, line) - 0.165, px + CONTACT / 2, max(cy, line) + 0.165)
-                d.square(cell, "mcon", px, line, CONTACT)
+                if device.gate == "either":
+                    self.straps.append((side, px))
+                else:
+                    d.square(cell, "mcon", px, line, CONTACT)
             pads.append((device.gate, px, cy))
             # contact the inner end of the stack
             if device is stack[-1]:
@@ -260,7 +273,7 @@ class Builder:
             pads = p_pads if column.diode == "p" else n_pads
             y = row.track[column.out[0]]
             for gate, px, cy in pads:
-                if gate == "bias":
+                if gate in BIAS_GATES:
                     d.box(cell, "li", px - CONTACT / 2, min(cy, y) - 0.165, px + CONTACT / 2, max(cy, y) + 0.165)
                     points.append((column.out, px))
 
@@ -285,6 +298,7 @@ class Builder:
     # place columns side by side in a new cell
     def columns(self, name, columns, width=0):
         cell = self.d.cell(name)
+        self.straps = []
         x = 0.6
         points = []
         for column in columns:
@@ -292,12 +306,12 @@ class Builder:
             x = snap(x + column.width + COLUMN_GAP + (0.4 if column.outer else 0))
         width = max(width, snap(x - 0.1))
         self.frame(cell, width)
-        return Placed(cell, width, points)
+        return Placed(cell, width, points, self.straps)
 
 
 class Placed:
-    def __init__(self, cell, width, points):
-        self.cell, self.width, self.points = cell, width, points
+    def __init__(self, cell, width, points, straps=()):
+        self.cell, self.width, self.points, self.straps = cell, width, points, list(straps)
 
 
 # build devices and columns
@@ -313,20 +327,26 @@ def gap(size):
     return Device(None, size, None)
 
 
-def starved(prefix, gate, out, pkind="pfet"):
-    return Column([p(prefix + "_psource", "bias"), p(prefix + "_pswitch", kind=pkind)],
-                  [n(prefix + "_nsource", "bias"), n(prefix + "_nswitch")], gate, out)
+def starved(prefix, gate, out, pkind="pfet", bias="buffer"):
+    return Column([p(prefix + "_psource", bias), p(prefix + "_pswitch", kind=pkind)],
+                  [n(prefix + "_nsource", bias), n(prefix + "_nswitch")], gate, out)
 
 
 def inverter(psize, nsize, gate, out):
     return Column([p(psize)], [n(nsize)], gate, out)
 
 
-def dummy(gate, width_of=None):
-    column = Column([gap("sense_psource"), p("dummy_p")], [gap("sense_nsource"), n("dummy_n")], gate, None, tie=True)
+# gate-only device pair, set back from the channel by the sources of the input that it stands for
+def gate_only(prefix, psize, nsize, gate, pkind="pfet", width_of=None):
+    column = Column([gap(prefix + "_psource"), p(psize, kind=pkind)], [gap(prefix + "_nsource"), n(nsize)],
+                    gate, None, tie=True)
     if width_of:
         column.width = max(SIZES[width_of + "_psource"][0], SIZES[width_of + "_nsource"][0])
     return column
+
+
+def dummy(gate, width_of=None):
+    return gate_only("sense", "dummy_p", "dummy_n", gate, width_of=width_of)
 
 
 def sense(gate, out):
@@ -335,8 +355,8 @@ def sense(gate, out):
 
 # list the columns of each cell
 def stage_columns():
-    return [starved("half", ("A", "in_a"), ("A", "out_a"), "pfet_lvt"),
-            starved("half", ("B", "in_b"), ("B", "out_b"), "pfet_lvt"),
+    return [starved("half", ("A", "in_a"), ("A", "out_a"), "pfet_lvt", "either"),
+            starved("half", ("B", "in_b"), ("B", "out_b"), "pfet_lvt", "either"),
             starved("keeper", ("B", "out_b"), ("A", "out_a")),
             starved("keeper", ("A", "out_a"), ("B", "out_b"))]
 
@@ -345,22 +365,29 @@ def taps_columns(kind):
     columns = [starved("buffer", ("A", "out_a"), ("M", "mid_a")),
                inverter("buffer_pout", "buffer_nout", ("M", "mid_a"), ("T", "tap_a")),
                starved("buffer", ("B", "out_b"), ("M", "mid_b")),
-               inverter("buffer_pout", "buffer_nout", ("M", "mid_b"), ("T", "tap_b")),
-               dummy(("A", "out_a"))]
-    columns.append(sense(("B", "out_b"), ("T", "sense")) if kind in ("sense", "clock") else dummy(("B", "out_b"), "sense"))
+               inverter("buffer_pout", "buffer_nout", ("M", "mid_b"), ("T", "tap_b"))]
     columns.append(sense(("A", "out_a"), ("T", "clock_ramp")) if kind == "clock" else dummy(("A", "out_a"), "sense"))
-    columns.append(dummy(("B", "out_b")))
+    columns.append(sense(("B", "out_b"), ("T", "sense")) if kind in ("sense", "clock") else dummy(("B", "out_b"), "sense"))
     return columns
 
 
+# the next stage's switches and keeper, a tap buffer and a dummy, on each half
 def load_columns():
-    return [dummy(("A", "out_a")), dummy(("B", "out_b"), "sense"), dummy(("A", "out_a"), "sense"), dummy(("B", "out_b"))]
+    columns = []
+    for gate in (("A", "out_a"), ("B", "out_b")):
+        columns += [gate_only("half", "half_pswitch", "half_nswitch", gate, "pfet_lvt"),
+                    gate_only("keeper", "keeper_pswitch", "keeper_nswitch", gate),
+                    gate_only("buffer", "buffer_pswitch", "buffer_nswitch", gate),
+                    dummy(gate)]
+    return columns
 
 
-def clock_columns():
-    return [inverter("buffer_pout", "buffer_nout", ("T", "clock_ramp"), ("M", "clock_mid")),
-            inverter("clock_p1", "clock_n1", ("M", "clock_mid"), ("M", "clock_midb")),
-            inverter("clock_p2", "clock_n2", ("M", "clock_midb"), ("T", "clk_s"))]
+# two dummies on each output of the switching dummy stage, then the back end of the clock buffer
+def switch_columns():
+    return [dummy(("A", "out_a")), dummy(("B", "out_b")), dummy(("A", "out_a")), dummy(("B", "out_b")),
+            inverter("clock_p", "clock_n", ("T", "clock_ramp"), ("M", "clock_mid")),
+            inverter("clock_p", "clock_n", ("M", "clock_mid"), ("M", "clock_midb")),
+            inverter("clock_pout", "clock_nout", ("M", "clock_midb"), ("T", "clk_s"))]
 
 
 def input_columns():
@@ -370,13 +397,19 @@ def input_columns():
             Column([], [n("pass_n", "rail")], None, ("B", "spb"), outer=("M", "refb"), gate_rail="vdd")]
 
 
+# Stacks are listed from the rail inwards, so the diode units of the buffer pair end on its drain.
 def bias_columns():
     columns = []
-    for unit in range(BIAS_UNITS):
-        columns.append(Column([p("bias_pdiode", "bias")], [n("bias_nmirror", "bias")], None, ("LB", "pbias"), diode="p"))
-    for unit in range(BIAS_UNITS):
-        columns.append(Column([], [n("bias_ndiode", "bias")], None, ("LA", "ictl"), diode="n"))
-    columns.append(Column([p("bias_pdecap", "bias")], [n("bias_ndecap", "bias")], None, None, tie=True))
+    for unit in range(DIODE_UNITS):
+        columns.append(Column([], [n("bias_ndiode", "stage")], None, ("LA", "ictl"), diode="n"))
+    for unit in range(MIRROR_UNITS):
+        columns.append(Column([p("bias_pdiode", "stage")], [n("bias_nmirror", "stage")], None, ("LB", "pbias"),
+                              diode="p"))
+    units = range(BUFFER_UNITS)
+    columns.append(Column([p("bias_pdiode", "buffer") for unit in units], [n("bias_nmirror", "stage") for unit in units],
+                          None, ("M", "pbuf"), diode="p"))
+    columns.append(Column([p("bias_pdiode", "buffer") for unit in units], [n("bias_ndiode", "buffer") for unit in units],
+                          None, ("LA", "nbuf"), diode="n"))
     return columns
 
 
@@ -413,6 +446,58 @@ def resistors(drawing, name):
     return cell, ends
 
 
+# Draw a decoupling device with its drain and source on its body tap, gate pad on the right, and return the
+# pad and the tap's centre line.
+def decap(drawing, cell, kind, x0, y0):
+    d = drawing
+    w, l = SIZES["decap"]
+    x1, y1 = x0 + w, y0 + l + 2 * DIFF_END
+    implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    d.box(cell, "diff", x0, y0, x1, y1)
+    px, cy = x1 + PAD_GAP + CONTACT / 2, y0 + DIFF_END + l / 2
+    d.box(cell, "poly", x0 - ENDCAP, y0 + DIFF_END, px + 0.135, y1 - DIFF_END)
+    d.box(cell, "poly", px - 0.135, cy - 0.165, px + 0.135, cy + 0.165)
+    d.square(cell, "licon", px, cy, CONTACT)
+    d.square(cell, "npc", px, cy, CONTACT + 0.2)
+    d.box(cell, "li", px - CONTACT / 2, cy - 0.165, px + CONTACT / 2, cy + 0.165)
+
+    # Run the tap around three sides, because the far corners of a 16 um device lie beyond the 15 um latch-up
+    # distance from a tap on one side.
+    tap0, tap1 = x0 - 0.81, x0 - 0.4
+    tap_x = (tap0 + tap1) / 2
+    d.box(cell, "tap", tap0, y0 - 0.81, tap1, y1 + 0.81)
+    for low, high in ((y0 - 0.81, y0 - 0.4), (y1 + 0.4, y1 + 0.81)):
+        middle = (low + high) / 2
+        d.box(cell, "tap", tap0, low, x1, high)
+        d.box(cell, "li", tap_x - CONTACT / 2, middle - CONTACT / 2, x1 - 0.12, middle + CONTACT / 2)
+        for index in range(int((x1 - tap1 - 0.2) / 0.34)):
+            d.square(cell, "licon", tap1 + 0.2 + 0.34 * index, middle, CONTACT)
+    count = int((y1 - y0 - 0.4) / 0.34) + 1
+    for index in range(count):
+        d.square(cell, "licon", tap_x, y0 + 0.2 + CONTACT / 2 + 0.34 * index, CONTACT)
+    d.box(cell, "li", tap_x - CONTACT / 2, y0 - 0.6, tap_x + CONTACT / 2, y1 + 0.6)
+    for y in (y0 + DIFF_END / 2, y1 - DIFF_END / 2):
+        contacts = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
+        span = (2 * contacts - 1) * CONTACT
+        start = snap(x0 + (w - span) / 2)
+        for index in range(contacts):
+            d.box(cell, "licon", start + 0.34 * index, y - CONTACT / 2, start + 0.34 * index + CONTACT, y + CONTACT / 2)
+        d.box(cell, "li", tap_x - CONTACT / 2, y - CONTACT / 2, start + span + 0.08, y + CONTACT / 2)
+    for index in range(count // 2):
+        d.square(cell, "mcon", tap_x, y0 + 0.2 + CONTACT / 2 + 0.68 * index, CONTACT)
+    d.box(cell, "met1", tap_x - 0.2, y0, tap_x + 0.2, y1)
+
+    # implants and well
+    split = (x0 + tap1) / 2
+    d.box(cell, implant, split, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    d.box(cell, tap_implant, tap0 - 0.13, y0 - 0.94, split, y1 + 0.94)
+    d.box(cell, tap_implant, split, y0 - 0.94, x1 + 0.13, y0 - 0.13)
+    d.box(cell, tap_implant, split, y1 + 0.13, x1 + 0.13, y1 + 0.94)
+    if kind == "p":
+        d.box(cell, "nwell", tap0 - 0.2, y0 - 1.01, x1 + 0.2, y1 + 1.01)
+    return (px, cy), tap_x
+
+
 def via1(drawing, cell, x, y):
     drawing.square(cell, "via1", x, y, 0.15)
     drawing.square(cell, "met1", x, y, 0.32)
@@ -440,7 +525,7 @@ def build(path):
     drawing = Drawing()
     d = drawing
     sets = {"stage": stage_columns(), "taps": taps_columns("plain"), "taps_sense": taps_columns("sense"),
-            "taps_clock": taps_columns("clock"), "load": load_columns(), "clock": clock_columns(),
+            "taps_clock": taps_columns("clock"), "load": load_columns(), "switch": switch_columns(),
             "input": input_columns(), "bias": bias_columns()}
     row = Row([column for columns in sets.values() for column in columns])
     builder = Builder(drawing, row)
@@ -453,10 +538,10 @@ def build(path):
     taps_sense = builder.columns("line_taps_sense", sets["taps_sense"], width)
     taps_clock = builder.columns("line_taps_clock", sets["taps_clock"], width)
     load = builder.columns("line_load", sets["load"], width)
-    clock = builder.columns("line_clock", sets["clock"], width)
+    switch = builder.columns("line_switch_loads", sets["switch"], width)
     entry = builder.columns("line_input", sets["input"])
     bias = builder.columns("line_bias", sets["bias"])
-    assert taps_sense.width == width and taps_clock.width == width, "tap cells differ in width"
+    assert all(placed.width == width for placed in (taps_sense, taps_clock, load, switch)), "loads cells differ in width"
     resistor_cell, resistor_ends = resistors(drawing, "line_resistor")
 
     # place bias, input, switching dummy, stages 0 to 16 and load dummy in one row
@@ -468,7 +553,7 @@ def build(path):
         top.insert(db.DCellInstArray(placed.cell.cell_index(), db.DTrans(db.DVector(x, 0))))
         placements.append((placed, x, nets))
 
-    place(bias, x, {"pbias": "pbias", "ictl": "ictl"})
+    place(bias, x, {})
     top.insert(db.DCellInstArray(resistor_cell.cell_index(), db.DTrans(db.DVector(x, 0))))
     x += bias.width
     place(entry, x, {"ref": "ref", "refb": "refb", "spa": "spa", "spb": "spb"})
@@ -486,9 +571,14 @@ def build(path):
             nets = {"in_a": before + "a", "in_b": before + "b",
                     "out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b"}
         place(stage, x, nets)
+
+        # tie the halves' sources to the stage line in stages 1 to 16, to the buffer line elsewhere
+        choice = "stage" if 1 <= stage_index <= STAGES - 1 else "buffer"
+        for side, px in stage.straps:
+            d.square(top, "mcon", x + px, row.lines[(side, choice)], CONTACT)
+
         if slot == 0:
-            place(clock, x + stage.width, {"clock_ramp": "clock_ramp", "clock_mid": "clock_mid",
-                                           "clock_midb": "clock_midb", "clk_s": "clk_s"})
+            place(switch, x + stage.width, {"out_a": "da", "out_b": "db", "clk_s": "clk_s"})
         elif slot == last:
             place(load, x + stage.width, {"out_a": "lda", "out_b": "ldb"})
         else:
@@ -562,6 +652,24 @@ def build(path):
         via1(d, top, x, y)
         d.box(top, "met2", x - 0.16, y, x + 0.16, to)
         via1(d, top, x, to)
+
+    # Place the decoupling of the buffer pair left of the resistor, and bring its gates up on met2 into the
+    # left ends of the buffer lines, so the lines stay clear of the resistor's own met2.
+    print("drawing the decoupling")
+    decap_cell = d.cell("line_decap")
+    bottom = -1.5 - SIZES["decap"][1] - 2 * DIFF_END
+    (n_px, n_cy), n_tap = decap(d, decap_cell, "n", -17.5, bottom)
+    (p_px, p_cy), p_tap = decap(d, decap_cell, "p", -36.0, bottom)
+    top.insert(db.DCellInstArray(decap_cell.cell_index(), db.DTrans()))
+    for px, cy, line in ((n_px, n_cy, row.lines[("n", "buffer")]), (p_px, p_cy, row.lines[("p", "buffer")])):
+        d.square(top, "mcon", px, cy, CONTACT)
+        via1(d, top, px, cy)
+        d.box(top, "met2", px - 0.16, cy, px + 0.16, line)
+        via1(d, top, px, line)
+        d.box(top, "met1", px, line - 0.15, 0, line + 0.15)
+    for tap_x, rail in ((n_tap, 0), (p_tap, row.height)):
+        d.box(top, "met1", tap_x - 0.2, bottom, tap_x + 0.2, rail)
+        d.box(top, "met1", tap_x, rail - RAIL / 2, 0, rail + RAIL / 2)
 
     # extend the well past the ends of the tap strip
     d.box(top, "nwell", -0.4, row.p_bottom - 0.45, length + 0.4, row.height + 0.6)
