@@ -2,7 +2,8 @@ Drawn core of the delay line
 ============================
 
 The drawn core ``dll_line`` holds the delay line of the schematic in
-``spice/dll_line.spice`` together with its bias mirror and the supply-tracking
+``spice/dll_line.spice`` together with its bias mirror, the decoupling of the
+buffer pair and the supply-tracking
 resistor. It is drawn by ``layout/dll_line.py`` with klayout.db alone, one
 transistor at a time, because the kit's KLayout PCells can't be loaded here. The
 device sizes sit in one table at the top of the script, so the layout follows the
@@ -12,30 +13,37 @@ Floorplan
 ---------
 
 The core is a single row between a ``vss`` rail at the bottom and a ``vdd``
-rail at the top, 13.8 um apart. Every device is a column of one p stack
+rail at the top, 23.9 um apart. Every device is a column of one p stack
 hanging from the channel towards ``vdd`` and one n stack standing on the channel
 towards ``vss``. The starving sources sit on the rail side and the switches on
 the channel side. A channel of three tracks runs along the middle of the row.
+The height is set by the keeper's 9.8 um nfet source and by the stacks of three
+units in the buffer pair.
 
 From left to right the row holds:
 
-* the bias mirror (four pfet diode and nfet mirror units, four nfet diode units
-  and the two decoupling devices), with the four tracking resistors of
-  high-resistance poly underneath it,
+* the bias mirror (three nfet diode units, six nfet mirror and pfet diode
+  units, and the two stacked legs of the buffer pair), with the four tracking
+  resistors of high-resistance poly underneath it,
 * the input buffer and splitter,
-* 19 slots of 27.84 um: the switching dummy stage, stages 0 to 16 and the
+* 19 slots of 48.4 um: the switching dummy stage, stages 0 to 16 and the
   load-only dummy stage.
 
+The two 16/16 decoupling devices of the buffer pair are placed below the row
+beside the resistor, left of the bias mirror, each with a tap on three sides.
+
 Each slot is a ``line_stage`` cell (both halves and both keepers) followed by
-a loads cell of the same width. Stages 0 to 16 carry ``line_taps`` (two tap
-buffers and four gate-only dummies). Stage 0 carries ``line_taps_clock`` and
-stage 16 ``line_taps_sense``, in which the sense and clock front ends take the
-places of dummies. The switching dummy stage carries the back end of the clock
-buffer, and the load-only dummy stage carries its four dummies.
+a loads cell of the same width. Stages 1 to 15 carry ``line_taps`` (two tap
+buffers and two gate-only dummies of the sense input). Stage 0 carries
+``line_taps_clock`` and stage 16 ``line_taps_sense``, in which the clock and
+sense front ends take the places of the dummies. The switching dummy stage
+carries its four dummies and the back end of the clock buffer, and the
+load-only dummy stage carries the two ``line_load`` cells as columns.
 
 .. image:: dll_line_layout.png
-   :alt: Bias end of the drawn line: bias mirror with the tracking resistor below,
-         input buffer, switching dummy stage and stages 0 and 1
+   :alt: Bias end of the drawn line: decoupling devices, bias mirror with the
+         tracking resistor below, input buffer, switching dummy stage and
+         stages 0 and 1
 
 The picture shows the bias end of the row, up to stage 1.
 
@@ -46,29 +54,49 @@ The picture shows the bias end of the row, up to stage 1.
    * - Part
      - Width (um)
      - Height (um)
-   * - Whole core, with resistor and port stubs
-     - 566.5
-     - 24.55
+   * - Whole core, with decoupling, resistor and port stubs
+     - 1008.7
+     - 44.0
    * - Row, rail to rail
-     - 565.7
-     - 13.8
+     - 971.3
+     - 23.9
    * - Slot (stage and loads cells)
-     - 27.84
-     - 13.8
+     - 48.4
+     - 23.9
+   * - Stage cell
+     - 12.7
+     - 23.9
    * - Bias mirror
-     - 29.3
-     - 13.8
+     - 44.3
+     - 23.9
    * - Tracking resistor block
      - 32.7
      - 8.5
+   * - Decoupling block
+     - 36.0
+     - 18.6
+
+The slot is wide because the sense front end's 12 um pfet source is drawn as
+one finger, and each loads cell keeps room for two of them.
 
 Wiring
 ------
 
 The rails are met1 over tap strips along the whole row, so every cell is tied
-to its well and substrate. The two bias lines run the length of the row on
-met1 next to the rails (``ictl`` beside ``vss``, ``pbias`` beside ``vdd``), and
-every source gate reaches its line through its own poly contact.
+to its well and substrate. Four bias lines run the length of the row on met1,
+two beside each rail. The buffer pair (``nbuf``, ``pbuf``) lies next to the
+rails and the stage pair (``ictl``, ``pbias``) inside it. Every source gate
+reaches its line through its own poly contact and a strip of local
+interconnect.
+
+The halves' sources of the stage cell run their strips to the outer line and
+carry no contact to either line. The contact is placed with the cell, on the
+stage line in stages 1 to 16 and on the buffer line in stage 0 and the two
+dummy stages, so all 19 stages remain one cell. The keepers, tap buffers,
+dummies, sense and clock front ends always sit on the buffer line.
+
+The gates of the decoupling devices rise on met2 left of the row and enter the
+buffer lines at their left ends. Their taps join the rails there on met1.
 
 The channel holds three tracks. The outputs of a stage use the bottom track
 (half a) and the top track (half b), both on met2, and each reaches from its
@@ -85,31 +113,71 @@ Matching
 
 All 19 stage cells are one cell, placed at the same pitch and in the same
 orientation, so every stage, the two dummy stages included, drives the same
-wire to the next one. The loads cells of stages 0 to 16 have the same width
-and the same column positions. A sense or clock front end takes exactly the
-place of the dummy that stands for it, and every dummy carries a tie across the
-channel where the front end has its output, so the stage output sees the same
-wiring next to both.
+wire to the next one. The loads cells have the same width. A sense or clock
+front end takes exactly the place of the dummy that stands for it, and every
+dummy carries a tie across the channel where the front end has its output, so
+the stage output sees the same wiring next to both. Each gate-only device of
+``line_load`` is set back from the channel by the sources of the input that
+it stands for.
 
-The extracted wiring capacitance of the stage outputs is listed below (Magic,
-capacitance only).
+Extracted wiring
+----------------
+
+The extracted wiring capacitance of each class of net is listed below
+(Magic, capacitance only, coupling included and counted on both nets). The
+two outputs of a stage are coupled by 2.45 fF of this, mostly along the
+channel. Because they switch in opposite directions, this coupling counts
+about twice in the delay.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 50 25 25
 
-   * - Stage output
-     - Half a (fF)
-     - Half b (fF)
-   * - Stages 1 to 15 (each)
-     - 6.56
-     - 6.80 to 6.81
-   * - Stage 0 (clock and sense front ends)
-     - 6.61
-     - 6.94
-   * - Stage 16 (sense front end)
-     - 6.58
-     - 6.84
+   * - Net
+     - Extracted (fF)
+     - Estimated in the schematic (fF)
+   * - Stage outputs, stages 1 to 15, half a
+     - 8.28
+     - 1.5
+   * - Stage outputs, stages 1 to 15, half b
+     - 8.54
+     - 1.5
+   * - Stage 0 outputs (a, b)
+     - 8.20, 8.56
+     - 1.5
+   * - Stage 16 outputs (a, b)
+     - 8.30, 8.49
+     - 1.5
+   * - Switching dummy outputs ``da``, ``db``
+     - 8.58, 8.88
+     - 1.5
+   * - Load-only dummy outputs ``lda``, ``ldb``
+     - 5.98, 6.34
+     - 1.5
+   * - Tap ports (each)
+     - 1.84 to 1.88
+     - 2
+   * - ``ictl``
+     - 228
+     - 40
+   * - ``pbias``
+     - 221
+     - 40
+   * - ``nbuf``
+     - 366
+     - 40
+   * - ``pbuf``
+     - 358
+     - 40
+   * - ``s0``, ``s16``
+     - 34.3, 34.2
+     - none
+   * - ``clk_s``
+     - 2.3
+     - none
+
+The buffer lines carry more than the stage lines because every keeper, tap
+buffer and front end reaches them with a strip across the stage line.
 
 Sense wires
 -----------
@@ -117,9 +185,8 @@ Sense wires
 The sense outputs ``s0`` and ``s16`` rise on met3 from their front ends and
 turn onto one met4 line, 2 um below the ``vdd`` rail. Each runs towards the
 point midway between stages 0 and 16, where the two pins end 2 um apart. Both
-wires therefore have the same length and run over the same kind of slots. The
-extracted capacitance is 20.5 fF on ``s0`` and 20.4 fF on ``s16``. You should
-place the phase detector over the middle of the row, next to the pins.
+wires therefore have the same length and run over the same kind of slots. You
+should place the phase detector over the middle of the row, next to the pins.
 
 Ports
 -----
@@ -163,18 +230,22 @@ loop's three corners). Run it with::
     signoff run layout/dll_line.toml
 
 While you work, ``signoff run layout/dll_line.toml --only drc,lvs`` takes
-about 15 s, and ``signoff extract layout/dll_line.toml dll_line`` writes the
+about 20 s, and ``signoff extract layout/dll_line.toml dll_line`` writes the
 extracted netlist. The picture is made from the GDS with::
 
     klayout -zz -r layout/plot_layout.py -rd gds=build/layout/dll_line.gds -rd png=doc/dll_line_layout.png
 
 The configuration stays out of ``signoff/`` while the schematic holds its
 estimated wiring capacitors (``cw*``). LVS refuses ideal elements, so it fails
-on those 74 capacitors and on nothing else. Against a copy of the schematic
-without them, the layout passes KLayout's and Magic's DRC with no errors, and
-LVS matches 688 devices and 41 ports. The planted fault ``core_via`` leaves out
-the via that joins the tracking resistor to ``vdd``, and LVS then reports an
-unmatched resistor end.
+on those 76 capacitors. The layout draws ``line_dummy`` with the sense input's
+switches (pfet 2/0.5, nfet 1/0.5), which the schematic doesn't carry yet, so
+LVS against the schematic as it stands would fail on those sizes as well.
+
+Against a copy of the schematic without the capacitors and with those dummy
+sizes, the layout passes KLayout's and Magic's DRC with no errors, and LVS
+matches 671 devices and 41 ports. The planted fault ``core_via`` leaves out
+the via that joins the tracking resistor to ``vdd``, and LVS against that copy
+reports an unmatched resistor end on ``vdd``.
 
 Line delay
 ----------
@@ -184,31 +255,40 @@ fixed control current of 16 uA (bench ``benches/line_delay.sp``). One
 reference edge enters after 100 ns, once the bias has settled, so the
 crossing at tap 16 can't belong to an earlier edge.
 
+The schematic columns below are taken with ``line_dummy`` at the sense
+input's switch sizes. The dummies add more gate load to each stage output
+than the wiring estimate does.
+
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - Corner
      - Schematic with estimated wiring (ns)
      - Schematic without it (ns)
+     - Schematic with the extracted wiring as grounded capacitors (ns)
      - Extracted layout (ns)
    * - tt
-     - 25.2
-     - 20.4
-     - 46.9
+     - 49.8
+     - 46.5
+     - 64.8
+     - 70.4
    * - ss_cold
-     - 21.6
-     - 16.7
-     - 44.2
+     - 49.5
+     - 45.8
+     - 66.4
+     - 72.8
    * - ff_hot
-     - 30.6
-     - 25.8
-     - 52.5
+     - 55.1
+     - 51.8
+     - 70.4
+     - 76.1
 
-The band of the row (16 to 38 ns) is taken from the schematic, and the
-extracted layout misses it at every corner. The drawn wiring of a stage output
-is about 6.6 fF against the 1.5 fF of the estimate. Each stage output reaches
-the gates of five loads over a whole slot, and the delay at a fixed current
-grows by about 4 ns for each femtofarad on every stage output. The bias lines
-carry 177 fF (``ictl``) and 150 fF (``pbias``) of wiring, against 40 fF
-estimated, because they run the whole 566 um of the row.
+The band of the row (37 to 69 ns) is 25 % wider than the schematic with its
+estimated wiring, and the extracted layout misses it at every corner, by 2 %
+to 10 %. The stage outputs carry about 8.4 fF of drawn wiring against the
+1.5 fF of the estimate. With the extracted figures put into the schematic as
+grounded capacitors, the schematic comes within 8 % of the layout. The rest
+is the coupling between the two outputs of a stage.
+
+An ngspice run of the bench takes 17 to 25 s of CPU time on either netlist.
