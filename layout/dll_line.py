@@ -59,6 +59,9 @@ COLUMN_GAP = 0.8
 GRID = 0.005
 BIAS_GATES = ("stage", "buffer", "either")
 
+# Devices drawn in fingers along the stack. The sense source is folded, because at one finger it set the pitch.
+FINGERS = {"sense_psource": 3}
+
 # Channel tracks, bottom to top. The stage outputs A and B run on met2 with M between them, because they
 # switch in opposite directions and their coupling counts twice.
 TRACKS = ["A", "M", "B"]
@@ -97,6 +100,8 @@ class Device:
         self.kind = kind
         self.w, self.l = SIZES[size] if isinstance(size, str) else size
         self.gate = gate  # "in", "rail", a bias line ("stage", "buffer") or "either"
+        self.fingers = FINGERS.get(size, 1)
+        self.w = self.w / self.fingers
 
 
 class Column:
@@ -109,7 +114,7 @@ class Column:
 
     @staticmethod
     def depth(stack):
-        return sum(device.l for device in stack) + 2 * DIFF_END * len(stack)
+        return sum((device.l + 2 * DIFF_END) * device.fingers for device in stack)
 
 
 class Row:
@@ -165,10 +170,11 @@ class Builder:
         sign = 1 if side == "n" else -1
         depth = Column.depth(stack)
         edge = self.row.n_top - depth if side == "n" else self.row.p_bottom + depth
-        rows, pads = [], []
+        rows, pads, finger_rows = [], [], []
         position = edge
         previous = None
-        for device in stack:
+        units = [(device, finger) for device in stack for finger in range(device.fingers)]
+        for device, finger in units:
             start = position
             gate0 = start + sign * DIFF_END
             gate1 = gate0 + sign * device.l
@@ -185,6 +191,10 @@ class Builder:
             if previous is None:
                 rows.append(self.contact_row(cell, xl, w, start + sign * DIFF_END / 2, "outer"))
             previous = device
+
+            # contact between the fingers of a folded device, and after its last finger inside a stack
+            if device.fingers > 1 and (finger < device.fingers - 1 or device is not stack[-1]):
+                finger_rows.append((finger % 2 == 0, position))
             # add the gate pad left of the diffusion
             low, high = sorted((gate0, gate1))
             if device.gate in BIAS_GATES:
@@ -211,18 +221,39 @@ class Builder:
                     d.square(cell, "mcon", px, line, CONTACT)
             pads.append((device.gate, px, cy))
             # contact the inner end of the stack
-            if device is stack[-1]:
+            if device is stack[-1] and finger == device.fingers - 1:
                 rows.append(self.contact_row(cell, xl, w, position - sign * DIFF_END / 2, "inner"))
+
+        # Join the inner node of a folded device on the left and its rail node on the right. Each row stops
+        # short of the other side's strip.
+        if finger_rows:
+            left, right = xl + 0.21, xl + w - 0.21
+            outer = rows[0][1]
+            for inner, y in finger_rows:
+                if inner:
+                    self.contact_row(cell, xl, w, y, "finger", xl + 0.045, right - CONTACT / 2 - 0.17)
+                else:
+                    self.contact_row(cell, xl, w, y, "finger", left + CONTACT / 2 + 0.17, xl + w - 0.045)
+            inner_ys = [y for inner, y in finger_rows if inner]
+            rail_ys = [y for inner, y in finger_rows if not inner] + [outer]
+            d.box(cell, "li", left - CONTACT / 2, min(inner_ys) - CONTACT / 2, left + CONTACT / 2, max(inner_ys) + CONTACT / 2)
+            d.box(cell, "li", right - CONTACT / 2, min(rail_ys) - CONTACT / 2, right + CONTACT / 2, max(rail_ys) + CONTACT / 2)
         return rows, pads
 
-    def contact_row(self, cell, xl, w, y, role):
+    def contact_row(self, cell, xl, w, y, role, li0=None, li1=None):
         d = self.d
-        count = max(1, int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1)
-        span = (2 * count - 1) * CONTACT
-        start = snap(xl + (w - span) / 2)
+        if li0 is None:
+            count = max(1, int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1)
+            span = (2 * count - 1) * CONTACT
+            start = snap(xl + (w - span) / 2)
+            li0, li1 = min(start - 0.08, xl + 0.045), start + span + 0.08
+        else:
+            count = int((li1 - li0 - 0.16 - CONTACT) / 0.34 + 1e-6) + 1
+            span = (2 * count - 1) * CONTACT
+            start = snap((li0 + li1 - span) / 2)
         for index in range(count):
             d.box(cell, "licon", start + 0.34 * index, y - CONTACT / 2, start + 0.34 * index + CONTACT, y + CONTACT / 2)
-        d.box(cell, "li", min(start - 0.08, xl + 0.045), y - CONTACT / 2, start + span + 0.08, y + CONTACT / 2)
+        d.box(cell, "li", li0, y - CONTACT / 2, li1, y + CONTACT / 2)
         return (role, y)
 
     # draw one p stack over one n stack and return its connection points on the channel tracks
@@ -296,15 +327,22 @@ class Builder:
         return [(track, net, x) for (track, net), x in points]
 
     # place columns side by side in a new cell
+    @staticmethod
+    def positions(columns):
+        x, xs = 0.6, []
+        for column in columns:
+            xs.append(x)
+            x = snap(x + column.width + COLUMN_GAP + (0.4 if column.outer else 0))
+        return xs, snap(x - 0.1)
+
     def columns(self, name, columns, width=0):
         cell = self.d.cell(name)
         self.straps = []
-        x = 0.6
         points = []
-        for column in columns:
+        xs, natural = self.positions(columns)
+        for x, column in zip(xs, columns):
             points += self.column(cell, x, column)
-            x = snap(x + column.width + COLUMN_GAP + (0.4 if column.outer else 0))
-        width = max(width, snap(x - 0.1))
+        width = max(width, natural)
         self.frame(cell, width)
         return Placed(cell, width, points, self.straps)
 
@@ -341,7 +379,7 @@ def gate_only(prefix, psize, nsize, gate, pkind="pfet", width_of=None):
     column = Column([gap(prefix + "_psource"), p(psize, kind=pkind)], [gap(prefix + "_nsource"), n(nsize)],
                     gate, None, tie=True)
     if width_of:
-        column.width = max(SIZES[width_of + "_psource"][0], SIZES[width_of + "_nsource"][0])
+        column.width = max(SIZES[name][0] / FINGERS.get(name, 1) for name in (width_of + "_psource", width_of + "_nsource"))
     return column
 
 
@@ -533,15 +571,15 @@ def build(path):
     # draw the cells
     print("drawing cells")
     stage = builder.columns("line_stage", sets["stage"])
-    taps = builder.columns("line_taps", sets["taps"])
-    width = taps.width
+    loads = ("taps", "taps_sense", "taps_clock", "load", "switch")
+    width = max(Builder.positions(sets[name])[1] for name in loads)
+    taps = builder.columns("line_taps", sets["taps"], width)
     taps_sense = builder.columns("line_taps_sense", sets["taps_sense"], width)
     taps_clock = builder.columns("line_taps_clock", sets["taps_clock"], width)
     load = builder.columns("line_load", sets["load"], width)
     switch = builder.columns("line_switch_loads", sets["switch"], width)
     entry = builder.columns("line_input", sets["input"])
     bias = builder.columns("line_bias", sets["bias"])
-    assert all(placed.width == width for placed in (taps_sense, taps_clock, load, switch)), "loads cells differ in width"
     resistor_cell, resistor_ends = resistors(drawing, "line_resistor")
 
     # place bias, input, switching dummy, stages 0 to 16 and load dummy in one row

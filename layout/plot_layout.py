@@ -20,6 +20,6 @@ for layer in view.each_layer():
 # show the bias end: decoupling, mirror, resistor, input, switching dummy and stages 0 and 1
 layout = view.cellview(0).layout()
 top = layout.top_cell().dbbox()
-view.zoom_box(pya.DBox(top.left - 1, top.bottom - 1, top.left + 240, top.top + 1))
-view.save_image(png, 1600, 320)
+view.zoom_box(pya.DBox(top.left - 1, top.bottom - 1, top.left + 190, top.top + 2))
+view.save_image(png, 1520, 360)
 print(f"wrote {png}")
