@@ -195,6 +195,7 @@ class Builder:
             # contact between the fingers of a folded device, and after its last finger inside a stack
             if device.fingers > 1 and (finger < device.fingers - 1 or device is not stack[-1]):
                 finger_rows.append((finger % 2 == 0, position))
+
             # add the gate pad left of the diffusion
             low, high = sorted((gate0, gate1))
             if device.gate in BIAS_GATES:
