@@ -3,22 +3,22 @@ Drawn core of the delay line
 
 The drawn core ``dll_line`` holds the delay line of the schematic in
 ``spice/dll_line.spice`` together with its bias mirror, the decoupling of the
-buffer pair and the supply-tracking
-resistor. It is drawn by ``layout/dll_line.py`` with klayout.db alone, one
-transistor at a time, because the kit's KLayout PCells can't be loaded here. The
-device sizes sit in one table at the top of the script, so the layout follows the
-schematic when you change that table.
+buffer pair and the supply-tracking resistor. It is drawn by
+``layout/dll_line.py`` with klayout.db alone, one transistor at a time, because
+the kit's KLayout PCells can't be loaded here. The device sizes sit in one table
+at the top of the script, so the layout follows the schematic when you change
+that table.
 
 Floorplan
 ---------
 
 The core is a single row between a ``vss`` rail at the bottom and a ``vdd``
-rail at the top, 23.9 um apart. Every device is a column of one p stack
+rail at the top, 25.0 um apart. Every device is a column of one p stack
 hanging from the channel towards ``vdd`` and one n stack standing on the channel
 towards ``vss``. The starving sources sit on the rail side and the switches on
 the channel side. A channel of three tracks runs along the middle of the row.
-The height is set by the keeper's 9.8 um nfet source and by the stacks of three
-units in the buffer pair.
+The height is set by the keeper's 9.8 um nfet source on the n side and by the
+folded sense source on the p side.
 
 From left to right the row holds:
 
@@ -26,7 +26,7 @@ From left to right the row holds:
   units, and the two stacked legs of the buffer pair), with the four tracking
   resistors of high-resistance poly underneath it,
 * the input buffer and splitter,
-* 19 slots of 48.4 um: the switching dummy stage, stages 0 to 16 and the
+* 19 slots of 32.8 um: the switching dummy stage, stages 0 to 16 and the
   load-only dummy stage.
 
 The two 16/16 decoupling devices of the buffer pair are placed below the row
@@ -55,20 +55,20 @@ The picture shows the bias end of the row, up to stage 1.
      - Width (um)
      - Height (um)
    * - Whole core, with decoupling, resistor and port stubs
-     - 1008.7
-     - 44.0
+     - 712.3
+     - 45.1
    * - Row, rail to rail
-     - 971.3
-     - 23.9
+     - 674.9
+     - 25.0
    * - Slot (stage and loads cells)
-     - 48.4
-     - 23.9
+     - 32.8
+     - 25.0
    * - Stage cell
      - 12.7
-     - 23.9
+     - 25.0
    * - Bias mirror
      - 44.3
-     - 23.9
+     - 25.0
    * - Tracking resistor block
      - 32.7
      - 8.5
@@ -76,8 +76,11 @@ The picture shows the bias end of the row, up to stage 1.
      - 36.0
      - 18.6
 
-The slot is wide because the sense front end's 12 um pfet source is drawn as
-one finger, and each loads cell keeps room for two of them.
+The sense front end's 12 um pfet source is folded into three 4 um fingers
+along its stack, because at one finger it made the slot 48.4 um wide. Its
+inner node is joined on the left of the fingers and its ``vdd`` node on the
+right. Each loads cell keeps room for two front ends, and the gate-only
+dummies are set back from the channel by the depth of the folded source.
 
 Wiring
 ------
@@ -125,9 +128,10 @@ Extracted wiring
 
 The extracted wiring capacitance of each class of net is listed below
 (Magic, capacitance only, coupling included and counted on both nets). The
-two outputs of a stage are coupled by 2.45 fF of this, mostly along the
-channel. Because they switch in opposite directions, this coupling counts
-about twice in the delay.
+two outputs of a stage are coupled to each other by 1.8 fF of this. Because
+they switch in opposite directions, this coupling counts about twice in the
+delay, and it should be given to the schematic as a capacitor between the two
+outputs rather than to ``vss``.
 
 .. list-table::
    :header-rows: 1
@@ -137,43 +141,43 @@ about twice in the delay.
      - Extracted (fF)
      - Estimated in the schematic (fF)
    * - Stage outputs, stages 1 to 15, half a
-     - 8.28
+     - 6.86
      - 1.5
    * - Stage outputs, stages 1 to 15, half b
-     - 8.54
+     - 7.12
      - 1.5
    * - Stage 0 outputs (a, b)
-     - 8.20, 8.56
+     - 6.81, 7.14
      - 1.5
    * - Stage 16 outputs (a, b)
-     - 8.30, 8.49
+     - 6.89, 7.08
      - 1.5
    * - Switching dummy outputs ``da``, ``db``
-     - 8.58, 8.88
+     - 7.17, 7.46
      - 1.5
    * - Load-only dummy outputs ``lda``, ``ldb``
      - 5.98, 6.34
      - 1.5
    * - Tap ports (each)
-     - 1.84 to 1.88
+     - 1.89 to 2.01
      - 2
    * - ``ictl``
-     - 228
+     - 181
      - 40
    * - ``pbias``
-     - 221
+     - 177
      - 40
    * - ``nbuf``
-     - 366
+     - 297
      - 40
    * - ``pbuf``
-     - 358
+     - 302
      - 40
    * - ``s0``, ``s16``
-     - 34.3, 34.2
+     - 24.4, 24.3
      - none
    * - ``clk_s``
-     - 2.3
+     - 2.4
      - none
 
 The buffer lines carry more than the stage lines because every keeper, tap
@@ -203,7 +207,7 @@ Ports
      - Rails along the whole row
    * - ``ictl``
      - met1
-     - Bias line beside ``vss``, labelled at the bias end
+     - Stage bias line on the ``vss`` side, labelled at the bias end
    * - ``ref``
      - met3
      - Pin above the input buffer
@@ -257,7 +261,9 @@ crossing at tap 16 can't belong to an earlier edge.
 
 The schematic columns below are taken with ``line_dummy`` at the sense
 input's switch sizes. The dummies add more gate load to each stage output
-than the wiring estimate does.
+than the wiring estimate does. The fourth column holds the extracted figures
+of the table above as capacitors to ``vss``, except 1.8 fF of each stage
+output's wiring, which is placed between the two outputs of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -266,29 +272,31 @@ than the wiring estimate does.
    * - Corner
      - Schematic with estimated wiring (ns)
      - Schematic without it (ns)
-     - Schematic with the extracted wiring as grounded capacitors (ns)
+     - Schematic with extracted wiring (ns)
      - Extracted layout (ns)
    * - tt
      - 49.8
      - 46.5
-     - 64.8
-     - 70.4
+     - 65.6
+     - 65.9
    * - ss_cold
      - 49.5
      - 45.8
-     - 66.4
-     - 72.8
+     - 67.4
+     - 67.7
    * - ff_hot
      - 55.1
      - 51.8
-     - 70.4
-     - 76.1
+     - 71.2
+     - 71.5
 
 The band of the row (37 to 69 ns) is 25 % wider than the schematic with its
-estimated wiring, and the extracted layout misses it at every corner, by 2 %
-to 10 %. The stage outputs carry about 8.4 fF of drawn wiring against the
-1.5 fF of the estimate. With the extracted figures put into the schematic as
-grounded capacitors, the schematic comes within 8 % of the layout. The rest
-is the coupling between the two outputs of a stage.
+estimated wiring. The extracted layout meets it at tt and ss_cold and misses
+it by 3.6 % at ff_hot, because each stage output carries about 7 fF of drawn
+wiring against the 1.5 fF of the estimate. With the extracted wiring and the
+coupling between the halves, the schematic comes within 0.5 % of the layout.
+When you move the schematic to those figures, you must take the band from it
+again.
 
-An ngspice run of the bench takes 17 to 25 s of CPU time on either netlist.
+An ngspice run of the bench takes 17 to 25 s of CPU time on the schematic
+and 27 to 29 s on the extracted netlist.
