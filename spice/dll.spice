@@ -36,7 +36,7 @@ xpd vdd vss s0 s16 late dll_pd
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
 cwict ictl vss 30f
-* sense wires of equal length
-cws0 s0 vss 5f
-cws16 s16 vss 5f
+* sense wires of equal length, as the drawn line extracts them
+cws0 s0 vss 24f
+cws16 s16 vss 24f
 .ends dll

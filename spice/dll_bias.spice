@@ -9,12 +9,12 @@
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20
 + ad=11.6 as=11.6 pd=91.6 ps=91.6
 
-* Set the LSB here. Seven of the twenty reference fingers give 3.5 uA into
-* the 100 replica source fingers, so 35 nA a finger: full scale 39.3 uA
-* brings the line under 22.5 ns at every corner. Scale nf and w of this
-* device to rescale every IDAC cell together.
-xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7
-+ ad=4.06 as=4.06 pd=32.06 ps=32.06
+* Set the LSB here. Ten of the twenty reference fingers give 5 uA into the
+* 100 replica source fingers, so 50 nA a finger: full scale 56 uA brings the
+* line, with its wiring as drawn, under 22.5 ns at every corner. Scale nf
+* and w of this device to rescale every IDAC cell together.
+xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=10
++ ad=5.8 as=5.8 pd=45.8 ps=45.8
 
 * cascode gate sink, two reference fingers for 1 uA
 xncas vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2

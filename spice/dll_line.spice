@@ -35,9 +35,11 @@ xa ina outa vdd vss nbias pbias line_half
 xb inb outb vdd vss nbias pbias line_half
 xka outa outb vdd vss nkeep pkeep line_keeper
 xkb outb outa vdd vss nkeep pkeep line_keeper
-* local wiring of each output, estimated
-cwa outa vss 1.5f
-cwb outb vss 1.5f
+* Wiring of each output as the drawn line extracts it; a fifth of it couples the two
+* halves, which switch against each other.
+cwa outa vss 5.1f
+cwb outb vss 5.3f
+cwab outa outb 1.8f
 .ends line_stage
 
 * tap, sense and clock buffer front end: starved inverter, then a plain one
@@ -185,11 +187,11 @@ xndb3 nb4 nbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58
 * sense outputs and the clock move together with it.
 xcnb vss nbuf vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcpb vdd pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* bias lines along the row, about 250 um each, estimated
-cwn ictl vss 40f
-cwp pbias vss 40f
-cwnb nbuf vss 40f
-cwpb pbuf vss 40f
+* bias lines along the 675 um row, as the drawn line extracts them
+cwn ictl vss 181f
+cwp pbias vss 177f
+cwnb nbuf vss 297f
+cwpb pbuf vss 302f
 .ends line_bias
 
 .subckt dll_line vdd vss ref ictl
@@ -259,7 +261,7 @@ xt13 s13a s13b tap_n13 tap_p13 vdd vss nbuf pbuf line_taps
 xt14 s14a s14b tap_p14 tap_n14 vdd vss nbuf pbuf line_taps
 xt15 s15a s15b tap_n15 tap_p15 vdd vss nbuf pbuf line_taps
 xt16 s16a s16b tap_p16 tap_n16 s16 vdd vss nbuf pbuf line_taps_sense
-* tap port wiring, estimated
+* tap port wiring, as the drawn line extracts it
 cwt0 tap_p0 vss 2f
 cwt0n tap_n0 vss 2f
 cwt1 tap_p1 vss 2f
