@@ -213,7 +213,7 @@ foreach run 0 1023
   alterparam code = $run
   reset
   if $run = 0
-    tran 0.2n 95n 0 200p
+    tran 0.2n 150n 0 200p
   else
     tran 0.2n 40n 0 200p
   end

@@ -15,10 +15,10 @@ TAPS = 17
 THERM_CELLS = 63
 BINARY_BITS = 4
 CODE_MAX = 1023
-# Start code and codes per neper of delay error for each process at 32 MHz: tt and ss from
-# mismatch samples, ff estimated from the line's delay against current. The first run usually lands
-# within the tolerance, and a second one almost always does.
-START = {"tt": (384, 980), "ss": (262, 640), "ff": (540, 1360)}
+# Start code and codes per neper of delay error for each process at 32 MHz, from nominal searches
+# with the drawn line's wiring and the 50 nA LSB. The first run usually lands within the
+# tolerance, and a second one almost always does.
+START = {"tt": (590, 1005), "ss": (860, 1800), "ff": (638, 1050)}
 MAX_RUNS = 5
 MEASURED_EDGES = 2
 

@@ -63,9 +63,10 @@ xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.4 ad=0.174 as=0.174 pd=1.7
 .subckt line_sense in out vdd vss nbias pbias
 * source at three times a half's current for a 1.4 ns ramp at 40 MHz, long for matching
 xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* switches lengthened, because their thresholds over the stage's edge rate dominate the mismatch
-xp out in sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn out in sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Minimum switches: every stage carries a gate dummy of them, and at 2/0.5 and 1/0.5 the
+* dummies with the drawn wiring slowed the line beyond the IDAC's range.
+xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak pull-down, which only has to return the ramp within half a period
 xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=3.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
 .ends line_sense
@@ -74,8 +75,8 @@ xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=3.5 ad=0.23 as=0.23 pd=2.18
 * as line_sense, because stage 16 holds a sense buffer where every other
 * stage holds this dummy.
 .subckt line_dummy in vdd vss
-xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends line_dummy
 
 * Gate-only load of one stage output: the next stage's switches and keeper,
