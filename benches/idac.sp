@@ -3,7 +3,7 @@ IDAC transfer and step response
 .param vdd=1.8
 .param code=640
 .param code_next=656
-.param lsb_design=35n
+.param lsb_design=50n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dll_bias.spice

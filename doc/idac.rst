@@ -89,11 +89,11 @@ current density.
      - 1
      - 6
 
-With the design LSB of 35 nA the base cell gives 3.5 uA and code 1023 gives
-39.3 uA, a range of 11.2.
+With the design LSB of 50 nA the base cell gives 5 uA and code 1023 gives
+56.2 uA, a range of 11.2.
 
 Two minimum pfets steer the cascode drain to ``ictl`` or to ``vss``. The base
-cell's pair carries 3.5 uA through the same minimum size.
+cell's pair carries 5 uA through the same minimum size.
 Each cell has its own driver of three inverters. The switch gates are driven
 make before break: both gates fall through strong nfets and rise through long
 pfets (0.5 um on the dump gate, 2 um on the output gate), so a switch always
@@ -105,10 +105,10 @@ Bias
 ----
 
 The bench current flows into a diode of 20 nfet fingers (2/4 um). The sink
-``xnsink`` takes seven of these fingers, so 3.5 uA, through a replica of the
+``xnsink`` takes ten of these fingers, so 5 uA, through a replica of the
 base cell: 100 source fingers, diode-connected through a cascode at the cells'
 density. The replica's source drain therefore sits where every cell's source
-drain sits. The LSB is 10 uA x 7/20 / 100 = 35 nA, and ``xnsink`` alone sets
+drain sits. The LSB is 10 uA x 10/20 / 100 = 50 nA, and ``xnsink`` alone sets
 it. To rescale every cell together, you change the ``nf`` and ``w`` of
 ``xnsink`` (and ``lsb_design`` in the bench).
 

@@ -352,7 +352,18 @@ The budgets are 22.5 ns or less at code 1023 at ff, 46 to 75 ns at code 0 at
 ss, 0.25 % or less for the step and 0.15 tap or less for the supply step. The
 slow cold corner is no longer the shortest per unit current: with the 30 nA
 LSB its code 1023 gave 23.3 ns, longer than at ff, so the LSB was raised to
-35 nA and code 1023 now holds 22.5 ns at every corner.
+35 nA and code 1023 held 22.5 ns at every corner with the estimated wiring of
+1.5 fF a stage output. The table above is from that design.
+
+With the wiring that the drawn line extracts (5.1 and 5.3 fF to ground and
+1.8 fF between the halves on each stage output, 177 to 302 fF on the bias
+lines), the LSB was raised again to 50 nA. The stage bench then gave, at tt,
+ss_cold and ff_hot: 85.3, 86.7 and 87.2 ns at code 0; 24.3, 29.9 and 23.5 ns
+at code 1023; a step of 0.110, 0.062 and 0.127 % at the 24 MHz lock code; and
+-0.045, -0.371 and +0.062 tap for a 20 mV supply step. So code 1023 misses
+22.5 ns at every corner, the slow cold corner cannot reach 25 ns, and its
+supply step misses 0.15 tap. The line must be resized against its drawn
+wiring, and the tracking share set again.
 
 Running the benches
 -------------------
