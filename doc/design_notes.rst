@@ -234,3 +234,64 @@ KLayout's and Magic's decks found the resistor implants too close together
 ``met1.4``), poly contacts closer than 0.235 um to p diffusion (Magic
 ``licon.9``) and a well that did not cover the tap strip at the row ends. All
 were mended in the script, and both decks now report zero errors.
+
+Line sources that cut the swing
+-------------------------------
+
+With switches at L = 0.5 um and pfet sources at 2/4 um, a stage needed three
+times the current for the same delay. The source's saturation voltage cut the
+top of the swing, where the next stage's low-threshold pfet switch turns off.
+The sources keep a W/L of 1.6 and the switches are wide and short (nfet
+1.2/0.25, low-threshold pfet 0.84/0.35). The low-threshold pfet has no model
+bin at L = 0.25 um, so 0.35 um is its shortest length here.
+
+Nominal INL set by bias ripple
+------------------------------
+
+The first cut's nominal INL of 0.057 tap came from ripple on the bias lines,
+not from the end loads: with 19 stages and the buffers on one bias pair, the
+number of edges in flight changes every half period. An ideal 10 nF on the bias
+lines took it to 0.001 tap in a hand run. The halves of stages 1 to 16 now run
+from ``ictl`` and ``pbias`` alone, whose kicks cancel at lock, and a decoupled
+second pair (``nbuf``, ``pbuf``) feeds the buffers, the keepers, stage 0 and
+both dummy stages. The nominal INL at tt was then 0.0153 tap with the
+estimated wiring of 1.5 fF.
+
+End stages faster than the others
+---------------------------------
+
+Stage 16 was 70 ps fast, because the sense input was smaller than the dummy and
+the load stage after it was light, and stage 1 was 20 to 30 ps fast because the
+clock buffer's front end was heavier than its dummy. The dummies copy the sense
+input, the clock buffer starts with the sense front end, and the load-only
+stage drives a gate-only copy of a stage's loads (``line_load``).
+
+Keeper sources on the bias line
+-------------------------------
+
+Keepers at an eighth of the half's current, with 0.42/9.8 sources on ``ictl``,
+added enough gate area to raise the ``pbias`` time constant from 25 to 28.6 ns.
+The keepers now run from the buffer pair.
+
+Sense dummies that slowed the line out of range
+-----------------------------------------------
+
+The detector's sense buffer had its switches raised to 2/0.5 (pfet) and 1/0.5
+(nfet) for matching, and every stage carries a gate dummy of the sense input.
+With those dummies and the drawn wiring the line at tt took 85 ns over 4
+stages' worth at code 0 where the stage bench allows 95 ns for the whole line,
+and code 1023 could not reach 40 MHz. The sense switches and their dummies went
+back to minimum size (0.42/0.15), which leaves the sense path's mismatch further
+over its 15 ps budget.
+
+Bench faults met on the way
+---------------------------
+
+The IDAC bench with the whole line as its load took 4 CPU minutes, and an
+``.if`` in the deck broke the kit's parameters ("Undefined parameter rrdl"); it
+now steps into ``line_bias`` with 16 idle stages. The stage bench's ``if
+$case eq lock`` compared against a vector named ``lock``, so every run kept the
+same code; it now loops over numbers. In the mismatch bench ``$dev.`` took the
+dot into the variable name, so device paths were wrong; it uses ``{$dev}``.
+A hand copy of a sign-off deck that drops the trailing ``.param`` lines runs at
+the bench's default frequency and gives wrong flips in the detector bench.
