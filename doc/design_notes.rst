@@ -278,9 +278,9 @@ Sense dummies that slowed the line out of range
 
 The detector's sense buffer had its switches raised to 2/0.5 (pfet) and 1/0.5
 (nfet) for matching, and every stage carries a gate dummy of the sense input.
-With those dummies and the drawn wiring the line at tt took 85 ns over 4
-stages' worth at code 0 where the stage bench allows 95 ns for the whole line,
-and code 1023 could not reach 40 MHz. The sense switches and their dummies went
+With those dummies and the drawn wiring, four stages took 28.6 ns at code 0
+at ff_hot (about 114 ns for the line, past the stage bench's window), and the
+extracted layout drawn with them took 65.9 ns at 16 uA against 34 ns before. The sense switches and their dummies went
 back to minimum size (0.42/0.15), which leaves the sense path's mismatch further
 over its 15 ps budget.
 
