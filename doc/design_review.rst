@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work started, by reading and arithmetic,
-with no simulation. A second reading of the plan added cases S1 to S3. Each
+with no simulation. A second reading of the plan added cases S1 to S3. The
+first cut's figures were then reviewed, and the revised plan with them, as
+R8 to R16. Each
 row gives the failing case, its severity, the fix that the design carries and
 the bench or run that covers it, with the result of that run so far. Figures
 are from the schematic unless a row says otherwise.
@@ -99,3 +101,74 @@ are from the schematic unless a row says otherwise.
        taken and the code judged by that decision is frozen.
      - Icarus lock test with two bias poles: frozen code within one LSB of
        the ideal in every case; ``lock`` ``phase_error_ps``: within 150 ps at tt and ff_hot
+   * - R8
+     - The detector raced tap 16 against a fixed mid-rail level, which won
+       late by the reference side's evaluation time: 316 and 346 ps of phase
+       error at ss_cold.
+     - serious
+     - Symmetric race of the sense ramps of stages 0 and 16, clocked by
+       their OR, NOR latch behind low-threshold inverters; equal sense wires.
+     - ``pd`` bench: @PD@. ``lock`` ``phase_error_ps``: @PHASE@
+   * - R9
+     - The bias settled with about 45 ns, so the W = 4 trials misjudged by
+       tens of LSB and lock at tt took exactly 80 cycles.
+     - serious
+     - Redundant search (steps 512, 256, 150, 88, 52, 30, 18, 11, 6, 4, 2),
+       saturating trial codes, tracking judged four cycles after each step.
+     - Icarus lock test with two bias poles at 37.5 ns: every case locked in
+       56 to 64 cycles, two cases freeze 1.0001 and 1.002 LSB from the ideal
+       (listed misses). ``lock`` ``lock_cycles``: @LOCK@
+   * - R10
+     - Stage mismatch was set by the switch that turns off, 4.0 % a stage
+       against 1.5 %, predicting the 0.29 tap measured.
+     - serious
+     - Switches, keepers, sources and buffers sized from the ``mismatch``
+       bench's contribution table; end loads equal; halves of stages 1 to 16
+       on their own bias pair.
+     - ``mismatch`` bench: stage 1.20 to 1.25 %, tap buffer 0.74 to 1.23 %
+       (over 1.0 % at ss_cold). ``inl``: @INL@
+   * - R11
+     - The supply bench with the logic as 331 kit cells ran over an hour
+       without a figure.
+     - serious
+     - Split run: the loop with the kit-cell logic co-simulated in Icarus,
+       the logic's power from the kit's Liberty with its recorded activity.
+     - ``supply`` ``idd_ua``: @SUPPLY@. The comparison with the whole kit-cell
+       run (``make supply-compare``) has not been run.
+   * - R12
+     - The sign-off run took 93 of CI's 120 minutes.
+     - serious
+     - Lock bench split into a search run that stops at lock and a hold run
+       at the frozen code; step caps chosen against a 20 ps reference run;
+       INL from two edges after four settling periods; lock and supply listed
+       ahead of the INL samples.
+     - CI run on a clean clone: @CI@
+   * - R13
+     - With a 90 ns effective time constant each tracking decision took 11
+       cycles at 40 MHz.
+     - serious
+     - Diodes at twice the current, keepers and buffers on a decoupled
+       second bias pair.
+     - ``idac`` step response: ``pbias`` 16.1 to 18.8 ns, ``ictl`` 11.4 to
+       12.4 ns (35 nA LSB, estimated wiring); not yet run with the drawn
+       wiring
+   * - R14
+     - At 28 fF a node the line and its IDAC draw 262 to 268 uA at 40 MHz.
+     - serious
+     - Half node held near 20 fF with the mismatch sizes.
+     - ``mismatch`` bench: 20.7 to 34.0 fF a half node (over); the drawn
+       wiring adds about 7 fF more. ``supply``: @SUPPLY@
+   * - R15
+     - A redundant search near code 0 or 1023 wraps and never locks.
+     - moderate
+     - Trial codes saturate at 0 and 1023.
+     - Icarus lock test with lock codes near 40 and 880 and two saturation
+       cases of the directed test: pass
+   * - R16
+     - Seven lock runs of 17 CPU minutes each cannot fit a 45-minute run.
+     - moderate
+     - The lock bench stops at lock; hold figures from a second run without
+       co-simulation.
+     - ``lock`` at tt, 24 MHz (before the line was resized): 1055 s of CPU
+       for a 56-cycle search and about 400 s for the hold run, over the
+       12-minute budget

@@ -52,13 +52,12 @@ same load.
        40 MHz. Long, so that its 1.0 mV of threshold sigma moves the offset
        by less than the 2 ps grid
    * - Sense pfet switch
-     - 2/0.5
-     - Sets the ramp start. Its threshold sigma (5.9 mV) over the stage's
-       edge rate is the largest mismatch term
+     - 0.42/0.15
+     - Sets the ramp start. Minimum size, because every other stage carries
+       a gate dummy of it (see below)
    * - Sense nfet switch
-     - 1/0.5
-     - Its threshold still moves the ramp by the starved pull-down current
-       until it turns off, so it is lengthened (6.5 mV)
+     - 0.42/0.15
+     - Minimum size, for the same reason
    * - Sense nfet source
      - 0.8/3.5
      - About a quarter of the pfet current. It returns the ramp within half
@@ -81,13 +80,22 @@ same load.
      - 0.42/0.15 to 0.84/0.15
      - Minimum size
 
-Note that the sense switches are much larger than the gate-only dummies of the
-sense buffer on the other stages (0.42/0.15 pfet and nfet). Stages 0 and 16
-therefore carry more load than the others. In the testbench at tt, 40 MHz and
-code 503, stage 0 took 1.83 ns and stage 1 took 1.57 ns. The dummies on every
-stage must be made equal to the sense buffer's input to keep the line
-uniform. The two sense sources also put 60 um2 of gate on ``pbias``,
-about 0.5 pF, which the bias settling must allow for.
+The sense switches were first 2/0.5 (pfet) and 1/0.5 (nfet), for matching.
+Every other stage carries a gate-only dummy of the sense input, so the dummies
+had to grow with them, and together with the wiring of the drawn line they
+slowed the line beyond the IDAC's range. The switches and the dummies are now
+0.42/0.15, and the sense path's mismatch is larger than the figures below,
+which were taken with the larger switches. The sense sources run from the
+line's decoupled buffer bias pair, so their gate area does not slow the main
+bias.
+
+With the minimum switches and the resized line, the bench at tt and 24 MHz
+gave ``pd_offset_ps`` = 47 (``path_offset_ps`` = 6, lock code 310,
+``sense_rise_ns`` = 1.20, ``late_settle_ns`` = 0.66). The crossed corners
+(``mk/crossed.toml``, 24 MHz) gave 13 ps at fs, 119 ps at sf, 45 and 47 ps
+with the poly resistors high and low at typical transistors, and an offset
+at the end of the 300 ps sweep at ss with 1.62 V and 85 C and at ff with
+1.62 V and -20 C, where the detector does not work as intended yet.
 
 Ports
 -----
@@ -191,7 +199,8 @@ Results
 -------
 
 These are schematic figures from ``benches/pd.sp`` at the nominal devices,
-run with the command above. The six runs took 685 s of CPU together, 114 s
+run with the command above, with the 2/0.5 and 1/0.5 sense switches and the
+line before it was resized. The six runs took 685 s of CPU together, 114 s
 a run on average, so the bench takes about 230 s a corner for both
 frequencies, against a budget of 2 minutes. The two timing runs, the run at
 both ends and the nine bisection runs each cost about 9 s, most of it in the
