@@ -241,9 +241,14 @@ extracted netlist. The picture is made from the GDS with::
 
 The configuration stays out of ``signoff/`` while the schematic holds its
 estimated wiring capacitors (``cw*``). LVS refuses ideal elements, so it fails
-on those 76 capacitors. The layout draws ``line_dummy`` with the sense input's
-switches (pfet 2/0.5, nfet 1/0.5), which the schematic doesn't carry yet, so
-LVS against the schematic as it stands would fail on those sizes as well.
+on those 76 capacitors. The layout draws the sense switches and
+``line_dummy`` at pfet 2/0.5 and nfet 1/0.5. The schematic has since taken
+them back to 0.42/0.15, because those dummies slowed the line beyond the
+IDAC's range, so LVS against the schematic as it stands also fails on those
+sizes. With 0.42/0.15 in the script's size table, Magic reports
+local-interconnect width and spacing errors where the small switches meet
+their routing (``li.1``, ``li.3``, ``li.6``), so the table keeps the larger
+sizes until the script draws minimum switches cleanly.
 
 Against a copy of the schematic without the capacitors and with those dummy
 sizes, the layout passes KLayout's and Magic's DRC with no errors, and LVS
