@@ -295,3 +295,75 @@ same code; it now loops over numbers. In the mismatch bench ``$dev.`` took the
 dot into the variable name, so device paths were wrong; it uses ``{$dev}``.
 A hand copy of a sign-off deck that drops the trailing ``.param`` lines runs at
 the bench's default frequency and gives wrong flips in the detector bench.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow (``mk/crossed.toml``): ss at 1.62 V and 85 C, ff
+at 1.62 V and -20 C, fs and sf at 1.8 V and 27 C, and typical transistors with
+the poly resistors and capacitors high and low. Both low-supply crossings fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - ss, 1.62 V, 85 C
+     - ff, 1.62 V, -20 C
+     - fs
+     - sf
+     - tt, res high
+     - tt, res low
+   * - Line at code 1023 (ns)
+     - 30.0
+     - 27.5
+     - 24.7
+     - 24.3
+     - 24.4
+     - 24.2
+   * - Line at code 0 (ns)
+     - 91.1
+     - 78.5
+     - 92.3
+     - 80.1
+     - 91.6
+     - 77.8
+   * - 20 mV supply step (tap)
+     - -0.242
+     - -0.310
+     - -0.022
+     - -0.074
+     - -0.043
+     - -0.053
+   * - IDAC headroom loss at code 1023 (LSB)
+     - 17.9
+     - 0.17
+     - 0.13
+     - 0.07
+     - 0.08
+     - 0.11
+   * - ``pbias`` time constant (ns)
+     - 29.2
+     - 14.6
+     - 17.3
+     - 15.9
+     - 16.8
+     - 16.4
+   * - Detector offset, 24 MHz (ps)
+     - beyond 300
+     - beyond 300
+     - 13
+     - 119
+     - 45
+     - 47
+
+At both low-supply crossings code 1023 cannot bring the line to the 25 ns of
+40 MHz, and the supply step misses 0.25 tap at ff with 1.62 V and -20 C. At ss
+with 1.62 V and 85 C the IDAC's cascoded source loses 18 LSB of headroom at
+full scale (``ictl`` at 1.41 V), and ``pbias`` settles with 29 ns against
+25 ns. The detector does not find its flip within the 300 ps sweep at either
+low-supply crossing. These cases fail with the drawn wiring in the schematic,
+as do the locked ss_cold rows at 40 MHz; the fix is the same resizing of the
+line and its range, then a detector that works at 1.62 V. The figures are
+from the ``stage``, ``idac`` and ``pd`` benches, schematic, one run each.
