@@ -41,22 +41,22 @@ xidac vdd 0 vbp vbpc
 * drain voltage and shows its full gate capacitance, as in an idle line.
 vsense ictl load 0
 xlinebias vdd 0 load pbias nbuf pbuf line_bias
-xstage1 0 vdd out1a out1b vdd 0 load pbias nbuf pbuf line_stage
-xstage2 0 vdd out2a out2b vdd 0 load pbias nbuf pbuf line_stage
-xstage3 0 vdd out3a out3b vdd 0 load pbias nbuf pbuf line_stage
-xstage4 0 vdd out4a out4b vdd 0 load pbias nbuf pbuf line_stage
-xstage5 0 vdd out5a out5b vdd 0 load pbias nbuf pbuf line_stage
-xstage6 0 vdd out6a out6b vdd 0 load pbias nbuf pbuf line_stage
-xstage7 0 vdd out7a out7b vdd 0 load pbias nbuf pbuf line_stage
-xstage8 0 vdd out8a out8b vdd 0 load pbias nbuf pbuf line_stage
-xstage9 0 vdd out9a out9b vdd 0 load pbias nbuf pbuf line_stage
-xstage10 0 vdd out10a out10b vdd 0 load pbias nbuf pbuf line_stage
-xstage11 0 vdd out11a out11b vdd 0 load pbias nbuf pbuf line_stage
-xstage12 0 vdd out12a out12b vdd 0 load pbias nbuf pbuf line_stage
-xstage13 0 vdd out13a out13b vdd 0 load pbias nbuf pbuf line_stage
-xstage14 0 vdd out14a out14b vdd 0 load pbias nbuf pbuf line_stage
-xstage15 0 vdd out15a out15b vdd 0 load pbias nbuf pbuf line_stage
-xstage16 0 vdd out16a out16b vdd 0 load pbias nbuf pbuf line_stage
+xstage1 0 vdd out1a out1b vdd 0 load pbias load pbias line_stage
+xstage2 0 vdd out2a out2b vdd 0 load pbias load pbias line_stage
+xstage3 0 vdd out3a out3b vdd 0 load pbias load pbias line_stage
+xstage4 0 vdd out4a out4b vdd 0 load pbias load pbias line_stage
+xstage5 0 vdd out5a out5b vdd 0 load pbias load pbias line_stage
+xstage6 0 vdd out6a out6b vdd 0 load pbias load pbias line_stage
+xstage7 0 vdd out7a out7b vdd 0 load pbias load pbias line_stage
+xstage8 0 vdd out8a out8b vdd 0 load pbias load pbias line_stage
+xstage9 0 vdd out9a out9b vdd 0 load pbias load pbias line_stage
+xstage10 0 vdd out10a out10b vdd 0 load pbias load pbias line_stage
+xstage11 0 vdd out11a out11b vdd 0 load pbias load pbias line_stage
+xstage12 0 vdd out12a out12b vdd 0 load pbias load pbias line_stage
+xstage13 0 vdd out13a out13b vdd 0 load pbias load pbias line_stage
+xstage14 0 vdd out14a out14b vdd 0 load pbias load pbias line_stage
+xstage15 0 vdd out15a out15b vdd 0 load pbias load pbias line_stage
+xstage16 0 vdd out16a out16b vdd 0 load pbias load pbias line_stage
 
 * Add a second share, switched on at the last sweep point only, to lift the
 * load node further for the headroom check.

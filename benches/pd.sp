@@ -186,15 +186,15 @@ rref16b ref16bs ref16b 50
 xsw0 ref0a ref0b d0a d0b vdd 0 nbuf pbuf nbuf pbuf line_stage
 xst0 d0a d0b s0a s0b vdd 0 nbuf pbuf nbuf pbuf line_stage
 xtap0 s0a s0b tap_p0 tap_n0 s0 clk_s vdd_taps0 0 nbuf pbuf line_taps_clock
-xst1 s0a s0b s1a s1b vdd 0 ictl pbias nbuf pbuf line_stage
+xst1 s0a s0b s1a s1b vdd 0 ictl pbias ictl pbias line_stage
 xtap1 s1a s1b tap_n1 tap_p1 vdd_taps1 0 nbuf pbuf line_taps
-xst2 s1a s1b s2a s2b vdd 0 ictl pbias nbuf pbuf line_stage
+xst2 s1a s1b s2a s2b vdd 0 ictl pbias ictl pbias line_stage
 xld2a s2a vdd 0 line_load
 xld2b s2b vdd 0 line_load
 
 * stage 16 copy with the line's load-only dummy stage after it
-xsw16 ref16a ref16b d16a d16b vdd 0 ictl pbias nbuf pbuf line_stage
-xst16 d16a d16b s16a s16b vdd 0 ictl pbias nbuf pbuf line_stage
+xsw16 ref16a ref16b d16a d16b vdd 0 ictl pbias ictl pbias line_stage
+xst16 d16a d16b s16a s16b vdd 0 ictl pbias ictl pbias line_stage
 xtap16 s16a s16b tap_p16 tap_n16 s16 vdd_taps16 0 nbuf pbuf line_taps_sense
 xld s16a s16b lda ldb vdd 0 nbuf pbuf nbuf pbuf line_stage
 xlda lda vdd 0 line_load

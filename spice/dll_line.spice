@@ -27,9 +27,10 @@ xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 
 xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends line_keeper
 
-* One stage: two halves and the keepers between their outputs. The keepers
-* run from the buffer pair (nkeep, pkeep), because their long sources would
-* add half again to the gate load on ictl.
+* One stage: two halves and the keepers between their outputs. Stages 1 to 16
+* run their keepers from ictl and pbias (nkeep, pkeep), because on the slowly
+* settling buffer pair the keepers' lag kept the line delay moving for hundreds
+* of ns after a code step, and the search ended 19 LSB short.
 .subckt line_stage ina inb outa outb vdd vss nbias pbias nkeep pkeep
 xa ina outa vdd vss nbias pbias line_half
 xb inb outb vdd vss nbias pbias line_half
@@ -131,7 +132,7 @@ xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 .ends line_clkbuf
 
 * Bias mirror of the line. ictl is the nfet diode and pbias the pfet one;
-* they bias the halves of stages 1 to 16 and nothing else. Every source kicks its gate line
+* they bias the halves and keepers of stages 1 to 16 and nothing else. Every source kicks its gate line
 * when its switch opens or closes, and 16 stages at lock hold exactly two
 * edges at all times, so the kicks sum to a constant. The buffers, stage 0 and
 * the two dummy stages run from a separate pair, nbuf and pbuf, which is
@@ -222,22 +223,22 @@ xdsd db vdd vss line_dummy
 * stage 0 runs from the buffer pair: its delay comes before tap 0 and so
 * before every tap and both sense outputs
 x0 da db s0a s0b vdd vss nbuf pbuf nbuf pbuf line_stage
-x1 s0a s0b s1a s1b vdd vss ictl pbias nbuf pbuf line_stage
-x2 s1a s1b s2a s2b vdd vss ictl pbias nbuf pbuf line_stage
-x3 s2a s2b s3a s3b vdd vss ictl pbias nbuf pbuf line_stage
-x4 s3a s3b s4a s4b vdd vss ictl pbias nbuf pbuf line_stage
-x5 s4a s4b s5a s5b vdd vss ictl pbias nbuf pbuf line_stage
-x6 s5a s5b s6a s6b vdd vss ictl pbias nbuf pbuf line_stage
-x7 s6a s6b s7a s7b vdd vss ictl pbias nbuf pbuf line_stage
-x8 s7a s7b s8a s8b vdd vss ictl pbias nbuf pbuf line_stage
-x9 s8a s8b s9a s9b vdd vss ictl pbias nbuf pbuf line_stage
-x10 s9a s9b s10a s10b vdd vss ictl pbias nbuf pbuf line_stage
-x11 s10a s10b s11a s11b vdd vss ictl pbias nbuf pbuf line_stage
-x12 s11a s11b s12a s12b vdd vss ictl pbias nbuf pbuf line_stage
-x13 s12a s12b s13a s13b vdd vss ictl pbias nbuf pbuf line_stage
-x14 s13a s13b s14a s14b vdd vss ictl pbias nbuf pbuf line_stage
-x15 s14a s14b s15a s15b vdd vss ictl pbias nbuf pbuf line_stage
-x16 s15a s15b s16a s16b vdd vss ictl pbias nbuf pbuf line_stage
+x1 s0a s0b s1a s1b vdd vss ictl pbias ictl pbias line_stage
+x2 s1a s1b s2a s2b vdd vss ictl pbias ictl pbias line_stage
+x3 s2a s2b s3a s3b vdd vss ictl pbias ictl pbias line_stage
+x4 s3a s3b s4a s4b vdd vss ictl pbias ictl pbias line_stage
+x5 s4a s4b s5a s5b vdd vss ictl pbias ictl pbias line_stage
+x6 s5a s5b s6a s6b vdd vss ictl pbias ictl pbias line_stage
+x7 s6a s6b s7a s7b vdd vss ictl pbias ictl pbias line_stage
+x8 s7a s7b s8a s8b vdd vss ictl pbias ictl pbias line_stage
+x9 s8a s8b s9a s9b vdd vss ictl pbias ictl pbias line_stage
+x10 s9a s9b s10a s10b vdd vss ictl pbias ictl pbias line_stage
+x11 s10a s10b s11a s11b vdd vss ictl pbias ictl pbias line_stage
+x12 s11a s11b s12a s12b vdd vss ictl pbias ictl pbias line_stage
+x13 s12a s12b s13a s13b vdd vss ictl pbias ictl pbias line_stage
+x14 s13a s13b s14a s14b vdd vss ictl pbias ictl pbias line_stage
+x15 s14a s14b s15a s15b vdd vss ictl pbias ictl pbias line_stage
+x16 s15a s15b s16a s16b vdd vss ictl pbias ictl pbias line_stage
 
 * load-only dummy stage: stage 16 sees a next stage like every other
 xld s16a s16b lda ldb vdd vss nbuf pbuf nbuf pbuf line_stage
