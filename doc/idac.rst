@@ -225,6 +225,14 @@ step, over 2.3. ``pbias`` is the later of the two poles and must be 25 ns or
 less. ``nbias_settle_ns`` and ``pbias_settle_ns`` are the times to settle
 within 0.1 LSB of the 16 LSB step.
 
+The table above is from the 35 nA LSB with the estimated wiring and the
+keepers on the buffer pair. With the 50 nA LSB, the drawn line's wiring on the
+bias lines and the keepers of stages 1 to 16 on ``ictl`` and ``pbias``, one run
+at tt gave an LSB of 50.29 nA, a full-scale error of 0.58 %, 0.09 LSB of
+headroom loss at code 1023, and effective time constants of 20.0 ns on
+``ictl`` and 24.4 ns on ``pbias``. The other corners were not run with that
+design.
+
 Running the bench
 -----------------
 
