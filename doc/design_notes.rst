@@ -367,3 +367,20 @@ low-supply crossing. These cases fail with the drawn wiring in the schematic,
 as do the locked ss_cold rows at 40 MHz; the fix is the same resizing of the
 line and its range, then a detector that works at 1.62 V. The figures are
 from the ``stage``, ``idac`` and ``pd`` benches, schematic, one run each.
+
+Search misled by the keepers' slow bias
+---------------------------------------
+
+With the resized line, the drawn wiring and the keepers of every stage on the
+decoupled buffer pair, a sign-off run locked at 24 MHz in 56 to 64 cycles but
+182 to 341 ps long, and did not lock within 86 cycles at tt 32 MHz, tt
+40 MHz, ff_hot 40 MHz and ss_cold 40 MHz. At tt and 32 MHz the search ended
+at code 571 where one period needs about 590, and tracking then stepped up by
+one LSB every four cycles to 580 at cycle 84. The buffer pair runs at a ninth
+of ``ictl`` per leg into two 16/16 decoupling devices and the gates of every
+buffer and keeper, so it settles over hundreds of ns. The keepers set part of
+every stage's delay, so the line kept drifting long after each trial was
+judged, and every downward trial looked too short. The keepers of stages 1 to
+16 now run from ``ictl`` and ``pbias``, whose time constants then measured
+20.0 and 24.4 ns at tt in the ``idac`` bench; the ss_cold 40 MHz case is
+also short of range (code 1023 gives 29.9 ns there).
