@@ -25,9 +25,9 @@ are from the schematic unless a row says otherwise.
      - serious
      - Identical sense buffers on stages 0 and 16 feed the phase detector,
        each with the same load. ``clk_s`` drives the logic only.
-     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner: 5 to 78 ps
-       at tt and ff_hot, 316 and 346 ps at ss_cold (open). ``pd`` bench at
-       tt: 125 ps aperture offset with kit-cell drivers (open)
+     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner: 14.6 to
+       66 ps except 233 ps at tt 40 MHz and 216 ps at ss_cold 24 MHz, no lock
+       at ss_cold 40 MHz (open). ``pd`` bench: 47 ps at tt, 24 MHz (open)
    * - R2
      - Taps 0 and 16 carried the phase detector and taps 1 to 15 the
        samplers, moving the INL end points by 0.02 to 0.04 tap; tap buffer
@@ -35,48 +35,47 @@ are from the schematic unless a row says otherwise.
      - serious
      - Every tap port carries one load (dummy samplers on taps 0 and 16, and
        gate-only dummies of the sense and clock buffers on every stage).
-     - ``inl`` with 30 samples: 0.09 to 0.28 tap a sample at tt (open);
-       ``model`` is not built yet
+     - ``inl`` with 30 samples: mean + 3 sigma 0.093 tap at tt, 0.069 at
+       ff_hot, 0.227 at ss_cold (open); ``model`` is not built yet
    * - R3
      - One device per IDAC unit would be about 1,450 cascoded sources and
        would double every run time.
      - moderate
      - One instance a cell, its source one device with ``nf`` scaled.
-     - CPU time of one run: ``lock`` 16 min alone at tt, 32 MHz, and up to
-       40 min with eight runs sharing the machine; ``inl`` 170 to 400 s a
-       sample; ``supply`` over 30 min (kit-cell logic); ``flow`` 2.5 min
+     - CPU time of one run in the CI run: ``lock`` 1087 to 1761 s, ``inl``
+       92 to 240 s a sample, ``supply`` 853 s; the IDAC and its drivers are
+       more than half of every deck's devices
    * - R4
      - The current range of 3.1 : 1 did not follow from the corner spread
        and the fixed delay of a stage.
      - moderate
      - The range is sized from simulated line delays at three corners, fixed
        delay and tracking share included.
-     - ``lock`` at 24 and 40 MHz at every corner: locked in 68 to 77 cycles,
-       0.999 to 1.014 periods, so both ends are reached
+     - ``stage`` bench with the drawn wiring: code 1023 gives 24.3, 29.9 and
+       23.5 ns at tt, ss_cold and ff_hot, so ss_cold cannot reach 40 MHz
+       (open); ``lock`` at 24 MHz reaches every corner
    * - R5
      - A starved stage's delay grows with the supply at fixed current, so a
        20 mV step moves the line by 0.27 to 0.35 tap.
      - serious
      - A kit poly resistor from vdd adds a supply-tracking share to the line
        current.
-     - ``lock`` ``supply_shift_tap`` at every corner: 0.026 to 0.176 tap (met)
+     - ``lock`` ``supply_shift_tap``: 0.030 to 0.237 tap, but 0.397 tap at
+       ss_cold 24 MHz with the drawn wiring (open)
    * - R6
      - The bias settles only from the code change to the entry of the
        sampled edge, and a slow ``pbias`` pole makes the MSB trials misjudge.
      - serious
      - W = 8 for the four MSB steps and 4 after; bias decoupling kept small.
-     - ``lock`` ``lock_cycles``: 68 to 80 cycles (met, 80 at tt and 32 MHz);
-       the bias settles with about 45 ns, not 8 ns, and the LSB trials
-       misjudge by tens of LSB (open)
+     - ``lock`` ``lock_cycles``: 56 to 76 cycles where the loop locks (72 at
+       tt and 32 MHz); ``idac`` at tt: ``pbias`` 24.4 ns, ``ictl`` 20.0 ns
    * - R7
      - The supply budget left out conduction overlap and tap buffer crowbar
        current.
      - serious
      - Starved first inverters in the tap buffers, gate-only dummies, one
        dummy stage at each end.
-     - ``supply`` ``idd_ua`` at tt, 40 MHz: no figure, since the loop with
-       the kit-cell logic had not locked by cycle 84 (168 uA while still
-       searching, LSB at 20 nA); open
+     - ``supply`` ``idd_ua`` at tt, 40 MHz: 315.8 uA (open)
    * - S1
      - ``late`` changes a few hundred ps after the clock edge that would
        capture it, so several code flip-flops could take different values.
@@ -108,7 +107,7 @@ are from the schematic unless a row says otherwise.
      - serious
      - Symmetric race of the sense ramps of stages 0 and 16, clocked by
        their OR, NOR latch behind low-threshold inverters; equal sense wires.
-     - ``pd`` bench: @PD@. ``lock`` ``phase_error_ps``: @PHASE@
+     - ``pd`` bench: 47 ps at tt and 24 MHz against 20 ps; 13 to 119 ps at fs, sf and the poly corners, no flip within 300 ps at the low-supply crossings. ``lock`` ``phase_error_ps``: 14.6 to 66 ps at tt 24 and 32 MHz and ff_hot, 233 ps at tt 40 MHz, 216 ps at ss_cold 24 MHz, no lock at ss_cold 40 MHz (open)
    * - R9
      - The bias settled with about 45 ns, so the W = 4 trials misjudged by
        tens of LSB and lock at tt took exactly 80 cycles.
@@ -117,7 +116,7 @@ are from the schematic unless a row says otherwise.
        saturating trial codes, tracking judged four cycles after each step.
      - Icarus lock test with two bias poles at 37.5 ns: every case locked in
        56 to 64 cycles, two cases freeze 1.0001 and 1.002 LSB from the ideal
-       (listed misses). ``lock`` ``lock_cycles``: @LOCK@
+       (listed misses). ``lock`` ``lock_cycles``: 56 to 76 cycles where the loop locks; no lock at ss_cold 40 MHz, where code 1023 gives 29.9 ns with the drawn wiring (open)
    * - R10
      - Stage mismatch was set by the switch that turns off, 4.0 % a stage
        against 1.5 %, predicting the 0.29 tap measured.
@@ -126,14 +125,14 @@ are from the schematic unless a row says otherwise.
        bench's contribution table; end loads equal; halves of stages 1 to 16
        on their own bias pair.
      - ``mismatch`` bench: stage 1.20 to 1.25 %, tap buffer 0.74 to 1.23 %
-       (over 1.0 % at ss_cold). ``inl``: @INL@
+       (over 1.0 % at ss_cold). ``inl``: mean + 3 sigma 0.093 tap at tt, 0.069 at ff_hot, 0.227 at ss_cold (open), on the schematic with the drawn wiring; not yet on the extracted line
    * - R11
      - The supply bench with the logic as 331 kit cells ran over an hour
        without a figure.
      - serious
      - Split run: the loop with the kit-cell logic co-simulated in Icarus,
        the logic's power from the kit's Liberty with its recorded activity.
-     - ``supply`` ``idd_ua``: @SUPPLY@. The comparison with the whole kit-cell
+     - ``supply`` ``idd_ua``: 315.8 uA at tt, 40 MHz, in 853 s of CPU (open). The comparison with the whole kit-cell
        run (``make supply-compare``) has not been run.
    * - R12
      - The sign-off run took 93 of CI's 120 minutes.
@@ -142,7 +141,7 @@ are from the schematic unless a row says otherwise.
        at the frozen code; step caps chosen against a 20 ps reference run;
        INL from two edges after four settling periods; lock and supply listed
        ahead of the INL samples.
-     - CI run on a clean clone: @CI@
+     - CI run on a clean clone: 65 minutes on 8 cores against 45 (lock runs 18 to 29 CPU minutes, INL samples 92 to 240 s)
    * - R13
      - With a 90 ns effective time constant each tracking decision took 11
        cycles at 40 MHz.
@@ -157,7 +156,7 @@ are from the schematic unless a row says otherwise.
      - serious
      - Half node held near 20 fF with the mismatch sizes.
      - ``mismatch`` bench: 20.7 to 34.0 fF a half node (over); the drawn
-       wiring adds about 7 fF more. ``supply``: @SUPPLY@
+       wiring adds about 7 fF more. ``supply``: 315.8 uA at tt, 40 MHz, in 853 s of CPU (open)
    * - R15
      - A redundant search near code 0 or 1023 wraps and never locks.
      - moderate

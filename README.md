@@ -15,60 +15,83 @@ phase accumulator selects. Tap INL is the main figure.
      clock buffer 0 -clk_s-+            | late
      tap ports 0..15 --> samplers ------+
                                         v
-                   dll_ctrl (clocked by clk_s): search, lock detector, test
+                   dll_ctrl (clocked by clk_s): redundant search, tracking, lock detector, test
                         | therm[62:0], bin[3:0] --> dll_idac
                         + locked, code[9:0]
 ```
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), simulated in ngspice
-with the kit's models by `signoff run signoff/dll.toml`, the run that CI makes;
-the rows were run at the corners that they name (tt at 1.8 V and 27 C,
-ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 85 C). The INL figure is
-from the tt samples of that run, made with an INL command that has since
-changed (a 1.5 % search tolerance in place of 3 %, kit flip-flops in place of
-kit buffers as sampler loads, kit buffers in place of 1 kohm on the code
-inputs); its ss_cold and ff_hot samples had not finished when this table was
-written. A row that is not
-met is listed, with its reason, in `signoff/pending`.
+Figures are from the schematic, simulated in ngspice with the kit's models by
+`signoff run signoff/dll.toml` in a clean clone, the run that CI makes, on the
+circuits of this revision. The schematic carries the wiring that the
+drawn line extracts (about 7 fF on each stage output, 177 to 302 fF on the
+bias lines, 24 fF on each sense wire). The corners are tt at 1.8 V and 27 C,
+ss_cold at 1.62 V and -20 C and ff_hot at 1.98 V and 85 C. The drawn line is
+DRC clean and matches a copy of the schematic without its wiring capacitors,
+but no row runs on its extraction yet. A row that is not met is listed, with
+its reason, in `signoff/pending`.
 
 | Row of the specification | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 80 cycles | tt | met |
-| Lock from reset (`lock`) | at most 80 cycles | 77 cycles | ss_cold, 24 and 40 MHz | met |
-| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.9989 to 1.0138 periods | ff_hot 24 MHz, ss_cold 40 MHz | met |
-| Static phase error (`phase_error`) | at most 150 ps | 346 ps | ss_cold, 40 MHz | not met |
-| Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.176 tap | tt, 40 MHz | met |
-| Tap INL at 32 MHz, mean + 3 sigma of 30 samples (`inl`) | at most 0.15 tap | about 0.29 tap | tt | not met |
-| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | no figure (see below) | tt | not met |
+| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 72 cycles | tt | met |
+| Lock from reset (`lock`) | at most 80 cycles | no lock within 86 cycles | ss_cold, 40 MHz (76 cycles at ss_cold, 24 MHz) | not met |
+| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 1.0013 to 1.0093 periods where locked | tt 24 MHz, tt 40 MHz | not measured at ss_cold, 40 MHz |
+| Static phase error (`phase_error`) | at most 150 ps | 233 ps | tt, 40 MHz (216 ps at ss_cold, 24 MHz) | not met |
+| Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.397 tap | ss_cold, 24 MHz | not met |
+| Tap INL at 32 MHz, mean + 3 sigma of 30 samples (`inl`) | at most 0.15 tap | 0.227 tap (0.093 at tt, 0.069 at ff_hot) | ss_cold | not met |
+| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.227 tap | ss_cold | printed only |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 315.8 uA (loop 312.4, logic 3.4) | tt | not met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
-| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.238 ns, 0.234 ns, 0 | slow and fast Liberty, 5 % derate | met |
+| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2771 ns, 0.2355 ns, 0 | slow and fast Liberty, 5 % derate | met |
+| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5384 ns | slow Liberty | not met |
 
-The supply bench, with the logic as kit cells, takes over an hour of CPU at
-tt and is limited to 30 minutes so that CI fits in its two hours, so the row
-has no figure. An earlier `signoff sim` run of that bench, with the IDAC's
-LSB at 20 nA, had not locked by cycle 84; the mean current over cycles 84 to
-88 was 168 uA there, with the loop still searching.
+The lock bench's figures at each point (search run, then hold run at the
+frozen code):
 
-The project adds one row of its own: the routed sampler clock must arrive within
-0.5 ns of the clock port. The flow gives 0.5095 ns at the slow corner, so it is
-not met yet.
+| Corner | fref | Lock cycles | Code | Delay (periods) | Phase error (ps) | Supply step (tap) | CPU of both runs |
+|---|---|---|---|---|---|---|---|
+| tt | 24 MHz | 60 | 326 | 1.00131 | 54.7 | 0.030 | 1548 s |
+| tt | 32 MHz | 72 | 607 | 1.00047 | 14.6 | 0.145 | 1545 s |
+| tt | 40 MHz | 56 | 994 | 1.00932 | 233.0 | 0.237 | 1087 s |
+| ss_cold | 24 MHz | 76 | 414 | 1.00520 | 216.5 | 0.397 | 1761 s |
+| ss_cold | 40 MHz | no lock in 86 cycles | | | | | 970 s (search only) |
+| ff_hot | 24 MHz | 64 | 361 | 1.00146 | 60.8 | 0.069 | 1646 s |
+| ff_hot | 40 MHz | 68 | 932 | 1.00264 | 66.0 | 0.073 | 1345 s |
+
+The line misses its range with the drawn wiring: code 1023 gives 29.9 ns at
+ss_cold, where 40 MHz needs 25 ns, and the tracking share no longer holds the
+supply step there. The next step is to size the line and its share against
+the extracted netlist (`doc/design_notes.rst`, Stage output wiring four times
+the estimate).
+
+CPU time of one run of each bench, from the CI run with eight runs sharing
+the machine: `lock` 1087 to 1761 s (search and hold), `inl` 92 to 140 s a
+sample at tt, 180 to 240 s at ss_cold and 98 to 198 s at ff_hot, `supply` 853 s,
+`logic` about 3 minutes and `flow` about 6 minutes of wall time on two
+cores. The design benches (`stage`, `idac`, `pd`, `mismatch`) take 1 to 4 CPU
+minutes a corner with `signoff sim`. The whole CI run took 65 minutes (3908 s) on
+8 cores.
 
 ## Commands
 
 You need the tools of this machine's image on your PATH: ngspice 45 with
-XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, the
-SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`,
-the project's sign-off command (`signoff help`). Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`,
+OpenSTA (`sta`) and OpenROAD with its flow scripts, KLayout's Python module,
+the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+`signoff`, the project's sign-off command (`signoff help`). Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending`.
 
-Run the main job, the whole loop locking from reset at typical and 32 MHz:
+Run the main job, the whole loop locking from reset at typical and 32 MHz,
+then held at the frozen code through two supply steps:
 
     make lock
+
+It prints the lock cycle count, the frozen code, the line delay in periods,
+the static phase error and the supply-step shift. In the CI run this point took 1545 s of CPU (72-cycle search, then the hold run), so expect about half an hour on one core.
 
 Run the tests, which build everything from source, run the unit and logic
 tests and `signoff run` on every configuration in `signoff/`, and print the
@@ -76,7 +99,10 @@ open items:
 
     make test
 
-`.ci/run` installs the Python test runner and calls `make test`.
+`.ci/run` checks the tools, installs the Python test runner and calls
+`make test`. Other targets: `make layout` draws the line core into
+`build/layout/dll_line.gds`, and `make supply-compare` runs the split supply
+bench against the whole run with the logic as kit cells (over an hour).
 
 ## Layout of the repository
 
@@ -85,7 +111,9 @@ open items:
 | `spice/` | One hand-written subcircuit a block, and `dll.spice`, the analog top |
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks of the benches |
-| `caytapdll/` | Measurement code, the INL command bench and the netlist writer |
+| `caytapdll/` | The lock, supply and INL command benches, their measurements, and the netlist writers |
+| `layout/` | The klayout.db script of the line core, its configuration and its picture script |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `tests/` | Unit tests, logic tests in Icarus, and their inputs in `tests/cases/` |
-| `doc/` | Design review, design notes and block pages |
+| `mk/` | Logic builds, the crossed-corner and whole-supply configurations |
+| `tests/` | Unit tests, logic tests in Icarus, planted faults, and their inputs in `tests/cases/` |
+| `doc/` | Block pages, design review and design notes |
