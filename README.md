@@ -36,7 +36,7 @@ its reason, in `signoff/pending`.
 |---|---|---|---|---|
 | Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 72 cycles | tt | met |
 | Lock from reset (`lock`) | at most 80 cycles | no lock within 86 cycles | ss_cold, 40 MHz (76 cycles at ss_cold, 24 MHz) | not met |
-| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 1.0013 to 1.0093 periods where locked | tt 24 MHz, tt 40 MHz | not measured at ss_cold, 40 MHz |
+| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 1.0005 to 1.0093 periods where locked | tt 32 MHz, tt 40 MHz | not measured at ss_cold, 40 MHz |
 | Static phase error (`phase_error`) | at most 150 ps | 233 ps | tt, 40 MHz (216 ps at ss_cold, 24 MHz) | not met |
 | Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.397 tap | ss_cold, 24 MHz | not met |
 | Tap INL at 32 MHz, mean + 3 sigma of 30 samples (`inl`) | at most 0.15 tap | 0.227 tap (0.093 at tt, 0.069 at ff_hot) | ss_cold | not met |
