@@ -123,12 +123,12 @@ def lock_cycles(waves, vdd, fref):
 
 
 def code_at(waves, vdd, moment, bits):
-    # read the code readback after it has settled at moment; every bit must sit at a rail
+    # read the code readback at the first sample from moment on; every bit must sit at a rail
     waves.require(*[f"code{bit}" for bit in range(bits)])
     after = np.nonzero(waves.time >= moment)[0]
     if len(after) == 0:
         raise LockFigureError(f"the record ends before {moment * 1e9:.2f} ns")
-    index = after[-1]
+    index = after[0]
     code = 0
     for bit in range(bits):
         level = float(waves[f"code{bit}"][index])

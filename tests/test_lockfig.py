@@ -106,6 +106,16 @@ def test_code_readback(tmp_path, code):
     assert lockfig.code_at(record(tmp_path, code=code), VDD, 5 * PERIOD, 10) == code
 
 
+@pytest.mark.parametrize("first, second", [(419, 604), (604, 419)])
+def test_code_readback_takes_the_moment_asked(tmp_path, first, second):
+    waves = record(tmp_path, code=first)
+    later = waves.time >= 10 * PERIOD
+    for bit in range(10):
+        waves.vectors[f"code{bit}"][later] = VDD if second >> bit & 1 else 0.0
+    assert lockfig.code_at(waves, VDD, 5 * PERIOD, 10) == first
+    assert lockfig.code_at(waves, VDD, 12 * PERIOD, 10) == second
+
+
 def test_code_between_rails_fails(tmp_path):
     waves = record(tmp_path)
     waves.vectors["code3"] = np.full_like(waves.time, VDD / 2)
