@@ -1,13 +1,12 @@
 # Lock bench
 
 import os
-import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from caytapdll import edges, lockfig, loopdeck, rawfile
+from caytapdll import edges, inl, lockfig, loopdeck, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 LOCK_LIMIT = 80
@@ -28,7 +27,6 @@ SEARCH_MAX_STEP = 200e-12
 
 SEARCH_DECK = "search.sp"
 HOLD_DECK = "hold.sp"
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed", re.I)
 
 
 class LockError(Exception):
@@ -106,7 +104,7 @@ def run_ngspice(work, deck_name, text, label):
     print(f"lock: {label}: ngspice took {cpu:.1f} s of CPU time", flush=True)
 
     failures = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-                if FAILURE.search(line)]
+                if inl.FAILURE.search(line)]
     if failures:
         raise LockError(f"{label}: ngspice reports a failure: {failures[0]} (see {log_path})")
     if result.returncode != 0:
