@@ -7,6 +7,13 @@ import sys
 
 import klayout.db as db
 
+# Unit counts of line_bias in spice/dll_line.spice
+ICTL_DIODE_UNITS = 3      # nfet diode units on ictl
+PBIAS_NFET_UNITS = 6      # nfet mirror units of the pbias leg
+PBIAS_PFET_UNITS = 6      # pfet diode units of the pbias leg
+BUFFER_UNITS = 3          # units in each of the buffer pair's four stacks
+RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
+
 # Device sizes from spice/dll_line.spice: (w, l) in um
 SIZES = {
     "half_psource": (4, 2.5), "half_pswitch": (0.84, 0.35),
@@ -16,9 +23,9 @@ SIZES = {
     "buffer_psource": (2, 2.5), "buffer_pswitch": (1.2, 0.25),
     "buffer_nswitch": (0.84, 0.25), "buffer_nsource": (0.6, 3.5),
     "buffer_pout": (1.2, 0.3), "buffer_nout": (0.6, 0.4),
-    "sense_psource": (12, 2.5), "sense_pswitch": (2, 0.5),
-    "sense_nswitch": (1, 0.5), "sense_nsource": (0.8, 3.5),
-    "dummy_p": (2, 0.5), "dummy_n": (1, 0.5),
+    "sense_psource": (12, 2.5), "sense_pswitch": (0.42, 0.15),
+    "sense_nswitch": (0.42, 0.15), "sense_nsource": (0.8, 3.5),
+    "dummy_p": (0.42, 0.15), "dummy_n": (0.42, 0.15),
     "clock_p": (1, 0.15), "clock_n": (0.5, 0.15),
     "clock_pout": (4, 0.15), "clock_nout": (2, 0.15),
     "input_p": (1, 0.15), "input_n": (0.5, 0.15),
@@ -28,10 +35,6 @@ SIZES = {
     "track_resistor": (0.35, 27),
 }
 STAGES = 17
-DIODE_UNITS = 3
-MIRROR_UNITS = 6
-BUFFER_UNITS = 3
-RESISTORS = 4
 
 # GDS layers of sky130A
 LAYERS = {
@@ -192,9 +195,14 @@ class Builder:
                 rows.append(self.contact_row(cell, xl, w, start + sign * DIFF_END / 2, "outer"))
             previous = device
 
-            # contact between the fingers of a folded device, and after its last finger inside a stack
+            # Contact between the fingers of a folded device, and after its last finger inside a stack. The
+            # row after the last finger must stay within the narrower diffusion of the next device.
             if device.fingers > 1 and (finger < device.fingers - 1 or device is not stack[-1]):
-                finger_rows.append((finger % 2 == 0, position))
+                reach = device.w
+                if finger == device.fingers - 1:
+                    reach = min(reach, stack[stack.index(device) + 1].w)
+                finger_rows.append((finger % 2 == 0, position, reach))
+                folded = device.w
 
             # add the gate pad left of the diffusion
             low, high = sorted((gate0, gate1))
@@ -228,15 +236,16 @@ class Builder:
         # Join the inner node of a folded device on the left and its rail node on the right. Each row stops
         # short of the other side's strip.
         if finger_rows:
-            left, right = xl + 0.21, xl + w - 0.21
+            left, right = xl + 0.21, xl + folded - 0.21
             outer = rows[0][1]
-            for inner, y in finger_rows:
+            for inner, y, reach in finger_rows:
                 if inner:
-                    self.contact_row(cell, xl, w, y, "finger", xl + 0.045, right - CONTACT / 2 - 0.17)
+                    self.contact_row(cell, xl, w, y, "finger", xl + 0.045,
+                                     min(right - CONTACT / 2 - 0.17, xl + reach - 0.045))
                 else:
-                    self.contact_row(cell, xl, w, y, "finger", left + CONTACT / 2 + 0.17, xl + w - 0.045)
-            inner_ys = [y for inner, y in finger_rows if inner]
-            rail_ys = [y for inner, y in finger_rows if not inner] + [outer]
+                    self.contact_row(cell, xl, w, y, "finger", left + CONTACT / 2 + 0.17, xl + reach - 0.045)
+            inner_ys = [y for inner, y, reach in finger_rows if inner]
+            rail_ys = [y for inner, y, reach in finger_rows if not inner] + [outer]
             d.box(cell, "li", left - CONTACT / 2, min(inner_ys) - CONTACT / 2, left + CONTACT / 2, max(inner_ys) + CONTACT / 2)
             d.box(cell, "li", right - CONTACT / 2, min(rail_ys) - CONTACT / 2, right + CONTACT / 2, max(rail_ys) + CONTACT / 2)
         return rows, pads
@@ -396,8 +405,8 @@ def sense(gate, out):
 def stage_columns():
     return [starved("half", ("A", "in_a"), ("A", "out_a"), "pfet_lvt", "either"),
             starved("half", ("B", "in_b"), ("B", "out_b"), "pfet_lvt", "either"),
-            starved("keeper", ("B", "out_b"), ("A", "out_a")),
-            starved("keeper", ("A", "out_a"), ("B", "out_b"))]
+            starved("keeper", ("B", "out_b"), ("A", "out_a"), bias="either"),
+            starved("keeper", ("A", "out_a"), ("B", "out_b"), bias="either")]
 
 
 def taps_columns(kind):
@@ -439,11 +448,16 @@ def input_columns():
 # Stacks are listed from the rail inwards, so the diode units of the buffer pair end on its drain.
 def bias_columns():
     columns = []
-    for unit in range(DIODE_UNITS):
+    for unit in range(ICTL_DIODE_UNITS):
         columns.append(Column([], [n("bias_ndiode", "stage")], None, ("LA", "ictl"), diode="n"))
-    for unit in range(MIRROR_UNITS):
-        columns.append(Column([p("bias_pdiode", "stage")], [n("bias_nmirror", "stage")], None, ("LB", "pbias"),
-                              diode="p"))
+
+    # pair the pbias leg's pfet diode and nfet mirror units in columns, and let the spare units of the
+    # larger count stand alone
+    for unit in range(max(PBIAS_NFET_UNITS, PBIAS_PFET_UNITS)):
+        pfets = [p("bias_pdiode", "stage")] if unit < PBIAS_PFET_UNITS else []
+        nfets = [n("bias_nmirror", "stage")] if unit < PBIAS_NFET_UNITS else []
+        columns.append(Column(pfets, nfets, None, ("LB", "pbias"), diode="p"))
+
     units = range(BUFFER_UNITS)
     columns.append(Column([p("bias_pdiode", "buffer") for unit in units], [n("bias_nmirror", "stage") for unit in units],
                           None, ("M", "pbuf"), diode="p"))
@@ -459,7 +473,7 @@ def resistors(drawing, name):
     w, l = SIZES["track_resistor"]
     head = 2.08
     ends = {}
-    for index in range(RESISTORS):
+    for index in range(RESISTOR_SEGMENTS):
         y = -2.2 * (index + 1)
         x0, x1 = 0.6 + 0.4, 0.6 + 0.4 + 2 * head + l
         body0, body1 = x0 + head, x1 - head
@@ -475,10 +489,10 @@ def resistors(drawing, name):
                 d.square(cell, "mcon", start + 0.3 + 0.36 * step, y, CONTACT)
             d.box(cell, "met1", start + 0.025, y - 0.125, end - 0.025, y + 0.125)
             ends[(index, side)] = (middle, y)
-    d.box(cell, "psdm", x0 - 0.775, -2.2 * RESISTORS - 0.95, x1 + 0.775, -2.2 + 0.95)
+    d.box(cell, "psdm", x0 - 0.775, -2.2 * RESISTOR_SEGMENTS - 0.95, x1 + 0.775, -2.2 + 0.95)
 
     # join them in series, right and left ends in turn
-    for first in range(RESISTORS - 1):
+    for first in range(RESISTOR_SEGMENTS - 1):
         side = "right" if first % 2 == 0 else "left"
         (x, y0), (_, y1) = ends.pop((first, side)), ends.pop((first + 1, side))
         d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
@@ -611,7 +625,7 @@ def build(path):
                     "out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b"}
         place(stage, x, nets)
 
-        # tie the halves' sources to the stage line in stages 1 to 16, to the buffer line elsewhere
+        # tie the sources of halves and keepers to the stage line in stages 1 to 16, to the buffer line elsewhere
         choice = "stage" if 1 <= stage_index <= STAGES - 1 else "buffer"
         for side, px in stage.straps:
             d.square(top, "mcon", x + px, row.lines[(side, choice)], CONTACT)
