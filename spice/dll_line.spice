@@ -36,11 +36,6 @@ xa ina outa vdd vss nbias pbias line_half
 xb inb outb vdd vss nbias pbias line_half
 xka outa outb vdd vss nkeep pkeep line_keeper
 xkb outb outa vdd vss nkeep pkeep line_keeper
-* Wiring of each output as the drawn line extracts it; a fifth of it couples the two
-* halves, which switch against each other.
-cwa outa vss 5.1f
-cwb outb vss 5.3f
-cwab outa outb 1.8f
 .ends line_stage
 
 * tap, sense and clock buffer front end: starved inverter, then a plain one
@@ -189,11 +184,6 @@ xndb3 nb4 nbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58
 * sense outputs and the clock move together with it.
 xcnb vss nbuf vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcpb vdd pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* bias lines along the 675 um row, as the drawn line extracts them
-cwn ictl vss 181f
-cwp pbias vss 177f
-cwnb nbuf vss 297f
-cwpb pbuf vss 302f
 .ends line_bias
 
 .subckt dll_line vdd vss ref ictl
@@ -263,39 +253,4 @@ xt13 s13a s13b tap_n13 tap_p13 vdd vss nbuf pbuf line_taps
 xt14 s14a s14b tap_p14 tap_n14 vdd vss nbuf pbuf line_taps
 xt15 s15a s15b tap_n15 tap_p15 vdd vss nbuf pbuf line_taps
 xt16 s16a s16b tap_p16 tap_n16 s16 vdd vss nbuf pbuf line_taps_sense
-* tap port wiring, as the drawn line extracts it
-cwt0 tap_p0 vss 2f
-cwt0n tap_n0 vss 2f
-cwt1 tap_p1 vss 2f
-cwt1n tap_n1 vss 2f
-cwt2 tap_p2 vss 2f
-cwt2n tap_n2 vss 2f
-cwt3 tap_p3 vss 2f
-cwt3n tap_n3 vss 2f
-cwt4 tap_p4 vss 2f
-cwt4n tap_n4 vss 2f
-cwt5 tap_p5 vss 2f
-cwt5n tap_n5 vss 2f
-cwt6 tap_p6 vss 2f
-cwt6n tap_n6 vss 2f
-cwt7 tap_p7 vss 2f
-cwt7n tap_n7 vss 2f
-cwt8 tap_p8 vss 2f
-cwt8n tap_n8 vss 2f
-cwt9 tap_p9 vss 2f
-cwt9n tap_n9 vss 2f
-cwt10 tap_p10 vss 2f
-cwt10n tap_n10 vss 2f
-cwt11 tap_p11 vss 2f
-cwt11n tap_n11 vss 2f
-cwt12 tap_p12 vss 2f
-cwt12n tap_n12 vss 2f
-cwt13 tap_p13 vss 2f
-cwt13n tap_n13 vss 2f
-cwt14 tap_p14 vss 2f
-cwt14n tap_n14 vss 2f
-cwt15 tap_p15 vss 2f
-cwt15n tap_n15 vss 2f
-cwt16 tap_p16 vss 2f
-cwt16n tap_n16 vss 2f
 .ends dll_line
