@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all lock test unit signoff pending clean supply-compare layout
 
-all: rtl synth gates
+all: rtl synth gates layout
 
 include mk/logic.mk
 
