@@ -58,6 +58,15 @@ xstage14 0 vdd out14a out14b vdd 0 load pbias load pbias line_stage
 xstage15 0 vdd out15a out15b vdd 0 load pbias load pbias line_stage
 xstage16 0 vdd out16a out16b vdd 0 load pbias load pbias line_stage
 
+* Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
+* line, and a third of its wiring couples to it. The stage outputs are static here and carry none.
+cwn load 0 150f
+cwp pbias vdd 130f
+cwnb nbuf 0 169f
+cwpb pbuf vdd 184f
+cwnl load nbuf 78f
+cwpl pbias pbuf 77f
+
 * Add a second share, switched on at the last sweep point only, to lift the
 * load node further for the headroom check.
 xshare_res vdd share_top 0 sky130_fd_pr__res_high_po w=0.35 l=27

@@ -48,6 +48,39 @@ xld s4a s4b lda ldb vdd 0 nbuf pbuf nbuf pbuf line_stage
 xlda lda vdd 0 line_load
 xldb ldb vdd 0 line_load
 
+* Wiring of each stage output from the drawn line's extraction: a fifth of it couples the
+* two halves, which switch against each other.
+cwda da 0 4.8f
+cwdb db 0 5.0f
+cwdadb da db 1.75f
+cws0a s0a 0 4.8f
+cws0b s0b 0 5.0f
+cws0as0b s0a s0b 1.75f
+cws1a s1a 0 4.8f
+cws1b s1b 0 5.0f
+cws1as1b s1a s1b 1.75f
+cws2a s2a 0 4.8f
+cws2b s2b 0 5.0f
+cws2as2b s2a s2b 1.75f
+cws3a s3a 0 4.8f
+cws3b s3b 0 5.0f
+cws3as3b s3a s3b 1.75f
+cws4a s4a 0 4.8f
+cws4b s4b 0 5.0f
+cws4as4b s4a s4b 1.75f
+cwlda lda 0 4.8f
+cwldb ldb 0 5.0f
+cwldaldb lda ldb 1.75f
+
+* Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
+* line, and a third of its wiring couples to it.
+cwn ictl 0 150f
+cwp pbias vdd 130f
+cwnb nbuf 0 169f
+cwpb pbuf vdd 184f
+cwnl ictl nbuf 78f
+cwpl pbias pbuf 77f
+
 * next-stage input on the tap ports
 cnp tap_p 0 10f
 cnn tap_n 0 10f

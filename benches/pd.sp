@@ -200,6 +200,39 @@ xld s16a s16b lda ldb vdd 0 nbuf pbuf nbuf pbuf line_stage
 xlda lda vdd 0 line_load
 xldb ldb vdd 0 line_load
 
+* Wiring of each stage output from the drawn line's extraction: a fifth of it couples the
+* two halves, which switch against each other.
+cwd0a d0a 0 4.8f
+cwd0b d0b 0 5.0f
+cwd0ad0b d0a d0b 1.75f
+cws0a s0a 0 4.8f
+cws0b s0b 0 5.0f
+cws0as0b s0a s0b 1.75f
+cws1a s1a 0 4.8f
+cws1b s1b 0 5.0f
+cws1as1b s1a s1b 1.75f
+cws2a s2a 0 4.8f
+cws2b s2b 0 5.0f
+cws2as2b s2a s2b 1.75f
+cwd16a d16a 0 4.8f
+cwd16b d16b 0 5.0f
+cwd16ad16b d16a d16b 1.75f
+cws16a s16a 0 4.8f
+cws16b s16b 0 5.0f
+cws16as16b s16a s16b 1.75f
+cwlda lda 0 4.8f
+cwldb ldb 0 5.0f
+cwldaldb lda ldb 1.75f
+
+* Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
+* line, and a third of its wiring couples to it.
+cwn ictl 0 150f
+cwp pbias vdd 130f
+cwnb nbuf 0 169f
+cwpb pbuf vdd 184f
+cwnl ictl nbuf 78f
+cwpl pbias pbuf 77f
+
 * ammeters of the buffer and detector supplies
 vitaps0 vdd vdd_taps0 0
 vitaps16 vdd vdd_taps16 0
