@@ -6,14 +6,15 @@ The drawn core ``dll_line`` holds the delay line of the schematic in
 buffer pair and the supply-tracking resistor. It is drawn by
 ``layout/dll_line.py`` with klayout.db alone, one transistor at a time, because
 the kit's KLayout PCells can't be loaded here. The device sizes sit in one table
-at the top of the script, so the layout follows the schematic when you change
-that table.
+near the top of the script, and the unit counts of the bias mirror and the
+resistor segments in five constants above it, so the layout follows the
+schematic when you change them.
 
 Floorplan
 ---------
 
 The core is a single row between a ``vss`` rail at the bottom and a ``vdd``
-rail at the top, 25.0 um apart. Every device is a column of one p stack
+rail at the top, 24.64 um apart. Every device is a column of one p stack
 hanging from the channel towards ``vdd`` and one n stack standing on the channel
 towards ``vss``. The starving sources sit on the rail side and the switches on
 the channel side. A channel of three tracks runs along the middle of the row.
@@ -22,11 +23,12 @@ folded sense source on the p side.
 
 From left to right the row holds:
 
-* the bias mirror (three nfet diode units, six nfet mirror and pfet diode
-  units, and the two stacked legs of the buffer pair), with the four tracking
-  resistors of high-resistance poly underneath it,
+* the bias mirror (the nfet diode units of ``ictl``, the pbias leg's pfet diode
+  and nfet mirror units in pairs, and the two stacked legs of the buffer
+  pair), with the tracking resistor's high-resistance poly segments underneath
+  it,
 * the input buffer and splitter,
-* 19 slots of 32.8 um: the switching dummy stage, stages 0 to 16 and the
+* 19 slots of 32.4 um: the switching dummy stage, stages 0 to 16 and the
   load-only dummy stage.
 
 The two 16/16 decoupling devices of the buffer pair are placed below the row
@@ -55,20 +57,20 @@ The picture shows the bias end of the row, up to stage 1.
      - Width (um)
      - Height (um)
    * - Whole core, with decoupling, resistor and port stubs
-     - 712.3
-     - 45.1
+     - 704.7
+     - 44.7
    * - Row, rail to rail
-     - 674.9
-     - 25.0
+     - 667.3
+     - 24.6
    * - Slot (stage and loads cells)
-     - 32.8
-     - 25.0
+     - 32.4
+     - 24.6
    * - Stage cell
      - 12.7
-     - 25.0
+     - 24.6
    * - Bias mirror
      - 44.3
-     - 25.0
+     - 24.6
    * - Tracking resistor block
      - 32.7
      - 8.5
@@ -79,8 +81,47 @@ The picture shows the bias end of the row, up to stage 1.
 The sense front end's 12 um pfet source is folded into three 4 um fingers
 along its stack, because at one finger it made the slot 48.4 um wide. Its
 inner node is joined on the left of the fingers and its ``vdd`` node on the
-right. Each loads cell keeps room for two front ends, and the gate-only
-dummies are set back from the channel by the depth of the folded source.
+right. The contact row after the last finger is cut down to the 0.42 um
+diffusion of the sense switch. Each loads cell keeps room for two front ends,
+and the gate-only dummies are set back from the channel by the depth of the
+folded source.
+
+Bias mirror counts
+------------------
+
+The unit counts below are constants at the top of the script. A count change
+in ``line_bias`` is one edit there. The pbias leg's units are drawn in pairs,
+a pfet diode over an nfet mirror unit, and the units of the larger count that
+have no partner stand alone in their own columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Constant
+     - Units in ``line_bias``
+     - Now
+   * - ``ICTL_DIODE_UNITS``
+     - nfet diode units on ``ictl`` (``xnd*``)
+     - 3
+   * - ``PBIAS_NFET_UNITS``
+     - nfet mirror units of the pbias leg (``xnm*``)
+     - 6
+   * - ``PBIAS_PFET_UNITS``
+     - pfet diode units of the pbias leg (``xpd*``)
+     - 6
+   * - ``BUFFER_UNITS``
+     - units in each of the buffer pair's four stacks
+     - 3
+   * - ``RESISTOR_SEGMENTS``
+     - tracking resistor segments in series (``xr*``)
+     - 4
+
+A build with four diode units, five nfet and eight pfet units in the pbias
+leg, two units a buffer stack and five resistor segments passed both DRC decks
+and matched an edited copy of the schematic, so uneven counts are drawn
+correctly. Note that ``BUFFER_UNITS`` sets the depth of the buffer stacks, so
+a larger count can raise the row and move every wire.
 
 Wiring
 ------
@@ -92,11 +133,11 @@ rails and the stage pair (``ictl``, ``pbias``) inside it. Every source gate
 reaches its line through its own poly contact and a strip of local
 interconnect.
 
-The halves' sources of the stage cell run their strips to the outer line and
-carry no contact to either line. The contact is placed with the cell, on the
-stage line in stages 1 to 16 and on the buffer line in stage 0 and the two
-dummy stages, so all 19 stages remain one cell. The keepers, tap buffers,
-dummies, sense and clock front ends always sit on the buffer line.
+The sources of the halves and keepers in the stage cell run their strips to
+the outer line and carry no contact to either line. The contact is placed
+with the cell, on the stage line in stages 1 to 16 and on the buffer line in
+stage 0 and the two dummy stages, so all 19 stages remain one cell. The tap
+buffers, dummies, sense and clock front ends always sit on the buffer line.
 
 The gates of the decoupling devices rise on met2 left of the row and enter the
 buffer lines at their left ends. Their taps join the rails there on met1.
@@ -122,66 +163,6 @@ dummy carries a tie across the channel where the front end has its output, so
 the stage output sees the same wiring next to both. Each gate-only device of
 ``line_load`` is set back from the channel by the sources of the input that
 it stands for.
-
-Extracted wiring
-----------------
-
-The extracted wiring capacitance of each class of net is listed below
-(Magic, capacitance only, coupling included and counted on both nets). The
-two outputs of a stage are coupled to each other by 1.8 fF of this. Because
-they switch in opposite directions, this coupling counts about twice in the
-delay, and it should be given to the schematic as a capacitor between the two
-outputs rather than to ``vss``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Net
-     - Extracted (fF)
-     - Estimated in the schematic (fF)
-   * - Stage outputs, stages 1 to 15, half a
-     - 6.86
-     - 1.5
-   * - Stage outputs, stages 1 to 15, half b
-     - 7.12
-     - 1.5
-   * - Stage 0 outputs (a, b)
-     - 6.81, 7.14
-     - 1.5
-   * - Stage 16 outputs (a, b)
-     - 6.89, 7.08
-     - 1.5
-   * - Switching dummy outputs ``da``, ``db``
-     - 7.17, 7.46
-     - 1.5
-   * - Load-only dummy outputs ``lda``, ``ldb``
-     - 5.98, 6.34
-     - 1.5
-   * - Tap ports (each)
-     - 1.89 to 2.01
-     - 2
-   * - ``ictl``
-     - 181
-     - 40
-   * - ``pbias``
-     - 177
-     - 40
-   * - ``nbuf``
-     - 297
-     - 40
-   * - ``pbuf``
-     - 302
-     - 40
-   * - ``s0``, ``s16``
-     - 24.4, 24.3
-     - none
-   * - ``clk_s``
-     - 2.4
-     - none
-
-The buffer lines carry more than the stage lines because every keeper, tap
-buffer and front end reaches them with a strip across the stage line.
 
 Sense wires
 -----------
@@ -221,40 +202,103 @@ Ports
      - met4
      - Pins midway between stages 0 and 16
 
+Extracted wiring
+----------------
+
+The schematic carries no wiring of its own. Every simulation of ``dll_line``
+in sign-off uses the extracted netlist (Magic, capacitance only), both in the
+line's own configuration and in the loop's, where the line has its
+``layout`` key. The table lists the extracted capacitance of each class of
+net, coupling included and counted on both nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Net
+     - Total (fF)
+     - Largest parts (fF)
+   * - Stage outputs, stages 1 to 15, half a
+     - 6.51
+     - ``vss`` 2.55, half b 1.75, ``vdd`` 0.66
+   * - Stage outputs, stages 1 to 15, half b
+     - 6.78
+     - ``vss`` 1.82, half a 1.75, ``vdd`` 1.45
+   * - Stage 0 outputs (a, b)
+     - 6.55, 6.90
+     -
+   * - Stage 16 outputs (a, b)
+     - 6.54, 6.84
+     -
+   * - Switching dummy outputs ``da``, ``db``
+     - 6.53, 6.83
+     -
+   * - Load-only dummy outputs ``lda``, ``ldb``
+     - 5.67, 5.95
+     -
+   * - Tap ports (each)
+     - 1.86 to 1.98
+     -
+   * - ``ictl``
+     - 228
+     - ``vss`` 145, ``nbuf`` 78
+   * - ``pbias``
+     - 207
+     - ``vdd`` 114, ``pbuf`` 77
+   * - ``nbuf``
+     - 247
+     - ``vss`` 166, ``ictl`` 78
+   * - ``pbuf``
+     - 261
+     - ``vdd`` 162, ``pbias`` 77
+   * - ``s0``, ``s16``
+     - 23.9, 23.7
+     - ``vss`` 11.3, ``vdd`` 7.7 to 8.0
+   * - ``clk_s``
+     - 2.4
+     -
+
+Each stage line runs beside its buffer line for the whole row, so a third of
+its wiring couples to the buffer line. The two outputs of a stage are coupled
+to each other by 1.75 fF. Because they switch in opposite directions, this
+coupling counts about twice in the delay.
+
+The design benches ``pd``, ``mismatch`` and ``idac`` build parts of the line
+from its inner subcircuits, which carry no wiring now. Each of them holds the
+extracted figures as its own capacitors: 4.8 fF from half a and 5.0 fF from
+half b to ground with 1.75 fF between them on every stage output, and the
+bias line figures of the table, split into the coupling between the paired
+lines and the rest. The ``stage`` bench instantiates the whole ``dll_line``
+and gets the extracted netlist in sign-off.
+
 Building and checking
 ---------------------
 
 You build the GDS with ``make layout``, which writes
-``build/layout/dll_line.gds`` in about a second. The GDS isn't committed.
+``build/layout/dll_line.gds`` in about a second. The GDS isn't committed. The
+``all`` target builds it, so ``make test`` and ``make signoff`` draw the line
+before any configuration is run.
 
-The sign-off configuration is ``layout/dll_line.toml`` (kind analog, with the
-loop's three corners). Run it with::
+The sign-off configuration of the core is ``signoff/dll_line.toml`` (kind
+analog, with the loop's three corners). It checks DRC in KLayout's and
+Magic's decks, LVS against ``spice/dll_line.spice``, the extraction and its
+one row, and the planted fault ``core_via``. Run it with::
 
     make layout
-    signoff run layout/dll_line.toml
+    signoff run signoff/dll_line.toml
 
-While you work, ``signoff run layout/dll_line.toml --only drc,lvs`` takes
-about 20 s, and ``signoff extract layout/dll_line.toml dll_line`` writes the
-extracted netlist. The picture is made from the GDS with::
+While you work, ``signoff run signoff/dll_line.toml --only drc,lvs`` takes
+about 15 s of wall time, and ``signoff extract signoff/dll_line.toml
+dll_line`` writes the extracted netlist to ``build/extracted/dll_line.spice``
+in about 6 s. The netlist is flat, keeps the schematic's port order and names
+inner nets by their instance path (``x1/n`` becomes ``x1_n``). The picture is
+made from the GDS with::
 
     klayout -zz -r layout/plot_layout.py -rd gds=build/layout/dll_line.gds -rd png=doc/dll_line_layout.png
 
-The configuration stays out of ``signoff/`` while the schematic holds its
-estimated wiring capacitors (``cw*``). LVS refuses ideal elements, so it fails
-on those 76 capacitors. The layout draws the sense switches and
-``line_dummy`` at pfet 2/0.5 and nfet 1/0.5. The schematic has since taken
-them back to 0.42/0.15, because those dummies slowed the line beyond the
-IDAC's range, so LVS against the schematic as it stands also fails on those
-sizes. With 0.42/0.15 in the script's size table, Magic reports
-local-interconnect width and spacing errors where the small switches meet
-their routing (``li.1``, ``li.3``, ``li.6``), so the table keeps the larger
-sizes until the script draws minimum switches cleanly.
-
-Against a copy of the schematic without the capacitors and with those dummy
-sizes, the layout passes KLayout's and Magic's DRC with no errors, and LVS
-matches 671 devices and 41 ports. The planted fault ``core_via`` leaves out
-the via that joins the tracking resistor to ``vdd``, and LVS against that copy
-reports an unmatched resistor end on ``vdd``.
+LVS matches 651 devices and 41 ports. The planted fault ``core_via`` leaves
+out the via that joins the tracking resistor to ``vdd``, and LVS must fail
+on it.
 
 Line delay
 ----------
@@ -262,46 +306,31 @@ Line delay
 The one row of the configuration is the line delay from tap 0 to tap 16 at a
 fixed control current of 16 uA (bench ``benches/line_delay.sp``). One
 reference edge enters after 100 ns, once the bias has settled, so the
-crossing at tap 16 can't belong to an earlier edge.
-
-The schematic columns below are taken with ``line_dummy`` at the sense
-input's switch sizes. The dummies add more gate load to each stage output
-than the wiring estimate does. The fourth column holds the extracted figures
-of the table above as capacitors to ``vss``, except 1.8 fF of each stage
-output's wiring, which is placed between the two outputs of the stage.
+crossing at tap 16 can't belong to an earlier edge. The band of the row (36
+to 65 ns) is 25 % wider than the extracted figures over the corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 25 25 25 25
 
    * - Corner
-     - Schematic with estimated wiring (ns)
-     - Schematic without it (ns)
-     - Schematic with extracted wiring (ns)
      - Extracted layout (ns)
+     - Schematic with the wiring of the previous drawing (ns)
+     - CPU time, extracted (s)
    * - tt
-     - 49.8
-     - 46.5
-     - 65.6
-     - 65.9
+     - 48.5
+     - 49.0
+     - 27
    * - ss_cold
-     - 49.5
-     - 45.8
-     - 67.4
-     - 67.7
+     - 50.7
+     - 51.3
+     - 28
    * - ff_hot
-     - 55.1
-     - 51.8
-     - 71.2
-     - 71.5
+     - 52.0
+     - 52.5
+     - 22
 
-The band of the row (37 to 69 ns) is 25 % wider than the schematic with its
-estimated wiring. The extracted layout meets it at tt and ss_cold and misses
-it by 3.6 % at ff_hot, because each stage output carries about 7 fF of drawn
-wiring against the 1.5 fF of the estimate. With the extracted wiring and the
-coupling between the halves, the schematic comes within 0.5 % of the layout.
-When you move the schematic to those figures, you must take the band from it
-again.
-
-An ngspice run of the bench takes 17 to 25 s of CPU time on the schematic
-and 27 to 29 s on the extracted netlist.
+The schematic column was taken before the estimated wiring left the
+schematic, with capacitors from the extraction of the drawing with the
+2/0.5 and 1/0.5 sense dummies. The smaller dummies take about 0.35 fF off each
+stage output, which makes the line 1 % faster.
