@@ -104,6 +104,9 @@ class Device:
         self.w, self.l = SIZES[size] if isinstance(size, str) else size
         self.gate = gate  # "in", "rail", a bias line ("stage", "buffer") or "either"
         self.fingers = FINGERS.get(size, 1)
+        # Fold into an odd count only, because the row after the last finger must be the inner node that the
+        # next device in the stack shares.
+        assert self.fingers % 2 == 1, f"{size} needs an odd finger count"
         self.w = self.w / self.fingers
 
 
