@@ -82,7 +82,10 @@ The sense front end's 12 um pfet source is folded into three 4 um fingers
 along its stack, because at one finger it made the slot 48.4 um wide. Its
 inner node is joined on the left of the fingers and its ``vdd`` node on the
 right. The contact row after the last finger is cut down to the 0.42 um
-diffusion of the sense switch. Each loads cell keeps room for two front ends,
+diffusion of the sense switch. A device can be folded into an odd number of
+fingers only (``FINGERS`` in the script), because the node after the last
+finger must be the one it shares with the next device in its stack. Each
+loads cell keeps room for two front ends,
 and the gate-only dummies are set back from the channel by the depth of the
 folded source.
 
