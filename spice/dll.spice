@@ -36,7 +36,8 @@ xpd vdd vss s0 s16 late dll_pd
 cwvbp vbp vss 20f
 cwvbpc vbpc vss 20f
 cwict ictl vss 30f
-* sense wires of equal length, as the drawn line extracts them
-cws0 s0 vss 24f
-cws16 s16 vss 24f
+* Sense wires from the line's pins to the detector, of equal length. The
+* drawn line carries their 24 fF inside the core.
+cws0 s0 vss 2f
+cws16 s16 vss 2f
 .ends dll
