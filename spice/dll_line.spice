@@ -130,7 +130,7 @@ xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * they bias the halves and keepers of stages 1 to 16 and nothing else. Every source kicks its gate line
 * when its switch opens or closes, and 16 stages at lock hold exactly two
 * edges at all times, so the kicks sum to a constant. The buffers, stage 0 and
-* the two dummy stages run from a separate pair, nbuf and pbuf, which is
+* the three dummy stages run from a separate pair, nbuf and pbuf, which is
 * heavily decoupled.
 .subckt line_bias vdd vss ictl pbias nbuf pbuf
 * Three source units in the nfet diode, so each stage source carries a third
@@ -162,22 +162,14 @@ xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.
 xpd5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Buffer pair: a stack of three units from ictl into a stack of three pfet
-* units, and the same back into an nfet stack, so each leg carries a ninth of
-* ictl. Stacks of units rather than long devices keep the units' size bin,
-* so stage 0 runs at the current of every other stage.
-xnb1 pbuf ictl nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb2 nb1 ictl nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb3 nb2 ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdb1 pb1 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdb2 pb2 pbuf pb1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdb3 pbuf pbuf pb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb1 pb3 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb2 pb4 pbuf pb3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb3 nbuf pbuf pb4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndb1 nbuf nbuf nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndb2 nb3 nbuf nb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndb3 nb4 nbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Buffer pair: ictl and pbias through about 50 kohm of poly each into the
+* decoupling. The buffers and end stages then run at exactly the stage
+* current at every corner, where mirrored stacks had left stage 0 10 % fast at
+* ss_cold, and their kicks stay off the main pair.
+xrnb1 ictl nbr vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb2 nbr nbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb1 pbias pbr vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb2 pbr pbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
 
 * Decouple the buffer pair only. A cap on ictl or pbias slows the bias after
 * a code step; the buffers' bias may settle slowly, because every tap, both
@@ -202,12 +194,14 @@ xni2 spa refb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.
 xpt spb vss refb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnt spb vdd refb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* switching dummy stage: gives stage 0 an input edge like every other stage
-xsw spa spb da db vdd vss nbuf pbuf nbuf pbuf line_stage
-xdsa da vdd vss line_dummy
-xdsb db vdd vss line_dummy
-xdsc da vdd vss line_dummy
-xdsd db vdd vss line_dummy
+* Two switching dummy stages with the taps' loads, so stage 0 gets an input
+* edge like every other stage. With one, the splitter's sharp edge still left
+* stage 1 2.5 % short at ss_cold. The first swaps its inputs to keep the
+* polarity of the line.
+xsw1 spb spa dsa dsb vdd vss nbuf pbuf nbuf pbuf line_stage
+xtsw1 dsa dsb dtap1a dtap1b vdd vss nbuf pbuf line_taps
+xsw dsa dsb da db vdd vss nbuf pbuf nbuf pbuf line_stage
+xtsw da db dtapa dtapb vdd vss nbuf pbuf line_taps
 
 * stages 0 to 16; the true phase is half a on even stages and half b on odd ones
 * stage 0 runs from the buffer pair: its delay comes before tap 0 and so
