@@ -384,3 +384,50 @@ judged, and every downward trial looked too short. The keepers of stages 1 to
 16 now run from ``ictl`` and ``pbias``, whose time constants then measured
 20.0 and 24.4 ns at tt in the ``idac`` bench; the ss_cold 40 MHz case is
 also short of range (code 1023 gives 29.9 ns there).
+
+Stage 0 fast at the slow cold corner
+------------------------------------
+
+The sign-off run gave a mean INL of 0.156 tap at ss_cold against 0.05 at tt,
+so nearly all of it was systematic. A nominal INL run at ss_cold and 32 MHz
+(schematic with the drawn wiring, code 948) gave 0.157 tap, with the first
+two tap spacings 1797 and 1878 ps against about 2010 ps for the rest. The
+buffer pair was mirrored from ``ictl`` through legs of three stacked units,
+whose body effect and drain voltages differ between the nfet and pfet stacks,
+so stage 0 and the dummy stage ran about 10 % off the stage current and gave
+stage 1 an input edge unlike every other stage's. The same error kept the
+``pd`` bench from finding a flip at 40 MHz, where the stacks lose headroom at
+codes near 900. The runs of the fix, nominal, ss_cold unless marked:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15 15
+
+   * - Variant
+     - INL (tap)
+     - Stage 1 (ps)
+   * - As signed off: stage 0 and one dummy stage on the stacked buffer pair
+     - 0.157
+     - 1797
+   * - Stage 0 on ``ictl`` and ``pbias``
+     - 0.068
+     - 1864
+   * - And the dummy stage loaded with tap buffers
+     - 0.059
+     - 1881
+   * - And the dummy stage on ``ictl`` too
+     - 0.034 (tt 0.026)
+     - 2048
+   * - Buffer pair fed from ``ictl`` and ``pbias`` through poly, stage 0 on it
+     - 0.024 (tt 0.011)
+     - 1958
+   * - And a second switching dummy stage with tap loads
+     - 0.007
+     - 1996
+
+Stages beyond sixteen on the main pair brought back the ripple of the section
+above (tap spacings 8, 9 and 16 short by 40 ps at tt). The buffer pair now
+takes ``ictl`` and ``pbias`` through about 50 kohm of poly into its
+decoupling, so it sits at exactly the main pair's voltages, and two switching
+dummy stages with tap loads come ahead of stage 0. The ``pd`` bench at tt and
+40 MHz then gave an offset of 43 ps, 4 ps at the sense inputs.
