@@ -11,8 +11,8 @@ import klayout.db as db
 ICTL_DIODE_UNITS = 3      # nfet diode units on ictl
 PBIAS_NFET_UNITS = 6      # nfet mirror units of the pbias leg
 PBIAS_PFET_UNITS = 6      # pfet diode units of the pbias leg
-BUFFER_UNITS = 3          # units in each of the buffer pair's four stacks
 RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
+BUFFER_SEGMENTS = 2       # segments from ictl to nbuf, and again from pbias to pbuf
 
 # Device sizes from spice/dll_line.spice: (w, l) in um
 SIZES = {
@@ -433,22 +433,18 @@ def load_columns():
     return columns
 
 
-# two dummies on each output of the switching dummy stage, then the back end of the clock buffer
-def switch_columns():
-    return [dummy(("A", "out_a")), dummy(("B", "out_b")), dummy(("A", "out_a")), dummy(("B", "out_b")),
-            inverter("clock_p", "clock_n", ("T", "clock_ramp"), ("M", "clock_mid")),
-            inverter("clock_p", "clock_n", ("M", "clock_mid"), ("M", "clock_midb")),
-            inverter("clock_pout", "clock_nout", ("M", "clock_midb"), ("T", "clk_s"))]
-
-
+# Clock back end first, away from the splitter. The splitter drives spb on track A and spa on track B,
+# because the first switching dummy stage takes its inputs swapped.
 def input_columns():
-    return [inverter("input_p", "input_n", ("T", "ref"), ("M", "refb")),
-            inverter("input_p", "input_n", ("M", "refb"), ("A", "spa")),
-            Column([p("pass_p", "rail")], [], None, ("B", "spb"), outer=("M", "refb"), gate_rail="vss"),
-            Column([], [n("pass_n", "rail")], None, ("B", "spb"), outer=("M", "refb"), gate_rail="vdd")]
+    return [inverter("clock_p", "clock_n", ("T", "clock_ramp"), ("M", "clock_mid")),
+            inverter("clock_p", "clock_n", ("M", "clock_mid"), ("M", "clock_midb")),
+            inverter("clock_pout", "clock_nout", ("M", "clock_midb"), ("T", "clk_s")),
+            inverter("input_p", "input_n", ("T", "ref"), ("M", "refb")),
+            inverter("input_p", "input_n", ("M", "refb"), ("B", "spa")),
+            Column([p("pass_p", "rail")], [], None, ("A", "spb"), outer=("M", "refb"), gate_rail="vss"),
+            Column([], [n("pass_n", "rail")], None, ("A", "spb"), outer=("M", "refb"), gate_rail="vdd")]
 
 
-# Stacks are listed from the rail inwards, so the diode units of the buffer pair end on its drain.
 def bias_columns():
     columns = []
     for unit in range(ICTL_DIODE_UNITS):
@@ -460,23 +456,27 @@ def bias_columns():
         pfets = [p("bias_pdiode", "stage")] if unit < PBIAS_PFET_UNITS else []
         nfets = [n("bias_nmirror", "stage")] if unit < PBIAS_NFET_UNITS else []
         columns.append(Column(pfets, nfets, None, ("LB", "pbias"), diode="p"))
-
-    units = range(BUFFER_UNITS)
-    columns.append(Column([p("bias_pdiode", "buffer") for unit in units], [n("bias_nmirror", "stage") for unit in units],
-                          None, ("M", "pbuf"), diode="p"))
-    columns.append(Column([p("bias_pdiode", "buffer") for unit in units], [n("bias_ndiode", "buffer") for unit in units],
-                          None, ("LA", "nbuf"), diode="n"))
     return columns
 
 
-# draw the high-resistance poly along x, with the heads of the kit's generator, and return the free ends
+# Resistor strings, top to bottom, as (first net, last net, segments). The buffer string from ictl starts on
+# the side where the tracking string ends, so the two meet on met1.
+STRINGS = [("vdd", "ictl", RESISTOR_SEGMENTS), ("ictl", "nbuf", BUFFER_SEGMENTS), ("pbias", "pbuf", BUFFER_SEGMENTS)]
+
+# Lanes of the met2 risers from the string ends, as offsets from the middle of a left end. A right end
+# takes the mirrored offset.
+LANES = {"vdd": -0.5, "ictl": 0.5, "nbuf": -0.98, "pbias": -1.46, "pbuf": 0.02}
+
+
+# draw the high-resistance poly along x, with the heads of the kit's generator, and return the riser points
 def resistors(drawing, name):
     d = drawing
     cell = d.cell(name)
     w, l = SIZES["track_resistor"]
     head = 2.08
     ends = {}
-    for index in range(RESISTOR_SEGMENTS):
+    count = sum(segments for first, last, segments in STRINGS)
+    for index in range(count):
         y = -2.2 * (index + 1)
         x0, x1 = 0.6 + 0.4, 0.6 + 0.4 + 2 * head + l
         body0, body1 = x0 + head, x1 - head
@@ -492,14 +492,34 @@ def resistors(drawing, name):
                 d.square(cell, "mcon", start + 0.3 + 0.36 * step, y, CONTACT)
             d.box(cell, "met1", start + 0.025, y - 0.125, end - 0.025, y + 0.125)
             ends[(index, side)] = (middle, y)
-    d.box(cell, "psdm", x0 - 0.775, -2.2 * RESISTOR_SEGMENTS - 0.95, x1 + 0.775, -2.2 + 0.95)
+    d.box(cell, "psdm", x0 - 0.775, -2.2 * count - 0.95, x1 + 0.775, -2.2 + 0.95)
 
-    # join them in series, right and left ends in turn
-    for first in range(RESISTOR_SEGMENTS - 1):
-        side = "right" if first % 2 == 0 else "left"
-        (x, y0), (_, y1) = ends.pop((first, side)), ends.pop((first + 1, side))
-        d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
-    return cell, ends
+    # join each string in series, alternating sides, and join the two strings on ictl
+    other = {"left": "right", "right": "left"}
+    risers, first_index, side = [], 0, "left"
+    for first_net, last_net, segments in STRINGS:
+        if first_net != "ictl":
+            side = "left"
+            risers.append((first_net, first_index, side))
+        else:
+            (x, y0), (_, y1) = ends[(first_index - 1, side)], ends[(first_index, side)]
+            d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
+        for step in range(segments - 1):
+            side = other[side]
+            (x, y0), (_, y1) = ends[(first_index + step, side)], ends[(first_index + step + 1, side)]
+            d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
+        side = other[side]
+        first_index += segments
+        risers.append((last_net, first_index - 1, side))
+
+    # place each riser in its lane, and widen the end's met1 under it
+    points = {}
+    for net, index, side in risers:
+        middle, y = ends[(index, side)]
+        x = middle + (LANES[net] if side == "left" else -LANES[net])
+        d.box(cell, "met1", min(x - 0.16, middle), y - 0.16, max(x + 0.16, middle), y + 0.16)
+        points[net] = (x, y)
+    return cell, points
 
 
 # Draw a decoupling device with its drain and source on its body tap, gate pad on the right, and return the
@@ -581,26 +601,38 @@ def build(path):
     drawing = Drawing()
     d = drawing
     sets = {"stage": stage_columns(), "taps": taps_columns("plain"), "taps_sense": taps_columns("sense"),
-            "taps_clock": taps_columns("clock"), "load": load_columns(), "switch": switch_columns(),
-            "input": input_columns(), "bias": bias_columns()}
+            "taps_clock": taps_columns("clock"), "load": load_columns(), "input": input_columns(),
+            "bias": bias_columns()}
     row = Row([column for columns in sets.values() for column in columns])
     builder = Builder(drawing, row)
 
     # draw the cells
     print("drawing cells")
     stage = builder.columns("line_stage", sets["stage"])
-    loads = ("taps", "taps_sense", "taps_clock", "load", "switch")
+    loads = ("taps", "taps_sense", "taps_clock", "load")
     width = max(Builder.positions(sets[name])[1] for name in loads)
     taps = builder.columns("line_taps", sets["taps"], width)
     taps_sense = builder.columns("line_taps_sense", sets["taps_sense"], width)
     taps_clock = builder.columns("line_taps_clock", sets["taps_clock"], width)
     load = builder.columns("line_load", sets["load"], width)
-    switch = builder.columns("line_switch_loads", sets["switch"], width)
     entry = builder.columns("line_input", sets["input"])
     bias = builder.columns("line_bias", sets["bias"])
     resistor_cell, resistor_ends = resistors(drawing, "line_resistor")
 
-    # place bias, input, switching dummy, stages 0 to 16 and load dummy in one row
+    # list the slots: two switching dummy stages, stages 0 to 16 and the load-only dummy stage
+    slots = [(("spb", "spa"), ("dsa", "dsb"), "buffer", taps, {"tap_a": "dtap1a", "tap_b": "dtap1b"}),
+             (("dsa", "dsb"), ("da", "db"), "buffer", taps, {"tap_a": "dtapa", "tap_b": "dtapb"})]
+    before = ("da", "db")
+    for stage_index in range(STAGES):
+        after = (f"s{stage_index}a", f"s{stage_index}b")
+        tap_a, tap_b = tap_names(stage_index)
+        kind = {0: taps_clock, STAGES - 1: taps_sense}.get(stage_index, taps)
+        choice = "buffer" if stage_index == 0 else "stage"
+        slots.append((before, after, choice, kind, {"tap_a": tap_a, "tap_b": tap_b, "sense": f"s{stage_index}"}))
+        before = after
+    slots.append((before, ("lda", "ldb"), "buffer", load, {}))
+
+    # place bias, input and every slot in one row
     top = d.cell("dll_line")
     x = 0.0
     placements = []
@@ -612,38 +644,19 @@ def build(path):
     place(bias, x, {})
     top.insert(db.DCellInstArray(resistor_cell.cell_index(), db.DTrans(db.DVector(x, 0))))
     x += bias.width
-    place(entry, x, {"ref": "ref", "refb": "refb", "spa": "spa", "spb": "spb"})
+    place(entry, x, {})
     x += entry.width
     pitch = stage.width + width
-    last = STAGES + 1
-    for slot in range(STAGES + 2):
-        stage_index = slot - 1
-        if slot == 0:
-            nets = {"in_a": "spa", "in_b": "spb", "out_a": "da", "out_b": "db"}
-        elif slot == last:
-            nets = {"in_a": "s16a", "in_b": "s16b", "out_a": "lda", "out_b": "ldb"}
-        else:
-            before = "d" if stage_index == 0 else f"s{stage_index - 1}"
-            nets = {"in_a": before + "a", "in_b": before + "b",
-                    "out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b"}
-        place(stage, x, nets)
+    for slot, ((in_a, in_b), (out_a, out_b), choice, kind, loads_nets) in enumerate(slots):
+        outputs = {"out_a": out_a, "out_b": out_b}
+        place(stage, x, {"in_a": in_a, "in_b": in_b, **outputs})
 
         # tie the sources of halves and keepers to the stage line in stages 1 to 16, to the buffer line elsewhere
-        choice = "stage" if 1 <= stage_index <= STAGES - 1 else "buffer"
         for side, px in stage.straps:
             d.square(top, "mcon", x + px, row.lines[(side, choice)], CONTACT)
 
-        if slot == 0:
-            place(switch, x + stage.width, {"out_a": "da", "out_b": "db", "clk_s": "clk_s"})
-        elif slot == last:
-            place(load, x + stage.width, {"out_a": "lda", "out_b": "ldb"})
-        else:
-            tap_a, tap_b = tap_names(stage_index)
-            nets = {"out_a": f"s{stage_index}a", "out_b": f"s{stage_index}b",
-                    "mid_a": f"mid{stage_index}a", "mid_b": f"mid{stage_index}b",
-                    "tap_a": tap_a, "tap_b": tap_b, "sense": f"s{stage_index}", "clock_ramp": "clock_ramp"}
-            kind = {0: taps_clock, STAGES - 1: taps_sense}.get(stage_index, taps)
-            place(kind, x + stage.width, nets)
+        nets = {**outputs, "mid_a": f"mid{slot}a", "mid_b": f"mid{slot}b", "clock_ramp": "clock_ramp", **loads_nets}
+        place(kind, x + stage.width, nets)
         x += pitch
     length = x
 
@@ -688,6 +701,10 @@ def build(path):
             d.box(top, "met4", min(xs), clock_y - 0.15, max(xs), clock_y + 0.15)
             continue
         (px,) = xs
+        # The dummy taps' outputs are inner nets, so they end in a stub of met3's minimum area without a pin.
+        if net.startswith("dtap"):
+            d.box(top, "met3", px - 0.15, t - 0.2, px + 0.15, t + 0.7)
+            continue
         if net in ("s0", "s16"):
             ports[net] = px
             continue
@@ -702,9 +719,10 @@ def build(path):
         d.box(top, "met4", px, sense_y - 0.15, end, sense_y + 0.15)
         d.label(top, "met4", net, end - (0.2 if net == "s0" else -0.2), sense_y)
 
-    # join the tracking resistor to vdd and ictl
-    (vdd_x, vdd_y), (ictl_x, ictl_y) = sorted(resistor_ends.values(), key=lambda end: -end[1])
-    for x, y, to in ((vdd_x - 0.5, vdd_y, row.height), (ictl_x + 0.5, ictl_y, row.nbias)):
+    # join the resistor strings to vdd and to the bias lines
+    lines = {"vdd": row.height, "ictl": row.nbias, "nbuf": row.lines[("n", "buffer")],
+             "pbias": row.lines[("p", "stage")], "pbuf": row.lines[("p", "buffer")]}
+    for x, y, to in [(x, y, lines[net]) for net, (x, y) in resistor_ends.items()]:
         via1(d, top, x, y)
         d.box(top, "met2", x - 0.16, y, x + 0.16, to)
         via1(d, top, x, to)
