@@ -226,12 +226,12 @@ cwldaldb lda ldb 1.75f
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it.
-cwn ictl 0 150f
-cwp pbias vdd 130f
-cwnb nbuf 0 169f
-cwpb pbuf vdd 184f
-cwnl ictl nbuf 78f
-cwpl pbias pbuf 77f
+cwn ictl 0 152f
+cwp pbias vdd 138f
+cwnb nbuf 0 185f
+cwpb pbuf vdd 201f
+cwnl ictl nbuf 82f
+cwpl pbias pbuf 81f
 
 * ammeters of the buffer and detector supplies
 vitaps0 vdd vdd_taps0 0
