@@ -3,7 +3,7 @@ Drawn core of the delay line
 
 The drawn core ``dll_line`` holds the delay line of the schematic in
 ``spice/dll_line.spice`` together with its bias mirror, the decoupling of the
-buffer pair and the supply-tracking resistor. It is drawn by
+buffer pair, the supply-tracking resistor and the buffer pair's poly feeds. It is drawn by
 ``layout/dll_line.py`` with klayout.db alone, one transistor at a time, because
 the kit's KLayout PCells can't be loaded here. The device sizes sit in one table
 near the top of the script, and the unit counts of the bias mirror and the
@@ -23,28 +23,36 @@ folded sense source on the p side.
 
 From left to right the row holds:
 
-* the bias mirror (the nfet diode units of ``ictl``, the pbias leg's pfet diode
-  and nfet mirror units in pairs, and the two stacked legs of the buffer
-  pair), with the tracking resistor's high-resistance poly segments underneath
-  it,
-* the input buffer and splitter,
-* 19 slots of 32.4 um: the switching dummy stage, stages 0 to 16 and the
+* the bias mirror (the nfet diode units of ``ictl`` and the pbias leg's pfet
+  diode and nfet mirror units in pairs), with the high-resistance poly
+  segments underneath it,
+* the input cell: the back end of the clock buffer, the input buffer and the
+  splitter,
+* 20 slots of 32.4 um: the two switching dummy stages, stages 0 to 16 and the
   load-only dummy stage.
 
-The two 16/16 decoupling devices of the buffer pair are placed below the row
-beside the resistor, left of the bias mirror, each with a tap on three sides.
+The poly under the bias mirror is one array of eight equal segments. The top
+four form the tracking resistor from ``vdd`` to ``ictl``. The next two feed
+``nbuf`` from ``ictl`` and the last two feed ``pbuf`` from ``pbias``. The two
+16/16 decoupling devices of the buffer pair are placed below the row beside
+the resistors, left of the bias mirror, each with a tap on three sides.
 
 Each slot is a ``line_stage`` cell (both halves and both keepers) followed by
 a loads cell of the same width. Stages 1 to 15 carry ``line_taps`` (two tap
 buffers and two gate-only dummies of the sense input). Stage 0 carries
 ``line_taps_clock`` and stage 16 ``line_taps_sense``, in which the clock and
-sense front ends take the places of the dummies. The switching dummy stage
-carries its four dummies and the back end of the clock buffer, and the
-load-only dummy stage carries the two ``line_load`` cells as columns.
+sense front ends take the places of the dummies. Both switching dummy stages
+carry ``line_taps`` as well. Their tap outputs are inner nets and end in
+short met3 stubs without pins. The load-only dummy stage carries the two
+``line_load`` cells as columns.
+
+The first switching dummy stage takes the splitter's outputs swapped. The
+splitter therefore drives ``spb`` on the bottom track and ``spa`` on the top
+track, and no wire crosses.
 
 .. image:: dll_line_layout.png
    :alt: Bias end of the drawn line: decoupling devices, bias mirror with the
-         tracking resistor below, input buffer, switching dummy stage and
+         resistor array below, input cell, both switching dummy stages and
          stages 0 and 1
 
 The picture shows the bias end of the row, up to stage 1.
@@ -56,11 +64,11 @@ The picture shows the bias end of the row, up to stage 1.
    * - Part
      - Width (um)
      - Height (um)
-   * - Whole core, with decoupling, resistor and port stubs
-     - 704.7
+   * - Whole core, with decoupling, resistors and port stubs
+     - 735.9
      - 44.7
    * - Row, rail to rail
-     - 667.3
+     - 698.5
      - 24.6
    * - Slot (stage and loads cells)
      - 32.4
@@ -69,11 +77,14 @@ The picture shows the bias end of the row, up to stage 1.
      - 12.7
      - 24.6
    * - Bias mirror
-     - 44.3
+     - 34.7
      - 24.6
-   * - Tracking resistor block
+   * - Input cell
+     - 15.8
+     - 24.6
+   * - Resistor array
      - 32.7
-     - 8.5
+     - 17.3
    * - Decoupling block
      - 36.0
      - 18.6
@@ -113,18 +124,19 @@ have no partner stand alone in their own columns.
    * - ``PBIAS_PFET_UNITS``
      - pfet diode units of the pbias leg (``xpd*``)
      - 6
-   * - ``BUFFER_UNITS``
-     - units in each of the buffer pair's four stacks
-     - 3
    * - ``RESISTOR_SEGMENTS``
-     - tracking resistor segments in series (``xr*``)
+     - tracking resistor segments in series (``xr1`` to ``xr4``)
      - 4
+   * - ``BUFFER_SEGMENTS``
+     - segments in each feed of the buffer pair (``xrnb*``, ``xrpb*``)
+     - 2
 
 A build with four diode units, five nfet and eight pfet units in the pbias
-leg, two units a buffer stack and five resistor segments passed both DRC decks
-and matched an edited copy of the schematic, so uneven counts are drawn
-correctly. Note that ``BUFFER_UNITS`` sets the depth of the buffer stacks, so
-a larger count can raise the row and move every wire.
+leg, five tracking segments and three segments in each buffer feed passed
+both DRC decks and matched an edited copy of the schematic (688 devices), so
+uneven counts are drawn correctly. An odd tracking count ends the string on
+the right, and the ``nbuf`` feed then starts on the right as well, so the two
+still meet on met1. Every added segment lowers the array by 2.2 um.
 
 Wiring
 ------
@@ -139,11 +151,17 @@ interconnect.
 The sources of the halves and keepers in the stage cell run their strips to
 the outer line and carry no contact to either line. The contact is placed
 with the cell, on the stage line in stages 1 to 16 and on the buffer line in
-stage 0 and the two dummy stages, so all 19 stages remain one cell. The tap
+stage 0 and the three dummy stages, so all 20 stages remain one cell. The tap
 buffers, dummies, sense and clock front ends always sit on the buffer line.
 
 The gates of the decoupling devices rise on met2 left of the row and enter the
 buffer lines at their left ends. Their taps join the rails there on met1.
+
+The resistor strings reach the row on met2 risers at the left end of the bias
+mirror, one lane for each of ``vdd``, ``ictl``, ``nbuf``, ``pbias`` and
+``pbuf``. Each riser lands on its rail or line through a via. The bias
+mirror holds no met2 of its own, so the risers cross its lines and channel
+freely.
 
 The channel holds three tracks. The outputs of a stage use the bottom track
 (half a) and the top track (half b), both on met2, and each reaches from its
@@ -152,15 +170,16 @@ and carries the short local nets inside the tap and clock buffers. Gates and
 drains reach the tracks on local interconnect.
 
 Tap outputs, ``ref`` and ``clk_s`` rise on met3 to pins above the ``vdd``
-rail. The clock ramp from stage 0 back to the clock buffer in the switching
-dummy slot runs on met4 over the row.
+rail. The clock ramp from stage 0 back to the clock buffer's back end in the
+input cell runs on met4 over the row.
 
 Matching
 --------
 
-All 19 stage cells are one cell, placed at the same pitch and in the same
-orientation, so every stage, the two dummy stages included, drives the same
-wire to the next one. The loads cells have the same width. A sense or clock
+All 20 stage cells are one cell, placed at the same pitch and in the same
+orientation, so every stage, the three dummy stages included, drives the same
+wire to the next one. Both switching dummy stages carry the same loads cell
+as stages 1 to 15. The loads cells have the same width. A sense or clock
 front end takes exactly the place of the dummy that stands for it, and every
 dummy carries a tie across the channel where the front end has its output, so
 the stage output sees the same wiring next to both. Each gate-only device of
@@ -200,7 +219,7 @@ Ports
      - Pins above each stage's tap buffers
    * - ``clk_s``
      - met3
-     - Pin above the switching dummy slot
+     - Pin above the input cell
    * - ``s0``, ``s16``
      - met4
      - Pins midway between stages 0 and 16
@@ -233,8 +252,8 @@ net, coupling included and counted on both nets.
    * - Stage 16 outputs (a, b)
      - 6.54, 6.84
      -
-   * - Switching dummy outputs ``da``, ``db``
-     - 6.53, 6.83
+   * - Switching dummy outputs ``dsa``, ``dsb``, ``da``, ``db``
+     - 6.51, 6.76, 6.51, 6.76
      -
    * - Load-only dummy outputs ``lda``, ``ldb``
      - 5.67, 5.95
@@ -243,22 +262,22 @@ net, coupling included and counted on both nets.
      - 1.86 to 1.98
      -
    * - ``ictl``
-     - 228
-     - ``vss`` 145, ``nbuf`` 78
+     - 233
+     - ``vss`` 145, ``nbuf`` 82
    * - ``pbias``
-     - 207
-     - ``vdd`` 114, ``pbuf`` 77
+     - 219
+     - ``vdd`` 117, ``pbuf`` 81
    * - ``nbuf``
-     - 247
-     - ``vss`` 166, ``ictl`` 78
+     - 267
+     - ``vss`` 179, ``ictl`` 82
    * - ``pbuf``
-     - 261
-     - ``vdd`` 162, ``pbias`` 77
+     - 281
+     - ``vdd`` 175, ``pbias`` 81
    * - ``s0``, ``s16``
      - 23.9, 23.7
      - ``vss`` 11.3, ``vdd`` 7.7 to 8.0
    * - ``clk_s``
-     - 2.4
+     - 2.2
      -
 
 Each stage line runs beside its buffer line for the whole row, so a third of
@@ -299,7 +318,7 @@ made from the GDS with::
 
     klayout -zz -r layout/plot_layout.py -rd gds=build/layout/dll_line.gds -rd png=doc/dll_line_layout.png
 
-LVS matches 651 devices and 41 ports. The planted fault ``core_via`` leaves
+LVS matches 683 devices and 41 ports. The planted fault ``core_via`` leaves
 out the via that joins the tracking resistor to ``vdd``, and LVS must fail
 on it.
 
@@ -314,26 +333,26 @@ to 65 ns) is 25 % wider than the extracted figures over the corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 25 35 20
 
    * - Corner
      - Extracted layout (ns)
-     - Schematic with the wiring of the previous drawing (ns)
+     - Extracted, drawing with the stacked buffer pair (ns)
      - CPU time, extracted (s)
    * - tt
+     - 48.6
      - 48.5
-     - 49.0
-     - 27
+     - 18
    * - ss_cold
+     - 50.9
      - 50.7
-     - 51.3
-     - 28
+     - 16
    * - ff_hot
      - 52.0
-     - 52.5
-     - 22
+     - 52.0
+     - 16
 
-The schematic column was taken before the estimated wiring left the
-schematic, with capacitors from the extraction of the drawing with the
-2/0.5 and 1/0.5 sense dummies. The smaller dummies take about 0.35 fF off each
-stage output, which makes the line 1 % faster.
+The second column is the drawing with one switching dummy stage and the
+buffer pair made by stacked mirror legs. The poly feeds and the second dummy
+stage moved the delay by 0.2 ns at most. The CPU times are for one run on
+one thread.
