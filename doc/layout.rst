@@ -3,12 +3,12 @@ Drawn core of the delay line
 
 The drawn core ``dll_line`` holds the delay line of the schematic in
 ``spice/dll_line.spice`` together with its bias mirror, the decoupling of the
-buffer pair, the supply-tracking resistor and the buffer pair's poly feeds. It is drawn by
-``layout/dll_line.py`` with klayout.db alone, one transistor at a time, because
-the kit's KLayout PCells can't be loaded here. The device sizes sit in one table
-near the top of the script, and the unit counts of the bias mirror and the
-resistor segments in five constants above it, so the layout follows the
-schematic when you change them.
+buffer pair, the supply-tracking resistor and the buffer pair's poly feeds.
+It is drawn by ``layout/dll_line.py`` with klayout.db alone, one transistor at
+a time, because the kit's KLayout PCells can't be loaded here. The device
+sizes sit in one table near the top of the script, the finger counts beside
+it, and the unit counts of the bias mirror and the resistor segments in five
+constants above it, so the layout follows the schematic when you change them.
 
 Floorplan
 ---------
@@ -96,9 +96,26 @@ right. The contact row after the last finger is cut down to the 0.42 um
 diffusion of the sense switch. A device can be folded into an odd number of
 fingers only (``FINGERS`` in the script), because the node after the last
 finger must be the one it shares with the next device in its stack. Each
-loads cell keeps room for two front ends,
-and the gate-only dummies are set back from the channel by the depth of the
-folded source.
+loads cell keeps room for two front ends, and the gate-only dummies are set
+back from the channel by the depth of the folded source.
+
+Changing sizes
+--------------
+
+You change a device by editing its entry in ``SIZES``. An entry is ``(w, l)``,
+or ``(w, l, units)`` where the schematic splits the device into equal units in
+parallel, for example ``(1, 2.9, 2)`` for two 1/2.9 nfet sources. The units
+are drawn as one device of the summed width, split into the fingers that
+``FINGERS`` gives it, because LVS joins parallel devices anyway. Every height
+and pitch follows from the table, so a wider source widens the slot unless
+you fold it. Then rebuild and check::
+
+    make layout
+    signoff run signoff/dll_line.toml --only drc,lvs
+
+The two commands take about 15 s together. Refold a source whose drawn width
+sets the slot, and run the whole configuration once the sizes are settled,
+because the extracted wiring and the line delay move with them.
 
 Bias mirror counts
 ------------------

@@ -14,7 +14,9 @@ PBIAS_PFET_UNITS = 6      # pfet diode units of the pbias leg
 RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
 BUFFER_SEGMENTS = 2       # segments from ictl to nbuf, and again from pbias to pbuf
 
-# Device sizes from spice/dll_line.spice: (w, l) in um
+# Device sizes from spice/dll_line.spice: (w, l) in um, or (w, l, units) for a device that the schematic
+# splits into equal units in parallel. The units are drawn as one device of their summed width, because LVS
+# joins parallel devices anyway.
 SIZES = {
     "half_psource": (4, 2.5), "half_pswitch": (0.84, 0.35),
     "half_nswitch": (1.2, 0.25), "half_nsource": (1.0, 2.9),
@@ -34,6 +36,11 @@ SIZES = {
     "decap": (16, 16),
     "track_resistor": (0.35, 27),
 }
+
+# Devices drawn in fingers along the stack, each finger an equal share of the width. The sense source is
+# folded, because at one finger it set the pitch.
+FINGERS = {"sense_psource": 3}
+
 STAGES = 17
 
 # GDS layers of sky130A
@@ -62,9 +69,6 @@ COLUMN_GAP = 0.8
 GRID = 0.005
 BIAS_GATES = ("stage", "buffer", "either")
 
-# Devices drawn in fingers along the stack. The sense source is folded, because at one finger it set the pitch.
-FINGERS = {"sense_psource": 3}
-
 # Channel tracks, bottom to top. The stage outputs A and B run on met2 with M between them, because they
 # switch in opposite directions and their coupling counts twice.
 TRACKS = ["A", "M", "B"]
@@ -73,6 +77,13 @@ TRACK_LAYER = {"A": "met2", "M": "met1", "B": "met2", "LA": "met1", "LB": "met1"
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+# return the drawn width of one finger, the length and the finger count of a named device
+def drawn(size):
+    w, l, *units = SIZES[size]
+    fingers = FINGERS.get(size, 1)
+    return w * (units[0] if units else 1) / fingers, l, fingers
 
 
 class Drawing:
@@ -101,13 +112,11 @@ class Device:
 
     def __init__(self, kind, size, gate):
         self.kind = kind
-        self.w, self.l = SIZES[size] if isinstance(size, str) else size
+        self.w, self.l, self.fingers = drawn(size)
         self.gate = gate  # "in", "rail", a bias line ("stage", "buffer") or "either"
-        self.fingers = FINGERS.get(size, 1)
         # Fold into an odd count only, because the row after the last finger must be the inner node that the
         # next device in the stack shares.
         assert self.fingers % 2 == 1, f"{size} needs an odd finger count"
-        self.w = self.w / self.fingers
 
 
 class Column:
@@ -392,7 +401,7 @@ def gate_only(prefix, psize, nsize, gate, pkind="pfet", width_of=None):
     column = Column([gap(prefix + "_psource"), p(psize, kind=pkind)], [gap(prefix + "_nsource"), n(nsize)],
                     gate, None, tie=True)
     if width_of:
-        column.width = max(SIZES[name][0] / FINGERS.get(name, 1) for name in (width_of + "_psource", width_of + "_nsource"))
+        column.width = max(drawn(name)[0] for name in (width_of + "_psource", width_of + "_nsource"))
     return column
 
 
@@ -472,7 +481,7 @@ LANES = {"vdd": -0.5, "ictl": 0.5, "nbuf": -0.98, "pbias": -1.46, "pbuf": 0.02}
 def resistors(drawing, name):
     d = drawing
     cell = d.cell(name)
-    w, l = SIZES["track_resistor"]
+    w, l = drawn("track_resistor")[:2]
     head = 2.08
     ends = {}
     count = sum(segments for first, last, segments in STRINGS)
@@ -526,7 +535,7 @@ def resistors(drawing, name):
 # pad and the tap's centre line.
 def decap(drawing, cell, kind, x0, y0):
     d = drawing
-    w, l = SIZES["decap"]
+    w, l = drawn("decap")[:2]
     x1, y1 = x0 + w, y0 + l + 2 * DIFF_END
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
     d.box(cell, "diff", x0, y0, x1, y1)
@@ -731,7 +740,7 @@ def build(path):
     # left ends of the buffer lines, so the lines stay clear of the resistor's own met2.
     print("drawing the decoupling")
     decap_cell = d.cell("line_decap")
-    bottom = -1.5 - SIZES["decap"][1] - 2 * DIFF_END
+    bottom = -1.5 - drawn("decap")[1] - 2 * DIFF_END
     (n_px, n_cy), n_tap = decap(d, decap_cell, "n", -17.5, bottom)
     (p_px, p_cy), p_tap = decap(d, decap_cell, "p", -36.0, bottom)
     top.insert(db.DCellInstArray(decap_cell.cell_index(), db.DTrans()))
