@@ -1,9 +1,8 @@
 IDAC transfer and step response
 
-.param vdd=1.8
-.param code=640
-.param code_next=656
-.param lsb_design=50n
+.param code=686
+.param code_next=702
+.param lsb_design=25n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dll_bias.spice
@@ -78,7 +77,7 @@ bcode code 0 v=v(sweep) < -0.5 ? {code} : pwl(v(sweep),
 + 28,1023)
 
 * Carry the design LSB into the control section. It must follow the xnsink
-* share of the reference in dll_bias (7 of 20 fingers, 35 nA).
+* share of the reference in dll_bias (5 of 20 fingers, 25 nA).
 vlsb lsb_design 0 {lsb_design}
 
 * code_next takes over at the select edge

@@ -1,6 +1,6 @@
 line_delay: delay of the line from tap 0 to tap 16 at a fixed control current
 .include ../spice/dll_line.spice
-.param vdd=1.8 ictl=16u settle=100n
+.param ictl=16u settle=100n
 
 * supply through its source impedance
 vsup vsup 0 {vdd}

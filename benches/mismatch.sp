@@ -1,7 +1,7 @@
 mismatch: threshold sensitivity of one line stage and one tap buffer
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/dll_line.spice
-.param vdd=1.8 fref=32e6 ictl=20u
+.param fref=32e6 ictl=20u
 
 * supply through its source impedance
 vsup vsup 0 {vdd}
@@ -123,10 +123,10 @@ print ictl_ua stage_ns node_ff
 * factor of nfet_01v8), one at a time. Half b and its keeper see the other
 * edge, so each device's share of a stage is the root sum of its rise and
 * fall shifts.
-set devices = ( x2.xa.xp x2.xa.xn x2.xa.xps x2.xa.xns x2.xka.xp x2.xka.xn x2.xka.xps x2.xka.xns xt2.xta.xp xt2.xta.xn xt2.xta.xps xt2.xta.xns xt2.xta.xpo xt2.xta.xno )
-set models = ( msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 )
-set kinds = ( 2 0 1 0 1 0 1 0 1 0 1 0 1 0 )
-set labels = ( switch_p switch_n source_p source_n keeper_switch_p keeper_switch_n keeper_source_p keeper_source_n buffer_switch_p buffer_switch_n buffer_source_p buffer_source_n buffer_output_p buffer_output_n )
+set devices = ( x2.xa.xp x2.xa.xn x2.xa.xps x2.xa.xns1 x2.xa.xns2 x2.xka.xp x2.xka.xn x2.xka.xps x2.xka.xns xt2.xta.xp xt2.xta.xn xt2.xta.xps xt2.xta.xns xt2.xta.xpo xt2.xta.xno )
+set models = ( msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__nfet_01v8 )
+set kinds = ( 2 0 1 0 0 1 0 1 0 1 0 1 0 1 0 )
+set labels = ( switch_p switch_n source_p source_n1 source_n2 keeper_switch_p keeper_switch_n keeper_source_p keeper_source_n buffer_switch_p buffer_switch_n buffer_source_p buffer_source_n buffer_output_p buffer_output_n )
 set stage_sum = 0
 set buffer_sum = 0
 set index = 0
@@ -179,7 +179,7 @@ foreach device $devices
   alter @{$path}[delvto] = base
 
   * stage devices move tap 4, buffer devices their own tap
-  if $index < 9
+  if $index < 10
     let rise = (r4 - r0) - $rise_stage
     let fall = (f4 - f0) - $fall_stage
     let share = (rise^2 + fall^2)/(1/32e6/16)^2

@@ -3,14 +3,14 @@ stage: line delay against IDAC code and supply
 .include ../spice/dll_bias.spice
 .include ../spice/dll_idac.spice
 .include ../spice/dll_line.spice
-.param vdd=1.8 code=0 step=0
+.param code=0 step=0 period=41.67n
 
 * supply through its source impedance; step is the supply offset under test
 vsup vsup 0 {vdd+step}
 rsup vsup vdd 2
 
-* reference at 24 MHz through 50 ohm with 1 ns edges
-vref refs 0 pulse(0 {vdd} 1n 1n 1n 19.83n 41.67n)
+* reference through 50 ohm with 1 ns edges, 24 MHz unless the current run sets 40 MHz
+vref refs 0 pulse(0 {vdd} 1n 1n 1n {period/2-1n} {period})
 rref refs ref 50
 
 * reference current with its source impedance
@@ -204,61 +204,47 @@ cclk clk_s 0 20f
 .options klu noinit
 .control
 set num_threads=1
-save v(tap_p0) v(tap_n0) v(tap_p4) v(tap_n4) v(tap_p8) v(tap_n8) v(tap_p12) v(tap_n12) v(tap_p16) v(tap_n16)
+save v(tap_p0) v(tap_n0) v(tap_p4) v(tap_n4) v(tap_p8) v(tap_n8) v(tap_p12) v(tap_n12) v(tap_p16) v(tap_n16) i(vsup)
 
 * Follow the first reference edge from tap 0 through taps 4, 8 and 12 to
 * tap 16, so a delay of up to two periods is read on one edge. The bias
 * starts from its operating point at the code, so no settling is needed.
-foreach run 0 1023
-  alterparam code = $run
-  reset
-  if $run = 0
-    tran 0.2n 150n 0 200p
-  else
-    tran 0.2n 40n 0 200p
-  end
-  let t0 = -1
-  let t16 = -1
-  meas tran t0 when v(tap_p0)=v(tap_n0) rise=1
-  meas tran t4 when v(tap_p4)=v(tap_n4) rise=1 from=t0
-  meas tran t8 when v(tap_p8)=v(tap_n8) rise=1 from=t4
-  meas tran t12 when v(tap_p12)=v(tap_n12) rise=1 from=t8
-  meas tran t16 when v(tap_p16)=v(tap_n16) rise=1 from=t12
-  if t0 < 0 or t16 < t0
-    echo "error: the edge did not reach tap 16 at code $run"
-    quit 1
-  end
-  let delay = t16 - t0
-  set delay_$run = "$&delay"
-end
-let line_code0_ns = $delay_0*1e9
-let line_code1023_ns = $delay_1023*1e9
-print line_code0_ns line_code1023_ns
-
-* Interpolate the 24 MHz lock code with the delay as the inverse of a
-* current linear in code, then time that code, 16 codes above it, and the
-* same code with the supply 20 mV up.
-let lock = floor(1023*(1/41.667e-9 - 1/$delay_0)/(1/$delay_1023 - 1/$delay_0) + 0.5)
-if lock < 0
-  let lock = 0
-end
-if lock > 1007
-  let lock = 1007
-end
-set lock = "$&lock"
-let above = lock + 16
-set above = "$&above"
-set names = ( lock above supply )
-foreach case 1 2 3
-  alterparam code = $lock
-  if $case = 2
-    alterparam code = $above
-  end
-  if $case = 3
+* Codes 0 and 1023 come first. Each lock code is then estimated with the
+* delay taken as the inverse of a current linear in code, timed, and
+* estimated once more between that code and the end that brackets it.
+set names = ( low high estimate24 estimate40 lock24 lock40 above24 supply24 supply40 )
+foreach case 1 2 3 4 5 6 7 8 9
+  set name = $names[$case]
+  alterparam step = 0
+  if $case > 7
     alterparam step = 0.02
   end
+  set code = 0
+  if $case = 2
+    set code = 1023
+  end
+  if $case = 3
+    set code = $estimate24
+  end
+  if $case = 4
+    set code = $estimate40
+  end
+  if $case = 5 or $case = 8
+    set code = $lock24
+  end
+  if $case = 6 or $case = 9
+    set code = $lock40
+  end
+  if $case = 7
+    set code = $above24
+  end
+  alterparam code = $code
   reset
-  tran 0.2n 60n 0 200p
+  if $case = 1
+    tran 0.2n 150n 0 200p
+  else
+    tran 0.2n 60n 0 200p
+  end
   let t0 = -1
   let t16 = -1
   meas tran t0 when v(tap_p0)=v(tap_n0) rise=1
@@ -267,16 +253,79 @@ foreach case 1 2 3
   meas tran t12 when v(tap_p12)=v(tap_n12) rise=1 from=t8
   meas tran t16 when v(tap_p16)=v(tap_n16) rise=1 from=t12
   if t0 < 0 or t16 < t0
-    echo "error: the edge did not reach tap 16 in the $names[$case] run"
+    echo "error: the edge did not reach tap 16 in the $name run at code $code"
     quit 1
   end
   let delay = t16 - t0
-  set delay_$names[$case] = "$&delay"
+  set delay_$name = "$&delay"
+
+  * first estimates from the two ends
+  if $case = 2
+    let rate_low = 1/$delay_low
+    let rate_high = 1/$delay_high
+    let estimate = floor(1023*(1/41.667e-9 - rate_low)/(rate_high - rate_low) + 0.5)
+    let estimate = min(max(estimate, 0), 1023)
+    set estimate24 = "$&estimate"
+    let estimate = floor(1023*(1/25e-9 - rate_low)/(rate_high - rate_low) + 0.5)
+    let estimate = min(max(estimate, 0), 1023)
+    set estimate40 = "$&estimate"
+  end
+
+  * second estimates between each first one and the end that brackets it
+  if $case = 4
+    foreach frequency 24 40
+      if $frequency = 24
+        let target = 1/41.667e-9
+        let near_code = $estimate24
+        let near_rate = 1/$delay_estimate24
+        let top = 1007
+      else
+        let target = 1/25e-9
+        let near_code = $estimate40
+        let near_rate = 1/$delay_estimate40
+        let top = 1023
+      end
+      let far_code = 0
+      let far_rate = 1/$delay_low
+      if near_rate < target
+        let far_code = 1023
+        let far_rate = 1/$delay_high
+      end
+      let lock = near_code
+      if far_code <> near_code
+        let lock = floor(near_code + (far_code - near_code)*(target - near_rate)/(far_rate - near_rate) + 0.5)
+      end
+      let lock = min(max(lock, 0), top)
+      set lock$frequency = "$&lock"
+    end
+    let above = $lock24 + 16
+    set above24 = "$&above"
+  end
 end
-let lock_code_24mhz = $lock
-let line_lock_ns = $delay_lock*1e9
-let step_pct = 100*ln($delay_lock/$delay_above)/16
-let supply_shift_tap = 16*($delay_supply - $delay_lock)/$delay_lock
-print lock_code_24mhz line_lock_ns step_pct supply_shift_tap
+let line_code0_ns = $delay_low*1e9
+let line_code1023_ns = $delay_high*1e9
+let lock_code_24mhz = $lock24
+let lock_code_40mhz = $lock40
+let line_lock24_ns = $delay_lock24*1e9
+let line_lock40_ns = $delay_lock40*1e9
+let step_pct = 100*ln($delay_lock24/$delay_above24)/16
+let supply_shift24_tap = 16*($delay_supply24 - $delay_lock24)/$delay_lock24
+let supply_shift40_tap = 16*($delay_supply40 - $delay_lock40)/$delay_lock40
+print line_code0_ns line_code1023_ns lock_code_24mhz lock_code_40mhz line_lock24_ns line_lock40_ns
+print step_pct supply_shift24_tap supply_shift40_tap
+
+* Run the line at 40 MHz at its lock code for the supply current of the
+* line, its bias, the IDAC and the reference mirror. The idle figure is
+* taken before the first reference edge.
+alterparam step = 0
+alterparam code = $lock40
+alterparam period = 25n
+reset
+tran 0.2n 150n 0 200p
+meas tran idle find i(vsup) at=0.5n
+meas tran average avg i(vsup) from=75n to=150n
+let idd_idle_ua = -idle*1e6
+let idd_40mhz_ua = -average*1e6
+print idd_idle_ua idd_40mhz_ua
 .endc
 .end

@@ -15,10 +15,10 @@ TAPS = 17
 THERM_CELLS = 63
 BINARY_BITS = 4
 CODE_MAX = 1023
-# Start code and codes per neper of delay error for each process at 32 MHz, from nominal searches
-# with the drawn line's wiring and the 50 nA LSB. The first run usually lands within the
-# tolerance, and a second one almost always does.
-START = {"tt": (590, 1005), "ss": (860, 1800), "ff": (638, 1050)}
+# Start code and codes per neper of delay error for each process at 32 MHz, interpolated from
+# the stage bench's 24 and 40 MHz lock codes with the 25 nA LSB, with the current taken as
+# linear in code between them.
+START = {"tt": (327, 760), "ss": (320, 800), "ff": (425, 880)}
 MAX_RUNS = 5
 MEASURED_EDGES = 2
 

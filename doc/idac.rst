@@ -89,8 +89,8 @@ current density.
      - 1
      - 6
 
-With the design LSB of 50 nA the base cell gives 5 uA and code 1023 gives
-56.2 uA, a range of 11.2.
+With the design LSB of 25 nA the base cell gives 2.5 uA and code 1023 gives
+28.1 uA, a range of 11.2.
 
 Two minimum pfets steer the cascode drain to ``ictl`` or to ``vss``. The base
 cell's pair carries 5 uA through the same minimum size.
@@ -105,10 +105,10 @@ Bias
 ----
 
 The bench current flows into a diode of 20 nfet fingers (2/4 um). The sink
-``xnsink`` takes ten of these fingers, so 5 uA, through a replica of the
+``xnsink`` takes five of these fingers, so 2.5 uA, through a replica of the
 base cell: 100 source fingers, diode-connected through a cascode at the cells'
 density. The replica's source drain therefore sits where every cell's source
-drain sits. The LSB is 10 uA x 10/20 / 100 = 50 nA, and ``xnsink`` alone sets
+drain sits. The LSB is 10 uA x 5/20 / 100 = 25 nA, and ``xnsink`` alone sets
 it. To rescale every cell together, you change the ``nf`` and ``w`` of
 ``xnsink`` (and ``lsb_design`` in the bench).
 
@@ -116,7 +116,7 @@ The cascode gate ``vbpc`` comes from a pfet diode of 1.2/3 um at 1 uA from a
 second sink of two fingers. Its gate voltage exceeds a cell cascode's by the
 headroom left across the sources, 0.19 to 0.24 V over the corners.
 
-The bias draws 4.5 uA besides the reference. It has no loop. Each pfet branch
+The bias draws 3.5 uA besides the reference. It has no loop. Each pfet branch
 is a diode fed by an nfet sink that mirrors the reference, so it has exactly
 one operating point. From a supply ramp of 1 us at typical (with a 20 nA LSB),
 the output current came within 0.2 % of its operating point after 20 us,
@@ -136,10 +136,9 @@ Results
 -------
 
 These are schematic figures from ``benches/idac.sp``, run at each corner of
-the sign-off configuration by ``signoff sim``. The code sweep runs into a
-stand-in load of four nfet units of 0.6/3.5 um, diode-connected, with 1.2 pF.
-The step response runs into the line's own bias mirror (``line_bias``) with
-its supply-tracking share and the 16 stages that it biases, with their inputs
+the sign-off configuration by ``signoff sim``. Both the code sweep and the
+step response run into the line's own bias mirror (``line_bias``) with its
+supply-tracking share and the 16 stages that it biases, with their inputs
 held.
 
 .. list-table::
@@ -151,110 +150,113 @@ held.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``i_code0`` (uA)
-     - 3.525
-     - 3.44
-     - 3.595
+     - 2.521
+     - 2.455
+     - 2.575
    * - ``i_code1023`` (uA)
-     - 39.59
-     - 38.58
-     - 40.41
+     - 28.31
+     - 27.54
+     - 28.95
    * - ``lsb_na``
-     - 35.25
-     - 34.35
-     - 35.99
+     - 25.21
+     - 24.52
+     - 25.78
    * - ``range_ratio``
      - 11.23
-     - 11.21
+     - 11.22
      - 11.24
    * - ``fullscale_error_pct``
-     - 0.7217
-     - -1.845
-     - 2.818
+     - 0.849
+     - -1.92
+     - 3.12
    * - ``step_error_lsb``
-     - 0.001907
-     - 0.07985
-     - 0.05798
+     - 0.00119
+     - 0.0814
+     - 0.0603
    * - ``min_step_lsb``
-     - 0.9991
-     - 0.9753
-     - 0.942
+     - 0.9995
+     - 0.9750
+     - 0.9397
    * - ``compliance_lsb``
-     - 0.03278
-     - 0.06973
-     - 0.03106
+     - 0.0186
+     - 0.0175
+     - 0.0208
    * - ``ictl_1023_v``
-     - 1.213
-     - 1.197
-     - 1.239
+     - 1.050
+     - 1.050
+     - 1.055
    * - ``ictl_share_v``
-     - 1.32
-     - 1.264
-     - 1.396
+     - 1.174
+     - 1.131
+     - 1.233
    * - ``nbias_tau_ns``
-     - 11.79
-     - 11.43
-     - 12.4
+     - 20.83
+     - 19.86
+     - 22.06
    * - ``pbias_tau_ns``
-     - 17.21
-     - 16.09
-     - 18.81
+     - 34.23
+     - 30.90
+     - 36.00
    * - ``nbias_settle_ns``
-     - 60.95
-     - 61.94
-     - 61.55
+     - 102.0
+     - 99.2
+     - 105.9
    * - ``pbias_settle_ns``
-     - 75.1
-     - 73.27
-     - 79.15
+     - 142.3
+     - 130.2
+     - 148.2
    * - CPU time (s)
-     - 118
-     - 187
-     - 190
+     - 84
+     - 172
+     - 109
 
-The full-scale error is taken against 1123 design LSBs (39.31 uA). The step
+The full-scale error is taken against 1123 design LSBs (28.08 uA). The step
 error is the worst of 16 unit steps at the binary and unary carries, against
-the mean LSB. The monotonicity sweep of all 1024 codes was run by hand at the
-25 nA LSB only, and was monotonic at all three corners.
+the mean LSB. The monotonicity sweep of all 1024 codes was run by hand at an
+earlier 25 nA design only, and was monotonic at all three corners. It was
+not run again.
 
-The step response moves the code from 640 to 656 at 20 ns. Code 640 lies
-below the 40 MHz lock code at every corner (about 690 at tt and 790 at ss,
-from the stage bench), so the line current is lower and the settling slower
-than at lock. ``nbias_tau_ns`` and ``pbias_tau_ns`` are the effective time
-constants of ``ictl`` and ``pbias``: the time to settle within a tenth of the
-step, over 2.3. ``pbias`` is the later of the two poles and must be 25 ns or
-less. ``nbias_settle_ns`` and ``pbias_settle_ns`` are the times to settle
-within 0.1 LSB of the 16 LSB step.
+The step response moves the code from 686 to 702 at 20 ns. Code 686 is the
+40 MHz lock code at tt from the stage bench, and lies below the lock codes at
+ss (767) and ff (790), so the settling there is slower than at lock.
+``nbias_tau_ns`` and ``pbias_tau_ns`` are the effective time constants of
+``ictl`` and ``pbias``: the time to settle within a tenth of the step, over
+2.3. ``pbias`` is the later of the two poles, and its budget is 25 ns.
+``nbias_settle_ns`` and ``pbias_settle_ns`` are the times to settle within 0.1
+LSB of the 16 LSB step.
 
-The table above is from the 35 nA LSB with the estimated wiring and the
-keepers on the buffer pair. With the 50 nA LSB, the drawn line's wiring on the
-bias lines and the keepers of stages 1 to 16 on ``ictl`` and ``pbias``, one run
-at tt gave an LSB of 50.29 nA, a full-scale error of 0.58 %, 0.09 LSB of
-headroom loss at code 1023, and effective time constants of 20.0 ns on
-``ictl`` and 24.4 ns on ``pbias``. The other corners were not run with that
-design.
+``ictl`` meets the budget at every corner, and ``pbias`` misses it by 6 to 11
+ns. The two poles are about equal, because the pbias leg carries only the
+diode current into two pfet diodes against the 32 half sources and 32 keeper
+sources on ``pbias``. A pbias leg of twice the diode current (eight nfet units
+into four pfet diodes) gave 27.2 ns at tt in a hand run of this bench, and
+adds 26.5 uA at the 40 MHz lock code at tt, which puts the line, bias and
+IDAC at about 252 uA against the whole loop's budget of 230 uA.
 
 Running the bench
 -----------------
 
-You run the bench from ``benches``::
+You run the bench at a corner with::
 
-    cd benches && ngspice -b idac.sp
+    signoff sim signoff/dll.toml idac --corner tt
 
-Your ``.spiceinit`` must hold ``set ngbehavior=hsa``, as the sign-off command
-sets for this kit. Without it ngspice picks the model bin of a multi-finger
-device by its total width, and the 1, 2 and 4 LSB cells come out 1.5 to 2.4
-times too strong.
+The sign-off command replaces the model line with its own and sets the
+temperature and ``vdd`` of the corner. The bench must not set ``vdd`` itself,
+because a later ``.param`` overrides the corner's value: with its own
+``.param vdd=1.8`` the bench ran the slow and fast corners at 1.8 V. For a
+run by hand you add ``.param vdd``, the corner's ``.lib`` section and a
+``.temp`` line in a copy. Your ``.spiceinit`` must then hold ``set
+ngbehavior=hsa``, as the sign-off command sets for this kit. Without it
+ngspice picks the model bin of a multi-finger device by its total width, and
+the 1, 2 and 4 LSB cells come out 1.5 to 2.4 times too strong.
 
 The bench prints every figure as ``name = value``. A sweep that stops early, a
 current that does not rise with code, and a step that never leaves or never
 re-enters its band each print a line starting with ``error:`` and end the run
-with exit code 1. For the other corners you change the ``.lib`` section and
-``.param vdd`` in a copy and add a ``.temp`` line. The sign-off command
-replaces the model line with its own and sets the temperature, so the bench
-must not set one. One run took 118 s of CPU time at tt and about 190 s at
-ss and ff on one thread, over the 2 minutes that a design bench may take at
-those corners. The same ff run took 100 s on a less loaded machine.
+with exit code 1. One run took 84 s of CPU time at tt, 109 s at ff and 172 s
+at ss on one thread, so the slow corner is over the 2 minutes that a design
+bench may take.
 
-The step is set by ``.param code`` and ``.param code_next`` (640 and 656). The
+The step is set by ``.param code`` and ``.param code_next`` (686 and 702). The
 select edge at 20 ns switches the inputs from one code to the other through
 the kit buffers.

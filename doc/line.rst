@@ -53,10 +53,10 @@ The bias mirror ``line_bias`` has two pairs of outputs.
    * - Pair
      - Loads
    * - ``ictl``, ``pbias``
-     - The halves of stages 1 to 16, nothing else
+     - The halves and keepers of stages 1 to 16, nothing else
    * - ``nbuf``, ``pbuf``
-     - Tap, sense and clock buffers, every keeper, stage 0, the switching
-       dummy and the load-only dummy
+     - Tap, sense and clock buffers, and stage 0, the switching dummy and the
+       load-only dummy with their keepers
 
 Every source kicks its gate line through its channel charge when its
 switch opens or closes. At lock the 16 stages on ``ictl`` and ``pbias`` hold
@@ -67,17 +67,29 @@ ripple bent the stage delays in an 8-stage wave and was the nominal INL of the
 first cut. An ideal 10 nF on both bias lines took the nominal INL of the first
 cut from 0.057 to 0.001 tap in a hand run at fixed current.
 
-The nfet diode has three source units, so a stage source carries a third of
-the diode current (``ictl`` and the supply-tracking share). The pbias leg has
-six nfet units into six pfet diode units, so the pfet diode carries twice the
-diode current and settles twice as fast against the 32 source gates on
-``pbias``. This costs about 60 uA at the 40 MHz lock code at tt, where one
-times the diode current was drawn before. The buffer pair is made of stacks
-of three units, so each leg draws a ninth of the diode current, and is
-decoupled by 256 um2 of MOS capacitance on each line. It settles slowly after a code step. This is
-harmless to the search and to the detector, because all taps, both sense
-ramps and the clock move together with it. Stage 0 also runs from the buffer
-pair, because its delay comes before tap 0 and before ``s0``.
+Each half has one pfet source of 5.8/1.8 um and two nfet source units of
+1/2.9 um. The nfet diode has four units, so a half carries half the diode
+current (``ictl`` and the supply-tracking share). The pbias leg has four nfet
+units into two pfet diodes of the half's pfet size, so the leg carries the
+diode current and each pfet diode a half's current. The buffer pair takes a
+stack of three nfet units from ``ictl`` into a stack of six pfet diodes, and a
+stack of six pfets back into a stack of three nfet diodes. Each leg draws a
+twelfth of the diode current, and both lines sit at the gate voltages of a
+stage's sources, so stage 0 runs at the current of every other stage. The
+pair is decoupled by 256 um2 of MOS capacitance on each line and settles
+slowly after a code step. This is harmless to the search and to the
+detector, because all taps, both sense ramps and the clock move together
+with it. Stage 0 also runs from the buffer pair, because its delay comes
+before tap 0 and before ``s0``.
+
+The pfet source sets the headroom. At the slow cold corner (1.62 V) a 4/2.5
+um pfet needs a source-gate voltage close to the whole supply at a half's
+current. With the line's first sizes (one 4/2.5 pfet, three nfet diode
+units, a pbias leg of twice the diode current) ``pbias`` sat at 0.15 to
+0.29 V there, the nfet units of the pbias leg ran in triode, and the rising
+edges starved. The 5.8/1.8 pfet keeps a W/L of 3.2 at about the gate area of
+the old source, so ``pbias`` keeps its load, and the nfet side was split into
+two units so that ``ictl`` sits about 0.3 V lower.
 
 A kit poly resistor of about 100 kohm from ``vdd`` into the nfet diode adds a
 supply-tracking share to the line current.
@@ -95,15 +107,15 @@ Sizes
      - Sigma, sampled (mV)
      - Reason
    * - Half, pfet source
-     - 4/2.5
-     - 1.85
-     - 1.84
-     - W/L of 1.6: at 2/4 um the saturation voltage cut the top of the swing
+     - 5.8/1.8
+     - 1.81
+     - not run
+     - W/L of 3.2 for headroom at 1.62 V, with the gate area of a 4/2.5 unit
    * - Half, nfet source
-     - 1/2.9
-     - 2.46
+     - two of 1/2.9
+     - 2.46 each
      - 2.38
-     - Small gate area on ``ictl``, so the bias settles fast
+     - Units of the bias mirror; two of them keep ``ictl`` low
    * - Half, pfet switch (low threshold)
      - 0.84/0.35
      - 20.1
@@ -115,10 +127,10 @@ Sizes
      - 11.3
      - Out of the 0.15 um size bin, which multiplies mismatch by about 4
    * - Keeper, pfet and nfet source
-     - 0.5/2.5, 0.42/9.8
-     - 5.24, 2.59
-     - 4.84, 2.40
-     - An eighth of the half's current, from the buffer pair
+     - 0.72/1.8, 0.42/4.9
+     - 5.14, 3.74
+     - not run
+     - An eighth of the half's current
    * - Keeper, pfet and nfet switch
      - 0.42/0.3, 0.42/0.6
      - 16.5, 13.9
@@ -130,9 +142,9 @@ Sizes
      - 11.3, 15.4
      - At 0.55 um the pfet switch turned on late at ss and gave 1.85 %
    * - Tap buffer, pfet and nfet source
-     - 2/2.5, 0.6/3.5
-     - 2.62, 3.30
-     - 2.72, 3.26
+     - 2.9/1.8, 1.2/3.5
+     - 2.56, 1.96
+     - not run
      - Half the stage current
    * - Tap buffer, output pfet and nfet
      - 1.2/0.3, 0.6/0.4
@@ -164,7 +176,7 @@ crowbar charge with the node capacitance.
 The table holds schematic figures of the mismatch bench, in percent of a
 stage delay (stage rows) and of a tap (buffer rows), which are equal at lock.
 ``ictl_ua`` is the bench current that gives the 32 MHz stage delay
-``stage_ns``.
+``stage_ns``. The two nfet source units of the half are moved one at a time.
 
 .. list-table::
    :header-rows: 1
@@ -175,99 +187,99 @@ stage delay (stage rows) and of a tap (buffer rows), which are equal at lock.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``switch_p_pct``
-     - 0.56
-     - 0.47
-     - 0.65
+     - 0.58
+     - 0.67
+     - 0.69
    * - ``switch_n_pct``
-     - 0.39
-     - 0.53
-     - 0.39
-   * - ``source_p_pct``
-     - 0.74
-     - 0.79
-     - 0.72
-   * - ``source_n_pct``
      - 0.44
-     - 0.43
-     - 0.38
-   * - ``keeper_switch_p_pct``
+     - 0.53
+     - 0.45
+   * - ``source_p_pct``
+     - 0.78
+     - 0.79
+     - 0.73
+   * - ``source_n1_pct``, ``source_n2_pct``
+     - 0.30
      - 0.28
-     - 0.34
+     - 0.29
+   * - ``keeper_switch_p_pct``
+     - 0.24
+     - 0.23
      - 0.21
    * - ``keeper_switch_n_pct``
-     - 0.39
-     - 0.35
-     - 0.40
+     - 0.26
+     - 0.24
+     - 0.21
    * - ``keeper_source_p_pct``
-     - 0.03
-     - 0.01
      - 0.05
+     - 0.01
+     - 0.08
    * - ``keeper_source_n_pct``
-     - 0.11
+     - 0.12
      - 0.09
      - 0.12
    * - ``stage_sigma_pct``
-     - 1.20
-     - 1.25
-     - 1.20
+     - 1.21
+     - 1.28
+     - 1.22
    * - ``buffer_switch_p_pct``
-     - 0.40
-     - 0.79
-     - 0.25
-   * - ``buffer_switch_n_pct``
-     - 0.37
-     - 0.53
      - 0.47
+     - 0.93
+     - 0.45
+   * - ``buffer_switch_n_pct``
+     - 0.43
+     - 0.53
+     - 0.42
    * - ``buffer_source_p_pct``
-     - 0.27
-     - 0.30
-     - 0.28
+     - 0.10
+     - 0.14
+     - 0.16
    * - ``buffer_source_n_pct``
-     - 0.21
-     - 0.36
-     - 0.19
-   * - ``buffer_output_p_pct``
+     - 0.14
+     - 0.11
      - 0.20
+   * - ``buffer_output_p_pct``
+     - 0.25
      - 0.35
-     - 0.15
+     - 0.19
    * - ``buffer_output_n_pct``
-     - 0.39
-     - 0.51
-     - 0.35
+     - 0.19
+     - 0.27
+     - 0.18
    * - ``buffer_sigma_pct``
-     - 0.78
-     - 1.23
-     - 0.74
+     - 0.73
+     - 1.17
+     - 0.72
    * - ``ictl_ua``
-     - 17.38
-     - 17.77
-     - 19.87
+     - 13.93
+     - 14.17
+     - 15.88
    * - ``stage_ns``
-     - 1.96
-     - 1.93
-     - 1.99
+     - 1.92
+     - 1.88
+     - 1.95
    * - ``node_ff``
-     - 25.69
-     - 20.65
-     - 34.01
+     - 33.6
+     - 27.2
+     - 44.2
    * - CPU time (s)
-     - 63
-     - 63
-     - 74
+     - 71
+     - 76
+     - 93
 
 The budgets are a stage sigma of 1.3 % and a tap buffer sigma of 1.0 % of a
 tap. The stage meets its budget at all three corners. The tap buffer meets
-it at tt and ff and reads 1.23 % at ss, where its pfet switch and output nfet
-lead. With a 0.55/0.25 um pfet switch the buffer read 2.0 % at ss, 1.85 % from
-that switch alone, because it turned on late and weakly near the top of the
-swing; a low-threshold switch of 1.2/0.35 um gave no better in a hand run.
+it at tt and ff and reads 1.17 % at ss, where its pfet switch leads, as it
+did with the earlier sizes (1.23 %). With a 0.55/0.25 um pfet switch the
+buffer read 2.0 % at ss, 1.85 % from that switch alone, because it turned on
+late and weakly near the top of the swing. A low-threshold switch of
+1.2/0.35 um gave no better in a hand run.
 
-``node_ff`` is over the budget of 20 fF a half at tt (25.7 fF) and ff
-(34.0 fF), and 20.7 fF at ss. The first cut's sizes drew 15.4 fF in the same
-bench, at a stage delay of 1.36 ns. The line current rises with it: the line
-reaches the 32 MHz lock delay at 17.4 uA of bench current into three diode
-units at tt, where the first cut needed 11 uA into four. The supply current
-was not run.
+``node_ff`` is over the budget of 20 fF a half at every corner (27 to 44
+fF). It counts the drawn wiring of 5.1 to 5.3 fF to ground and 1.8 fF
+between the halves on each output, and the keeper and crowbar charge. The
+figures of this table come from one run of each corner. The earlier sizes
+read 1.07 % and 0.70 % at tt in the same bench with the drawn wiring.
 
 Nominal INL
 -----------
@@ -307,9 +319,10 @@ tap.
 Range and supply step
 ---------------------
 
-These are schematic figures of the stage bench. The lock code is
-interpolated, so ``line_lock_ns`` is within 14 % of the period; the step at
-the exact lock code differs from ``step_pct`` by about as much.
+These are schematic figures of the stage bench, with the drawn line's wiring
+capacitors in the netlist. The bench finds each lock code in two steps (see
+Running the benches), so ``line_lock24_ns`` and ``line_lock40_ns`` show how
+close the timed code came to the period.
 
 .. list-table::
    :header-rows: 1
@@ -320,61 +333,131 @@ the exact lock code differs from ``step_pct`` by about as much.
      - ss, -20 C, 1.62 V
      - ff, 85 C, 1.98 V
    * - ``line_code0_ns``
-     - 65.39
-     - 64.58
-     - 66.81
+     - 61.73
+     - 62.07
+     - 62.72
    * - ``line_code1023_ns``
-     - 19.38
-     - 21.82
-     - 20.21
+     - 19.76
+     - 21.83
+     - 21.25
    * - ``lock_code_24mhz``
-     - 245
-     - 287
-     - 268
-   * - ``line_lock_ns``
-     - 39.01
-     - 36.06
-     - 40.78
+     - 223
+     - 213
+     - 272
+   * - ``lock_code_40mhz``
+     - 686
+     - 767
+     - 790
+   * - ``line_lock24_ns``
+     - 41.67
+     - 41.53
+     - 41.65
+   * - ``line_lock40_ns``
+     - 24.97
+     - 24.69
+     - 25.01
    * - ``step_pct``
-     - 0.1625
-     - 0.1268
-     - 0.1481
-   * - ``supply_shift_tap``
-     - 0.07255
-     - -0.1197
-     - 0.06206
+     - 0.1453
+     - 0.1503
+     - 0.1247
+   * - ``supply_shift24_tap``
+     - 0.0789
+     - -0.0160
+     - 0.0775
+   * - ``supply_shift40_tap``
+     - 0.0893
+     - -0.2075
+     - 0.0984
+   * - ``idd_idle_ua``
+     - 79.55
+     - 71.30
+     - 96.62
+   * - ``idd_40mhz_ua``
+     - 225.11
+     - 185.18
+     - 291.61
    * - CPU time (s)
-     - 115
-     - 116
-     - 113
+     - 209
+     - 185
+     - 206
 
-The budgets are 22.5 ns or less at code 1023 at ff, 46 to 75 ns at code 0 at
-ss, 0.25 % or less for the step and 0.15 tap or less for the supply step. The
-slow cold corner is no longer the shortest per unit current: with the 30 nA
-LSB its code 1023 gave 23.3 ns, longer than at ff, so the LSB was raised to
-35 nA and code 1023 held 22.5 ns at every corner with the estimated wiring of
-1.5 fF a stage output. The table above is from that design.
+The budgets are 23 ns or less at code 1023, 46 to 75 ns at code 0, 0.25 %
+or less for the step and 0.15 tap or less for a 20 mV supply step at both
+lock codes. All are met except the supply step at ss and 40 MHz, which reads
+-0.21 tap. There the pfet sources and the pbias leg run close to the edge
+of saturation at 1.62 V, so the line current itself rises with the supply,
+and the tracking share adds to that. At tt and ff the same step reads +0.08
+to +0.10 tap. The spread of 0.31 tap between the corners is wider than the
+window of plus and minus 0.15 tap, so no value of the tracking resistor meets
+the budget at every corner. A larger resistor would also lift the delay at
+code 0, where the share carries about three quarters of the line current.
 
-With the wiring that the drawn line extracts (5.1 and 5.3 fF to ground and
-1.8 fF between the halves on each stage output, 177 to 302 fF on the bias
-lines), the LSB was raised again to 50 nA. The stage bench then gave, at tt,
-ss_cold and ff_hot: 85.3, 86.7 and 87.2 ns at code 0; 24.3, 29.9 and 23.5 ns
-at code 1023; a step of 0.110, 0.062 and 0.127 % at the 24 MHz lock code; and
--0.045, -0.371 and +0.062 tap for a 20 mV supply step. So code 1023 misses
-22.5 ns at every corner, the slow cold corner cannot reach 25 ns, and its
-supply step misses 0.15 tap. The line must be resized against its drawn
-wiring, and the tracking share set again.
+Supply current
+--------------
+
+``idd_40mhz_ua`` is the mean supply current of the line, its bias, the IDAC,
+the IDAC bias and the 10 uA reference over three periods at 40 MHz, at the
+40 MHz lock code. The detector, the logic and the samplers are not in the
+stage bench. The budget for the whole loop at tt is 230 uA, and the line with
+its bias and the IDAC reads 225.1 uA. With the earlier sizes the whole loop
+drew 315.8 uA, of which 311.0 uA came from the blocks in this bench.
+
+The split below comes from a hand run of the stage bench's current run at tt
+and code 686, with a 0 V source in each supply branch and between the IDAC
+and ``ictl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Branch
+     - Current (uA)
+   * - Stages, with the switching and load-only dummies
+     - 90.4
+   * - Tap, sense and clock buffers
+     - 53.7
+   * - pbias leg
+     - 26.5
+   * - IDAC into ``ictl``
+     - 20.0
+   * - IDAC cells that are off, into ``vss``
+     - 8.3
+   * - IDAC bias sinks and cascode gate
+     - 3.5
+   * - Reference current
+     - 10.0
+   * - Supply-tracking share into the nfet diode
+     - 7.3
+   * - Buffer pair legs
+     - 4.2
+   * - Input buffer and splitter
+     - 1.2
+   * - Total
+     - 225.1
+
+The stages and buffers draw two thirds of the total, and they follow the
+node capacitance and the wiring rather than the bias ratios. The 8.3 uA of
+the IDAC cells that are off could be saved by powering them down once the
+loop has locked. The pbias leg already carries just the diode current. A leg
+of twice the diode current would settle ``pbias`` faster (see the IDAC
+document) but adds 26.5 uA.
 
 Running the benches
 -------------------
 
-You run the mismatch bench at a corner with::
+You run each bench at a corner with::
 
     signoff sim signoff/dll.toml mismatch --corner tt
 
-and the stage bench the same way. The stage bench forces the IDAC code
-through static levels, reads the line delay at codes 0 and 1023, finds the
-24 MHz lock code from them, and then times that code, 16 codes above it and
-that code with the supply 20 mV up. It prints ``line_code0_ns``,
-``line_code1023_ns``, ``lock_code_24mhz``, ``step_pct`` (delay change of one
-code in percent, from the 16-code step) and ``supply_shift_tap``.
+and the stage bench the same way. The sign-off command sets the corner's
+``vdd``, so no bench sets it. The stage bench forces the IDAC code through
+static levels and reads the line delay at codes 0 and 1023. For each of 24
+and 40 MHz it estimates the lock code with the line current taken as linear
+in code, times that code, and estimates once more between it and the end
+that brackets it. It then times the 24 MHz code 16 codes higher and both
+codes with the supply 20 mV up, and runs the 40 MHz code at 40 MHz for the
+supply current. It prints ``line_code0_ns``, ``line_code1023_ns``, the lock
+codes and their delays, ``step_pct`` (delay change of one code in percent,
+from the 16-code step), ``supply_shift24_tap``, ``supply_shift40_tap``,
+``idd_idle_ua`` (before the first edge) and ``idd_40mhz_ua``. A run takes
+about 3.5 minutes, over the 2 minutes that a design bench may take.

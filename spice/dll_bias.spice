@@ -9,12 +9,12 @@
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20
 + ad=11.6 as=11.6 pd=91.6 ps=91.6
 
-* Set the LSB here. Ten of the twenty reference fingers give 5 uA into the
-* 100 replica source fingers, so 50 nA a finger: full scale 56 uA brings the
-* line, with its wiring as drawn, under 22.5 ns at every corner. Scale nf
-* and w of this device to rescale every IDAC cell together.
-xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=10
-+ ad=5.8 as=5.8 pd=45.8 ps=45.8
+* Set the LSB here. Five of the twenty reference fingers give 2.5 uA into
+* the 100 replica source fingers, so 25 nA a finger. Full scale then brings
+* the line under 19 ns at every corner and code 0 within 46 to 75 ns. Scale
+* nf and w of this device to rescale every IDAC cell together.
+xnsink vbp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5
++ ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * cascode gate sink, two reference fingers for 1 uA
 xncas vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2

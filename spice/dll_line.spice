@@ -2,29 +2,30 @@
 
 * starved inverter, one half of a stage
 .subckt line_half in out vdd vss nbias pbias
-* Sources long for matching. The pfet source keeps a W/L of 1.6, because at
-* 2/4 um its saturation voltage cut the top of the swing, where the next
-* stage's low-threshold pfet switch turns off, and the stage needed 3 times
-* the current. The nfet source is kept small, because its gate sits on ictl
-* and sets how fast the bias follows a code step.
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sources long for matching. The pfet source is 5.8/1.8, a W/L of 3.2, because
+* 4/2.5 needed a source-gate voltage above 1.62 V at the slow cold corner and
+* starved every rising edge there. Two 4/2.5 units held the headroom but
+* doubled the gate area on pbias and slowed its settling to 52 ns. The nfet
+* source is two 1/2.9 units, so ictl sits low enough for the pbias leg.
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 * The switch that turns off sets the edge, so its threshold is a direct delay
 * term. The nfet is widened and lengthened to 0.25 um, because at 0.42/0.15
 * the model multiplies its mismatch by about 4. Longer switches limited the
 * current.
 xp out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn out in sn vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns1 sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns2 sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends line_half
 
 * weak inverter of the cross-coupled pair, starved at an eighth of the half's current
 .subckt line_keeper in out vdd vss nbias pbias
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=1.8 ad=0.209 as=0.209 pd=2.02 ps=2.02
 * The keeper flips while the halves cross, so its switches weigh on the
 * edge as much as the main ones and are lengthened too.
 xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.9 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends line_keeper
 
 * One stage: two halves and the keepers between their outputs. Stages 1 to 16
@@ -46,12 +47,12 @@ cwab outa outb 1.8f
 * tap, sense and clock buffer front end: starved inverter, then a plain one
 .subckt line_buffer in out vdd vss nbias pbias
 * starved at half the stage current, so its delay tracks the line and a slow input edge draws no crowbar current
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=1.8 ad=0.841 as=0.841 pd=6.38 ps=6.38
 * Wide switches: at the slow cold corner a 0.55 um pfet switch turned on late
 * and weakly, and its threshold set 1.85 % of a tap.
 xp mid in sp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xn mid in sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=3.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * Output inverter: drives 10 fF and a sampler. The nfet is lengthened
 * because its threshold over the slope of mid was 0.8 % of a tap at 0.15 um.
 xpo out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -63,13 +64,13 @@ xno out mid vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.4 ad=0.174 as=0.174 pd=1.7
 * a quarter of the pfet current, so the pfet switch alone starts the ramp.
 .subckt line_sense in out vdd vss nbias pbias
 * source at three times a half's current for a 1.4 ns ramp at 40 MHz, long for matching
-xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xps sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=17.4 l=1.8 ad=5.05 as=5.05 pd=35.38 ps=35.38
 * Minimum switches: every stage carries a gate dummy of them, and at 2/0.5 and 1/0.5 the
 * dummies with the drawn wiring slowed the line beyond the IDAC's range.
 xp out in sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn out in sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * weak pull-down, which only has to return the ramp within half a period
-xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=3.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xns sn nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=3.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends line_sense
 
 * Gate-only dummy of the sense buffer's input. It must carry the same switches
@@ -138,48 +139,51 @@ xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * the two dummy stages run from a separate pair, nbuf and pbuf, which is
 * heavily decoupled.
 .subckt line_bias vdd vss ictl pbias nbuf pbuf
-* Three source units in the nfet diode, so each stage source carries a third
-* of ictl: the stage node grew with the mismatch sizes, and the IDAC's range
-* is kept.
+* Four source units in the nfet diode against the two of each half source,
+* so a half carries half the diode current.
 xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd3 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd4 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* supply-tracking share: about 100 kohm of high-resistance poly from vdd into the diode, sized so the
-* delay moves less than 0.25 tap for 20 mV at both ends of the corner spread
+* Supply-tracking share: about 100 kohm of high-resistance poly from vdd into
+* the diode. It also carries most of the diode current at code 0, so it sets
+* the slow end of the range together with the IDAC's base cell.
 xr1 vdd tr1 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr2 tr1 tr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr3 tr2 tr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr4 tr3 ictl vss sky130_fd_pr__res_high_po w=0.35 l=27
 
-* pbias leg: six nfet units into six pfet diode units, twice ictl, so the
-* pfet diode has twice the transconductance against the gates of 32 sources
+* pbias leg: four nfet units into two pfet diode units, so the leg carries
+* the diode current and each pfet unit a half's current.
 xnm1 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm2 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm3 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm4 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm5 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm6 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 
-* Buffer pair: a stack of three units from ictl into a stack of three pfet
-* units, and the same back into an nfet stack, so each leg carries a ninth of
-* ictl. Stacks of units rather than long devices keep the units' size bin,
-* so stage 0 runs at the current of every other stage.
+* Buffer pair: a stack of three nfet units from ictl into a stack of six
+* pfet units, and a stack of six pfet units back into a stack of three nfet
+* units. Each leg carries a twelfth of the diode current, and both lines sit
+* at the gate voltages of a stage's sources, so stage 0 runs at the current of
+* every other stage. Stacks of units rather than long devices keep the units'
+* size bins.
 xnb1 pbuf ictl nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb2 nb1 ictl nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb3 nb2 ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdb1 pb1 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdb2 pb2 pbuf pb1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpdb3 pbuf pbuf pb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb1 pb3 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb2 pb4 pbuf pb3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb3 nbuf pbuf pb4 vdd sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdb1 pb1 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpdb2 pb2 pbuf pb1 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpdb3 pb3 pbuf pb2 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpdb4 pb4 pbuf pb3 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpdb5 pb5 pbuf pb4 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpdb6 pbuf pbuf pb5 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpb1 pb6 pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpb2 pb7 pbuf pb6 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpb3 pb8 pbuf pb7 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpb4 pb9 pbuf pb8 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpb5 pb10 pbuf pb9 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpb6 nbuf pbuf pb10 vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 xndb1 nbuf nbuf nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndb2 nb3 nbuf nb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndb3 nb4 nbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
