@@ -15,10 +15,12 @@ TAPS = 17
 THERM_CELLS = 63
 BINARY_BITS = 4
 CODE_MAX = 1023
-# Start code and codes per neper of delay error for each process at 32 MHz, interpolated from
-# the stage bench's 24 and 40 MHz lock codes with the 25 nA LSB, with the current taken as
-# linear in code between them.
-START = {"tt": (327, 760), "ss": (320, 800), "ff": (425, 880)}
+# Start code and codes per neper of delay error for each process at 32 MHz, with the 25 nA LSB.
+# The codes come from nominal runs of this command (tt searched 464 in two runs, ss and ff
+# landed within the tolerance at 450 and 600, 2.3 % long and 2.7 % short), moved to the
+# period. The tt gain is the secant of its two runs, and the ss and ff gains are the stage
+# bench's gains scaled by the same factor.
+START = {"tt": (464, 850), "ss": (470, 900), "ff": (575, 990)}
 MAX_RUNS = 5
 MEASURED_EDGES = 2
 

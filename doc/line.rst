@@ -284,8 +284,14 @@ read 1.07 % and 0.70 % at tt in the same bench with the drawn wiring.
 Nominal INL
 -----------
 
-The ``inl`` command at tt, one nominal sample at 32 MHz, searched code 521
-in two runs (30.81 ns, with the 30 nA LSB of that run) and gave 0.0153 tap.
+With the present sizes, one nominal sample of the ``inl`` command at 32 MHz
+gave 0.010 tap at tt (code 464, two search runs, 228 s of CPU time), 0.037 tap
+at ss (code 450, one run, 99 s) and 0.014 tap at ff (code 600, one run, 107
+s). The ss figure is over the nominal budget of 0.02 tap. No mismatch samples
+were run with these sizes.
+
+With the earlier sizes, the ``inl`` command at tt, one nominal sample at 32
+MHz, searched code 521 in two runs (30.81 ns, with the 30 nA LSB of that run) and gave 0.0153 tap.
 It took 293 s of CPU time, over the 60 s that the plan gives an INL sample
 on the schematic.
 
