@@ -3,7 +3,7 @@ pd: phase detector offset against the skew of stages 0 and 16
 .include ../spice/dll_idac.spice
 .include ../spice/dll_bias.spice
 .include ../spice/dll_pd.spice
-.param vdd=1.8 fref=40e6 code=150
+.param fref=40e6 code=150
 .param tref={1/fref}
 
 * carry the period into the control section

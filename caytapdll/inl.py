@@ -15,10 +15,12 @@ TAPS = 17
 THERM_CELLS = 63
 BINARY_BITS = 4
 CODE_MAX = 1023
-# Start code and codes per neper of delay error for each process at 32 MHz, from nominal searches
-# with the drawn line's wiring and the 50 nA LSB. The first run usually lands within the
-# tolerance, and a second one almost always does.
-START = {"tt": (590, 1005), "ss": (860, 1800), "ff": (638, 1050)}
+# Start code and codes per neper of delay error for each process at 32 MHz, with the 25 nA LSB.
+# The codes come from nominal runs of this command (tt searched 464 in two runs, ss and ff
+# landed within the tolerance at 450 and 600, 2.3 % long and 2.7 % short), moved to the
+# period. The tt gain is the secant of its two runs, and the ss and ff gains are the stage
+# bench's gains scaled by the same factor.
+START = {"tt": (464, 850), "ss": (470, 900), "ff": (575, 990)}
 MAX_RUNS = 5
 MEASURED_EDGES = 2
 
