@@ -59,12 +59,12 @@ xstage16 0 vdd out16a out16b vdd 0 load pbias load pbias line_stage
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it. The stage outputs are static here and carry none.
-cwn load 0 152f
-cwp pbias vdd 138f
-cwnb nbuf 0 185f
-cwpb pbuf vdd 201f
-cwnl load nbuf 82f
-cwpl pbias pbuf 81f
+cwn load 0 88f
+cwp pbias vdd 141f
+cwnb nbuf 0 135f
+cwpb pbuf vdd 199f
+cwnl load nbuf 67f
+cwpl pbias pbuf 66f
 
 * Add a second share, switched on at the last sweep point only, to lift the
 * load node further for the headroom check.

@@ -50,36 +50,36 @@ xldb ldb vdd 0 line_load
 
 * Wiring of each stage output from the drawn line's extraction: a fifth of it couples the
 * two halves, which switch against each other.
-cwda da 0 4.8f
-cwdb db 0 5.0f
-cwdadb da db 1.75f
-cws0a s0a 0 4.8f
-cws0b s0b 0 5.0f
-cws0as0b s0a s0b 1.75f
-cws1a s1a 0 4.8f
-cws1b s1b 0 5.0f
-cws1as1b s1a s1b 1.75f
-cws2a s2a 0 4.8f
-cws2b s2b 0 5.0f
-cws2as2b s2a s2b 1.75f
-cws3a s3a 0 4.8f
-cws3b s3b 0 5.0f
-cws3as3b s3a s3b 1.75f
-cws4a s4a 0 4.8f
-cws4b s4b 0 5.0f
-cws4as4b s4a s4b 1.75f
-cwlda lda 0 4.8f
-cwldb ldb 0 5.0f
-cwldaldb lda ldb 1.75f
+cwda da 0 4.4f
+cwdb db 0 4.6f
+cwdadb da db 1.55f
+cws0a s0a 0 4.4f
+cws0b s0b 0 4.6f
+cws0as0b s0a s0b 1.55f
+cws1a s1a 0 4.4f
+cws1b s1b 0 4.6f
+cws1as1b s1a s1b 1.55f
+cws2a s2a 0 4.4f
+cws2b s2b 0 4.6f
+cws2as2b s2a s2b 1.55f
+cws3a s3a 0 4.4f
+cws3b s3b 0 4.6f
+cws3as3b s3a s3b 1.55f
+cws4a s4a 0 4.4f
+cws4b s4b 0 4.6f
+cws4as4b s4a s4b 1.55f
+cwlda lda 0 4.4f
+cwldb ldb 0 4.6f
+cwldaldb lda ldb 1.55f
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it.
-cwn ictl 0 152f
-cwp pbias vdd 138f
-cwnb nbuf 0 185f
-cwpb pbuf vdd 201f
-cwnl ictl nbuf 82f
-cwpl pbias pbuf 81f
+cwn ictl 0 88f
+cwp pbias vdd 141f
+cwnb nbuf 0 135f
+cwpb pbuf vdd 199f
+cwnl ictl nbuf 67f
+cwpl pbias pbuf 66f
 
 * next-stage input on the tap ports
 cnp tap_p 0 10f

@@ -202,36 +202,36 @@ xldb ldb vdd 0 line_load
 
 * Wiring of each stage output from the drawn line's extraction: a fifth of it couples the
 * two halves, which switch against each other.
-cwd0a d0a 0 4.8f
-cwd0b d0b 0 5.0f
-cwd0ad0b d0a d0b 1.75f
-cws0a s0a 0 4.8f
-cws0b s0b 0 5.0f
-cws0as0b s0a s0b 1.75f
-cws1a s1a 0 4.8f
-cws1b s1b 0 5.0f
-cws1as1b s1a s1b 1.75f
-cws2a s2a 0 4.8f
-cws2b s2b 0 5.0f
-cws2as2b s2a s2b 1.75f
-cwd16a d16a 0 4.8f
-cwd16b d16b 0 5.0f
-cwd16ad16b d16a d16b 1.75f
-cws16a s16a 0 4.8f
-cws16b s16b 0 5.0f
-cws16as16b s16a s16b 1.75f
-cwlda lda 0 4.8f
-cwldb ldb 0 5.0f
-cwldaldb lda ldb 1.75f
+cwd0a d0a 0 4.4f
+cwd0b d0b 0 4.6f
+cwd0ad0b d0a d0b 1.55f
+cws0a s0a 0 4.4f
+cws0b s0b 0 4.6f
+cws0as0b s0a s0b 1.55f
+cws1a s1a 0 4.4f
+cws1b s1b 0 4.6f
+cws1as1b s1a s1b 1.55f
+cws2a s2a 0 4.4f
+cws2b s2b 0 4.6f
+cws2as2b s2a s2b 1.55f
+cwd16a d16a 0 4.4f
+cwd16b d16b 0 4.6f
+cwd16ad16b d16a d16b 1.55f
+cws16a s16a 0 4.4f
+cws16b s16b 0 4.6f
+cws16as16b s16a s16b 1.55f
+cwlda lda 0 4.4f
+cwldb ldb 0 4.6f
+cwldaldb lda ldb 1.55f
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it.
-cwn ictl 0 152f
-cwp pbias vdd 138f
-cwnb nbuf 0 185f
-cwpb pbuf vdd 201f
-cwnl ictl nbuf 82f
-cwpl pbias pbuf 81f
+cwn ictl 0 88f
+cwp pbias vdd 141f
+cwnb nbuf 0 135f
+cwpb pbuf vdd 199f
+cwnl ictl nbuf 67f
+cwpl pbias pbuf 66f
 
 * ammeters of the buffer and detector supplies
 vitaps0 vdd vdd_taps0 0
@@ -247,9 +247,9 @@ cnn1 tap_n1 0 10f
 cnp16 tap_p16 0 10f
 cnn16 tap_n16 0 10f
 
-* sense wires of equal length, as in the analog top
-cws0 s0 0 5f
-cws16 s16 0 5f
+* sense wires of equal length: the drawn line's 20 fF and the short run to the detector
+cws0 s0 0 22f
+cws16 s16 0 22f
 
 * detector, with the logic's sampler and clock inputs as loads
 xpd vdd_pd 0 s0 s16 late dll_pd

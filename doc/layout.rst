@@ -28,7 +28,7 @@ From left to right the row holds:
   segments underneath it,
 * the input cell: the back end of the clock buffer, the input buffer and the
   splitter,
-* 20 slots of 32.4 um: the two switching dummy stages, stages 0 to 16 and the
+* 20 slots of 26.2 um: the two switching dummy stages, stages 0 to 16 and the
   load-only dummy stage.
 
 The poly under the bias mirror is one array of eight equal segments. The top
@@ -65,23 +65,23 @@ The picture shows the bias end of the row, up to stage 1.
      - Width (um)
      - Height (um)
    * - Whole core, with decoupling, resistors and port stubs
-     - 735.9
-     - 44.7
-   * - Row, rail to rail
-     - 698.5
-     - 24.6
+     - 601.7
+     - 42.5
+   * - Row
+     - 564.3
+     - 23.4
    * - Slot (stage and loads cells)
-     - 32.4
-     - 24.6
+     - 26.2
+     - 23.4
    * - Stage cell
-     - 12.7
-     - 24.6
+     - 9.1
+     - 23.4
    * - Bias mirror
-     - 34.7
-     - 24.6
+     - 24.5
+     - 23.4
    * - Input cell
      - 15.8
-     - 24.6
+     - 23.4
    * - Resistor array
      - 32.7
      - 17.3
@@ -89,8 +89,9 @@ The picture shows the bias end of the row, up to stage 1.
      - 36.0
      - 18.6
 
-The sense front end's 12 um pfet source is folded into three 4 um fingers
-along its stack, because at one finger it made the slot 48.4 um wide. Its
+The sense front end's 17.4 um pfet source is folded into five fingers along
+its stack, and the pfet sources of the halves and the tap buffers into three,
+because unfolded they made the slot 41.8 um wide. The sense source's
 inner node is joined on the left of the fingers and its ``vdd`` node on the
 right. The contact row after the last finger is cut down to the 0.42 um
 diffusion of the sense switch. A device can be folded into an odd number of
@@ -335,7 +336,7 @@ made from the GDS with::
 
     klayout -zz -r layout/plot_layout.py -rd gds=build/layout/dll_line.gds -rd png=doc/dll_line_layout.png
 
-LVS matches 683 devices and 41 ports. The planted fault ``core_via`` leaves
+LVS matches the schematic's devices and 41 ports. The planted fault ``core_via`` leaves
 out the via that joins the tracking resistor to ``vdd``, and LVS must fail
 on it.
 
@@ -345,31 +346,22 @@ Line delay
 The one row of the configuration is the line delay from tap 0 to tap 16 at a
 fixed control current of 16 uA (bench ``benches/line_delay.sp``). One
 reference edge enters after 100 ns, once the bias has settled, so the
-crossing at tap 16 can't belong to an earlier edge. The band of the row (36
-to 65 ns) is 25 % wider than the extracted figures over the corners.
+crossing at tap 16 can't belong to an earlier edge. The band of the row (17
+to 33 ns) is 25 % wider than the extracted figures over the corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 35 20
+   :widths: 40 60
 
    * - Corner
      - Extracted layout (ns)
-     - Extracted, drawing with the stacked buffer pair (ns)
-     - CPU time, extracted (s)
    * - tt
-     - 48.6
-     - 48.5
-     - 18
+     - 23.5
    * - ss_cold
-     - 50.9
-     - 50.7
-     - 16
+     - 23.0
    * - ff_hot
-     - 52.0
-     - 52.0
-     - 16
+     - 26.7
 
-The second column is the drawing with one switching dummy stage and the
-buffer pair made by stacked mirror legs. The poly feeds and the second dummy
-stage moved the delay by 0.2 ns at most. The CPU times are for one run on
-one thread.
+The figures are from ``signoff run signoff/dll_line.toml`` on the sizes of
+the rebalanced bias (pfet sources of 5.8/1.8, four diode units, 25 nA LSB).
+Each corner takes under 30 s of CPU on one thread.

@@ -8,9 +8,9 @@ import sys
 import klayout.db as db
 
 # Unit counts of line_bias in spice/dll_line.spice
-ICTL_DIODE_UNITS = 3      # nfet diode units on ictl
-PBIAS_NFET_UNITS = 6      # nfet mirror units of the pbias leg
-PBIAS_PFET_UNITS = 6      # pfet diode units of the pbias leg
+ICTL_DIODE_UNITS = 4      # nfet diode units on ictl
+PBIAS_NFET_UNITS = 4      # nfet mirror units of the pbias leg
+PBIAS_PFET_UNITS = 2      # pfet diode units of the pbias leg
 RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
 BUFFER_SEGMENTS = 2       # segments from ictl to nbuf, and again from pbias to pbuf
 
@@ -18,28 +18,28 @@ BUFFER_SEGMENTS = 2       # segments from ictl to nbuf, and again from pbias to 
 # splits into equal units in parallel. The units are drawn as one device of their summed width, because LVS
 # joins parallel devices anyway.
 SIZES = {
-    "half_psource": (4, 2.5), "half_pswitch": (0.84, 0.35),
-    "half_nswitch": (1.2, 0.25), "half_nsource": (1.0, 2.9),
-    "keeper_psource": (0.5, 2.5), "keeper_pswitch": (0.42, 0.3),
-    "keeper_nswitch": (0.42, 0.6), "keeper_nsource": (0.42, 9.8),
-    "buffer_psource": (2, 2.5), "buffer_pswitch": (1.2, 0.25),
-    "buffer_nswitch": (0.84, 0.25), "buffer_nsource": (0.6, 3.5),
+    "half_psource": (5.8, 1.8), "half_pswitch": (0.84, 0.35),
+    "half_nswitch": (1.2, 0.25), "half_nsource": (1, 2.9, 2),
+    "keeper_psource": (0.72, 1.8), "keeper_pswitch": (0.42, 0.3),
+    "keeper_nswitch": (0.42, 0.6), "keeper_nsource": (0.42, 4.9),
+    "buffer_psource": (2.9, 1.8), "buffer_pswitch": (1.2, 0.25),
+    "buffer_nswitch": (0.84, 0.25), "buffer_nsource": (1.2, 3.5),
     "buffer_pout": (1.2, 0.3), "buffer_nout": (0.6, 0.4),
-    "sense_psource": (12, 2.5), "sense_pswitch": (0.42, 0.15),
-    "sense_nswitch": (0.42, 0.15), "sense_nsource": (0.8, 3.5),
+    "sense_psource": (17.4, 1.8), "sense_pswitch": (0.42, 0.15),
+    "sense_nswitch": (0.42, 0.15), "sense_nsource": (1.6, 3.5),
     "dummy_p": (0.42, 0.15), "dummy_n": (0.42, 0.15),
     "clock_p": (1, 0.15), "clock_n": (0.5, 0.15),
     "clock_pout": (4, 0.15), "clock_nout": (2, 0.15),
     "input_p": (1, 0.15), "input_n": (0.5, 0.15),
     "pass_p": (0.5, 0.15), "pass_n": (0.42, 0.15),
-    "bias_ndiode": (1, 2.9), "bias_nmirror": (1, 2.9), "bias_pdiode": (4, 2.5),
+    "bias_ndiode": (1, 2.9), "bias_nmirror": (1, 2.9), "bias_pdiode": (5.8, 1.8),
     "decap": (16, 16),
     "track_resistor": (0.35, 27),
 }
 
-# Devices drawn in fingers along the stack, each finger an equal share of the width. The sense source is
-# folded, because at one finger it set the pitch.
-FINGERS = {"sense_psource": 3}
+# Devices drawn in fingers along the stack, each finger an equal share of the width. The long sources are
+# folded, because at one finger they set the stage pitch.
+FINGERS = {"sense_psource": 5, "half_psource": 3, "buffer_psource": 3}
 
 STAGES = 17
 
