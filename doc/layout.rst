@@ -135,13 +135,13 @@ have no partner stand alone in their own columns.
      - Now
    * - ``ICTL_DIODE_UNITS``
      - nfet diode units on ``ictl`` (``xnd*``)
-     - 3
+     - 4
    * - ``PBIAS_NFET_UNITS``
      - nfet mirror units of the pbias leg (``xnm*``)
-     - 6
+     - 4
    * - ``PBIAS_PFET_UNITS``
      - pfet diode units of the pbias leg (``xpd*``)
-     - 6
+     - 2
    * - ``RESISTOR_SEGMENTS``
      - tracking resistor segments in series (``xr1`` to ``xr4``)
      - 4
