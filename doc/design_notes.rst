@@ -431,3 +431,61 @@ takes ``ictl`` and ``pbias`` through about 50 kohm of poly into its
 decoupling, so it sits at exactly the main pair's voltages, and two switching
 dummy stages with tap loads come ahead of stage 0. The ``pd`` bench at tt and
 40 MHz then gave an offset of 43 ps, 4 ps at the sense inputs.
+
+Design benches at 1.8 V at every corner
+---------------------------------------
+
+The ``stage``, ``idac``, ``mismatch``, ``line_delay`` and ``pd`` decks set
+``.param vdd=1.8`` after the corner's header, and the later parameter wins,
+so their ss_cold and ff_hot runs were at 1.8 V (``v(vsup)`` read 1.800 in the
+stage deck at ss_cold). Every design-bench figure at ss_cold and ff_hot
+recorded before this note was taken at 1.8 V. The decks now leave ``vdd`` to
+the header. The command benches (``lock``, ``inl``, ``supply``) always took
+it from the header.
+
+Line sources without headroom at 1.62 V
+---------------------------------------
+
+With the corner's own 1.62 V, the 4/2.5 pfet sources needed a source-gate
+voltage that left ``pbias`` at 0.15 to 0.29 V at ss_cold, the pbias leg's
+nfets ran in triode and every rising edge starved. Two 4/2.5 units a half
+held the headroom but doubled the gate area on ``pbias``, which then settled
+in 52.5 ns. The halves now have one 5.8/1.8 pfet source (W/L 3.2) and two
+1/2.9 nfet units, the nfet diode four units and the pbias leg four nfet units
+into two pfet diode units, so the leg carries the diode current and not
+twice it. The LSB went to 25 nA, because 35 nA put code 1023 at 14 to 16 ns.
+The ``stage`` bench (schematic with the drawn wiring) then gave 19.8 to
+21.8 ns at code 1023 and 61.7 to 62.7 ns at code 0 over the corners, and
+225 uA for line, bias, IDAC and reference at tt and 40 MHz, against 311 uA
+for the old sizes in the same bench.
+
+Two targets of the bias stay open. ``pbias`` settles with 31 to 36 ns
+against 25 ns (``idac`` bench, step 686 to 702): a leg of twice the diode
+current gave 27.2 ns at tt and costs 26.5 uA. The supply step at ss_cold and
+40 MHz is -0.21 tap at a frozen code against the 0.15 target (the row's
+limit is 0.25), because at 1.62 V the pbias leg sits near triode and the
+spread of the step over the corners, 0.31 tap, is wider than any single
+tracking resistor can centre.
+
+Lock codes of the stage bench
+-----------------------------
+
+The ``stage`` bench first fitted the delay as the inverse of a current linear
+in the code through two points, which put its 24 MHz lock code at 36.2 ns at
+ss_cold, so the supply step and the delay step were taken at the wrong code.
+It now refines each lock code with a second estimate and lands within 0.5 %.
+The INL bench's start codes come from nominal INL runs, because the stage
+bench's single edge ran faster than the switching line (327 against 464 at
+tt).
+
+Layout slips
+------------
+
+The folded sense source first took its contact strips from the width of the
+switch above it, which fitted at a 2 um switch but at 0.42 um put the inner
+and rail strips on one line, shorting the source node to ``vdd`` (li.1, li.3
+and li.6). The strips now follow the folded device. A 24 um source folded
+into five fingers put p diffusion 16 um from its n tap (LU.3), and a 2 um
+nfet in three fingers was too narrow for separate strips. The dummy taps'
+first via stack broke the met3 minimum area until it got a 0.3 by 0.9 um
+stub.
