@@ -15,12 +15,11 @@ TAPS = 17
 THERM_CELLS = 63
 BINARY_BITS = 4
 CODE_MAX = 1023
-# Start code and codes per neper of delay error for each process at 32 MHz, with the 25 nA LSB.
-# The codes come from nominal runs of this command (tt searched 464 in two runs, ss and ff
-# landed within the tolerance at 450 and 600, 2.3 % long and 2.7 % short), moved to the
-# period. The tt gain is the secant of its two runs, and the ss and ff gains are the stage
-# bench's gains scaled by the same factor.
-START = {"tt": (464, 850), "ss": (470, 900), "ff": (575, 990)}
+# Start code and codes per neper of delay error for each process at 32 MHz, on the extracted
+# line with the 25 nA LSB. Each comes from a nominal run of this command that searched in two
+# runs (tt 464 and 293, ss 470 and 262, ff 575 and 388): the gain is the secant of the two
+# runs, and the code is moved from the second run to the period.
+START = {"tt": (287, 880), "ss": (251, 950), "ff": (384, 1005)}
 MAX_RUNS = 5
 MEASURED_EDGES = 2
 
