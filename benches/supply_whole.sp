@@ -5,7 +5,7 @@ supply_whole: supply current of the whole loop locked at 40 MHz, logic as kit ce
 .include ../spice/dll_pd.spice
 .include ../spice/dll.spice
 .include $ROOT/build/synth/dll_ctrl.spice
-.param vdd=1.8 fref=40e6
+.param fref=40e6
 
 * supply through its source impedance
 vsup vsup 0 {vdd}
