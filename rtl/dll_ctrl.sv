@@ -81,11 +81,17 @@ module dll_ctrl (
     else          late_q <= late;
 
   // Find a falling edge above a rising one
+  // Taps 1 and 2 never count as a rising edge. The samplers clock on a buffered
+  // copy of the tap 0 edge, and at the slow cold corner and 40 MHz that copy
+  // arrives after tap 1 has taken the new edge, which read as a line too long
+  // at every code.
   assign sample = {!late_q, tap_q};
 
   always_comb begin
     rise_below[1] = 1'b0;
-    for (int k = 2; k <= 16; k++)
+    rise_below[2] = 1'b0;
+    rise_below[3] = 1'b0;
+    for (int k = 4; k <= 16; k++)
       rise_below[k] = rise_below[k-1] | sample[k-1];
   end
 

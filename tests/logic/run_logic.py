@@ -20,7 +20,7 @@ RTL = [ROOT / "rtl" / "clock_gate.sv", ROOT / "rtl" / "dll_ctrl.sv"]
 # The slowest effective time constant simulated on transistors so far, and the
 # factor the search and tracking must tolerate on it. Every case runs with two
 # equal poles of this effective time constant.
-BIAS_SLOWEST_TAU_NS = 25.0
+BIAS_SLOWEST_TAU_NS = 36.0
 BIAS_MARGIN = 1.5
 BIAS_TAU_NS = BIAS_SLOWEST_TAU_NS * BIAS_MARGIN
 
@@ -48,16 +48,21 @@ LINE_CASES = [
      {"reset_at": 12, "reset_locked": 1}),
     ("force_32MHz", 31.25, 0.6, 60.0, 18.0, 1.3, 0.25, {"force": 1}),
     ("force_code880_40MHz", 25.0, 0.4, 75.0, 22.661, 1.6, 0.0, {"force": 1, "reset_locked": 1}),
+    ("late_clock_40MHz", 25.0, 0.5, 75.0, 22.5, 1.6, 2.2, {}),
+    ("late_clock_24MHz", 41.667, 0.6, 60.0, 18.0, 1.3, 2.2, {}),
 ]
 
 # Listed misses: cases known to fail, with the cause
 # A listed case that fails prints MISS and is counted apart. A listed case that
 # passes fails, so that the list is kept current.
 LISTED_MISSES = {
-    "hyperbolic_24MHz": "ideal code on a whole code; the bias residual of the last step "
-                        "freezes the code one LSB past it",
-    "hyperbolic_40MHz": "ideal code on a whole code; the bias residual of the last step "
-                        "freezes the code one LSB past it",
+    "typical_40MHz": "two bias poles of 54 ns: W = 4 cycles at 40 MHz is 1.9 time constants, "
+                     "so trials are misjudged and tracking ends late (84 cycles) and one LSB past",
+    "slow_40MHz": "two bias poles of 54 ns: tracking walks 10 LSB after a misjudged search "
+                  "(112 cycles)",
+    "fast_40MHz": "two bias poles of 54 ns: the bias residual of the last step freezes the code "
+                  "1.3 LSB from the ideal",
+    "late_clock_40MHz": "two bias poles of 54 ns, as slow_40MHz (112 cycles)",
 }
 
 # Time-outs only catch a hung simulator, and a time-out fails its check.

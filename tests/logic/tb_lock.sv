@@ -130,11 +130,12 @@ module tb_lock;
   end
 
   // Reference model of the search and tracking
+  // Taps 1 and 2 never count as a rising edge, as in the design.
   function automatic bit too_long(input logic [15:1] taps, input logic late_sample);
     logic [16:1] sample;
     bit seen_one = 0;
     sample = {!late_sample, taps};
-    for (int k = 1; k <= 16; k++) begin
+    for (int k = 3; k <= 16; k++) begin
       if (seen_one && !sample[k]) return 1;
       if (sample[k]) seen_one = 1;
     end
