@@ -116,6 +116,14 @@ is a falling edge after a rising one. This rule cannot settle on half or
 twice the period for delays up to about 6 periods and a reference duty cycle
 of 40 to 60 %.
 
+Samples 1 and 2 never count as the rising edge of the rule. ``clk`` is a
+buffered copy of the tap 0 edge, and at ss_cold and 40 MHz it reached the
+samplers after tap 1 had already taken the new edge. A 1 at tap 1 followed by
+the 0s of the previous half period then read as a line too long at every
+code, and the last search trials went up where they should have gone down.
+The Icarus cases ``late_clock_24MHz`` and ``late_clock_40MHz`` clock the
+samplers 2.2 ns after tap 0, more than one stage at 40 MHz.
+
 Phase detector capture
 ~~~~~~~~~~~~~~~~~~~~~~
 
