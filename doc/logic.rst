@@ -357,12 +357,12 @@ failures and listed misses. It exits non-zero on any failure. ``--only rtl``,
        first trial (512) on edge 3.
 
 The bias of every ``tb_lock.sv`` case has an effective time constant of
-37.5 ns, which is 1.5 times the slowest simulated on transistors so far
-(25 ns). The effective time constant is the time in which a step settles to
-10 % of its size, divided by ln 10. Both values are set once, at the top of
-``tests/logic/run_logic.py``. Lock cycles are counted in rising edges of
-``clk`` after ``rst_n`` rises, and a case with a reset lists one count for
-each release.
+54 ns, which is 1.5 times the slowest simulated on transistors so far (36 ns,
+``pbias`` at ff_hot in the ``idac`` bench). The effective time constant is
+the time in which a step settles to 10 % of its size, divided by ln 10. Both
+values are set once, at the top of ``tests/logic/run_logic.py``. Lock cycles
+are counted in rising edges of ``clk`` after ``rst_n`` rises, and a case with
+a reset lists one count for each release.
 
 .. list-table::
    :header-rows: 1
@@ -382,13 +382,13 @@ each release.
      - 185
      - 184.74
      - 0.9996
-   * - typical_40MHz
+   * - typical_40MHz (miss)
      - 25.0
      - 0.5
-     - 56
-     - 601
+     - 84
+     - 602
      - 600.71
-     - 0.9997
+     - 0.9988
    * - slow_24MHz
      - 41.667
      - 0.4
@@ -396,10 +396,10 @@ each release.
      - 339
      - 338.81
      - 0.9997
-   * - slow_40MHz
+   * - slow_40MHz (miss)
      - 25.0
      - 0.6
-     - 64
+     - 112
      - 871
      - 870.20
      - 0.9994
@@ -410,27 +410,27 @@ each release.
      - 37
      - 37.42
      - 1.0010
-   * - fast_40MHz
+   * - fast_40MHz (miss)
      - 25.0
      - 0.4
-     - 64
-     - 307
+     - 68
+     - 306
      - 307.28
-     - 1.0004
-   * - hyperbolic_24MHz (miss)
+     - 1.0019
+   * - hyperbolic_24MHz
      - 41.667
      - 0.5
-     - 64
-     - 89
+     - 72
+     - 87
      - 88.00
-     - 0.9965
-   * - hyperbolic_40MHz (miss)
+     - 1.0035
+   * - hyperbolic_40MHz
      - 25.0
      - 0.5
-     - 64
-     - 279
+     - 72
+     - 281
      - 280.00
-     - 1.0021
+     - 0.9979
    * - code40_24MHz_duty40
      - 41.667
      - 0.4
@@ -448,17 +448,17 @@ each release.
    * - code880_40MHz_duty40
      - 25.0
      - 0.4
-     - 56
-     - 879
+     - 68
+     - 880
      - 879.60
-     - 1.0004
+     - 0.9997
    * - code880_40MHz_duty60
      - 25.0
      - 0.6
-     - 56
-     - 879
+     - 68
+     - 880
      - 879.60
-     - 1.0004
+     - 0.9997
    * - reset_search_32MHz
      - 31.25
      - 0.4
@@ -476,10 +476,10 @@ each release.
    * - reset_code880_40MHz
      - 25.0
      - 0.5
-     - 56, 56
-     - 879
+     - 68, 68
+     - 880
      - 879.60
-     - 1.0004
+     - 0.9997
    * - force_32MHz
      - 31.25
      - 0.6
@@ -490,27 +490,41 @@ each release.
    * - force_code880_40MHz
      - 25.0
      - 0.4
-     - 56, 56
-     - 879
+     - 68, 68
+     - 880
      - 879.60
-     - 1.0004
+     - 0.9997
+   * - late_clock_40MHz (miss)
+     - 25.0
+     - 0.5
+     - 112
+     - 871
+     - 870.20
+     - 0.9994
+   * - late_clock_24MHz
+     - 41.667
+     - 0.6
+     - 64
+     - 185
+     - 184.74
+     - 0.9996
 
 Listed misses
 ~~~~~~~~~~~~~
 
-The two hyperbolic cases fail the one-LSB check and are kept as listed misses
-(``LISTED_MISSES`` in ``run_logic.py``). The runner prints them as ``MISS``
-and fails if one of them passes, so that the list stays current. Their line,
-D(code) = 20 ns × 600 / (200 + code), puts the ideal code on a whole code
-(87.998 and 280.0001 after rounding), where the detector sees no phase error.
-The bias is still about 0.2 LSB short of the last one-LSB step when a tracking
-decision is judged (1.67 effective time constants at 37.5 ns), so the code
-that ends the second reversal is judged as if it were that much nearer the
-code before it, and the frozen code lands just over one LSB from the ideal
-code (89 and 279, 1.002 and 1.0001 LSB away). With the bias at 25 ns, or
-with a 1 ns bias, the same cases freeze 88 and 281 and pass. Freezing the code
-of the decision before the reversal would keep the frozen code within one LSB
-in this case. That is a change to the lock rule and has not been made.
+Four cases at 40 MHz fail and are kept as listed misses (``LISTED_MISSES``
+in ``run_logic.py``). The runner prints them as ``MISS`` and fails if one of
+them passes, so that the list stays current. With two bias poles of 54 ns a
+decision judged W = 4 cycles after its step sees the bias 1.9 effective time
+constants on, so late search trials are misjudged and tracking has to walk
+the difference: ``typical_40MHz`` locks after 84 cycles one LSB past the
+ideal code, ``slow_40MHz`` and ``late_clock_40MHz`` after 112 cycles, and
+``fast_40MHz`` freezes 1.3 LSB from the ideal code. At 24 MHz the same wait
+is 3.1 time constants and every case passes. With the 25 ns of the first
+cut's bias every case passed, including the two hyperbolic ones that were
+listed before. The fixes are a faster ``pbias`` (a leg at twice the diode
+current gave 27.2 ns and costs 26.5 uA) or a longer wait in tracking, which
+was tried with W = 5 and made ``typical_40MHz`` lock in 89 cycles.
 
 The planted fault ``tests/faults/search_early.patch`` makes every search
 decision one cycle early. ``python3 tests/logic/run_logic.py --only rtl``
