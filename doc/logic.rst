@@ -523,8 +523,9 @@ ideal code, ``slow_40MHz`` and ``late_clock_40MHz`` after 112 cycles, and
 is 3.1 time constants and every case passes. With the 25 ns of the first
 cut's bias every case passed, including the two hyperbolic ones that were
 listed before. The fixes are a faster ``pbias`` (a leg at twice the diode
-current gave 27.2 ns and costs 26.5 uA) or a longer wait in tracking, which
-was tried with W = 5 and made ``typical_40MHz`` lock in 89 cycles.
+current gave 27.2 ns and costs 26.5 uA) or a longer wait in tracking. One
+trial with W = 5 in tracking alone, in a copy whose reference model was not
+brought along, still took 89 cycles in ``typical_40MHz``.
 
 The planted fault ``tests/faults/search_early.patch`` makes every search
 decision one cycle early. ``python3 tests/logic/run_logic.py --only rtl``
