@@ -20,13 +20,15 @@ CODE_MAX = 1023
 # tolerance, and a second one almost always does.
 START = {"tt": (590, 1005), "ss": (860, 1800), "ff": (638, 1050)}
 MAX_RUNS = 5
-MEASURED_EDGES = 2
+MEASURED_EDGES = 1
 
 # The line delay creeps up over the first periods after the operating point while the bias
-# settles from the line's own switching, so every edge is taken after SETTLE_PERIODS, six
-# time constants of the slower bias pole at 32 MHz.
-SETTLE_PERIODS = 4
-RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 0.75
+# settles from the line's own switching, so every edge is taken after SETTLE_PERIODS. On the
+# 90 samples of a sign-off run, one edge after three periods gave the INL of two edges after
+# four within 0.0026 tap. The run ends a period after that edge leaves tap 0, so a first guess
+# up to 1.8 periods long is still measured.
+SETTLE_PERIODS = 3
+RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 1
 
 # A delay within 3 % of the period is one period for the INL: the figure is taken against
 # the line through the end taps, so a small stretch of the whole line does not enter it.
@@ -150,7 +152,7 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
     lines += [f"xload_late late {kit_power} late_load sky130_fd_sc_hd__buf_1",
               f"xload_clock clk_s {kit_power} clock_load sky130_fd_sc_hd__clkbuf_4"]
 
-    # every run measures four edges; the search stops on the first run within the tolerance,
+    # every run measures one settled edge; the search stops on the first run within the tolerance,
     # the first step uses the corner's gain and later ones the secant of the last two runs
     lines += ["", ".control",
               "set num_threads=1",

@@ -49,9 +49,9 @@ def test_hold_deck_steps_the_supply(tmp_path):
     supply_line = next(line for line in deck.splitlines() if line.startswith("vsup "))
     values = supply_line.split("pwl(")[1].rstrip(")").split()
     times = [float(value) for value in values[0::2]]
-    assert times == pytest.approx([0, 320e-9, 321e-9, 600e-9, 601e-9])
+    assert times == pytest.approx([0, 320e-9, 321e-9, 520e-9, 521e-9])
     assert values[1::2] == ["{vdd}", "{vdd}", "{vdd+0.02}", "{vdd+0.02}", "{vdd-0.02}"]
-    assert "tran 1e-10 8.800000e-07 0 1e-10" in deck
+    assert "tran 1e-10 7.200000e-07 0 1e-10" in deck
 
 
 def test_search_deck_stops_at_lock(tmp_path):

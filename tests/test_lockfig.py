@@ -23,7 +23,7 @@ def ramps(events, ramp, low, high, start):
 
 
 def lock_waves(lock_at=40.6 * PERIOD, delays=(PERIOD + 40e-12, None, None), swapped=(),
-               steps=(8 * PERIOD, 15 * PERIOD), end=22.25 * PERIOD, drop=(), code=419):
+               steps=(8 * PERIOD, 13 * PERIOD), end=18.25 * PERIOD, drop=(), code=419):
     held, up, down = delays
     up = held if up is None else up
     down = held if down is None else down
@@ -162,7 +162,7 @@ def test_window_before_settling_fails(tmp_path):
 
 def test_short_record_fails(tmp_path):
     with pytest.raises(lockfig.LockFigureError, match="downward step"):
-        measure(tmp_path, end=17.5 * PERIOD)
+        measure(tmp_path, end=15.5 * PERIOD)
 
 
 def test_missing_vector_fails(tmp_path):
