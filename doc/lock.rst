@@ -11,8 +11,8 @@ kit-cell loads on the taps, on ``late`` and on ``clk_s``. You start it with
 ``make lock`` or ``signoff sim signoff/dll.toml lock --corner tt --at fref=32e6``.
 
 The hold run keeps the supply at nominal for eight reference cycles, then
-20 mV above it until cycle 15 and 20 mV below it until cycle 22. Each figure
-is taken from the last four edges before the next step, followed from tap 0
+20 mV above it until cycle 13 and 20 mV below it until cycle 18. Each figure
+is taken from the last three edges before the next step, followed from tap 0
 through taps 4, 8 and 12 to tap 16.
 
 .. list-table::
@@ -38,11 +38,55 @@ through taps 4, 8 and 12 to tap 16.
 Run time and accuracy
 ---------------------
 
+Nearly all of the CPU time of a bench goes into its transients, and three
+quarters of that into device evaluation. Reading, expanding and parsing the
+whole loop takes about 9 s, and its operating point under 1 s. The table
+gives CPU times on one core at tt, with the schematic and its estimated
+wiring, split by ngspice's ``rusage all`` where a split is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Run (tt)
+     - Reading (s)
+     - Transient (s)
+     - CPU (s)
+   * - Hold deck stopped after 10 ps
+     - 8.5
+     - 0.9
+     - 9.4
+   * - INL sample at 32 MHz, one search run of 6.75 periods
+     - 13
+     - 95
+     - 108
+   * - INL sample at 32 MHz, one search run of 5 periods
+     -
+     -
+     - 95
+   * - Search run at 40 MHz, lock after 56 cycles, code 994
+     -
+     -
+     - 664
+   * - Hold run at 40 MHz, 22 cycles (sign-off run, machine shared)
+     -
+     -
+     - 298
+   * - Hold run at 40 MHz, 18 cycles
+     -
+     -
+     - 230
+
+Reading is therefore not worth a setting. ``set skywaterpdk`` cut the CPU
+time of that hold deck from 9.4 to 7.7 s, and it can only be given in
+``.spiceinit``, which the sign-off command writes. Device evaluation scales
+with the number of accepted time points, so the levers are the simulated
+length and the step cap.
+
 The step cap and tolerances were chosen against a tight reference run of the
 hold circuit at tt, 24 MHz and code 384 (first-cut line, no co-simulation,
 five reference cycles). The table gives the delay from tap 0 to tap 16 of
-the third and fourth edge and the CPU time of the whole run, with about
-70 s of it spent reading the netlist.
+the third and fourth edge and the CPU time of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -77,17 +121,161 @@ the third and fourth edge and the CPU time of the whole run, with about
      - 30654 (-196)
      - 118
 
-The hold run therefore uses a 100 ps cap with the default tolerances, which
-errs by about 20 ps on a line delay. Device bypass is not used, because it
-moved the delay by 0.4 ns. The search run only has to take the decisions that
-the transistors would, so it uses a 200 ps cap; its figures are the lock
-cycle count and the code, and every delay figure comes from the hold run.
+The same comparison on the present line at tt, 40 MHz and code 994 gives
+the line delay over one period, read on the edges of cycles 4 to 7 after
+the operating point, and the transient time of eight cycles.
 
-Note that reading the netlist costs time that grows with the square of the
-number of kit devices: 200, 400 and 800 nfet instances took 1.4, 2.9 and
-11.1 s, and the whole loop about 70 s a run. Each kit device is a
-subcircuit with its own copy of the model bins, and ngspice looks them up by
-name.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Settings
+     - Delay over one period (ps)
+     - Transient (s)
+   * - 20 ps cap, ``reltol=1e-4`` (reference)
+     - 211 to 214
+     - 336
+   * - 100 ps cap
+     - 234 to 236 (+22)
+     - 100
+   * - 200 ps cap
+     - 271 to 281 (+64)
+     - 71
+
+The hold run therefore uses a 100 ps cap with the default tolerances, which
+reads a line delay about 20 ps long. Device bypass is not used, because it
+moved the delay by 0.4 ns. The search run only has to take the decisions that
+the transistors would, so it uses a 200 ps cap. Its figures are the lock
+cycle count and the code, and every delay figure comes from the hold run.
+The cap does not move the code at which the detector changes its decision
+(see Static phase error), so a finer cap in the search would cost time
+without moving the frozen code.
+
+The simulated lengths were cut as follows. Both were first tried on the
+records of a whole sign-off run, whose waveforms hold every edge needed, and
+then run once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Bench
+     - Change
+     - Effect
+   * - INL
+     - One edge after three periods in place of two edges after four, runs
+       of 5 periods in place of 6.75
+     - On the 90 samples, INL within 0.0026 tap of the old figure, mean plus
+       3 sigma +0.0010 (tt), +0.0006 (ss_cold) and -0.0001 tap (ff_hot).
+       Nominal tt sample 0.0454 against 0.0436 tap, 95 against 116 s
+   * - Lock, hold run
+     - Supply steps at cycles 8, 13 and 18 in place of 8, 15 and 22, three
+       edges a window in place of four
+     - On the seven sign-off points, phase error +0.3 to +6.2 ps and supply
+       shift -0.004 to +0.005 tap. At tt and 40 MHz 235.4 ps and 0.2426 tap
+       against 233.0 ps and 0.2374 tap, 230 against 298 s
+
+Note that a search run now reads a line delay of at most 1.8 periods. A start
+code that leaves the line longer than that fails the sample, because the
+edge does not reach tap 16 within the 5-period run.
+
+Static phase error
+------------------
+
+The phase error at lock adds the detector's offset, the code at which
+tracking stops and the hold run's own reading. To separate them, the loop was
+run without co-simulation at fixed codes near the frozen one, with the three
+step caps. Each run gives the line delay over one period on the edges of
+cycles 4 to 7 after the operating point and the detector's decision on each
+of them (``late`` before the tap 0 edge, 1 asks for a higher code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Code (tt, 40 MHz)
+     - 20 ps cap, ``reltol=1e-4``
+     - 100 ps cap
+     - 200 ps cap
+   * - 990
+     -
+     -
+     - +331 ps, 111
+   * - 994
+     - +214 ps, 111
+     - +236 ps, 111
+     - +281 ps, 111
+   * - 996
+     -
+     - +215 ps, 111
+     -
+   * - 998
+     - +173 ps, 011
+     - +190 ps, 011
+     - +240 ps, 101
+   * - 1000
+     -
+     - +174 ps, 001
+     -
+   * - 1002
+     - +132 ps, 000
+     - +157 ps, 000
+     -
+   * - 1006
+     - +92 ps, 000
+     -
+     -
+
+At every cap the decision changes at code 998, where successive cycles
+disagree. The cap moves the delay read at a code, but not the code at which
+the detector changes its decision, so the search run's own accuracy does not
+move the frozen code. The 233 ps of the sign-off run at tt and 40 MHz (code
+994) split as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Part
+     - ps
+   * - Detector and sense path: line delay over one period where ``late``
+       changes, reference settings (code 998)
+     - 173
+   * - Tracking stopped 4 codes below that (994), at 10.3 ps a code
+     - 41
+   * - The hold run's 100 ps cap reads the line long
+     - 22
+
+The search run judged code 995 short, where the fixed-code runs judge 994 and
+996 long. A step from code 1005 to 994 without co-simulation (200 ps cap)
+settled within two cycles, so a slow bias does not explain the early stop.
+The detector's decision is uneven over about four codes in every run, and
+tracking stops at its second reversal, so one decision in that band can end
+it.
+
+At ss_cold and 24 MHz the reference settings read code 411 at +327 ps and
+long, and code 414 at +218.5 ps and short, against +216.7 ps with the 100 ps
+cap, so at this corner the hold run's reading is within 2 ps. With the
+100 ps cap the decision changes between codes 410 (+363 ps, long) and 412
+(+290 ps, short), and with the 200 ps cap between codes 410 (+415 ps) and 414
+(+262 ps). The detector's offset at this corner therefore lies between 218
+and 327 ps, and the 216 ps of the sign-off run (code 414) is that offset,
+with tracking stopped at the change or up to three codes (35 ps a code)
+above it. Tracking there climbed one code every four cycles from 407 to 415.
+A step from code 410 to 414 (200 ps cap) settled the line within two cycles,
+yet the detector read long on 7 of the 9 edges that followed, where a run
+that starts at 414 reads short on all of them. Near its change the
+detector's decision depends on its history.
+
+With the search run's cap and with the hold run's cap the decision changes
+at the same code, or within two codes at ss_cold, so the settings were left
+as they are. A 100 ps cap in the search would cost about 40 % more
+transient time (100 against 71 s for eight cycles at tt and 40 MHz), some
+260 s of the search run there, and move no frozen code. The row's 150 ps is
+out of reach of the benches' settings, because the detector alone asks for
+173 ps at tt and 40 MHz and for more than 218 ps at ss_cold and 24 MHz. A
+20 ps cap in the hold run would remove its own 22 ps at 3.4 times the
+transient time.
 
 Supply bench
 ------------
