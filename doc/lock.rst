@@ -167,7 +167,9 @@ then run once.
        of 5 periods in place of 6.75
      - On the 90 samples, INL within 0.0026 tap of the old figure, mean plus
        3 sigma +0.0010 (tt), +0.0006 (ss_cold) and -0.0001 tap (ff_hot).
-       Nominal tt sample 0.0454 against 0.0436 tap, 95 against 116 s
+       Nominal samples 0.0454 against 0.0436 tap at tt (95 against 116 s)
+       and 0.1545 against 0.1567 tap at ss_cold (two runs, 188 against
+       268 s)
    * - Lock, hold run
      - Supply steps at cycles 8, 13 and 18 in place of 8, 15 and 22, three
        edges a window in place of four
