@@ -249,11 +249,13 @@ move the frozen code. The 233 ps of the sign-off run at tt and 40 MHz (code
      - 22
 
 The search run judged code 995 short, where the fixed-code runs judge 994 and
-996 long. A step from code 1005 to 994 without co-simulation (200 ps cap)
-settled within two cycles, so a slow bias does not explain the early stop.
-The detector's decision is uneven over about four codes in every run, and
-tracking stops at its second reversal, so one decision in that band can end
-it.
+996 long. Without co-simulation and with the 200 ps cap, a step from code
+1005 to 994 settled within two cycles, and a step from 988 to 995, the way
+tracking came, read long on every edge after it. Neither a slow bias nor the
+direction of approach therefore explains the early stop, and what the
+co-simulated run does differently was not isolated. The detector's decision
+is uneven over about four codes in every run, and tracking stops at its
+second reversal, so one decision in that band can end it.
 
 At ss_cold and 24 MHz the reference settings read code 411 at +327 ps and
 long, and code 414 at +218.5 ps and short, against +216.7 ps with the 100 ps
