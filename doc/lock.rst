@@ -177,7 +177,7 @@ then run once.
        shift -0.004 to +0.005 tap. At tt and 40 MHz 235.4 ps and 0.2426 tap
        against 233.0 ps and 0.2374 tap, 230 against 298 s
 
-Note that a search run now reads a line delay of at most 1.8 periods. A start
+Note that a search run reads a line delay of at most 1.8 periods. A start
 code that leaves the line longer than that fails the sample, because the
 edge does not reach tap 16 within the 5-period run.
 
