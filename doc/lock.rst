@@ -76,6 +76,14 @@ wiring, split by ngspice's ``rusage all`` where a split is given.
      -
      -
      - 230
+   * - Hold run at 24 MHz, 22 cycles (sign-off run, machine shared)
+     -
+     -
+     - 507
+   * - Hold run at 24 MHz, 18 cycles
+     -
+     -
+     - 412
 
 Reading is therefore not worth a setting. ``set skywaterpdk`` cut the CPU
 time of that hold deck from 9.4 to 7.7 s, and it can only be given in
@@ -175,7 +183,9 @@ then run once.
        edges a window in place of four
      - On the seven sign-off points, phase error +0.3 to +6.2 ps and supply
        shift -0.004 to +0.005 tap. At tt and 40 MHz 235.4 ps and 0.2426 tap
-       against 233.0 ps and 0.2374 tap, 230 against 298 s
+       against 233.0 ps and 0.2374 tap, 230 against 298 s. At tt and 24 MHz
+       (hold run alone at code 326) 58.5 ps and 0.0318 tap against 54.7 ps
+       and 0.0296 tap, 412 against 507 s
 
 Note that a search run reads a line delay of at most 1.8 periods. A start
 code that leaves the line longer than that fails the sample, because the
