@@ -310,9 +310,12 @@ def test_command_fails_when_the_line_is_too_fast(tmp_path):
 
 
 def test_command_fails_when_the_line_is_too_slow(tmp_path):
+    # Half the gain leaves the line two periods long at the start code, beyond the 1.8 periods that
+    # one run can read, so the first run fails; a line that reached code 1023 would fail later.
     result, figures = run_command(tmp_path, gain_scale=0.5)
     assert result.returncode != 0
-    assert "code 1023" in result.stderr and "not one period" in result.stderr
+    assert (("code 1023" in result.stderr and "not one period" in result.stderr)
+            or "did not reach tap 16" in result.stderr)
     assert "inl_tap" not in figures
 
 
