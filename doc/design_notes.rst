@@ -153,7 +153,7 @@ two runs and no more, and each INL sample one.
 A later profile with ngspice's ``rusage all`` read the nominal whole-loop deck
 in 9.4 s and the INL deck in about 13 s of CPU, so the 70 s above were not
 reproduced, and three quarters of a run's CPU goes into device evaluation
-(doc/lock.rst, Run time and accuracy). The square law of the instance counts
+(Lock bench, Run time and accuracy). The square law of the instance counts
 was not measured again.
 
 Device bypass moved the line delay
