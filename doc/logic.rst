@@ -124,13 +124,6 @@ code, and the last search trials went up where they should have gone down.
 The Icarus cases ``late_clock_24MHz`` and ``late_clock_40MHz`` clock the
 samplers 2.2 ns after tap 0, more than one stage at 40 MHz.
 
-The rule decides the first four trials (steps of 256, 150, 88 and 52 LSB).
-From the 30-LSB step on, every search trial follows the captured ``late``
-alone, as tracking does. The code is then within about 15 % of one period,
-where the detector cannot mistake a harmonic. On transistors at tt and
-40 MHz the tap rule judged the 18-LSB trial 13 LSB above the lock code as too
-long, and tracking took the rest of the 86 cycles to walk back.
-
 Phase detector capture
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -22,7 +22,6 @@ module dll_ctrl (
   } phase_t;
 
   localparam logic [3:0] LAST_STEP = 4'd9;
-  localparam logic [3:0] FIRST_FINE_STEP = 4'd4;
 
   logic        gclk;
   logic [1:0]  reset_sync;
@@ -33,7 +32,6 @@ module dll_ctrl (
   logic [16:1] sample;
   logic [16:1] rise_below;
   logic        too_long;
-  logic        longer;
 
   phase_t      phase;
   logic [9:0]  search_code;
@@ -99,13 +97,6 @@ module dll_ctrl (
 
   assign too_long = |(rise_below & ~sample);
 
-  // Decide the fine steps on the detector alone
-  // From the 30-LSB step on, the code is within 15 % of one period, where the
-  // detector cannot mistake a harmonic. The tap samples near the half-period
-  // boundary misjudged trials there on transistors, 13 LSB from the lock code
-  // at tt and 40 MHz.
-  assign longer = (step >= FIRST_FINE_STEP) ? late_q : too_long;
-
   // Look up the search step
   // Each step is less than twice the next, so a decision misjudged by a bias
   // that has not settled is undone by the steps after it.
@@ -164,8 +155,8 @@ module dll_ctrl (
 
         SEARCH:
           if (decide) begin
-            if (longer) search_code <= code_up[10] ? 10'd1023 : code_up[9:0];
-            else        search_code <= code_down;
+            if (too_long) search_code <= code_up[10] ? 10'd1023 : code_up[9:0];
+            else          search_code <= code_down;
             if (step == LAST_STEP) phase <= TRACK;
             else                   step  <= step + 4'd1;
           end

@@ -49,7 +49,7 @@ module tb_directed;
 
   localparam pattern_t HALF_SHORT = {15'b111111110000000, 1'b0};
   localparam pattern_t HALF_LONG  = {15'b111111110000000, 1'b1};
-  localparam pattern_t TAPS_LONG  = {15'b000001111110000, 1'b1};
+  localparam pattern_t TAPS_LONG  = {15'b000001111110000, 1'b0};
   localparam pattern_t TAPS_SHORT = {15'b111111111110000, 1'b0};
 
   // Decision edges counted from reset release: search, then tracking
@@ -134,12 +134,11 @@ module tb_directed;
         sample = {!fixed_pattern.late, fixed_pattern.taps};
         seen_one = 0;
         outcome[i] = 0;
-        // taps 1 and 2 never count as a rising edge, and the fine steps follow late, as in the design
+        // taps 1 and 2 never count as a rising edge, as in the design
         for (int k = 3; k <= 16; k++) begin
           if (seen_one && !sample[k]) outcome[i] = 1;
           if (sample[k]) seen_one = 1;
         end
-        if (i >= 4) outcome[i] = fixed_pattern.late;
       end else begin
         outcome[i] = (trial < threshold);
       end
@@ -320,15 +319,15 @@ module tb_directed;
 
     // Decision rule: a falling edge above a rising one
     rule_test("rule_all_low", 15'b000000000000000, 1'b0, 0);
-    rule_test("rule_all_low_late", 15'b000000000000000, 1'b1, 71);
+    rule_test("rule_all_low_late", 15'b000000000000000, 1'b1, 0);
     rule_test("rule_first_high", 15'b000000000000001, 1'b0, 0);
     rule_test("rule_second_high", 15'b000000000000010, 1'b0, 0);
-    rule_test("rule_third_high", 15'b000000000000100, 1'b0, 952);
+    rule_test("rule_third_high", 15'b000000000000100, 1'b0, 1023);
     rule_test("rule_all_high", 15'b111111111111111, 1'b0, 0);
     rule_test("rule_all_high_late", 15'b111111111111111, 1'b1, 1023);
-    rule_test("rule_two_periods", 15'b001110001110000, 1'b0, 952);
+    rule_test("rule_two_periods", 15'b001110001110000, 1'b0, 1023);
     rule_test("rule_last_high_late", 15'b100000000000000, 1'b1, 1023);
-    rule_test("rule_last_low", 15'b011111111111111, 1'b0, 952);
+    rule_test("rule_last_low", 15'b011111111111111, 1'b0, 1023);
     rule_test("rule_half", 15'b111111110000000, 1'b0, 0);
 
     // Tracking: the code judged at the second reversal is frozen

@@ -188,8 +188,7 @@ module tb_lock;
           model_code = 512;
           model_next_edge = cycle + 5;
         end else if (!model_tracking) begin
-          if ((model_step >= 4) ? seen_late[cycle - 1]
-                                : too_long(seen_taps[cycle - 1], seen_late[cycle - 1]))
+          if (too_long(seen_taps[cycle - 1], seen_late[cycle - 1]))
             model_code = clamp(model_code + step_size(model_step));
           else
             model_code = clamp(model_code - step_size(model_step));
