@@ -117,12 +117,15 @@ twice the period for delays up to about 6 periods and a reference duty cycle
 of 40 to 60 %.
 
 Samples 1 and 2 never count as the rising edge of the rule. ``clk`` is a
-buffered copy of the tap 0 edge, and at ss_cold and 40 MHz it reached the
-samplers after tap 1 had already taken the new edge. A 1 at tap 1 followed by
-the 0s of the previous half period then read as a line too long at every
-code, and the last search trials went up where they should have gone down.
-The Icarus cases ``late_clock_24MHz`` and ``late_clock_40MHz`` clock the
-samplers 2.2 ns after tap 0, more than one stage at 40 MHz.
+buffered copy of the tap 0 edge: the clock buffer's ramp front end, the
+inverters after it and the routed clock tree (0.54 ns at the slow Liberty
+corner) together come within a stage of tap 1 at 40 MHz (1.56 ns a stage).
+A 1 caught at tap 1 from the new edge, below the 0s of the previous half
+period, would read as a line too long at every code. The Icarus cases
+``late_clock_24MHz`` and ``late_clock_40MHz`` clock the samplers 2.2 ns after
+tap 0, and with taps 1 and 2 counted both ran the search to the wrong end.
+On transistors this race was not caught in the act: the search at ss_cold
+and 40 MHz took the same path before and after the change.
 
 Phase detector capture
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -82,9 +82,9 @@ module dll_ctrl (
 
   // Find a falling edge above a rising one
   // Taps 1 and 2 never count as a rising edge. The samplers clock on a buffered
-  // copy of the tap 0 edge, and at the slow cold corner and 40 MHz that copy
-  // arrives after tap 1 has taken the new edge, which read as a line too long
-  // at every code.
+  // copy of the tap 0 edge, which at 40 MHz can come within a stage of tap 1's
+  // new edge, and a 1 caught there below the 0s of the previous half period
+  // reads as a line too long at every code.
   assign sample = {!late_q, tap_q};
 
   always_comb begin
