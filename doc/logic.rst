@@ -123,7 +123,7 @@ corner) together come within a stage of tap 1 at 40 MHz (1.56 ns a stage).
 A 1 caught at tap 1 from the new edge, below the 0s of the previous half
 period, would read as a line too long at every code. The Icarus cases
 ``late_clock_24MHz`` and ``late_clock_40MHz`` clock the samplers 2.2 ns after
-tap 0, and with taps 1 and 2 counted both ran the search to the wrong end.
+tap 0, and with taps 1 and 2 counted neither locked within 121 cycles.
 On transistors this race was not caught in the act: the search at ss_cold
 and 40 MHz took the same path before and after the change.
 
