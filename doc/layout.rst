@@ -138,10 +138,10 @@ have no partner stand alone in their own columns.
      - 4
    * - ``PBIAS_NFET_UNITS``
      - nfet mirror units of the pbias leg (``xnm*``)
-     - 4
+     - 8
    * - ``PBIAS_PFET_UNITS``
      - pfet diode units of the pbias leg (``xpd*``)
-     - 2
+     - 4
    * - ``RESISTOR_SEGMENTS``
      - tracking resistor segments in series (``xr1`` to ``xr4``)
      - 4

@@ -9,8 +9,8 @@ import klayout.db as db
 
 # Unit counts of line_bias in spice/dll_line.spice
 ICTL_DIODE_UNITS = 4      # nfet diode units on ictl
-PBIAS_NFET_UNITS = 4      # nfet mirror units of the pbias leg
-PBIAS_PFET_UNITS = 2      # pfet diode units of the pbias leg
+PBIAS_NFET_UNITS = 8      # nfet mirror units of the pbias leg
+PBIAS_PFET_UNITS = 4      # pfet diode units of the pbias leg
 RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
 BUFFER_SEGMENTS = 2       # segments from ictl to nbuf, and again from pbias to pbuf
 

@@ -149,14 +149,22 @@ xr2 tr1 tr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr3 tr2 tr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr4 tr3 ictl vss sky130_fd_pr__res_high_po w=0.35 l=27
 
-* pbias leg: four nfet units into two pfet diode units, so the leg carries
-* the diode current and each pfet unit a half's current.
+* pbias leg: eight nfet units into four pfet diode units, so the leg carries
+* twice the diode current and each pfet unit a half's current. At the diode
+* current alone pbias settled with 34 ns at tt, and the search misjudged its
+* trials at 40 MHz until tracking ran out of cycles.
 xnm1 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm2 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm3 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnm4 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm5 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm6 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm7 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm8 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 
 * Buffer pair: ictl and pbias through about 50 kohm of poly each into the
 * decoupling. The buffers and end stages then run at exactly the stage
