@@ -147,7 +147,7 @@ have no partner stand alone in their own columns.
      - 4
    * - ``BUFFER_SEGMENTS``
      - segments in each feed of the buffer pair (``xrnb*``, ``xrpb*``)
-     - 2
+     - 8
 
 A build with four diode units, five nfet and eight pfet units in the pbias
 leg, five tracking segments and three segments in each buffer feed passed

@@ -12,7 +12,7 @@ ICTL_DIODE_UNITS = 4      # nfet diode units on ictl
 PBIAS_NFET_UNITS = 8      # nfet mirror units of the pbias leg
 PBIAS_PFET_UNITS = 4      # pfet diode units of the pbias leg
 RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
-BUFFER_SEGMENTS = 2       # segments from ictl to nbuf, and again from pbias to pbuf
+BUFFER_SEGMENTS = 8       # segments from ictl to nbuf, and again from pbias to pbuf
 
 # Device sizes from spice/dll_line.spice: (w, l) in um, or (w, l, units) for a device that the schematic
 # splits into equal units in parallel. The units are drawn as one device of their summed width, because LVS

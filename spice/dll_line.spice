@@ -166,14 +166,28 @@ xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=
 xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
 
-* Buffer pair: ictl and pbias through about 50 kohm of poly each into the
+* Buffer pair: ictl and pbias through about 200 kohm of poly each into the
 * decoupling. The buffers and end stages then run at exactly the stage
 * current at every corner, where mirrored stacks had left stage 0 10 % fast at
-* ss_cold, and their kicks stay off the main pair.
-xrnb1 ictl nbr vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb2 nbr nbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb1 pbias pbr vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb2 pbr pbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
+* ss_cold, and their kicks stay off the main pair. At 50 kohm the decoupling
+* pulled 6 to 8 % of every code step back through the feed for 110 ns, which
+* stretched the bias settling seen by the search.
+xrnb1 ictl nbr1 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb2 nbr1 nbr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb3 nbr2 nbr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb4 nbr3 nbr4 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb5 nbr4 nbr5 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb6 nbr5 nbr6 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb7 nbr6 nbr7 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrnb8 nbr7 nbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb1 pbias pbr1 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb2 pbr1 pbr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb3 pbr2 pbr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb4 pbr3 pbr4 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb5 pbr4 pbr5 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb6 pbr5 pbr6 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb7 pbr6 pbr7 vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrpb8 pbr7 pbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
 
 * Decouple the buffer pair only. A cap on ictl or pbias slows the bias after
 * a code step; the buffers' bias may settle slowly, because every tap, both
