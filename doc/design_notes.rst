@@ -495,3 +495,42 @@ into five fingers put p diffusion 16 um from its n tap (LU.3), and a 2 um
 nfet in three fingers was too narrow for separate strips. The dummy taps'
 first via stack broke the met3 minimum area until it got a 0.3 by 0.9 um
 stub.
+
+Search at 40 MHz after the bias rebalance
+-----------------------------------------
+
+With the pbias leg at the diode current and the buffer pair fed through
+50 kohm, the loop did not lock within 86 cycles at tt and at ss_cold, both at
+40 MHz (``lock`` bench, extracted line). At tt the search judged code 508 long
+four cycles after a 30-LSB step from 478, went on to 526, and tracking then
+walked one LSB every four cycles from 503 down to 495. At ss_cold it judged
+471 and 475 long and tracking walked from 477 down to 469. The ``idac`` bench
+showed why: the decoupling of the buffer pair pulled 6 to 8 % of every code
+step back through its 50 kohm feed into ``ictl`` and ``pbias`` for about
+110 ns, which stretched the effective time constants to 31.6 and 46.8 ns at
+tt even with the pbias leg at twice the diode current. The feeds are now
+about 200 kohm each (eight segments), and the pbias leg runs at twice the
+diode current again, which gave 21.7 and 28.3 ns at tt. The leg costs about
+26 uA of supply current.
+
+A change of the search rule was tried on the way and taken back. Deciding the
+fine trials on ``late`` alone left the search at ss_cold and 40 MHz on exactly
+the same path, so the tap samples were not the cause.
+
+The detector's decision near its switch point depends on its previous
+decision. At ss_cold and 24 MHz (first-cut sizes, fixed-code runs without
+co-simulation) it read code 414 as long on 7 of 9 edges after a step from
+410, and as short on every edge in a run that started at 414. At ss_cold and
+40 MHz in the lock run above, 475 was judged long after 471 and short after
+476. The cause is not found yet; the candidates are an incomplete precharge
+of the strongARM between the slow returning ramps and the kickback of the
+decision into the sense ramps.
+
+Whole-loop supply run without a figure
+--------------------------------------
+
+``make supply-compare`` has not given its comparison yet. Its whole-loop run
+with the logic as kit cells (``mk/supply_whole.toml``, extracted line) ran
+about 45 CPU minutes at tt and 40 MHz on the search rule and bias of that
+hour, did not lock, and so measured nothing. The split supply bench beside it
+did not lock either.
