@@ -233,6 +233,15 @@ into four pfet diodes) gave 27.2 ns at tt in a hand run of this bench, and
 adds 26.5 uA at the 40 MHz lock code at tt, which puts the line, bias and
 IDAC at about 252 uA against the whole loop's budget of 230 uA.
 
+The table above is from the buffer pair made by stacked mirror legs. With
+the buffer pair fed from ``ictl`` and ``pbias`` through poly into its
+decoupling, 50 kohm feeds pulled a slow tail of every step back into both
+lines (31.6 and 46.8 ns at tt with the pbias leg at twice the diode current).
+The design now has 200 kohm feeds and the leg at twice the diode current,
+which gave ``nbias_tau_ns`` = 21.7 and ``pbias_tau_ns`` = 28.3 at tt
+(schematic, 109 s of CPU). The other corners were not run again, and the
+settling within 0.1 LSB now takes 270 to 330 ns because of the feeds' tail.
+
 Running the bench
 -----------------
 
