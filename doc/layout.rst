@@ -65,10 +65,10 @@ The picture shows the bias end of the row, up to stage 1.
      - Width (um)
      - Height (um)
    * - Whole core, with decoupling, resistors and port stubs
-     - 601.7
-     - 42.5
+     - 618.5
+     - 68.4
    * - Row
-     - 564.3
+     - 581.1
      - 23.4
    * - Slot (stage and loads cells)
      - 26.2
@@ -77,14 +77,14 @@ The picture shows the bias end of the row, up to stage 1.
      - 9.1
      - 23.4
    * - Bias mirror
-     - 24.5
+     - 41.3
      - 23.4
    * - Input cell
      - 15.8
      - 23.4
    * - Resistor array
      - 32.7
-     - 17.3
+     - 43.7
    * - Decoupling block
      - 36.0
      - 18.6
