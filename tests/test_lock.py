@@ -57,10 +57,12 @@ def test_hold_deck_steps_the_supply(tmp_path):
 def test_search_deck_stops_at_lock(tmp_path):
     deck = lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "search.raw")
     lines = deck.splitlines()
-    assert "stop when v(locked) > 0.9" in lines
+    stop = next(line for line in lines if line.startswith("stop when v(locked) > "))
+    # the record must end above half supply at 1.98 V and still end at 1.62 V
+    assert 0.99 < float(stop.split()[-1]) < 1.62
     tran = next(line for line in lines if line.startswith("tran "))
     assert float(tran.split()[2]) == pytest.approx(86 / 40e6)
-    assert lines.index("stop when v(locked) > 0.9") < lines.index(tran)
+    assert lines.index(stop) < lines.index(tran)
     assert "dll_ctrl_cosim.vvp" in deck and "xtrtol=7" in deck and "delay=200p" in deck
 
 

@@ -9,7 +9,7 @@ line runs open loop, so its 16 taps are the phases that the synthesizer's
 phase accumulator selects. Tap INL is the main figure.
 
 ```
- ref --> dll_line: input buffer, dummy, stage 0 ... stage 16, load dummy --> tap_p/tap_n[16:0]
+ ref --> dll_line: input buffer, two dummies, stage 0 ... stage 16, load dummy --> tap_p/tap_n[16:0]
  iref -> dll_bias -vbp,vbpc-> dll_idac --ictl--> line bias mirror + supply-tracking resistor
      sense ramp s0 (stage 0) --> dll_pd (strongARM clocked by s0 OR s16, NOR latch) <-- s16 (stage 16)
      clock buffer 0 -clk_s-+            | late
