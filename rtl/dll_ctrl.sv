@@ -26,7 +26,7 @@ module dll_ctrl (
   logic        gclk;
   logic [1:0]  reset_sync;
   logic        reset_n;
-  logic [15:1] tap_q;
+  (* keep *) logic [15:1] tap_q;
   (* keep *) logic tap0_q;
   logic        late_q;
   logic [16:1] sample;
@@ -62,7 +62,8 @@ module dll_ctrl (
   assign reset_n = reset_sync[1];
 
   // Sample the taps on the tap 0 edge
-  // Tap 0 has its own flip-flop only as a load matching the other taps.
+  // Tap 0 has its own flip-flop only as a load matching the other taps, and
+  // the flip-flops of taps 1 and 2 are kept unread for the same reason.
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
       tap0_q <= 1'b0;
