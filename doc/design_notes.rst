@@ -534,3 +534,22 @@ with the logic as kit cells (``mk/supply_whole.toml``, extracted line) ran
 about 45 CPU minutes at tt and 40 MHz on the search rule and bias of that
 hour, did not lock, and so measured nothing. The split supply bench beside it
 did not lock either.
+
+Lock record that stopped below half supply
+------------------------------------------
+
+The search run stopped its record when ``locked`` passed 0.9 V, and the lock
+figures read ``locked`` at half supply. At 1.98 V that is 0.99 V, so at ff_hot
+and 24 MHz the record ended at 0.93 V on the rising flag and the bench
+reported no lock, although the logic had locked after 60 cycles. The record
+now stops at 1.4 V, above half supply at every corner and below 1.62 V, and a
+unit test holds the stop level between those two.
+
+Tap flip-flops removed by synthesis
+-----------------------------------
+
+Once the search stopped reading the samples of taps 1 and 2, Yosys and
+OpenROAD's dead-logic removal took their flip-flops out, and the flow's
+clock-tree hook found 14 samplers where it expects 16. Every tap port must
+carry one sampler, so the two flip-flops keep the ``keep`` attribute in the
+RTL and are held by the floorplan hooks, as the tap 0 load already was.

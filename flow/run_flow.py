@@ -22,27 +22,31 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 # A stage normally takes seconds to two minutes. This guard only stops a hung tool.
 HANG_GUARD = 3600
 
-TAP0_LOAD_TCL = """\
-# Tap 0 load flip-flop
-proc tap0_load {} {
-  set cells [get_cells -of_objects [get_fanout -from [get_ports {tap[0]}] -endpoints_only -flat]]
-  if {[llength $cells] != 1} {
-    error "tap\\[0\\] reaches [llength $cells] registers, 1 expected"
+UNREAD_LOADS_TCL = """\
+# Load flip-flops of taps 0 to 2, which the search does not read
+proc unread_tap_loads {} {
+  set loads {}
+  foreach tap {0 1 2} {
+    set cells [get_cells -of_objects [get_fanout -from [get_ports "tap\\[$tap\\]"] -endpoints_only -flat]]
+    if {[llength $cells] != 1} {
+      error "tap\\[$tap\\] reaches [llength $cells] registers, 1 expected"
+    }
+    set loads [concat $loads $cells]
   }
-  return $cells
+  return $loads
 }
 """
 
-KEEP_LOAD_TCL = TAP0_LOAD_TCL + """
-# Protect it from dead-logic removal
-set_dont_touch [tap0_load]
+KEEP_LOAD_TCL = UNREAD_LOADS_TCL + """
+# Protect them from dead-logic removal
+set_dont_touch [unread_tap_loads]
 """
 
 # OpenROAD can't rewire the clock pin of a dont-touch register, so the
 # protection ends with the floorplan, the only step that removes dead logic.
-RELEASE_LOAD_TCL = TAP0_LOAD_TCL + """
-# Release it
-unset_dont_touch [tap0_load]
+RELEASE_LOAD_TCL = UNREAD_LOADS_TCL + """
+# Release them
+unset_dont_touch [unread_tap_loads]
 """
 
 SAMPLER_CLOCK_TCL = """\

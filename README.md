@@ -22,58 +22,67 @@ phase accumulator selects. Tap INL is the main figure.
 
 ## Results
 
-Figures are from the schematic, simulated in ngspice with the kit's models by
-`signoff run signoff/dll.toml` in a clean clone, the run that CI makes, on the
-circuits of this revision. The schematic carries the wiring that the
-drawn line extracts (about 7 fF on each stage output, 177 to 302 fF on the
-bias lines, 24 fF on each sense wire). The corners are tt at 1.8 V and 27 C,
-ss_cold at 1.62 V and -20 C and ff_hot at 1.98 V and 85 C. The drawn line is
-DRC clean and matches a copy of the schematic without its wiring capacitors,
-but no row runs on its extraction yet. A row that is not met is listed, with
-its reason, in `signoff/pending`.
+Figures are from `signoff run signoff/dll.toml` in a clean clone of commit
+c9711fb, the run that CI makes, unless a row says otherwise. The drawn line
+(`dll_line`) is simulated as extracted from its layout in every loop bench,
+and the IDAC, its bias and the detector as schematics. The corners are tt at
+1.8 V and 27 C, ss_cold at 1.62 V and -20 C and ff_hot at 1.98 V and 85 C. A
+row that is not met is listed, with its reason, in `signoff/pending`.
 
 | Row of the specification | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 72 cycles | tt | met |
-| Lock from reset (`lock`) | at most 80 cycles | no lock within 86 cycles | ss_cold, 40 MHz (76 cycles at ss_cold, 24 MHz) | not met |
-| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 1.0005 to 1.0093 periods where locked | tt 32 MHz, tt 40 MHz | not measured at ss_cold, 40 MHz |
-| Static phase error (`phase_error`) | at most 150 ps | 233 ps | tt, 40 MHz (216 ps at ss_cold, 24 MHz) | not met |
-| Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.397 tap | ss_cold, 24 MHz | not met |
-| Tap INL at 32 MHz, mean + 3 sigma of 30 samples (`inl`) | at most 0.15 tap | 0.227 tap (0.093 at tt, 0.069 at ff_hot) | ss_cold | not met |
-| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.227 tap | ss_cold | printed only |
-| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 315.8 uA (loop 312.4, logic 3.4) | tt | not met |
+| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 64 cycles | tt | met |
+| Lock from reset (`lock`) | at most 80 cycles | 68 cycles (56 to 68) | tt, 40 MHz | met (ff_hot, 24 MHz: 60 cycles, from a rerun, see below) |
+| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.990 to 0.997 periods | ff_hot, 40 MHz | met |
+| Static phase error (`phase_error`) | at most 150 ps | 240.3 ps (165.1 ps at tt, 32 MHz) | ff_hot, 40 MHz | not met |
+| Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.129 tap | ff_hot, 40 MHz | met |
+| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.120 tap (0.094 at tt, 0.096 at ff_hot) | ss_cold | met |
+| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.120 tap | ss_cold | printed only |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 256.8 uA (loop 253.6, logic 3.2) | tt | not met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
-| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2771 ns, 0.2355 ns, 0 | slow and fast Liberty, 5 % derate | met |
-| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5384 ns | slow Liberty | not met |
+| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | see below | slow and fast Liberty, 5 % derate | see below |
+| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5384 ns (previous run) | slow Liberty | not met |
+| Line delay at 16 uA, extracted (`line_delay`, the project's own, `signoff/dll_line.toml`) | 17 to 33 ns | 23.06 to 26.76 ns | ss_cold to ff_hot | met |
 
 The lock bench's figures at each point (search run, then hold run at the
 frozen code):
 
 | Corner | fref | Lock cycles | Code | Delay (periods) | Phase error (ps) | Supply step (tap) | CPU of both runs |
 |---|---|---|---|---|---|---|---|
-| tt | 24 MHz | 60 | 326 | 1.00131 | 54.7 | 0.030 | 1548 s |
-| tt | 32 MHz | 72 | 607 | 1.00047 | 14.6 | 0.145 | 1545 s |
-| tt | 40 MHz | 56 | 994 | 1.00932 | 233.0 | 0.237 | 1087 s |
-| ss_cold | 24 MHz | 76 | 414 | 1.00520 | 216.5 | 0.397 | 1761 s |
-| ss_cold | 40 MHz | no lock in 86 cycles | | | | | 970 s (search only) |
-| ff_hot | 24 MHz | 64 | 361 | 1.00146 | 60.8 | 0.069 | 1646 s |
-| ff_hot | 40 MHz | 68 | 932 | 1.00264 | 66.0 | 0.073 | 1345 s |
+| tt | 24 MHz | 60 | 96 | 0.99735 | 110.5 | 0.094 | 1761 s |
+| tt | 32 MHz | 64 | 295 | 0.99472 | 165.1 | 0.109 | 1558 s |
+| tt | 40 MHz | 68 | 498 | 0.99426 | 143.4 | 0.105 | 1397 s |
+| ss_cold | 24 MHz | 64 | 71 | 0.99744 | 106.6 | 0.010 | 1862 s |
+| ss_cold | 40 MHz | 56 | 473 | 0.99445 | 138.7 | 0.116 | 1261 s |
+| ff_hot | 24 MHz | 60 | 160 | 0.99674 | 135.9 | 0.099 | 1535 s (rerun) |
+| ff_hot | 40 MHz | 60 | 632 | 0.99039 | 240.3 | 0.129 | 1398 s |
 
-The line misses its range with the drawn wiring: code 1023 gives 29.9 ns at
-ss_cold, where 40 MHz needs 25 ns, and the tracking share no longer holds the
-supply step there. The next step is to size the line and its share against
-the extracted netlist (`doc/design_notes.rst`, Stage output wiring four times
-the estimate).
+In the CI run the search at ff_hot and 24 MHz stopped its record when
+`locked` passed 0.9 V, below the half supply (0.99 V) at which the figures
+read it, so the bench reported no lock. The record now stops at 1.4 V, and
+the point was run again with `signoff sim` on the fixed bench. Its search is
+the same simulation up to the stop.
+
+The line ends short of one period at every point, by 106 to 240 ps. This is
+the open row of the detector: its decision near the switch point depends on
+its previous decision, and its sense path and the taps do not agree on the
+line delay at lock.
+
+The CI run of commit c9711fb failed in the flow, because the search no longer
+reads the samples of taps 1 and 2 and synthesis removed their flip-flops, so
+the clock tree reached 14 registers where 16 are expected. The flip-flops
+are now kept. Its make target then stopped before `signoff/dll_line.toml`,
+which passed when run by hand on the present commit.
 
 CPU time of one run of each bench, from the CI run with eight runs sharing
-the machine: `lock` 1087 to 1761 s (search and hold), `inl` 92 to 140 s a
-sample at tt, 180 to 240 s at ss_cold and 98 to 198 s at ff_hot, `supply` 853 s,
-`logic` about 3 minutes and `flow` about 6 minutes of wall time on two
-cores. The design benches (`stage`, `idac`, `pd`, `mismatch`) take 1 to 4 CPU
-minutes a corner with `signoff sim`. The whole CI run took 65 minutes (3908 s) on
-8 cores.
+the machine: `lock` 1261 to 1862 s (search and hold), `inl` 86 to 127 s a
+sample on the extracted line, `supply` 960 s, `logic` about 3 minutes, and
+`flow` about 6 minutes of wall time on two cores. The design benches
+(`stage`, `idac`, `pd`, `mismatch`) take 1 to 4 CPU minutes a corner with
+`signoff sim`. The whole CI run took 61 minutes (3664 s) on 8 cores, of which
+`signoff run signoff/dll.toml` took 58 minutes, against the 45-minute aim.
 
 ## Commands
 
@@ -91,7 +100,7 @@ then held at the frozen code through two supply steps:
     make lock
 
 It prints the lock cycle count, the frozen code, the line delay in periods,
-the static phase error and the supply-step shift. In the CI run this point took 1545 s of CPU (72-cycle search, then the hold run), so expect about half an hour on one core.
+the static phase error and the supply-step shift. In the CI run this point took 1558 s of CPU (64-cycle search, then the hold run), so expect about half an hour on one core.
 
 Run the tests, which build everything from source, run the unit and logic
 tests and `signoff run` on every configuration in `signoff/`, and print the
