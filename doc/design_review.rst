@@ -25,9 +25,9 @@ are from the schematic unless a row says otherwise.
      - serious
      - Identical sense buffers on stages 0 and 16 feed the phase detector,
        each with the same load. ``clk_s`` drives the logic only.
-     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner: 14.6 to
-       66 ps except 233 ps at tt 40 MHz and 216 ps at ss_cold 24 MHz, no lock
-       at ss_cold 40 MHz (open). ``pd`` bench: 47 ps at tt, 24 MHz (open)
+     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner (CI run,
+       extracted line): 106.6 to 240.3 ps, over 150 ps at ff_hot 40 MHz and
+       tt 32 MHz (open). ``pd`` bench at tt 40 MHz: 4 ps at the sense inputs
    * - R2
      - Taps 0 and 16 carried the phase detector and taps 1 to 15 the
        samplers, moving the INL end points by 0.02 to 0.04 tap; tap buffer
@@ -35,47 +35,47 @@ are from the schematic unless a row says otherwise.
      - serious
      - Every tap port carries one load (dummy samplers on taps 0 and 16, and
        gate-only dummies of the sense and clock buffers on every stage).
-     - ``inl`` with 30 samples: mean + 3 sigma 0.093 tap at tt, 0.069 at
-       ff_hot, 0.227 at ss_cold (open); ``model`` is not built yet
+     - ``inl`` with 30 samples on the extracted line: mean + 3 sigma 0.094
+       tap at tt, 0.120 at ss_cold, 0.096 at ff_hot (met); ``model`` is not
+       built yet
    * - R3
      - One device per IDAC unit would be about 1,450 cascoded sources and
        would double every run time.
      - moderate
      - One instance a cell, its source one device with ``nf`` scaled.
-     - CPU time of one run in the CI run: ``lock`` 1087 to 1761 s, ``inl``
-       92 to 240 s a sample, ``supply`` 853 s; the IDAC and its drivers are
-       more than half of every deck's devices
+     - CPU time of one run in the CI run: ``lock`` 1261 to 1862 s, ``inl``
+       86 to 127 s a sample, ``supply`` 960 s
    * - R4
      - The current range of 3.1 : 1 did not follow from the corner spread
        and the fixed delay of a stage.
      - moderate
      - The range is sized from simulated line delays at three corners, fixed
        delay and tracking share included.
-     - ``stage`` bench with the drawn wiring: code 1023 gives 24.3, 29.9 and
-       23.5 ns at tt, ss_cold and ff_hot, so ss_cold cannot reach 40 MHz
-       (open); ``lock`` at 24 MHz reaches every corner
+     - ``stage`` bench with the drawn wiring at the corners' own supply:
+       code 1023 gives 19.8 to 21.8 ns and code 0 61.7 to 62.7 ns; ``lock``
+       locks at 24 and 40 MHz at every corner (CI run)
    * - R5
      - A starved stage's delay grows with the supply at fixed current, so a
        20 mV step moves the line by 0.27 to 0.35 tap.
      - serious
      - A kit poly resistor from vdd adds a supply-tracking share to the line
        current.
-     - ``lock`` ``supply_shift_tap``: 0.030 to 0.237 tap, but 0.397 tap at
-       ss_cold 24 MHz with the drawn wiring (open)
+     - ``lock`` ``supply_shift_tap`` (CI run, extracted line): 0.010 to
+       0.129 tap (met)
    * - R6
      - The bias settles only from the code change to the entry of the
        sampled edge, and a slow ``pbias`` pole makes the MSB trials misjudge.
      - serious
      - W = 8 for the four MSB steps and 4 after; bias decoupling kept small.
-     - ``lock`` ``lock_cycles``: 56 to 76 cycles where the loop locks (72 at
-       tt and 32 MHz); ``idac`` at tt: ``pbias`` 24.4 ns, ``ictl`` 20.0 ns
+     - ``lock`` ``lock_cycles`` (CI run): 56 to 68 cycles; ``idac`` at tt:
+       ``pbias`` 28.3 ns, ``ictl`` 21.7 ns
    * - R7
      - The supply budget left out conduction overlap and tap buffer crowbar
        current.
      - serious
      - Starved first inverters in the tap buffers, gate-only dummies, one
        dummy stage at each end.
-     - ``supply`` ``idd_ua`` at tt, 40 MHz: 315.8 uA (open)
+     - ``supply`` ``idd_ua`` at tt, 40 MHz (CI run): 256.8 uA (open)
    * - S1
      - ``late`` changes a few hundred ps after the clock edge that would
        capture it, so several code flip-flops could take different values.
@@ -90,8 +90,8 @@ are from the schematic unless a row says otherwise.
      - serious
      - The flow builds the sampler clock by hand, and a row of the project's
        own holds its arrival to 0.5 ns at both corners.
-     - ``flow`` ``sampler_clock_skew_ns``: 0.5095 ns at the slow corner
-       (open, listed in ``signoff/pending``)
+     - ``flow`` ``sampler_clock_skew_ns``: 0.5384 ns at the slow corner in
+       the previous CI run (open, listed in ``signoff/pending``)
    * - S3
      - Tracking every 2 cycles leaves no settling, so the frozen code can be
        more than one step off.
@@ -99,7 +99,8 @@ are from the schematic unless a row says otherwise.
      - Tracking steps every 3 cycles; at the second reversal the step is not
        taken and the code judged by that decision is frozen.
      - Icarus lock test with two bias poles: frozen code within one LSB of
-       the ideal in every case; ``lock`` ``phase_error_ps``: within 150 ps at tt and ff_hot
+       the ideal in every case at 24 MHz, four listed misses at 40 MHz with
+       poles of 54 ns; ``lock`` ``phase_error_ps``: see R1
    * - R8
      - The detector raced tap 16 against a fixed mid-rail level, which won
        late by the reference side's evaluation time: 316 and 346 ps of phase
@@ -107,16 +108,21 @@ are from the schematic unless a row says otherwise.
      - serious
      - Symmetric race of the sense ramps of stages 0 and 16, clocked by
        their OR, NOR latch behind low-threshold inverters; equal sense wires.
-     - ``pd`` bench: 47 ps at tt and 24 MHz against 20 ps; 13 to 119 ps at fs, sf and the poly corners, no flip within 300 ps at the low-supply crossings. ``lock`` ``phase_error_ps``: 14.6 to 66 ps at tt 24 and 32 MHz and ff_hot, 233 ps at tt 40 MHz, 216 ps at ss_cold 24 MHz, no lock at ss_cold 40 MHz (open)
+     - ``pd`` bench with the poly-fed buffer pair (corners at 1.8 V, before
+       the benches took the corner's supply): 0.7 to 9 ps at the sense inputs
+       at tt, ss_cold and ff_hot, 24 and 40 MHz. ``lock`` ``phase_error_ps``
+       (CI run): 106.6 to 240.3 ps, the line short at every point, and the
+       decision depends on the previous one near the switch point (open)
    * - R9
      - The bias settled with about 45 ns, so the W = 4 trials misjudged by
        tens of LSB and lock at tt took exactly 80 cycles.
      - serious
      - Redundant search (steps 512, 256, 150, 88, 52, 30, 18, 11, 6, 4, 2),
        saturating trial codes, tracking judged four cycles after each step.
-     - Icarus lock test with two bias poles at 37.5 ns: every case locked in
-       56 to 64 cycles, two cases freeze 1.0001 and 1.002 LSB from the ideal
-       (listed misses). ``lock`` ``lock_cycles``: 56 to 76 cycles where the loop locks; no lock at ss_cold 40 MHz, where code 1023 gives 29.9 ns with the drawn wiring (open)
+     - Icarus lock test with two bias poles at 54 ns (1.5 times the 36 ns
+       simulated): every case at 24 and 32 MHz passes, four cases at 40 MHz
+       are listed misses (84 to 112 cycles, or 1.3 LSB off). ``lock``
+       ``lock_cycles`` (CI run): 56 to 68 cycles at every corner
    * - R10
      - Stage mismatch was set by the switch that turns off, 4.0 % a stage
        against 1.5 %, predicting the 0.29 tap measured.
@@ -124,16 +130,18 @@ are from the schematic unless a row says otherwise.
      - Switches, keepers, sources and buffers sized from the ``mismatch``
        bench's contribution table; end loads equal; halves of stages 1 to 16
        on their own bias pair.
-     - ``mismatch`` bench: stage 1.20 to 1.25 %, tap buffer 0.74 to 1.23 %
-       (over 1.0 % at ss_cold). ``inl``: mean + 3 sigma 0.093 tap at tt, 0.069 at ff_hot, 0.227 at ss_cold (open), on the schematic with the drawn wiring; not yet on the extracted line
+     - ``mismatch`` bench: stage 1.21 to 1.28 %, tap buffer 0.72 to 1.17 %
+       (over 1.0 % at ss_cold). ``inl`` on the extracted line (CI run): mean
+       + 3 sigma 0.094, 0.120 and 0.096 tap at tt, ss_cold and ff_hot (met)
    * - R11
      - The supply bench with the logic as 331 kit cells ran over an hour
        without a figure.
      - serious
      - Split run: the loop with the kit-cell logic co-simulated in Icarus,
        the logic's power from the kit's Liberty with its recorded activity.
-     - ``supply`` ``idd_ua``: 315.8 uA at tt, 40 MHz, in 853 s of CPU (open). The comparison with the whole kit-cell
-       run (``make supply-compare``) has not been run.
+     - ``supply`` ``idd_ua``: 256.8 uA at tt, 40 MHz, in 960 s of CPU
+       (open). The whole kit-cell run of ``make supply-compare`` ran once and
+       did not lock, so the comparison has no figure yet.
    * - R12
      - The sign-off run took 93 of CI's 120 minutes.
      - serious
@@ -141,22 +149,22 @@ are from the schematic unless a row says otherwise.
        at the frozen code; step caps chosen against a 20 ps reference run;
        INL from two edges after four settling periods; lock and supply listed
        ahead of the INL samples.
-     - CI run on a clean clone: 65 minutes on 8 cores against 45 (lock runs 18 to 29 CPU minutes, INL samples 92 to 240 s)
+     - CI run on a clean clone: 61 minutes on 8 cores against 45 (lock runs
+       21 to 31 CPU minutes, INL samples 86 to 127 s)
    * - R13
      - With a 90 ns effective time constant each tracking decision took 11
        cycles at 40 MHz.
      - serious
      - Diodes at twice the current, keepers and buffers on a decoupled
        second bias pair.
-     - ``idac`` step response: ``pbias`` 16.1 to 18.8 ns, ``ictl`` 11.4 to
-       12.4 ns (35 nA LSB, estimated wiring); not yet run with the drawn
-       wiring
+     - ``idac`` step response at tt with the present bias: ``pbias``
+       28.3 ns, ``ictl`` 21.7 ns (open against 25 ns for ``pbias``)
    * - R14
      - At 28 fF a node the line and its IDAC draw 262 to 268 uA at 40 MHz.
      - serious
      - Half node held near 20 fF with the mismatch sizes.
-     - ``mismatch`` bench: 20.7 to 34.0 fF a half node (over); the drawn
-       wiring adds about 7 fF more. ``supply``: 315.8 uA at tt, 40 MHz, in 853 s of CPU (open)
+     - ``mismatch`` bench: 27.2 to 44.2 fF of half-node charge over the
+       swing (over). ``supply``: 256.8 uA at tt, 40 MHz (open)
    * - R15
      - A redundant search near code 0 or 1023 wraps and never locks.
      - moderate
@@ -168,6 +176,5 @@ are from the schematic unless a row says otherwise.
      - moderate
      - The lock bench stops at lock; hold figures from a second run without
        co-simulation.
-     - ``lock`` at tt, 24 MHz (before the line was resized): 1055 s of CPU
-       for a 56-cycle search and about 400 s for the hold run, over the
-       12-minute budget
+     - ``lock`` at tt, 24 MHz (CI run): 1324 s of CPU for a 60-cycle search
+       and 436 s for the hold run, over the 12-minute budget
