@@ -90,8 +90,8 @@ are from the schematic unless a row says otherwise.
      - serious
      - The flow builds the sampler clock by hand, and a row of the project's
        own holds its arrival to 0.5 ns at both corners.
-     - ``flow`` ``sampler_clock_skew_ns``: 0.5384 ns at the slow corner in
-       the previous CI run (open, listed in ``signoff/pending``)
+     - ``flow`` ``sampler_clock_skew_ns``: 0.5365 ns at the slow corner in
+       a rerun of the flow bench (open, listed in ``signoff/pending``)
    * - S3
      - Tracking every 2 cycles leaves no settling, so the frozen code can be
        more than one step off.

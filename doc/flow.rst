@@ -130,11 +130,11 @@ makes it leave the whole clock as built. With the stock tree, two buffers
 before and two after the gate put the samplers about 1.5 ns behind the port at
 the slow corner.
 
-The tap 0 flip-flop has no reader by design, so OpenROAD's dead-logic removal
-in the floorplan step would delete it. A floorplan hook marks it dont-touch
-for that step and releases it afterwards, because OpenROAD can't rewire the
-clock pin of a dont-touch register. Yosys keeps it by its ``keep`` attribute,
-so ``SYNTH_ARGS`` stays empty.
+The flip-flops of taps 0, 1 and 2 have no reader by design, so OpenROAD's
+dead-logic removal in the floorplan step would delete them. A floorplan hook
+marks them dont-touch for that step and releases them afterwards, because
+OpenROAD can't rewire the clock pin of a dont-touch register. Yosys keeps
+them by their ``keep`` attribute, so ``SYNTH_ARGS`` stays empty.
 
 The detailed router stops after 20 iterations, and ``OR_SEED`` is fixed, so
 two runs give the same layout. The flow uses 2 cores.
@@ -150,16 +150,16 @@ Results
      - Value
      - Corner
    * - ``setup_slack_ns``
-     - 1.2771
+     - 1.2535
      - slow, tap paths
    * - ``hold_slack_ns``
-     - 0.2355
+     - 0.2334
      - fast, removal of the internal reset
    * - ``route_violations``
      - 0
      -
    * - ``sampler_clock_skew_ns``
-     - 0.5384
+     - 0.5365
      - slow, late
    * - Sampler clock arrival, fast corner
      - 0.1837 ns

@@ -42,8 +42,8 @@ row that is not met is listed, with its reason, in `signoff/pending`.
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
-| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | see below | slow and fast Liberty, 5 % derate | see below |
-| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5384 ns (previous run) | slow Liberty | not met |
+| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2535 ns, 0.2334 ns, 0 | slow and fast Liberty, 5 % derate | met (flow rerun, see below) |
+| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5365 ns (flow rerun) | slow Liberty | not met |
 | Line delay at 16 uA, extracted (`line_delay`, the project's own, `signoff/dll_line.toml`) | 17 to 33 ns | 23.06 to 26.76 ns | ss_cold to ff_hot | met |
 
 The lock bench's figures at each point (search run, then hold run at the
@@ -73,8 +73,10 @@ line delay at lock.
 The CI run of commit c9711fb failed in the flow, because the search no longer
 reads the samples of taps 1 and 2 and synthesis removed their flip-flops, so
 the clock tree reached 14 registers where 16 are expected. The flip-flops
-are now kept. Its make target then stopped before `signoff/dll_line.toml`,
-which passed when run by hand on the present commit.
+are now kept through synthesis and the floorplan, and the flow bench, run
+again alone with `signoff sim`, gave the figures in the table. The make
+target of the CI run then stopped before `signoff/dll_line.toml`, which
+passed (SIGNOFF PASS) when run by hand on the present commit.
 
 CPU time of one run of each bench, from the CI run with eight runs sharing
 the machine: `lock` 1261 to 1862 s (search and hold), `inl` 86 to 127 s a
