@@ -142,6 +142,10 @@ two runs give the same layout. The flow uses 2 cores.
 Results
 -------
 
+The first four figures are from ``signoff sim signoff/dll.toml flow`` on the
+present RTL, with the flip-flops of taps 1 and 2 held; the rest are from
+earlier runs of the same bench, as marked.
+
 .. list-table::
    :header-rows: 1
    :widths: 50 20 30
