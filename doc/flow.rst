@@ -142,10 +142,6 @@ two runs give the same layout. The flow uses 2 cores.
 Results
 -------
 
-The first four figures are from ``signoff sim signoff/dll.toml flow`` on the
-present RTL, with the flip-flops of taps 1 and 2 held; the rest are from
-earlier runs of the same bench, as marked.
-
 .. list-table::
    :header-rows: 1
    :widths: 50 20 30
@@ -181,10 +177,12 @@ earlier runs of the same bench, as marked.
      - 151 s
      -
 
-The figures above the registers' row are from ``flow/run_flow.py`` on the
-logic with the redundant search (421 cells); the rows below it are from the
-first-cut logic. The sampler clock misses its 0.5 ns budget by 38 ps at the
-slow corner (10 ps with the first-cut logic). The
+The first four figures are from ``signoff sim signoff/dll.toml flow`` on the
+present logic, whose search ignores taps 1 and 2 but keeps their
+flip-flops. The fast-corner arrival is from ``flow/run_flow.py`` on the logic
+with the redundant search before that change (421 cells), and the rows below
+it are from the first-cut logic. The sampler clock misses its 0.5 ns budget
+by 37 ps at the slow corner (10 ps with the first-cut logic). The
 clock gate alone takes 0.46 ns of it there, driving 27 fF of clock pins and
 8 fF of wire with the 1.05 late derate. Sizing and placement can't recover
 more than a few picoseconds, so only samplers clocked ahead of the gate would
