@@ -110,7 +110,7 @@ open items:
 
     make test
 
-`.ci/run` checks the tools, installs the Python test runner and calls
+`.ci/run` checks the tools, installs the Python test runner and the layout module, and calls
 `make test`. Other targets: `make layout` draws the line core into
 `build/layout/dll_line.gds`, and `make supply-compare` runs the split supply
 bench against the whole run with the logic as kit cells (over an hour).
@@ -123,8 +123,8 @@ bench against the whole run with the logic as kit cells (over an hour).
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks of the benches |
 | `caytapdll/` | The lock, supply and INL command benches, their measurements, and the netlist writers |
-| `layout/` | The klayout.db script of the line core, its configuration and its picture script |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `layout/` | The klayout.db script of the line core and its picture script |
+| `signoff/` | The sign-off configurations of the loop and of the drawn line, the locked limits and the open items |
 | `mk/` | Logic builds, the crossed-corner and whole-supply configurations |
 | `tests/` | Unit tests, logic tests in Icarus, planted faults, and their inputs in `tests/cases/` |
 | `doc/` | Block pages, design review and design notes |
