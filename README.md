@@ -102,7 +102,12 @@ then held at the frozen code through two supply steps:
     make lock
 
 It prints the lock cycle count, the frozen code, the line delay in periods,
-the static phase error and the supply-step shift. In the CI run this point took 1558 s of CPU (64-cycle search, then the hold run), so expect about half an hour on one core.
+the static phase error and the supply-step shift, and judges each against
+its row. In the CI run this point took 1558 s of CPU (64-cycle search, then
+the hold run), so expect about half an hour on one core. The command exits
+with 1 while a row that it judges is missed, and at present the static phase
+error at this point (165 ps against 150 ps) is, so `make lock` ends with
+exit 1 after printing every figure.
 
 Run the tests, which build everything from source, run the unit and logic
 tests and `signoff run` on every configuration in `signoff/`, and print the
