@@ -38,7 +38,7 @@ row that is not met is listed, with its reason, in `signoff/pending`.
 | Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.129 tap | ff_hot, 40 MHz | met |
 | Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.120 tap (0.094 at tt, 0.096 at ff_hot) | ss_cold | met |
 | Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.120 tap | ss_cold | printed only |
-| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 256.8 uA (loop 253.6, logic 3.2) | tt | not met |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 257.0 uA (loop 253.6, logic 3.4), `signoff sim` on the present commit; 256.8 uA in the CI run | tt | not met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
