@@ -26,6 +26,9 @@ SUPPLY_STEP = lockfig.SUPPLY_STEP
 # delays to a few ps, the search run only has to decide like the transistors would.
 HOLD_MAX_STEP = 100e-12
 SEARCH_MAX_STEP = 200e-12
+# Search records stop once locked passes this level, well above half supply at every corner:
+# at 1.98 V a stop at 0.9 V ended the record before locked reached the half-supply level that
+# the figures read.
 LOCKED_STOP_V = 1.4
 
 SEARCH_DECK = "search.sp"
@@ -47,8 +50,6 @@ def search_deck(header, netlist, fref, raw_path):
               ".control",
               f"save {saved}",
               # the code does not move at lock, so the readback is read where the run stops
-              # Stop well above half supply at every corner: at 1.98 V a stop at 0.9 V ended the
-              # record before locked reached the half-supply level that the figures read.
               f"stop when v(locked) > {LOCKED_STOP_V}",
               f"tran {SEARCH_MAX_STEP:g} {stop:.6e} 0 {SEARCH_MAX_STEP:g}",
               f"write {raw_path} {saved}",

@@ -45,8 +45,6 @@ def loop_deck(header, netlist, fref, raw_path):
     lines += ["", loopdeck.SEARCH_OPTIONS,
               ".control",
               f"save {saved}",
-              # Stop well above half supply at every corner: at 1.98 V a stop at 0.9 V ended the
-              # record before locked reached the half-supply level that the figures read.
               f"stop when v(locked) > {lock.LOCKED_STOP_V}",
               f"tran {lock.SEARCH_MAX_STEP:g} {lock.SEARCH_CYCLES / fref:.6e} 0 "
               f"{lock.SEARCH_MAX_STEP:g}",
