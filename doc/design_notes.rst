@@ -308,11 +308,15 @@ Crossed corners
 Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow (``mk/crossed.toml``): ss at 1.62 V and 85 C, ff
 at 1.62 V and -20 C, fs and sf at 1.8 V and 27 C, and typical transistors with
-the poly resistors and capacitors high and low. Both low-supply crossings fail.
+the poly resistors and capacitors high and low. The ``stage`` bench runs the
+extracted line, and the ``idac`` and ``pd`` benches run the schematic with
+their own copies of the drawn wiring. Every crossing now has the range, the
+supply step and a detector flip. The open items are the slow ``pbias`` at
+every crossing and the small margin of code 0 where the share's poly is low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure
      - ss, 1.62 V, 85 C
@@ -322,57 +326,111 @@ the poly resistors and capacitors high and low. Both low-supply crossings fail.
      - tt, res high
      - tt, res low
    * - Line at code 1023 (ns)
-     - 30.0
-     - 27.5
-     - 24.7
-     - 24.3
-     - 24.4
-     - 24.2
-   * - Line at code 0 (ns)
-     - 91.1
-     - 78.5
-     - 92.3
-     - 80.1
-     - 91.6
-     - 77.8
-   * - 20 mV supply step (tap)
-     - -0.242
-     - -0.310
-     - -0.022
-     - -0.074
-     - -0.043
-     - -0.053
-   * - IDAC headroom loss at code 1023 (LSB)
-     - 17.9
-     - 0.17
-     - 0.13
-     - 0.07
-     - 0.08
-     - 0.11
-   * - ``pbias`` time constant (ns)
-     - 29.2
-     - 14.6
-     - 17.3
-     - 15.9
-     - 16.8
+     - 18.5
      - 16.4
+     - 17.1
+     - 16.6
+     - 16.9
+     - 16.3
+   * - Line at code 0 (ns)
+     - 51.1
+     - 41.8
+     - 50.0
+     - 45.7
+     - 51.7
+     - 42.5
+   * - Lock code, 24 and 40 MHz
+     - 100, 521
+     - 2, 375
+     - 101, 511
+     - 50, 447
+     - 111, 506
+     - 12, 416
+   * - 20 mV supply step, 24 MHz (tap)
+     - 0.047
+     - 0.025
+     - 0.067
+     - 0.064
+     - 0.089
+     - 0.042
+   * - 20 mV supply step, 40 MHz (tap)
+     - -0.006
+     - 0.012
+     - 0.091
+     - 0.066
+     - 0.093
+     - 0.068
+   * - IDAC headroom loss at code 1023 (LSB)
+     - 0.035
+     - 0.021
+     - 0.022
+     - 0.016
+     - 0.018
+     - 0.022
+   * - ``ictl`` time constant (ns)
+     - 27.0
+     - 19.3
+     - 22.5
+     - 20.2
+     - 21.8
+     - 21.5
+   * - ``pbias`` time constant (ns)
+     - 33.5
+     - 24.7
+     - 29.2
+     - 26.7
+     - 28.4
+     - 28.1
    * - Detector offset, 24 MHz (ps)
-     - beyond 300
-     - beyond 300
-     - 13
-     - 119
-     - 45
-     - 47
+     - 177 (21.6)
+     - 185 (12.4)
+     - 195 (4.8)
+     - 187 (17.6)
+     - 191 (11.1)
+     - 193 (11.7)
+   * - Detector offset, 40 MHz (ps)
+     - 69 (12.3)
+     - 85 (11.3)
+     - 97 (6.6)
+     - 97 (16.6)
+     - 93 (9.6)
+     - 95 (10.3)
 
-At both low-supply crossings code 1023 cannot bring the line to the 25 ns of
-40 MHz, and the supply step misses 0.25 tap at ff with 1.62 V and -20 C. At ss
-with 1.62 V and 85 C the IDAC's cascoded source loses 18 LSB of headroom at
-full scale (``ictl`` at 1.41 V), and ``pbias`` settles with 29 ns against
-25 ns. The detector does not find its flip within the 300 ps sweep at either
-low-supply crossing. These cases fail with the drawn wiring in the schematic,
-as do the locked ss_cold rows at 40 MHz; the fix is the same resizing of the
-line and its range, then a detector that works at 1.62 V. The figures are
-from the ``stage``, ``idac`` and ``pd`` benches, schematic, one run each.
+The detector offset is ``pd_offset_ps``, the skew of the two stage copies'
+references at the flip, and in parentheses ``path_offset_ps``, the same flip
+referred to the falling stage outputs that feed the sense buffers. The budget
+of 20 ps applies to the second figure, which is met at every crossing except
+ss with 1.62 V and 85 C at 24 MHz (21.6 ps). The detector finds its flip at
+all twelve runs, with ``late`` at 0 and ``vdd`` at both ends of the sweep.
+
+Code 1023 reaches 25 ns with 6.5 ns or more to spare, and code 0 is longer
+than the 41.67 ns of 24 MHz at every crossing. With the share's poly at its
+low corner, code 0 is only 0.4 % (ff with 1.62 V and -20 C) and 2 % (tt)
+above that period, against the 10 % of the plan, and the 24 MHz lock codes are 2
+and 12. A fifth 27 um unit of high-resistance poly in the share, in series
+with the four of ``line_bias``, gave 48.3 ns at code 0 and 16.7 ns at code
+1023 for ff with 1.62 V and -20 C, 58.1 and 18.8 ns for ss with 1.62 V and 85
+C, and 55.0 and 17.2 ns at tt. These were hand runs of the ``stage`` bench's
+extracted netlist with the unit added, timing codes 0 and 1023 only. The 20 mV
+step at code 0 then read 0.058, 0.052 and 0.071 tap. The lock codes and their
+supply steps were not run with that change.
+
+The bench steps the code from 686 to 702. There ``pbias`` settles with a
+time constant of 24.7 to 33.5 ns against the 25 ns budget, which only ff with
+1.62 V and -20 C meets, and ``ictl`` misses it at ss with 1.62 V and 85 C
+(27.0 ns). At the low-supply crossings' own 40 MHz lock codes the two time
+constants are 35.2 and 27.6 ns (ss, 1.62 V, 85 C, code 521 to 537) and 28.0
+and 20.8 ns (ff, 1.62 V, -20 C, code 375 to 391), so neither meets the
+budget there. The IDAC's step error reads 0.26 LSB at fs and 0.25 LSB at sf,
+against 0.001 LSB with typical transistors, and its smallest swept step is
+0.74 LSB.
+
+All figures come from one run each of the ``stage`` (extracted line, 282 to
+334 s of CPU), ``idac`` (schematic, 83 to 141 s) and ``pd`` (schematic, 70 to
+131 s) benches. Three ``stage`` runs with the line as schematic, before
+``mk/crossed.toml`` named the drawn line, gave 32.1 to 41.7 ns at code 0,
+because the schematic no longer carries its wiring. Those figures were not
+used.
 
 Search misled by the keepers' slow bias
 ---------------------------------------
