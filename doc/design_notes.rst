@@ -411,9 +411,12 @@ and 12. A fifth 27 um unit of high-resistance poly in the share, in series
 with the four of ``line_bias``, gave 48.3 ns at code 0 and 16.7 ns at code
 1023 for ff with 1.62 V and -20 C, 58.1 and 18.8 ns for ss with 1.62 V and 85
 C, and 55.0 and 17.2 ns at tt. These were hand runs of the ``stage`` bench's
-extracted netlist with the unit added, timing codes 0 and 1023 only. The 20 mV
-step at code 0 then read 0.058, 0.052 and 0.071 tap. The lock codes and their
-supply steps were not run with that change.
+extracted netlist with the unit added, timing codes 0 and 1023 only. The whole
+``stage`` bench on that netlist gave lock codes of 69 and 437 and supply steps
+of 0.072 and 0.033 tap at 24 and 40 MHz for ff with 1.62 V and -20 C, and 49.5
+ns at code 0, lock codes of 91 and 487 and supply steps of 0.081 and 0.095 tap
+for typical transistors with the poly low. The other crossings were not run
+with that change.
 
 The bench steps the code from 686 to 702. There ``pbias`` settles with a
 time constant of 24.7 to 33.5 ns against the 25 ns budget, which only ff with
