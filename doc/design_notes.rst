@@ -402,6 +402,11 @@ referred to the falling stage outputs that feed the sense buffers. The budget
 of 20 ps applies to the second figure, which is met at every crossing except
 ss with 1.62 V and 85 C at 24 MHz (21.6 ps). The detector finds its flip at
 all twelve runs, with ``late`` at 0 and ``vdd`` at both ends of the sweep.
+Most of the first figure is the bench's own skew between the two copies,
+whose driving stages sit on different bias pairs (``nbuf`` and ``pbuf`` for
+stage 0, ``ictl`` and ``pbias`` for stage 16). With the stage 16 driver moved
+to ``nbuf`` and ``pbuf`` in a hand run (tt, poly high, 24 MHz), the first
+figure fell from 191 to 37 ps and the second read 15.7 ps.
 
 Code 1023 reaches 25 ns with 6.5 ns or more to spare, and code 0 is longer
 than the 41.67 ns of 24 MHz at every crossing. With the share's poly at its
@@ -424,7 +429,8 @@ time constant of 24.7 to 33.5 ns against the 25 ns budget, which only ff with
 (27.0 ns). At the low-supply crossings' own 40 MHz lock codes the two time
 constants are 35.2 and 27.6 ns (ss, 1.62 V, 85 C, code 521 to 537) and 28.0
 and 20.8 ns (ff, 1.62 V, -20 C, code 375 to 391), so neither meets the
-budget there. The IDAC's step error reads 0.26 LSB at fs and 0.25 LSB at sf,
+budget there. The logic bench models the bias as two poles of 1.5 times 36
+ns, which still covers the slowest of these. The IDAC's step error reads 0.26 LSB at fs and 0.25 LSB at sf,
 against 0.001 LSB with typical transistors, and its smallest swept step is
 0.74 LSB.
 
