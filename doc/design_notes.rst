@@ -311,8 +311,8 @@ at 1.62 V and -20 C, fs and sf at 1.8 V and 27 C, and typical transistors with
 the poly resistors and capacitors high and low. The ``stage`` bench runs the
 extracted line, and the ``idac`` and ``pd`` benches run the schematic with
 their own copies of the drawn wiring. Every crossing now has the range, the
-supply step and a detector flip. The open items are the slow ``pbias`` at
-every crossing and the small margin of code 0 where the share's poly is low.
+supply step and a detector flip. The open items are the slow ``pbias`` and
+the small margin of code 0 where the share's poly is low.
 
 .. list-table::
    :header-rows: 1
