@@ -74,9 +74,12 @@ def measure_lines(label, period):
     # Follow the first settled edge from tap 0 to tap 16 through every fourth tap, so a delay
     # of up to four periods is still read on one edge. Each result starts at -1 because a
     # failed meas leaves its old value in place.
+    end = RUN_PERIODS * period
     lines = []
     start = f"{SETTLE_PERIODS * period:.6e}"
     for tap in SEARCH_CHAIN:
+        if tap != SEARCH_CHAIN[0]:
+            lines += edge_stop_lines(tap, end)
         lines.append(f"let t{tap} = -1")
         lines.append(f"meas tran t{tap} when v(tap_p{tap})=v(tap_n{tap}) rise=1 td={start}")
         start = f"$&t{tap}"
@@ -91,6 +94,27 @@ def measure_lines(label, period):
     return lines
 
 
+def edge_stop_lines(tap, end):
+    # The run pauses just after the edge passes each tap of the chain. Until a line is two
+    # periods long, the next tap of the chain is low at that moment, so its next rise is the
+    # same edge. A run that has already reached its end is not resumed.
+    return ["delete all",
+            f"stop when v(tap_p{tap}) > v(tap_n{tap})",
+            "let last = time[length(time) - 1]",
+            f"if last lt {end * (1 - 1e-6):.9e}",
+            "  resume",
+            "end"]
+
+
+def transient_lines(period):
+    # Every stop ends on a point that the run would take anyway: the first is dated on the
+    # reference's own edge, and the later ones on a condition alone set no breakpoint.
+    settled = f"{SETTLE_PERIODS * period:.9e}"
+    return ["delete all",
+            f"stop when time > {settled} when v(tap_p0) > v(tap_n0)",
+            transient_line(RUN_PERIODS, period)]
+
+
 def transient_line(periods, period):
     return f"tran {MAX_STEP:g} {periods * period:.6e} 0 {MAX_STEP:g}"
 
@@ -98,8 +122,8 @@ def transient_line(periods, period):
 def run_lines(label, period, first=False):
     # the deck starts at the first code, so the first run needs no reset
     lines = [] if first else [f"alterparam code = $code_{label}", "reset"]
-    lines += [transient_line(RUN_PERIODS, period),
-              "let next_run = $runs + 1",
+    lines += transient_lines(period)
+    lines += ["let next_run = $runs + 1",
               'set runs = "$&next_run"']
     return lines + measure_lines(label, period)
 

@@ -64,8 +64,8 @@ def hold_deck(header, netlist, fref, code, raw_path):
     supply = (f"pwl(0 {{vdd}} {first:.6e} {{vdd}} {first + 1e-9:.6e} {{vdd+{SUPPLY_STEP}}} "
               f"{second:.6e} {{vdd+{SUPPLY_STEP}}} {second + 1e-9:.6e} {{vdd-{SUPPLY_STEP}}})")
     lines = [f"caytapdll hold at code {code}, supply steps of {SUPPLY_STEP * 1e3:g} mV"]
-    lines += loopdeck.top_lines(header, netlist, ROOT / "spice" / "dll.spice", fref, supply)
-    lines += loopdeck.static_code_lines(code)
+    lines += loopdeck.top_lines(header, netlist, ROOT / "spice" / "dll.spice", fref, supply,
+                                code=code)
     saved = "v(ref) v(vsup) " + " ".join(f"v(tap_p{tap}) v(tap_n{tap})" for tap in lockfig.CHAIN)
     lines += ["", loopdeck.HOLD_OPTIONS,
               ".control",

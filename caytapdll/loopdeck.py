@@ -7,8 +7,10 @@ CODE_MAX = 1023
 TAPS = 17
 RESET_CYCLES = 4
 KIT_POWER = "0 0 vdd vdd"
+RAIL = {True: "vdd", False: "0"}
 BUFFER = "sky130_fd_sc_hd__buf_1"
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+DRIVE_RESISTANCE = "3k"
 
 # With the logic's outputs 200 ps after its inputs, the Icarus shim no longer stops on a time
 # reversal (tests/logic/cosim_reset.cir), so XSPICE's truncation tolerance can stay at 7.
@@ -44,9 +46,13 @@ def code_levels(code):
     return therm, binary
 
 
-def top_lines(header, netlist, top, fref, supply, bench_supply="vsup"):
-    therm = names("therm", THERM_CELLS)
-    binary = names("bin", BINARY_BITS)
+def top_lines(header, netlist, top, fref, supply, bench_supply="vsup", code=None):
+    # A held code ties the IDAC inputs to the rails, which the supply steps still reach.
+    if code is None:
+        therm = names("therm", THERM_CELLS)
+        binary = names("bin", BINARY_BITS)
+    else:
+        therm, binary = ([RAIL[on] for on in levels] for levels in code_levels(code))
     taps_p = names("tap_p", TAPS)
     taps_n = names("tap_n", TAPS)
     lines = [f".include {header}",
@@ -81,11 +87,19 @@ def top_lines(header, netlist, top, fref, supply, bench_supply="vsup"):
     lines += [f"xslate late {KIT_POWER} lateb {BUFFER}",
               f"xsclk clk_s {KIT_POWER} clk {CLOCK_BUFFER}"]
 
-    lines += ["", "* kit-cell drivers of the IDAC inputs"]
-    lines += [f"xdt{index} therma{index} {KIT_POWER} therm{index} {BUFFER}"
+    if code is not None:
+        return lines
+    return lines + drive_lines()
+
+
+def drive_lines():
+    # The logic's bridges drive the IDAC inputs through the output resistance of a kit buffer.
+    # Against 67 kit buffers this cut a search run by an eighth and moved neither its lock
+    # cycle nor its code (doc/lock.rst).
+    lines = ["", "* IDAC inputs from the logic's outputs"]
+    lines += [f"rdt{index} therma{index} therm{index} {DRIVE_RESISTANCE}"
               for index in range(THERM_CELLS)]
-    lines += [f"xdb{bit} bina{bit} {KIT_POWER} bin{bit} {BUFFER}" for bit in range(BINARY_BITS)]
-    return lines
+    return lines + [f"rdb{bit} bina{bit} bin{bit} {DRIVE_RESISTANCE}" for bit in range(BINARY_BITS)]
 
 
 def logic_lines(root, vvp="dll_ctrl_cosim.vvp"):
@@ -121,13 +135,4 @@ def logic_lines(root, vvp="dll_ctrl_cosim.vvp"):
     lines += ["+ ] dll_logic", "aout ["] + continued(driven) + ["+ ] ["] + continued(analog)
     lines += ["+ ] to_analog", "clocked locked 0 5f"]
     lines += [f"ccode{bit} code{bit} 0 1f" for bit in range(CODE_BITS)]
-    return lines
-
-
-def static_code_lines(code):
-    therm, binary = code_levels(code)
-    lines = ["", f"* code {code} held at the driver inputs"]
-    lines += [f"vtherm{index} therma{index} 0 {{{'vdd' if on else '0'}}}"
-              for index, on in enumerate(therm)]
-    lines += [f"vbin{bit} bina{bit} 0 {{{'vdd' if on else '0'}}}" for bit, on in enumerate(binary)]
     return lines

@@ -302,6 +302,31 @@ def test_command_finds_one_period(tmp_path, power):
     assert (tmp_path / "work" / inl.DECK_NAME).is_file()
 
 
+def test_command_stops_each_run_at_the_edge(tmp_path):
+    result, figures = run_command(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = (tmp_path / "work" / inl.LOG_NAME).read_text()
+    runs = int(figures["search_runs"])
+    assert log.count("condition met: stop  when v(tap_p16) > v(tap_n16)") == runs
+
+    # the frozen run ends on the point after the edge reaches tap 16, a period before its full length
+    waves = rawfile.read(tmp_path / "work" / inl.RAW_NAME)
+    times = inl.tap_times(waves, PERIOD)[0]
+    assert times[-1] < waves.time[-1] < times[-1] + inl.MAX_STEP * 1.01
+    assert waves.time[-1] < (inl.RUN_PERIODS - 0.5) * PERIOD
+
+
+def test_command_follows_a_long_line_from_stop_to_stop(tmp_path):
+    # at 0.78 of the gain the start code leaves the line 1.7 periods long, so the edge is
+    # between taps of the chain at every stop and must still be the one that left tap 0
+    result, figures = run_command(tmp_path, gain_scale=0.78)
+    log = (tmp_path / "work" / inl.LOG_NAME).read_text()
+    first = re.search(r"search code = 287 delay = (\S+)", log)
+    assert first, log
+    assert 1.6 < float(first[1]) / PERIOD < 1.8
+    assert "condition met: stop  when v(tap_p16) > v(tap_n16)" in log
+
+
 def test_command_fails_when_the_line_is_too_fast(tmp_path):
     result, figures = run_command(tmp_path, gain_scale=4)
     assert result.returncode != 0
