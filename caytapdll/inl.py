@@ -26,8 +26,9 @@ MEASURED_EDGES = 1
 # The line delay creeps up over the first periods after the operating point while the bias
 # settles from the line's own switching, so every edge is taken after SETTLE_PERIODS. On the
 # 90 samples of a sign-off run, one edge after three periods gave the INL of two edges after
-# four within 0.0026 tap. The run ends a period after that edge leaves tap 0, so a first guess
-# up to 1.8 periods long is still measured.
+# four within 0.0026 tap, and one edge after two periods moved single samples by 0.011 tap.
+# A run is long enough for a first guess up to 1.8 periods long, but stops where the edge
+# reaches tap 16, 0.75 periods sooner for a line of one period.
 SETTLE_PERIODS = 3
 RUN_PERIODS = SETTLE_PERIODS + MEASURED_EDGES + 1
 
@@ -107,8 +108,8 @@ def edge_stop_lines(tap, end):
 
 
 def transient_lines(period):
-    # Every stop ends on a point that the run would take anyway: the first is dated on the
-    # reference's own edge, and the later ones on a condition alone set no breakpoint.
+    # No pause adds a time point: the first is dated on the reference's own edge, and the
+    # later ones hang on a tap voltage alone, which sets no breakpoint.
     settled = f"{SETTLE_PERIODS * period:.9e}"
     return ["delete all",
             f"stop when time > {settled} when v(tap_p0) > v(tap_n0)",

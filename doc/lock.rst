@@ -85,11 +85,12 @@ wiring, split by ngspice's ``rusage all`` where a split is given.
      -
      - 412
 
-Reading is therefore not worth a setting. ``set skywaterpdk`` cut the CPU
-time of that hold deck from 9.4 to 7.7 s, and it can only be given in
-``.spiceinit``, which the sign-off command writes. Device evaluation scales
-with the number of accepted time points, so the levers are the simulated
-length and the step cap.
+Reading is therefore not worth a setting in a deck. ``set skywaterpdk`` cut
+the CPU time of that hold deck from 9.4 to 7.7 s, and it can only be given in
+``.spiceinit``, which the sign-off command writes from the ``init`` lines of
+the configuration's ``[spice]`` table. It has not been tried there. Device
+evaluation scales with the number of accepted time points, so the levers are
+the simulated length and the step cap.
 
 The step cap and tolerances were chosen against a tight reference run of the
 hold circuit at tt, 24 MHz and code 384 (first-cut line, no co-simulation,
@@ -190,6 +191,111 @@ then run once.
 Note that a search run reads a line delay of at most 1.8 periods. A start
 code that leaves the line longer than that fails the sample, because the
 edge does not reach tap 16 within the 5-period run.
+
+On the extracted line a whole-loop deck holds the devices below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Block
+     - MOS
+     - Other devices
+   * - Line, extracted
+     - 844
+     - 20 poly resistors, 2161 capacitors
+   * - IDAC, 68 cells
+     - 680
+     - 71 capacitors
+   * - Bias and detector
+     - 45
+     -
+   * - Kit-cell loads on the taps, ``late`` and ``clk_s``
+     - 82
+     -
+   * - Kit-cell drivers of the 67 IDAC inputs (lock and supply decks
+       before the changes below)
+     - 268
+     -
+
+By ``rusage all``, the search run at tt and 24 MHz (64 cycles to lock at
+code 96) took 14169 accepted time points, 221 a cycle against the 208 that
+the 200 ps cap allows, at 5.7 Newton iterations a point. The hold run at the
+same code took 7724 points in 18 cycles, 429 a cycle against 417, at 4.0
+iterations. The cap therefore sets the step nearly everywhere. Of the
+transient time, 77 % went into loading the matrix (device evaluation), 11 %
+into factoring it and 3 % into solving it. A cycle costs in proportion to
+the devices, and the 67 drivers were a seventh of them.
+
+The changes below were each compared with the deck as it was, at the same
+code. The machine was shared, and the CPU time of one deck varied by up to a
+fifth between runs made at different moments, so the number of accepted
+time points is given where a change acts through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 34 20
+
+   * - Change
+     - Run (extracted line)
+     - Figures
+     - CPU (s)
+   * - Hold run: IDAC inputs tied to ``vdd`` or ground, in place of kit
+       buffers held by sources
+     - Hold run at tt, 24 MHz, code 96 (the lock code)
+     - Phase error 110.53 against 110.49 ps, supply shift 0.09407 against
+       0.09406 tap, no edge delay moved by more than 0.07 ps
+     - 405 against 503
+   * - The same
+     - Hold run at tt, 24 MHz, code 326, both run at once
+     - Every edge after the second within 0.01 ps, supply shift 0.07816 tap
+       in both
+     - 451 against 538 (transient)
+   * - Search run: IDAC inputs fed from the logic's bridges through 3 kohm,
+       about the output resistance of a kit ``buf_1``, in place of kit
+       buffers
+     - Search run at tt, 24 MHz
+     - Lock after 60 cycles at code 96 in both, ``locked`` 0.02 ns later,
+       no time reversal
+     - 1167 against 1338
+   * - INL: each run pauses just after the measured edge passes taps 0, 4,
+       8 and 12 and ends where it passes tap 16, in place of running on to
+       5 periods
+     - Nominal samples at tt, ss_cold and ff_hot, 32 MHz
+     - The same time points up to the end, so the same tap times and INL
+       (0.01712, 0.01819 and 0.02150 tap). The runs end at 4.24 to 4.27
+       periods, with 15 % fewer time points
+     - 85, 102 and 94 against 114, 96 and 114
+
+The pause for tap 0 is dated on the reference edge at three periods, where
+the source already places a time point, and the later pauses on a tap
+voltage alone, which sets no breakpoint. A pause therefore adds no time
+point, and the run resumes with the same step. While the line is shorter
+than two periods, each tap of the chain is still low when the edge passes
+the one before it, so every pause falls on the same edge. A run whose edge
+never reaches a tap runs on to its full length and fails as before.
+
+The following were tried and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Effect
+   * - Supply steps at cycles 8, 12 and 16, or 7, 11 and 15
+     - Read on the hold records of a whole sign-off run (steps at 8, 13 and
+       18) with each window moved to the same place after its step. At tt
+       and 24 MHz (code 96) the supply shift moved from 0.094 to 0.119 tap,
+       and at ss_cold and 24 MHz from 0.010 to 0.034 tap. A first step at
+       cycle 7 moved the phase error by 12 to 25 ps at every point
+   * - INL edge taken after two periods in place of three
+     - On the 90 samples of a sign-off run, single samples moved by up to
+       0.011 tap and the mean plus 3 sigma by -0.004 (tt), -0.004 (ss_cold)
+       and -0.005 tap (ff_hot)
+   * - ``abstol=1e-10`` in the hold run
+     - Newton iterations 30885 against 30891, figures unchanged. The
+       iterations are not set by the current tolerance
 
 Static phase error
 ------------------

@@ -227,8 +227,8 @@ def resistor_drive_deck(delay):
     lines = [line.replace("delay=200p", f"delay={delay}") for line in lines]
     probes = ([f"code{bit}" for bit in range(10)] + [f"therm{index}" for index in range(63)]
               + [f"bin{bit}" for bit in range(4)])
-    lines += ["", loopdeck.SEARCH_OPTIONS, ".control", "tran 200p 450n 0 200p"]
-    lines += [f"meas tran level_{name} find v({name}) at=449n" for name in probes]
+    lines += ["", loopdeck.SEARCH_OPTIONS, ".control", "tran 200p 350n 0 200p"]
+    lines += [f"meas tran level_{name} find v({name}) at=349n" for name in probes]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -236,7 +236,7 @@ def resistor_drive_deck(delay):
 def run_resistor_drive(tmp_path, delay):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (tmp_path / "drive.cir").write_text(resistor_drive_deck(delay))
-    print(f"running the resistor drive deck with a {delay} logic delay (about a minute)")
+    print(f"running the resistor drive deck with a {delay} logic delay (about two minutes)")
     result = subprocess.run(["ngspice", "-b", "drive.cir"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=900)
     return result, result.stdout + result.stderr
