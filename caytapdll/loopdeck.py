@@ -10,7 +10,6 @@ KIT_POWER = "0 0 vdd vdd"
 RAIL = {True: "vdd", False: "0"}
 BUFFER = "sky130_fd_sc_hd__buf_1"
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
-DRIVE_RESISTANCE = "3k"
 
 # With the logic's outputs 200 ps after its inputs, the Icarus shim no longer stops on a time
 # reversal (tests/logic/cosim_reset.cir), so XSPICE's truncation tolerance can stay at 7.
@@ -89,17 +88,14 @@ def top_lines(header, netlist, top, fref, supply, bench_supply="vsup", code=None
 
     if code is not None:
         return lines
-    return lines + drive_lines()
 
-
-def drive_lines():
-    # The logic's bridges drive the IDAC inputs through the output resistance of a kit buffer.
-    # Against 67 kit buffers this cut a search run by an eighth and moved neither its lock
-    # cycle nor its code (doc/lock.rst).
-    lines = ["", "* IDAC inputs from the logic's outputs"]
-    lines += [f"rdt{index} therma{index} therm{index} {DRIVE_RESISTANCE}"
+    # Kit buffers stay on the logic's outputs: fed through 3 kohm from the bridges, the IDAC
+    # inputs took 12 to 18 % less time a step but flipped a trial at its threshold (doc/lock.rst).
+    lines += ["", "* kit-cell drivers of the IDAC inputs"]
+    lines += [f"xdt{index} therma{index} {KIT_POWER} therm{index} {BUFFER}"
               for index in range(THERM_CELLS)]
-    return lines + [f"rdb{bit} bina{bit} bin{bit} {DRIVE_RESISTANCE}" for bit in range(BINARY_BITS)]
+    lines += [f"xdb{bit} bina{bit} {KIT_POWER} bin{bit} {BUFFER}" for bit in range(BINARY_BITS)]
+    return lines
 
 
 def logic_lines(root, vvp="dll_ctrl_cosim.vvp"):

@@ -213,19 +213,20 @@ On the extracted line a whole-loop deck holds the devices below.
    * - Kit-cell loads on the taps, ``late`` and ``clk_s``
      - 82
      -
-   * - Kit-cell drivers of the 67 IDAC inputs (lock and supply decks
-       before the changes below)
+   * - Kit-cell drivers of the 67 IDAC inputs (search and supply runs, and
+       the hold run before the change below)
      - 268
      -
 
-By ``rusage all``, the search run at tt and 24 MHz (64 cycles to lock at
-code 96) took 14169 accepted time points, 221 a cycle against the 208 that
-the 200 ps cap allows, at 5.7 Newton iterations a point. The hold run at the
-same code took 7724 points in 18 cycles, 429 a cycle against 417, at 4.0
-iterations. The cap therefore sets the step nearly everywhere. Of the
-transient time, 77 % went into loading the matrix (device evaluation), 11 %
-into factoring it and 3 % into solving it. A cycle costs in proportion to
-the devices, and the 67 drivers were a seventh of them.
+By ``rusage all``, the search run at ss_cold and 40 MHz (lock 56 cycles
+after reset) took 8394 accepted time points in 60 cycles, 140 a cycle
+against the 125 that the 200 ps cap allows, at 6.6 Newton iterations a
+point. The hold run at tt, 24 MHz and code 96 took 7724 points in 18 cycles,
+429 a cycle against 417, at 4.0 iterations. The cap therefore sets the step
+nearly everywhere. Of the transient time of either, 77 to 78 % went into
+loading the matrix (device evaluation), 11 % into factoring it and 3 % into
+solving it. A cycle costs in proportion to the devices, and the 67 drivers
+were a seventh of them.
 
 The changes below were each compared with the deck as it was, at the same
 code. The machine was shared, and the CPU time of one deck varied by up to a
@@ -251,13 +252,11 @@ time points is given where a change acts through it.
      - Every edge after the second within 0.01 ps, supply shift 0.07816 tap
        in both
      - 451 against 538 (transient)
-   * - Search run: IDAC inputs fed from the logic's bridges through 3 kohm,
-       about the output resistance of a kit ``buf_1``, in place of kit
-       buffers
-     - Search run at tt, 24 MHz
-     - Lock after 60 cycles at code 96 in both, ``locked`` 0.02 ns later,
-       no time reversal
-     - 1167 against 1338
+   * - The same
+     - Hold run at ss_cold, 40 MHz, code 473 (the lock code), against the
+       sign-off run
+     - Phase error 138.71 ps and supply shift 0.11637 tap in both
+     - 282 against 318
    * - INL: each run pauses just after the measured edge passes taps 0, 4,
        8 and 12 and ends where it passes tap 16, in place of running on to
        5 periods
@@ -265,12 +264,13 @@ time points is given where a change acts through it.
      - The same time points up to the end, so the same tap times and INL
        (0.01712, 0.01819 and 0.02150 tap). The runs end at 4.24 to 4.27
        periods, with 15 % fewer time points
-     - 85, 102 and 94 against 114, 96 and 114
+     - 98 against 111 at tt with both run at once, 94 against 106 on
+       average over five pairs at the three corners
 
 The pause for tap 0 is dated on the reference edge at three periods, where
 the source already places a time point, and the later pauses on a tap
-voltage alone, which sets no breakpoint. A pause therefore adds no time
-point, and the run resumes with the same step. While the line is shorter
+voltage alone, which sets no breakpoint. In all three samples the time
+points matched those of the full run up to the end. While the line is shorter
 than two periods, each tap of the chain is still low when the edge passes
 the one before it, so every pause falls on the same edge. A run whose edge
 never reaches a tap runs on to its full length and fails as before.
@@ -283,6 +283,18 @@ The following were tried and not kept.
 
    * - Change
      - Effect
+   * - Search run: IDAC inputs fed from the logic's bridges through 3 kohm,
+       about the output resistance of a kit ``buf_1``, in place of kit
+       buffers
+     - 12 to 18 % less CPU time a time point, and no time reversal. At tt and
+       24 MHz every trial and the lock (60 cycles, code 96) were the same.
+       At ss_cold and 40 MHz the trial at code 472 read short where the kit
+       buffers read long, one code from the lock code, so the search locked
+       after 64 cycles in place of 56, at the same code 473. The supply
+       bench's loop run (tt, 40 MHz) locked after 64 cycles in place of 68,
+       with ``loop_ua`` 253.10 against 253.60 uA. A trial that close to the
+       detector's threshold follows any small change of the circuit, but the
+       lock cycle count is a figure, so the buffers stay
    * - Supply steps at cycles 8, 12 and 16, or 7, 11 and 15
      - Read on the hold records of a whole sign-off run (steps at 8, 13 and
        18) with each window moved to the same place after its step. At tt
@@ -296,6 +308,36 @@ The following were tried and not kept.
    * - ``abstol=1e-10`` in the hold run
      - Newton iterations 30885 against 30891, figures unchanged. The
        iterations are not set by the current tolerance
+
+From the CPU times of the last sign-off run (search runs 8362 s, hold runs
+about 2630 s, INL samples 8914 s, supply loop run 960 s), the hold and INL
+changes save about 25 of its 343 CPU minutes, or 7 %. A whole run has not
+been made with them. Per run against the budgets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Run
+     - Budget
+     - Now (extracted line, tt)
+   * - Lock bench at 24 MHz
+     - 12 min
+     - 29 min: search 1338 s (64 cycles, 21 s a cycle), hold 405 s
+   * - INL sample
+     - 100 s
+     - 85 to 102 s
+   * - Supply bench
+     - 15 min
+     - 16 min (960 s, loop run, unchanged)
+
+The lock budget cannot be met with these decks. The search run takes about
+60 cycles to lock, and each costs about 21 s at 24 MHz with the step already
+held at the 200 ps cap. Twelve minutes would need fewer cycles to lock or
+fewer devices in the search run, and the only devices that could go, the kit
+buffers on the IDAC inputs, moved a trial. A coarser cap moved the decision
+code by up to two codes at ss_cold and 24 MHz (see Static phase error), at
+35 ps a code.
 
 Static phase error
 ------------------

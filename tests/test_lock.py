@@ -1,7 +1,6 @@
 # Lock and supply bench deck tests
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -55,13 +54,13 @@ def test_hold_deck_ties_the_code_to_the_rails(tmp_path):
     assert ".param fref=24000000" in deck
 
 
-def test_search_deck_feeds_the_code_through_resistors(tmp_path):
+def test_search_deck_drives_the_code_from_kit_buffers(tmp_path):
     deck = lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "search.raw")
     found = instances(deck)
-    assert found["rdt62"] == ["therma62", "therm62", loopdeck.DRIVE_RESISTANCE]
-    assert found["rdb3"] == ["bina3", "bin3", loopdeck.DRIVE_RESISTANCE]
-    assert not any(name.startswith(("xdt", "xdb")) for name in found)
-    assert dut_ports(deck)[1] == ["bin0", "bin1", "bin2", "bin3"]
+    assert found["xdt62"] == ["therma62", "0", "0", "vdd", "vdd", "therm62", loopdeck.BUFFER]
+    assert found["xdb3"] == ["bina3", "0", "0", "vdd", "vdd", "bin3", loopdeck.BUFFER]
+    assert dut_ports(deck) == ([f"therm{index}" for index in range(63)],
+                               ["bin0", "bin1", "bin2", "bin3"])
 
 
 def test_hold_deck_steps_the_supply(tmp_path):
@@ -193,69 +192,3 @@ def test_command_without_environment_fails(tmp_path, module):
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
     assert " = " not in result.stdout
-
-
-# the search deck's IDAC inputs fed through resistors, co-simulated on kit cells
-
-def resistor_drive_deck(delay):
-    pdk = Path(os.environ["PDK_ROOT"])
-    stages = [f"xstage{tap} {'clk' if tap == 0 else f'tap{tap - 1}'} 0 0 vdd vdd tap{tap} "
-              "sky130_fd_sc_hd__clkdlybuf4s50_1" for tap in range(17)]
-    therm = " ".join(f"therm{index}" for index in range(63))
-    binary = " ".join(f"bin{bit}" for bit in range(4))
-    lines = ["search logic driving the IDAC through resistors",
-             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-             f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-             f".include {ROOT}/spice/dll_bias.spice",
-             f".include {ROOT}/spice/dll_idac.spice",
-             ".param vdd=1.8 fref=40e6",
-             "vsup vsup 0 1.8",
-             "rsup vsup vdd 2",
-             "vref refs 0 pulse(0 {vdd} 2n 1n 1n {0.5/fref-1n} {1/fref})",
-             "rref refs ref 50",
-             "xclock ref 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-             # a chain short of one period, so every trial reads short and the code keeps moving
-             *stages,
-             "xlate tap16 0 0 vdd vdd lateb sky130_fd_sc_hd__inv_1",
-             "iiref vdd iref 10u",
-             "riref iref 0 20meg",
-             "xbias vdd 0 iref vbp vbpc dll_bias",
-             f"xidac vdd 0 vbp vbpc {therm} {binary} ictl dll_idac",
-             "rictl ictl 0 20k"]
-    lines += loopdeck.drive_lines()
-    lines += loopdeck.logic_lines(ROOT)
-    lines = [line.replace("delay=200p", f"delay={delay}") for line in lines]
-    probes = ([f"code{bit}" for bit in range(10)] + [f"therm{index}" for index in range(63)]
-              + [f"bin{bit}" for bit in range(4)])
-    lines += ["", loopdeck.SEARCH_OPTIONS, ".control", "tran 200p 350n 0 200p"]
-    lines += [f"meas tran level_{name} find v({name}) at=349n" for name in probes]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run_resistor_drive(tmp_path, delay):
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (tmp_path / "drive.cir").write_text(resistor_drive_deck(delay))
-    print(f"running the resistor drive deck with a {delay} logic delay (about two minutes)")
-    result = subprocess.run(["ngspice", "-b", "drive.cir"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=900)
-    return result, result.stdout + result.stderr
-
-
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
-def test_resistor_drive_follows_the_code_without_a_time_reversal(tmp_path):
-    assert (ROOT / "build" / "logic" / "dll_ctrl_cosim.vvp").is_file(), "run make rtl first"
-    result, text = run_resistor_drive(tmp_path, loopdeck.LOGIC_DELAY)
-    assert result.returncode == 0, text[-3000:]
-    assert "reversal" not in text.lower()
-
-    # the IDAC inputs sit at the rails and carry the code that the logic reads back
-    levels = {name: float(value) for name, value in
-              re.findall(r"^level_(\w+)\s+=\s+(\S+)", text, re.M)}
-    assert len(levels) == 77, text[-3000:]
-    assert all(level < 0.05 or level > 1.75 for level in levels.values()), levels
-    code = sum(int(levels[f"code{bit}"] > 0.9) << bit for bit in range(10))
-    assert code not in (0, 512), "the search did not move past its first trial"
-    therm, binary = loopdeck.code_levels(code)
-    assert [levels[f"therm{index}"] > 0.9 for index in range(63)] == therm
-    assert [levels[f"bin{bit}"] > 0.9 for bit in range(4)] == binary
