@@ -89,7 +89,7 @@ Reading is therefore not worth a setting in a deck. ``set skywaterpdk`` cut
 the CPU time of that hold deck from 9.4 to 7.7 s, and it can only be given in
 ``.spiceinit``, which the sign-off command writes from the ``init`` lines of
 the configuration's ``[spice]`` table. On the INL deck of the extracted line
-it gave no gain: reading took 18.1 s with it and 17.6 s without it, and the
+it gave no gain: reading took 18.7 s with it and 17.6 s without it, and the
 whole run 104 against 100 s, with both run at once. Device
 evaluation scales with the number of accepted time points, so the levers are
 the simulated length and the step cap.
