@@ -34,14 +34,33 @@ def test_code_out_of_range_fails(code):
         loopdeck.code_levels(code)
 
 
-def test_hold_deck_holds_the_code(tmp_path):
+def dut_ports(deck):
+    flat = " ".join(line.lstrip("+") for line in deck.split("xdut ", 1)[1].split("\n*")[0]
+                    .splitlines())
+    ports = flat.split()
+    assert ports[-1] == "dll" and len(ports) == 4 + 63 + 4 + 34 + 2 + 1
+    return ports[4:4 + 63], ports[4 + 63:4 + 67]
+
+
+def test_hold_deck_ties_the_code_to_the_rails(tmp_path):
     deck = lock.hold_deck(HEADER, NETLIST, 24e6, 419, tmp_path / "hold.raw")
+    therm, binary = dut_ports(deck)
+    assert therm == ["vdd"] * 26 + ["0"] * 37
+    assert binary == ["vdd", "vdd", "0", "0"]
     found = instances(deck)
-    assert found["vtherm25"][-1] == "{vdd}" and found["vtherm26"][-1] == "{0}"
-    assert found["vbin0"][-1] == "{vdd}" and found["vbin2"][-1] == "{0}"
-    assert found["xdt62"] == ["therma62", "0", "0", "vdd", "vdd", "therm62", loopdeck.BUFFER]
+    assert not any(name.startswith(("xdt", "xdb", "vtherm", "vbin")) for name in found)
+    assert found["xs16"] == ["tap_p16", "0", "0", "vdd", "vdd", "tap16", loopdeck.BUFFER]
     assert "alogic" not in deck and "d_cosim" not in deck
     assert ".param fref=24000000" in deck
+
+
+def test_search_deck_drives_the_code_from_kit_buffers(tmp_path):
+    deck = lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "search.raw")
+    found = instances(deck)
+    assert found["xdt62"] == ["therma62", "0", "0", "vdd", "vdd", "therm62", loopdeck.BUFFER]
+    assert found["xdb3"] == ["bina3", "0", "0", "vdd", "vdd", "bin3", loopdeck.BUFFER]
+    assert dut_ports(deck) == ([f"therm{index}" for index in range(63)],
+                               ["bin0", "bin1", "bin2", "bin3"])
 
 
 def test_hold_deck_steps_the_supply(tmp_path):
