@@ -620,3 +620,124 @@ OpenROAD's dead-logic removal took their flip-flops out, and the flow's
 clock-tree hook found 14 samplers where it expects 16. Every tap port must
 carry one sampler, so the two flip-flops keep the ``keep`` attribute in the
 RTL and are held by the floorplan hooks, as the tap 0 load already was.
+
+Search misled by the buffer pair's settling
+-------------------------------------------
+
+The phase error of 165 ps at tt and 32 MHz (code 295, extracted line) is
+mostly not the detector's. The search run was repeated by hand with the
+detector's nodes saved. At code 295 it read the line 33 ps long on cycles 48
+to 51 and 9 to 41 ps short on cycles 64 to 67, while fixed-code runs from the
+operating point read it 207 ps short after ten cycles (100 ps step cap, the
+hold run's), 157 ps short with the search run's 200 ps cap and 216 ps short
+with a 50 ps cap. The cycle averages of the bias lines give the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run at code 295
+     - ``ictl`` (V)
+     - ``pbias`` (V)
+     - ``nbuf`` (V)
+     - Feed current into ``ictl``
+   * - Search run, cycle 64
+     - 0.9031
+     - 0.5014
+     - 0.8957
+     - -37 nA
+   * - Fixed code from the operating point, cycle 9
+     - 0.9037
+     - 0.5007
+     - 0.9084
+     - +23 nA
+
+The buffer pair follows ``ictl`` and ``pbias`` through its 200 kohm feeds
+with about 1.3 us. Two microseconds after reset it still sat 12.7 mV below
+``ictl`` at the code-0 level of the reset, and its charging current, drawn
+through the feed, took 1.5 LSB from the line's diode (``pbuf`` was not saved in
+that run). The search therefore froze a code two to four LSB high. The
+hold run starts from the operating point, where the buffer pair sits a few mV
+on the other side, and reads the line short by about one LSB more. A
+fixed-code run that stepped from code 0 to 295 still read the line 244 ps
+long 22 cycles after the step. The buffers, the sense front ends and the
+clock move together with the pair, so the pair itself is harmless to the
+detector, but its feed current is not.
+
+Feeds of about 25 kohm without the decoupling devices were tried (one
+segment each, drawn and passed through DRC and LVS). The pair then settled
+within about ten cycles of the same step, and the ``idac`` bench at tt gave
+21.5 and 27.8 ns with 0.1 LSB settling in 105 and 121 ns (against 272 and
+325 ns). The ``lock`` bench on the extracted line gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 16 18
+
+   * - Point
+     - Cycles
+     - Code
+     - Phase error (ps)
+     - Supply shift (tap)
+     - CPU (s)
+   * - tt, 32 MHz
+     - 72
+     - 293
+     - 59.0
+     - 0.121
+     - 1718
+   * - ss_cold, 40 MHz
+     - 72
+     - 471
+     - 88.5
+     - 0.089
+     - 1404
+   * - tt, 40 MHz
+     - no lock within 86 cycles
+     -
+     -
+     -
+     - 
+
+At tt and 40 MHz the step from 530 to 478 was judged short: the judged edge
+read the line 92 ps short while it was settling towards about 570 ps long,
+because the pair's lines were 5 to 8 mV off the main pair and their feeds
+pushed about 240 nA into it. The search ended at 489 against a lock code near
+497, and tracking had not reached it by cycle 86. The buffers' gates (about
+365 um2 on ``pbuf`` and 220 um2 on ``nbuf``) are as large as the main pair's,
+so a passive feed either pulls each step's judgement (low resistance) or
+biases the end of the search (high resistance). The feeds were put back to
+200 kohm with the decoupling. The fix needs a buffer pair that does not take
+its charge from the line's diodes, for example a separate drive of the pair
+or smaller buffer sources, and is not made yet.
+
+Two smaller parts of the offset were measured on the way, in fixed-code runs
+at tt and 32 MHz. The detector changes its decision where the sense ramps
+cross within about 5 ps, but there the falling halves that feed the sense
+buffers read about 12 ps short and the rising halves that feed the taps about
+50 ps short, so the taps see about 35 ps of a and b half asymmetry between
+stage 0 (on the buffer pair, with the clock buffer on half a) and stage 16
+(on the main pair, with a gate-only dummy on half a). A sense front end with
+10 fF of load added on half a of stage 16 turned the asymmetry from -24 to
++37 ps, so a load between the two would match it; it was not drawn.
+
+Supply current with a lighter pbias leg
+---------------------------------------
+
+To bring the supply row under its 250 uA, the pbias leg was cut from twice
+to one and a half times the diode current (six nfet units into three pfet
+diodes, about 13 uA less at tt and 40 MHz), together with the fifth tracking
+unit that the crossed corners asked for (about 2 uA less). Drawn and passed
+through DRC and LVS, the line locked at ss_cold and 40 MHz after 72 cycles at
+code 519, but the ``supply`` bench's search at tt and 40 MHz did not lock
+within 86 cycles (1137 s of CPU), so it gave no figure. The slower ``pbias``
+cost the 40 MHz search more than its tracking could recover, as the leg at
+the diode current had before. Both changes were taken back, and the supply
+row stays at 257 uA. The next levers are the ones that do not slow the
+bias: the two switching dummy stages with their tap loads (about 4.5 uA a
+stage and 1.6 uA a tap buffer in the split of the line document) and the
+IDAC cells that are off. Parking the off cells once locked was not tried,
+because stopping about 500 LSB of sources at once would change their gate
+charge on ``vbp``, which holds about 10,000 um2 of source gates and a diode
+of 2.5 uA, and so move the line after lock. This is an estimate; it was not
+simulated.

@@ -69,18 +69,17 @@ cut from 0.057 to 0.001 tap in a hand run at fixed current.
 
 Each half has one pfet source of 5.8/1.8 um and two nfet source units of
 1/2.9 um. The nfet diode has four units, so a half carries half the diode
-current (``ictl`` and the supply-tracking share). The pbias leg has four nfet
-units into two pfet diodes of the half's pfet size, so the leg carries the
-diode current and each pfet diode a half's current. The buffer pair takes a
-stack of three nfet units from ``ictl`` into a stack of six pfet diodes, and a
-stack of six pfets back into a stack of three nfet diodes. Each leg draws a
-twelfth of the diode current, and both lines sit at the gate voltages of a
-stage's sources, so stage 0 runs at the current of every other stage. The
-pair is decoupled by 256 um2 of MOS capacitance on each line and settles
-slowly after a code step. This is harmless to the search and to the
-detector, because all taps, both sense ramps and the clock move together
-with it. Stage 0 also runs from the buffer pair, because its delay comes
-before tap 0 and before ``s0``.
+current (``ictl`` and the supply-tracking share). The pbias leg has eight nfet
+units into four pfet diodes of the half's pfet size, so the leg carries twice
+the diode current and each pfet diode a half's current. The buffer pair
+(``nbuf``, ``pbuf``) takes ``ictl`` and ``pbias`` through about 200 kohm of
+poly each into 16/16 decoupling devices, so its lines sit at the gate
+voltages of a stage's sources and stage 0 runs at the current of every other
+stage. The feed, the decoupling and the buffers' gates settle with about
+1.3 us, and while they settle the feed's current moves the main pair (see
+the design notes, Search misled by the buffer pair's settling). Stage 0 runs
+from the buffer pair, because its delay comes before tap 0 and before
+``s0``.
 
 The pfet source sets the headroom. At the slow cold corner (1.62 V) a 4/2.5
 um pfet needs a source-gate voltage close to the whole supply at a half's
