@@ -12,9 +12,13 @@ import numpy as np
 from caytapdll import edges, rawfile
 
 TAPS = 17
-THERM_CELLS = 63
-BINARY_BITS = 4
 CODE_MAX = 1023
+# The code is held for the whole run, so the IDAC is a constant current into ictl. It is given
+# as that current, from the idac bench at tt (schematic): 25.2 nA a code above a base cell of
+# 100 codes. Its 680 transistors and the 67 code inputs were about two fifths of every sample's
+# devices, and the search finds the code for one period whatever the scale.
+IDAC_LSB = 25.2e-9
+IDAC_BASE_CODES = 100
 # Start code and codes per neper of delay error for each process at 32 MHz, on the extracted
 # line with the 25 nA LSB. Each comes from a nominal run of this command that searched in two
 # runs (tt 464 and 293, ss 470 and 262, ff 575 and 388): the gain is the secant of the two
@@ -59,16 +63,6 @@ def inl_taps(times):
     if not step > 0:
         raise InlError("the last tap does not cross after the first")
     return float(np.max(np.abs((times - times[0]) / step - np.arange(TAPS))))
-
-
-def code_sources():
-    lines = []
-    for index in range(THERM_CELLS):
-        lines.append(f"vtherm{index} code_therm{index} 0 {{vdd*(floor(code/16) > {index})}}")
-    for bit in range(BINARY_BITS):
-        lines.append(f"vbin{bit} code_bin{bit} 0 "
-                     f"{{vdd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}")
-    return lines
 
 
 def measure_lines(label, period):
@@ -131,8 +125,6 @@ def run_lines(label, period, first=False):
 
 def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
     period = 1 / fref
-    therm = " ".join(f"therm{index}" for index in range(THERM_CELLS))
-    binary = " ".join(f"bin{bit}" for bit in range(BINARY_BITS))
     taps_p = " ".join(f"tap_p{tap}" for tap in range(TAPS))
     taps_n = " ".join(f"tap_n{tap}" for tap in range(TAPS))
     saved = " ".join(f"v(tap_p{tap}) v(tap_n{tap})" for tap in range(TAPS))
@@ -146,28 +138,18 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
              f".param tref={period:.9e}",
              ".options klu",
              "",
-             "* supply, reference and bias current",
+             "* supply and reference",
              "vsup vsup 0 {vdd}",
              "rsup vsup vdd 2",
              "vref ref_source 0 pulse(0 {vdd} 0 1n 1n {tref/2-1n} {tref})",
              "rref ref_source ref 50",
-             "ibias vsup iref 10u",
-             "rbias iref 0 20meg",
-             "cbias iref 0 1p",
+             "",
+             "* IDAC at the held code",
+             f"iidac vdd ictl {{(code+{IDAC_BASE_CODES})*{IDAC_LSB:g}}}",
              "",
              "* analog blocks",
-             "xbias vdd 0 iref vbp vbpc dll_bias",
-             f"xidac vdd 0 vbp vbpc {therm} {binary} ictl dll_idac",
              f"xline vdd 0 ref ictl {taps_p} {taps_n} s0 s16 clk_s dll_line",
-             "xpd vdd 0 s0 s16 late dll_pd",
-             "",
-             "* static code inputs through 1 kohm; the lock and supply benches drive them from kit cells",
-             "* and the 67 buffers would only add to the run time of every sample here"]
-    lines += code_sources()
-    for index in range(THERM_CELLS):
-        lines.append(f"rdrive_therm{index} code_therm{index} therm{index} 1k")
-    for bit in range(BINARY_BITS):
-        lines.append(f"rdrive_bin{bit} code_bin{bit} bin{bit} 1k")
+             "xpd vdd 0 s0 s16 late dll_pd"]
 
     # a kit buffer's input stands for the sampler, as in the lock bench, at a sixth of the devices
     lines += ["", "* tap loads: next stage estimate and sampler input"]

@@ -5,8 +5,8 @@ The lock bench runs the whole loop in two ngspice runs. The search run starts
 from reset with the logic in Icarus through ``d_cosim`` and stops where
 ``locked`` rises, or two cycles past the 80-cycle limit. The code is read
 back from the logic's ``code[9:0]`` outputs at that point. The hold run then
-simulates the same circuit without co-simulation, with that code held at the
-inputs of the same kit-cell drivers of the IDAC. Both runs carry the same
+simulates the same circuit without co-simulation, with that code held by
+tying each IDAC input to ``vdd`` or ground. Both runs carry the same
 kit-cell loads on the taps, on ``late`` and on ``clk_s``. You start it with
 ``make lock`` or ``signoff sim signoff/dll.toml lock --corner tt --at fref=32e6``.
 
@@ -268,6 +268,18 @@ time points is given where a change acts through it.
        periods, with 15 % fewer time points
      - 98 against 111 at tt with both run at once, 94 against 106 on
        average over five pairs at the three corners
+   * - INL: the IDAC and its bias replaced by a current source into ``ictl``
+       at the held code, 25.2 nA a code above a base of 100 codes (the
+       ``idac`` bench at tt), in place of the IDAC's 680 transistors and 67
+       code inputs
+     - Nominal samples at tt, ss_cold and ff_hot, 32 MHz, each found at its
+       start code in one run
+     - INL 0.01713, 0.02204 and 0.01677 tap against 0.01712, 0.01819 and
+       0.02150 with the IDAC, line delay 31.36, 31.01 and 31.76 ns. The
+       moves at ss_cold and ff_hot (+0.004 and -0.005 tap) were not
+       separated; the held current differs from the IDAC's at those corners,
+       so the frozen delay sits elsewhere in the search's 3 % window
+     - 51, 49 and 48 against 94 to 106
 
 The pause for tap 0 is dated on the reference edge at three periods, where
 the source already places a time point, and the later pauses on a tap

@@ -61,49 +61,6 @@ def test_reversed_line_fails():
         inl.inl_taps(times)
 
 
-# code inputs, evaluated by ngspice before and after alterparam and reset
-
-def source_levels(tmp_path, first, second):
-    deck = ["code sources", ".param vdd=1.8", f".param code={first}"]
-    deck += inl.code_sources()
-    names = [f"v(code_therm{index})" for index in range(63)]
-    names += [f"v(code_bin{bit})" for bit in range(4)]
-    deck += [".control", "set num_threads=1", "op", "print " + " ".join(names),
-             f"alterparam code={second}", "reset", "op", "print " + " ".join(names),
-             ".endc", ".end"]
-    (tmp_path / "codes.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=tmp_path, capture_output=True,
-                            text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = re.findall(r"^v\(code_(\w+?)(\d+)\) = (\S+)", result.stdout, re.M)
-    assert len(values) == 2 * 67, result.stdout
-    levels = []
-    for half in (values[:67], values[67:]):
-        therm = [float(value) for kind, _, value in half if kind == "therm"]
-        binary = [float(value) for kind, _, value in half if kind == "bin"]
-        levels.append((therm, binary))
-    return levels
-
-
-def test_code_sources(tmp_path):
-    (therm, binary), (therm_after, binary_after) = source_levels(tmp_path, 0x2A5, 0x15A)
-    (therm_back, binary_back), _ = source_levels(tmp_path, 0x15A, 0x2A5)
-
-    # 0x2A5: 42 unary cells and binary 0101
-    assert therm == [1.8] * 42 + [0.0] * 21
-    assert binary == [1.8, 0.0, 1.8, 0.0]
-
-    # 0x15A: 21 unary cells and binary 1010, from the start and after a reset
-    assert therm_after == [1.8] * 21 + [0.0] * 42 == therm_back
-    assert binary_after == [0.0, 1.8, 0.0, 1.8] == binary_back
-
-
-def test_code_sources_at_the_ends(tmp_path):
-    (therm, binary), (therm_full, binary_full) = source_levels(tmp_path, 0, 1023)
-    assert therm == [0.0] * 63 and binary == [0.0] * 4
-    assert therm_full == [1.8] * 63 and binary_full == [1.8] * 4
-
-
 # deck text
 
 def test_deck_connects_the_blocks(tmp_path):
@@ -111,12 +68,11 @@ def test_deck_connects_the_blocks(tmp_path):
     lines = deck.splitlines()
     assert lines[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
     instance = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
-    assert instance["xidac"][-2:] == ["ictl", "dll_idac"] and len(instance["xidac"]) == 73
+    assert "xidac" not in instance and "xbias" not in instance
+    assert "iidac vdd ictl {(code+100)*2.52e-08}" in lines
     assert instance["xline"][:4] == ["vdd", "0", "ref", "ictl"] and len(instance["xline"]) == 42
     assert instance["xline"][4] == "tap_p0" and instance["xline"][21] == "tap_n0"
     assert instance["xpd"] == ["vdd", "0", "s0", "s16", "late", "dll_pd"]
-    assert "rdrive_therm62 code_therm62 therm62 1k" in lines
-    assert "rdrive_bin0 code_bin0 bin0 1k" in lines
     assert instance["xsampler16"] == ["tap_p16", "0", "0", "vdd", "vdd", "sample16",
                                       "sky130_fd_sc_hd__buf_1"]
     assert "rref ref_source ref 50" in lines and "rsup vsup vdd 2" in lines
@@ -228,11 +184,13 @@ def test_missing_tap_fails(tmp_path):
 
 # whole command on a behavioural stand-in of the blocks
 
+# the stand-in's supply-tracking share, in codes, as in the line
+TRACK_CODES = 290
+
+
 def standin_netlist():
     # every stage delays by RC ln 2 with a conductance of standin_gain * v(ictl)^standin_power,
     # and ictl is linear in the code, so the code for one period is known
-    therm = " ".join(f"therm{index}" for index in range(63))
-    binary = " ".join(f"bin{bit}" for bit in range(4))
     taps_p = " ".join(f"tap_p{tap}" for tap in range(17))
     taps_n = " ".join(f"tap_n{tap}" for tap in range(17))
     lines = ["* behavioural stand-in of the blocks and kit cells for the command tests",
@@ -240,15 +198,10 @@ def standin_netlist():
              ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q",
              "r1 D VGND 10meg", "r2 CLK VGND 10meg", "r3 Q VGND 1meg", ".ends",
              ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X",
-             "r1 A VGND 10meg", "r2 X VGND 1meg", ".ends",
-             ".subckt dll_bias vdd vss iref vbp vbpc", "r1 iref vss 50k", "r2 vdd vbp 1meg",
-             "r3 vbp vbpc 1meg", "r4 vbpc vss 1meg", ".ends",
-             f".subckt dll_idac vdd vss vbp vbpc {therm}", f"+ {binary} ictl",
-             "rbase vdd ictl 2564.1", "rload ictl vss 100", "rbias vbp vbpc 1meg"]
-    lines += [f"rtherm{index} therm{index} ictl 62.5k" for index in range(63)]
-    lines += [f"rbin{bit} bin{bit} ictl {1e6 / 2 ** bit:g}" for bit in range(4)]
-    lines += [".ends", f".subckt dll_line vdd vss ref ictl {taps_p}",
-              f"+ {taps_n} s0 s16 clk_s"]
+             "r1 A VGND 10meg", "r2 X VGND 1meg", ".ends"]
+    lines += [f".subckt dll_line vdd vss ref ictl {taps_p}",
+              f"+ {taps_n} s0 s16 clk_s", "rload ictl vss 100",
+              f"rtrack vdd ictl {1.8 / (TRACK_CODES * inl.IDAC_LSB):.6g}"]
     previous = "ref"
     for tap in range(17):
         lines += [f"bcharge{tap} {previous} rc{tap} "
@@ -267,7 +220,7 @@ def standin_netlist():
 
 
 def ictl(code):
-    return 1.8 * (390 + code) * 1e-6 / (1e-2 + (390 + 63 * 16 + 15) * 1e-6)
+    return (code + inl.IDAC_BASE_CODES + TRACK_CODES) * inl.IDAC_LSB * 100
 
 
 def run_command(tmp_path, gain_scale=1.0, power=1, netlist=None):
