@@ -421,7 +421,10 @@ extracted netlist with the unit added, timing codes 0 and 1023 only. The whole
 of 0.072 and 0.033 tap at 24 and 40 MHz for ff with 1.62 V and -20 C, and 49.5
 ns at code 0, lock codes of 91 and 487 and supply steps of 0.081 and 0.095 tap
 for typical transistors with the poly low. The other crossings were not run
-with that change.
+with that change. The fifth unit was later drawn together with a lighter
+pbias leg and taken back with it (see Supply current with a lighter pbias
+leg), so the design still has four units and the margin of code 0 stays
+small.
 
 The bench steps the code from 686 to 702. There ``pbias`` settles with a
 time constant of 24.7 to 33.5 ns against the 25 ns budget, which only ff with

@@ -25,9 +25,12 @@ are from the schematic unless a row says otherwise.
      - serious
      - Identical sense buffers on stages 0 and 16 feed the phase detector,
        each with the same load. ``clk_s`` drives the logic only.
-     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner (CI run,
-       extracted line): 106.6 to 240.3 ps, over 150 ps at ff_hot 40 MHz and
-       tt 32 MHz (open). ``pd`` bench at tt 40 MHz: 4 ps at the sense inputs
+     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner (sign-off
+       run, extracted line): 106.6 to 240.3 ps, over 150 ps at ff_hot 40 MHz
+       and at tt 32 MHz (open). Most of it is the buffer pair's feed current
+       (design notes, Search misled by the buffer pair's settling); in
+       fixed-code runs the detector changes its decision where the sense
+       ramps cross within about 5 ps
    * - R2
      - Taps 0 and 16 carried the phase detector and taps 1 to 15 the
        samplers, moving the INL end points by 0.02 to 0.04 tap; tap buffer
@@ -35,16 +38,18 @@ are from the schematic unless a row says otherwise.
      - serious
      - Every tap port carries one load (dummy samplers on taps 0 and 16, and
        gate-only dummies of the sense and clock buffers on every stage).
-     - ``inl`` with 30 samples on the extracted line: mean + 3 sigma 0.094
-       tap at tt, 0.120 at ss_cold, 0.096 at ff_hot (met); ``model`` is not
-       built yet
+     - ``inl`` with 30 samples on the extracted line (sign-off run): mean +
+       3 sigma 0.073 tap at tt, 0.097 at ss_cold, 0.082 at ff_hot (met; the
+       earlier draw of samples gave 0.094, 0.120 and 0.096); ``model`` is
+       not built yet
    * - R3
      - One device per IDAC unit would be about 1,450 cascoded sources and
        would double every run time.
      - moderate
      - One instance a cell, its source one device with ``nf`` scaled.
-     - CPU time of one run in the CI run: ``lock`` 1261 to 1862 s, ``inl``
-       86 to 127 s a sample, ``supply`` 960 s
+     - CPU time of one run in the sign-off run: ``lock`` 1227 to 1885 s,
+       ``inl`` 48 to 113 s a sample (the IDAC held as a current there),
+       ``supply`` 1312 s
    * - R4
      - The current range of 3.1 : 1 did not follow from the corner spread
        and the fixed delay of a stage.
@@ -60,22 +65,23 @@ are from the schematic unless a row says otherwise.
      - serious
      - A kit poly resistor from vdd adds a supply-tracking share to the line
        current.
-     - ``lock`` ``supply_shift_tap`` (CI run, extracted line): 0.010 to
-       0.129 tap (met)
+     - ``lock`` ``supply_shift_tap`` (sign-off run, extracted line): 0.010
+       to 0.129 tap (met)
    * - R6
      - The bias settles only from the code change to the entry of the
        sampled edge, and a slow ``pbias`` pole makes the MSB trials misjudge.
      - serious
      - W = 8 for the four MSB steps and 4 after; bias decoupling kept small.
-     - ``lock`` ``lock_cycles`` (CI run): 56 to 68 cycles; ``idac`` at tt:
-       ``pbias`` 28.3 ns, ``ictl`` 21.7 ns
+     - ``lock`` ``lock_cycles`` (sign-off run): 56 to 68 cycles; ``idac`` at
+       tt: ``pbias`` 28.3 ns, ``ictl`` 21.7 ns
    * - R7
      - The supply budget left out conduction overlap and tap buffer crowbar
        current.
      - serious
      - Starved first inverters in the tap buffers, gate-only dummies, one
        dummy stage at each end.
-     - ``supply`` ``idd_ua`` at tt, 40 MHz (CI run): 256.8 uA (open)
+     - ``supply`` ``idd_ua`` at tt, 40 MHz (sign-off run): 257.0 uA
+       (open)
    * - S1
      - ``late`` changes a few hundred ps after the clock edge that would
        capture it, so several code flip-flops could take different values.
@@ -111,8 +117,8 @@ are from the schematic unless a row says otherwise.
      - ``pd`` bench with the poly-fed buffer pair (corners at 1.8 V, before
        the benches took the corner's supply): 0.7 to 9 ps at the sense inputs
        at tt, ss_cold and ff_hot, 24 and 40 MHz. ``lock`` ``phase_error_ps``
-       (CI run): 106.6 to 240.3 ps, the line short at every point, and the
-       decision depends on the previous one near the switch point (open)
+       (sign-off run): 106.6 to 240.3 ps, the line short at every point,
+       mostly from the buffer pair's feed current (open; see R1)
    * - R9
      - The bias settled with about 45 ns, so the W = 4 trials misjudged by
        tens of LSB and lock at tt took exactly 80 cycles.
@@ -122,7 +128,7 @@ are from the schematic unless a row says otherwise.
      - Icarus lock test with two bias poles at 54 ns (1.5 times the 36 ns
        simulated): every case at 24 and 32 MHz passes, four cases at 40 MHz
        are listed misses (84 to 112 cycles, or 1.3 LSB off). ``lock``
-       ``lock_cycles`` (CI run): 56 to 68 cycles at every corner
+       ``lock_cycles`` (sign-off run): 56 to 68 cycles at every corner
    * - R10
      - Stage mismatch was set by the switch that turns off, 4.0 % a stage
        against 1.5 %, predicting the 0.29 tap measured.
@@ -131,16 +137,17 @@ are from the schematic unless a row says otherwise.
        bench's contribution table; end loads equal; halves of stages 1 to 16
        on their own bias pair.
      - ``mismatch`` bench: stage 1.21 to 1.28 %, tap buffer 0.72 to 1.17 %
-       (over 1.0 % at ss_cold). ``inl`` on the extracted line (CI run): mean
-       + 3 sigma 0.094, 0.120 and 0.096 tap at tt, ss_cold and ff_hot (met)
+       (over 1.0 % at ss_cold). ``inl`` on the extracted line (sign-off
+       run): mean + 3 sigma 0.073, 0.097 and 0.082 tap at tt, ss_cold and
+       ff_hot (met)
    * - R11
      - The supply bench with the logic as 331 kit cells ran over an hour
        without a figure.
      - serious
      - Split run: the loop with the kit-cell logic co-simulated in Icarus,
        the logic's power from the kit's Liberty with its recorded activity.
-     - ``supply`` ``idd_ua``: 256.8 uA at tt, 40 MHz, in 960 s of CPU
-       (open). The whole kit-cell run of ``make supply-compare`` ran once and
+     - ``supply`` ``idd_ua``: 257.0 uA at tt, 40 MHz, in 1312 s of
+       CPU (open). The whole kit-cell run of ``make supply-compare`` ran once and
        did not lock, so the comparison has no figure yet.
    * - R12
      - The sign-off run took 93 of CI's 120 minutes.
@@ -149,8 +156,7 @@ are from the schematic unless a row says otherwise.
        at the frozen code; step caps chosen against a 20 ps reference run;
        INL from two edges after four settling periods; lock and supply listed
        ahead of the INL samples.
-     - CI run on a clean clone: 61 minutes on 8 cores against 45 (lock runs
-       21 to 31 CPU minutes, INL samples 86 to 127 s)
+     - The sign-off run's simulations took 58 minutes of wall time on 8 cores, against the 45-minute aim: the seven lock runs took about 31 minutes, and the supply run started only after the 90 INL samples.REVIEW
    * - R13
      - With a 90 ns effective time constant each tracking decision took 11
        cycles at 40 MHz.
@@ -164,7 +170,7 @@ are from the schematic unless a row says otherwise.
      - serious
      - Half node held near 20 fF with the mismatch sizes.
      - ``mismatch`` bench: 27.2 to 44.2 fF of half-node charge over the
-       swing (over). ``supply``: 256.8 uA at tt, 40 MHz (open)
+       swing (over). ``supply``: 257.0 uA at tt, 40 MHz (open)
    * - R15
      - A redundant search near code 0 or 1023 wraps and never locks.
      - moderate
@@ -176,5 +182,5 @@ are from the schematic unless a row says otherwise.
      - moderate
      - The lock bench stops at lock; hold figures from a second run without
        co-simulation.
-     - ``lock`` at tt, 24 MHz (CI run): 1324 s of CPU for a 60-cycle search
-       and 436 s for the hold run, over the 12-minute budget
+     - ``lock`` at tt, 24 MHz (sign-off run): 1362 s of CPU for a 60-cycle
+       search and 448 s for the hold run, over the 12-minute budget

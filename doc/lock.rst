@@ -278,7 +278,13 @@ time points is given where a change acts through it.
        0.02150 with the IDAC, line delay 31.36, 31.01 and 31.76 ns. The
        moves at ss_cold and ff_hot (+0.004 and -0.005 tap) were not
        separated; the held current differs from the IDAC's at those corners,
-       so the frozen delay sits elsewhere in the search's 3 % window
+       so the frozen delay sits elsewhere in the search's 3 % window. With
+       the IDAC's devices gone from the netlist, each seed draws the line's
+       mismatch anew: over the 30 samples of each corner the new INL does not
+       correlate with the old (coefficients 0.04, -0.20 and -0.20), and mean
+       plus 3 sigma went from 0.094, 0.120 and 0.096 tap to 0.073, 0.097 and
+       0.082 tap. The two sets are different draws, and their difference is
+       a measure of what 30 samples resolve
      - 51, 49 and 48 against 94 to 106
 
 The pause for tap 0 is dated on the reference edge at three periods, where
@@ -452,6 +458,17 @@ out of reach of the benches' settings, because the detector alone asks for
 173 ps at tt and 40 MHz and for more than 218 ps at ss_cold and 24 MHz. A
 20 ps cap in the hold run would remove its own 22 ps at 3.4 times the
 transient time.
+
+The fixed-code runs above start from the operating point, and the search run
+from reset, so the two differ in the state of the line's buffer pair, which
+follows the main bias through 200 kohm with about 1.3 us. On the present line
+at tt and 32 MHz the search run froze code 295 where its own edges read the
+line 9 to 41 ps short, and a fixed-code run at 295 read it 207 ps short after
+ten cycles. The difference is the buffer pair's feed current, which is of
+opposite sign in the two runs (design notes, Search misled by the buffer
+pair's settling). The detector itself changed its decision there where the
+sense ramps crossed within about 5 ps. Most of the phase error is therefore
+the bias, not the detector or the step cap.
 
 Supply bench
 ------------

@@ -22,28 +22,29 @@ phase accumulator selects. Tap INL is the main figure.
 
 ## Results
 
-Figures are from `signoff run signoff/dll.toml` in a clean clone of commit
-c9711fb, the run that CI makes, unless a row says otherwise. The drawn line
-(`dll_line`) is simulated as extracted from its layout in every loop bench,
-and the IDAC, its bias and the detector as schematics. The corners are tt at
-1.8 V and 27 C, ss_cold at 1.62 V and -20 C and ff_hot at 1.98 V and 85 C. A
-row that is not met is listed, with its reason, in `signoff/pending`.
+Figures are from `signoff run signoff/dll.toml` on the design of commit
+709b626, run in the project tree on this machine's 8 cores (the sign-off run
+that CI makes), unless a row says otherwise. The drawn line (`dll_line`) is
+simulated as extracted from its layout in every loop bench, and the IDAC,
+its bias and the detector as schematics. The corners are tt at 1.8 V and
+27 C, ss_cold at 1.62 V and -20 C and ff_hot at 1.98 V and 85 C. A row that
+is not met is listed, with its reason, in `signoff/pending`.
 
 | Row of the specification | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 64 cycles | tt | met |
-| Lock from reset (`lock`) | at most 80 cycles | 68 cycles (56 to 68) | tt, 40 MHz | met (ff_hot, 24 MHz: 60 cycles, from a rerun, see below) |
+| Lock from reset (`lock`) | at most 80 cycles | 68 cycles (56 to 68) | tt, 40 MHz | met |
 | Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.990 to 0.997 periods | ff_hot, 40 MHz | met |
-| Static phase error (`phase_error`) | at most 150 ps | 240.3 ps (165.1 ps at tt, 32 MHz) | ff_hot, 40 MHz | not met |
+| Static phase error (`phase_error`) | at most 150 ps | 240.3 ps (106.6 to 143.4 ps at the other points; 165.1 ps at tt, 32 MHz) | ff_hot, 40 MHz | not met |
 | Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.129 tap | ff_hot, 40 MHz | met |
-| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.120 tap (0.094 at tt, 0.096 at ff_hot) | ss_cold | met |
-| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.120 tap | ss_cold | printed only |
-| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 257.0 uA (loop 253.6, logic 3.4), `signoff sim` on the present commit; 256.8 uA in the CI run | tt | not met |
+| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.097 tap (0.073 at tt, 0.082 at ff_hot) | ss_cold | met |
+| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.097 tap | ss_cold | printed only |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 257.0 uA (loop 253.6, logic 3.4) | tt | not met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
-| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2535 ns, 0.2334 ns, 0 | slow and fast Liberty, 5 % derate | met (flow rerun, see below) |
-| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5365 ns (flow rerun) | slow Liberty | not met |
+| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2535 ns, 0.2334 ns, 0 | slow and fast Liberty, 5 % derate | met |
+| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5365 ns | slow Liberty | not met |
 | Line delay at 16 uA, extracted (`line_delay`, the project's own, `signoff/dll_line.toml`) | 17 to 33 ns | 23.06 to 26.76 ns | ss_cold to ff_hot | met |
 
 The lock bench's figures at each point (search run, then hold run at the
@@ -51,40 +52,38 @@ frozen code):
 
 | Corner | fref | Lock cycles | Code | Delay (periods) | Phase error (ps) | Supply step (tap) | CPU of both runs |
 |---|---|---|---|---|---|---|---|
-| tt | 24 MHz | 60 | 96 | 0.99735 | 110.5 | 0.094 | 1761 s |
-| tt | 32 MHz | 64 | 295 | 0.99472 | 165.1 | 0.109 | 1558 s |
-| tt | 40 MHz | 68 | 498 | 0.99426 | 143.4 | 0.105 | 1397 s |
-| ss_cold | 24 MHz | 64 | 71 | 0.99744 | 106.6 | 0.010 | 1862 s |
-| ss_cold | 40 MHz | 56 | 473 | 0.99445 | 138.7 | 0.116 | 1261 s |
-| ff_hot | 24 MHz | 60 | 160 | 0.99674 | 135.9 | 0.099 | 1535 s (rerun) |
-| ff_hot | 40 MHz | 60 | 632 | 0.99039 | 240.3 | 0.129 | 1398 s |
+| tt | 24 MHz | 60 | 96 | 0.99735 | 110.5 | 0.094 | 1810 s |
+| tt | 32 MHz | 64 | 295 | 0.99472 | 165.1 | 0.109 | 1549 s |
+| tt | 40 MHz | 68 | 498 | 0.99426 | 143.4 | 0.104 | 1437 s |
+| ss_cold | 24 MHz | 64 | 71 | 0.99744 | 106.6 | 0.010 | 1847 s |
+| ss_cold | 40 MHz | 56 | 473 | 0.99445 | 138.7 | 0.116 | 1227 s |
+| ff_hot | 24 MHz | 60 | 160 | 0.99674 | 135.9 | 0.099 | 1885 s |
+| ff_hot | 40 MHz | 60 | 632 | 0.99039 | 240.3 | 0.129 | 1385 s |
 
-In the CI run the search at ff_hot and 24 MHz stopped its record when
-`locked` passed 0.9 V, below the half supply (0.99 V) at which the figures
-read it, so the bench reported no lock. The record now stops at 1.4 V, and
-the point was run again with `signoff sim` on the fixed bench. Its search is
-the same simulation up to the stop.
+The line ends short of one period at every point, by 106 to 240 ps. Most of
+this is the line's buffer bias pair, which follows the main bias through a
+200 kohm feed with about 1.3 us: during the search its feed current holds the
+line current low, so the search freezes a code two to four LSB high, and the
+hold run, which starts from the operating point, sees the opposite. A 25
+kohm feed without decoupling met the row at two points but lost lock at tt
+and 40 MHz (`doc/design_notes.rst`, Search misled by the buffer pair's
+settling).
 
-The line ends short of one period at every point, by 106 to 240 ps. This is
-the open row of the detector: its decision near the switch point depends on
-its previous decision, and its sense path and the taps do not agree on the
-line delay at lock.
+The INL bench holds the code as a current into `ictl` in place of the
+IDAC's transistors, which halved its CPU time. With the IDAC's devices gone
+from the netlist each seed draws the line's mismatch anew, and the earlier
+draw of 30 samples gave 0.094, 0.120 and 0.096 tap at tt, ss_cold and
+ff_hot (`doc/lock.rst`, Run time and accuracy).
 
-The CI run of commit c9711fb failed in the flow, because the search no longer
-reads the samples of taps 1 and 2 and synthesis removed their flip-flops, so
-the clock tree reached 14 registers where 16 are expected. The flip-flops
-are now kept through synthesis and the floorplan, and the flow bench, run
-again alone with `signoff sim`, gave the figures in the table. The make
-target of the CI run then stopped before `signoff/dll_line.toml`, which
-passed (SIGNOFF PASS) when run by hand on the present commit.
-
-CPU time of one run of each bench, from the CI run with eight runs sharing
-the machine: `lock` 1261 to 1862 s (search and hold), `inl` 86 to 127 s a
-sample on the extracted line, `supply` 960 s, `logic` about 3 minutes, and
-`flow` about 6 minutes of wall time on two cores. The design benches
-(`stage`, `idac`, `pd`, `mismatch`) take 1 to 4 CPU minutes a corner with
-`signoff sim`. The whole CI run took 61 minutes (3664 s) on 8 cores, of which
-`signoff run signoff/dll.toml` took 58 minutes, against the 45-minute aim.
+CPU time of one run of each bench in this sign-off run: `lock` 1227 to
+1885 s (search and hold), `inl` 48 to 113 s a sample on the extracted line
+(61 s on average), `supply` 1312 s, `logic` about 3 minutes, and `flow`
+about 6 minutes of wall time on two cores. The design benches (`stage`,
+`idac`, `pd`, `mismatch`) are not run by the sign-off, because no row reads
+them, and take 1 to 5 CPU minutes a corner with `signoff sim`. The sign-off
+run's simulations took 58 minutes of wall time on 8 cores, against the
+45-minute aim: the seven lock runs took about 31 minutes, and the supply run
+started only after the 90 INL samples.
 
 ## Commands
 
@@ -103,8 +102,8 @@ then held at the frozen code through two supply steps:
 
 It prints the lock cycle count, the frozen code, the line delay in periods,
 the static phase error and the supply-step shift, and judges each against
-its row. In the CI run this point took 1558 s of CPU (64-cycle search, then
-the hold run), so expect about half an hour on one core. The command exits
+its row. In the sign-off run this point took 1549 s of CPU (64-cycle search,
+then the hold run), so expect about half an hour on one core. The command exits
 with 1 while a row that it judges is missed, and at present the static phase
 error at this point (165 ps against 150 ps) is, so `make lock` ends with
 exit 1 after printing every figure.
