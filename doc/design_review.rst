@@ -154,9 +154,13 @@ are from the schematic unless a row says otherwise.
      - serious
      - Lock bench split into a search run that stops at lock and a hold run
        at the frozen code; step caps chosen against a 20 ps reference run;
-       INL from two edges after four settling periods; lock and supply listed
-       ahead of the INL samples.
-     - The sign-off run's simulations took 58 minutes of wall time on 8 cores, against the 45-minute aim: the seven lock runs took about 31 minutes, and the supply run started only after the 90 INL samples.REVIEW
+       INL from one edge after three settling periods, each run stopped where
+       the edge reaches tap 16; lock and supply listed ahead of the INL
+       samples.
+     - CI run on a clean clone of d9582c3: 63.6 minutes on 8 cores against
+       45, of which 59 minutes were the sign-off's simulations (lock runs 20
+       to 31 CPU minutes, INL samples 48 to 113 s with the IDAC held as a
+       current, the supply run started only after the INL samples)
    * - R13
      - With a 90 ns effective time constant each tracking decision took 11
        cycles at 40 MHz.

@@ -83,7 +83,8 @@ about 6 minutes of wall time on two cores. The design benches (`stage`,
 them, and take 1 to 5 CPU minutes a corner with `signoff sim`. The sign-off
 run's simulations took 58 minutes of wall time on 8 cores, against the
 45-minute aim: the seven lock runs took about 31 minutes, and the supply run
-started only after the 90 INL samples.
+started only after the 90 INL samples. `.ci/run` on a clean clone of commit
+d9582c3 took 63.6 minutes and gave the same figures.
 
 ## Commands
 
