@@ -39,7 +39,7 @@ xidac vdd 0 vbp vbpc
 * stages that it biases. Their inputs are held, so every source sits at zero
 * drain voltage and shows its full gate capacitance, as in an idle line.
 vsense ictl load 0
-xlinebias vdd 0 load pbias nbuf pbuf line_bias
+xlinebias vdd 0 load pbias nbuf pbuf vdd line_bias
 xstage1 0 vdd out1a out1b vdd 0 load pbias load pbias line_stage
 xstage2 0 vdd out2a out2b vdd 0 load pbias load pbias line_stage
 xstage3 0 vdd out3a out3b vdd 0 load pbias load pbias line_stage
@@ -59,12 +59,12 @@ xstage16 0 vdd out16a out16b vdd 0 load pbias load pbias line_stage
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it. The stage outputs are static here and carry none.
-cwn load 0 88f
-cwp pbias vdd 141f
-cwnb nbuf 0 135f
-cwpb pbuf vdd 199f
-cwnl load nbuf 67f
-cwpl pbias pbuf 66f
+cwn load 0 113f
+cwp pbias vdd 192f
+cwnb nbuf 0 153f
+cwpb pbuf vdd 246f
+cwnl load nbuf 79f
+cwpl pbias pbuf 73f
 
 * Add a second share, switched on at the last sweep point only, to lift the
 * load node further for the headroom check.

@@ -19,7 +19,7 @@ xline vdd 0 ref ictl
 + tap_p13 tap_p14 tap_p15 tap_p16
 + tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12
 + tap_n13 tap_n14 tap_n15 tap_n16
-+ s0 s16 clk_s dll_line
++ s0 s16 clk_s 0 dll_line
 
 * next-stage input on every tap, estimated
 clp0 tap_p0 0 10f

@@ -14,7 +14,7 @@ rref refs ref 50
 * control current from a bench source with its source impedance, in place of the IDAC
 iictl vsup ictl {ictl}
 rictl ictl 0 20meg
-xbias vdd 0 ictl pbias nbuf pbuf line_bias
+xbias vdd 0 ictl pbias nbuf pbuf 0 line_bias
 
 * splitter as in the line
 xpi1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,12 +74,12 @@ cwldaldb lda ldb 1.55f
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it.
-cwn ictl 0 88f
-cwp pbias vdd 141f
-cwnb nbuf 0 135f
-cwpb pbuf vdd 199f
-cwnl ictl nbuf 67f
-cwpl pbias pbuf 66f
+cwn ictl 0 113f
+cwp pbias vdd 192f
+cwnb nbuf 0 153f
+cwpb pbuf vdd 246f
+cwnl ictl nbuf 79f
+cwpl pbias pbuf 73f
 
 * next-stage input on the tap ports
 cnp tap_p 0 10f

@@ -166,7 +166,7 @@ xidac vdd 0 vbp vbpc
 + therm61 therm62
 + bin0 bin1 bin2 bin3
 + ictl dll_idac
-xmirror vdd 0 ictl pbias nbuf pbuf line_bias
+xmirror vdd 0 ictl pbias nbuf pbuf 0 line_bias
 cwvbp vbp 0 20f
 cwvbpc vbpc 0 20f
 cwict ictl 0 30f
@@ -226,12 +226,12 @@ cwldaldb lda ldb 1.55f
 
 * Bias line wiring from the drawn line's extraction. Each stage line runs beside its buffer
 * line, and a third of its wiring couples to it.
-cwn ictl 0 88f
-cwp pbias vdd 141f
-cwnb nbuf 0 135f
-cwpb pbuf vdd 199f
-cwnl ictl nbuf 67f
-cwpl pbias pbuf 66f
+cwn ictl 0 113f
+cwp pbias vdd 192f
+cwnb nbuf 0 153f
+cwpb pbuf vdd 246f
+cwnl ictl nbuf 79f
+cwpl pbias pbuf 73f
 
 * ammeters of the buffer and detector supplies
 vitaps0 vdd vdd_taps0 0

@@ -23,7 +23,7 @@ xidac vdd 0 vbp vbpc therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 the
 xline vdd 0 ref ictl
 + tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
 + tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
-+ s0 s16 clk_s dll_line
++ s0 s16 clk_s 0 dll_line
 
 * Hold the code on static levels through 1 kohm. The code is a parameter, so
 * every run starts from the operating point at that code.

@@ -7,8 +7,8 @@ from pathlib import Path
 
 # Same vector positions as rtl/dll_ctrl_cosim.sv
 INPUTS = {"clk": 0, "rst_n": 1, "late": 2, "tap": 3, "test_force": 19, "test_code": 20}
-OUTPUTS = {"therm": 0, "bin": 63, "locked": 67, "code": 68}
-OUTPUT_BITS = 78
+OUTPUTS = {"therm": 0, "bin": 63, "locked": 67, "code": 68, "boost": 78}
+OUTPUT_BITS = 79
 # Activity is recorded from this many clock edges after lock for the power of the logic.
 WINDOW_START = 4
 
@@ -54,7 +54,7 @@ def wrapper(ports):
              "",
              "module dll_ctrl_gates_cosim (",
              "  input  wire [29:0] din,",
-             "  output wire [77:64] dout_high,",
+             f"  output wire [{OUTPUT_BITS - 1}:64] dout_high,",
              "  output wire [63:32] dout_middle,",
              "  output wire [31:0]  dout_low",
              ");",
@@ -70,7 +70,7 @@ def wrapper(ports):
               "  // Record the activity from a few edges after lock, flushed at every edge because",
               "  // the simulator is never closed by the co-simulation.",
               "  initial begin",
-              "    @(posedge dout[67]);",
+              f"    @(posedge dout[{OUTPUTS['locked']}]);",
               f"    repeat ({WINDOW_START}) @(posedge din[0]);",
               '    $dumpfile("window.vcd");',
               "    $dumpvars(0, core);",

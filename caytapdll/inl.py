@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -13,16 +14,16 @@ from caytapdll import edges, rawfile
 
 TAPS = 17
 CODE_MAX = 1023
-# The code is held for the whole run, so the IDAC is a constant current into ictl. It is given
-# as that current, from the idac bench at tt (schematic): 25.2 nA a code above a base cell of
-# 100 codes. Its 680 transistors and the 67 code inputs were about two fifths of every sample's
-# devices, and the search finds the code for one period whatever the scale.
-IDAC_LSB = 25.2e-9
-IDAC_BASE_CODES = 100
+LINE = "dll_line"
+IDAC = "dll_idac"
+IDAC_CELL = "dll_idac_cell"
+
 # Start code and codes per neper of delay error for each process at 32 MHz, on the extracted
-# line with the 25 nA LSB. Each comes from a nominal run of this command that searched in two
-# runs (tt 464 and 293, ss 470 and 262, ff 575 and 388): the gain is the secant of the two
-# runs, and the code is moved from the second run to the period.
+# line. Each comes from a nominal run of this command, with the code then held as an ideal
+# 25.2 nA a code, that searched in two runs (tt 464 and 293, ss 470 and 262, ff 575 and 388):
+# the gain is the secant of the two runs, and the code is moved from the second run to the
+# period. Fed from the bias and IDAC, the nominal line still lands within the tolerance at
+# each start code.
 START = {"tt": (287, 880), "ss": (251, 950), "ff": (384, 1005)}
 MAX_RUNS = 5
 MEASURED_EDGES = 1
@@ -123,10 +124,125 @@ def run_lines(label, period, first=False):
     return lines + measure_lines(label, period)
 
 
-def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
+# Netlist of the blocks
+
+class IdacBase(NamedTuple):
+    fingers: int
+    cascode_fingers: int
+    cascode_length: float
+
+
+def statements(text):
+    # join continuation lines, drop comments
+    joined = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$", line)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise InlError("the netlist starts with a continuation line")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.lower().split() for line in joined]
+
+
+def subcircuit(words_list, name):
+    found = [index for index, words in enumerate(words_list)
+             if words[0] == ".subckt" and len(words) > 1 and words[1] == name]
+    if len(found) != 1:
+        raise InlError(f"the netlist holds {len(found)} definitions of {name}, one needed")
+    header = words_list[found[0]]
+    body = []
+    for words in words_list[found[0] + 1:]:
+        if words[0] == ".ends":
+            break
+        body.append(words)
+    else:
+        raise InlError(f"the subcircuit {name} has no .ends")
+    ports = [word for word in header[2:] if "=" not in word]
+    defaults = dict(word.split("=", 1) for word in header[2:] if "=" in word)
+    return ports, defaults, body
+
+
+def number(word, what):
+    try:
+        return float(word)
+    except ValueError:
+        raise InlError(f"{what} is not a number: {word}") from None
+
+
+def line_ports(text):
+    return subcircuit(statements(text), LINE)[0]
+
+
+def idac_base(text):
+    # The base cell is the IDAC's cell whose input is tied to its own supply port, always on.
+    words_list = statements(text)
+    cell_ports, cell_defaults, _ = subcircuit(words_list, IDAC_CELL)
+    idac_ports, _, body = subcircuit(words_list, IDAC)
+    if "in" not in cell_ports:
+        raise InlError(f"{IDAC_CELL} has no port in")
+    nodes = len(cell_ports)
+    input_node = 1 + cell_ports.index("in")
+    cells = [words for words in body if words[0].startswith("x") and len(words) > nodes + 1
+             and words[nodes + 1] == IDAC_CELL]
+    bases = [words for words in cells if words[input_node] == idac_ports[0]]
+    if len(bases) != 1:
+        raise InlError(f"{IDAC} holds {len(bases)} cells tied on, one base cell needed")
+    values = dict(cell_defaults, **dict(word.split("=", 1) for word in bases[0][nodes + 2:]))
+    for key in ("fingers", "cascode_fingers", "cascode_length"):
+        if key not in values:
+            raise InlError(f"the base cell of {IDAC} has no value for {key}")
+    fingers = number(values["fingers"], "the base cell's fingers")
+    cascode_fingers = number(values["cascode_fingers"], "the base cell's cascode fingers")
+    if not (fingers.is_integer() and cascode_fingers.is_integer() and fingers > 0
+            and cascode_fingers > 0):
+        raise InlError(f"the base cell's fingers are not whole and positive: "
+                       f"{values['fingers']} and {values['cascode_fingers']}")
+    return IdacBase(int(fingers), int(cascode_fingers),
+                    number(values["cascode_length"], "the base cell's cascode length"))
+
+
+def line_nets(ports):
+    # The code is held, so the pbias leg's search boost is off.
+    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "ictl": "ictl",
+            "s0": "s0", "s16": "s16", "clk_s": "clk_s", "boost": "0"}
+    for tap in range(TAPS):
+        nets[f"tap_p{tap}"] = f"tap_p{tap}"
+        nets[f"tap_n{tap}"] = f"tap_n{tap}"
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise InlError(f"{LINE} has ports that the bench does not know: {', '.join(unknown)}")
+    missing = [port for port in nets if port != "boost" and port not in ports]
+    if missing:
+        raise InlError(f"{LINE} lacks the ports {', '.join(missing)}")
+    return [nets[port] for port in ports]
+
+
+def merged_cell_lines(base):
+    # The cells that are on merge into one cell at the base cell's density: a source finger an
+    # LSB, and whole cascode fingers whose length is stretched to hold the base cell's current
+    # per square, as the 2 and 1 LSB cells do.
+    density = base.fingers / base.cascode_fingers
+    return [f".param idac_fingers={{code+{base.fingers}}}",
+            f".param idac_cascode_fingers={{max(1, floor(idac_fingers/{density:g}+0.5))}}",
+            f".param idac_cascode_length={{{base.cascode_length:g}*{density:g}"
+            f"*idac_cascode_fingers/idac_fingers}}"]
+
+
+def continued(first, words, width=100):
+    lines = [first]
+    for word in words:
+        if len(lines[-1]) + len(word) + 1 > width:
+            lines.append("+")
+        lines[-1] += " " + word
+    return lines
+
+
+def build_deck(header, netlist, fref, raw_path, ports, base, start=START["tt"]):
     period = 1 / fref
-    taps_p = " ".join(f"tap_p{tap}" for tap in range(TAPS))
-    taps_n = " ".join(f"tap_n{tap}" for tap in range(TAPS))
     saved = " ".join(f"v(tap_p{tap}) v(tap_n{tap})" for tap in range(TAPS))
     kit_power = "0 0 vdd vdd"
 
@@ -136,6 +252,7 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
              "",
              f".param code={start[0]}",
              f".param tref={period:.9e}",
+             *merged_cell_lines(base),
              ".options klu",
              "",
              "* supply and reference",
@@ -144,12 +261,18 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
              "vref ref_source 0 pulse(0 {vdd} 0 1n 1n {tref/2-1n} {tref})",
              "rref ref_source ref 50",
              "",
-             "* IDAC at the held code",
-             f"iidac vdd ictl {{(code+{IDAC_BASE_CODES})*{IDAC_LSB:g}}}",
+             "* bench reference current with its source impedance",
+             "iiref vsup iref 10u",
+             "riref iref 0 20meg",
+             "ciref iref 0 1p",
              "",
-             "* analog blocks",
-             f"xline vdd 0 ref ictl {taps_p} {taps_n} s0 s16 clk_s dll_line",
-             "xpd vdd 0 s0 s16 late dll_pd"]
+             "* line and detector"]
+
+    # ngspice draws each device's mismatch in the order of the netlist, so the line comes first
+    # and the bias and IDAC last: a seed then gives the line, detector and loads the same draws
+    # as a deck without the bias and IDAC.
+    lines += continued("xline", line_nets(ports) + [LINE])
+    lines.append("xpd vdd 0 s0 s16 late dll_pd")
 
     # a kit buffer's input stands for the sampler, as in the lock bench, at a sixth of the devices
     lines += ["", "* tap loads: next stage estimate and sampler input"]
@@ -159,6 +282,17 @@ def build_deck(header, netlist, fref, raw_path, start=START["tt"]):
         lines.append(f"xsampler{tap} tap_p{tap} {kit_power} sample{tap} sky130_fd_sc_hd__buf_1")
     lines += [f"xload_late late {kit_power} late_load sky130_fd_sc_hd__buf_1",
               f"xload_clock clk_s {kit_power} clock_load sky130_fd_sc_hd__clkbuf_4"]
+
+    # the cells that are off are left out; the merged cell's mismatch moves the delay, not the INL
+    lines += ["", "* bias and IDAC at the held code",
+              "xbias vdd 0 iref vbp vbpc dll_bias",
+              f"xidac vdd 0 vbp vbpc vdd ictl {IDAC_CELL} fingers={{idac_fingers}}",
+              "+ cascode_fingers={idac_cascode_fingers} cascode_length={idac_cascode_length}",
+              "",
+              "* estimated wiring of the IDAC row and of the routes between the blocks",
+              "cwire_ictl ictl 0 80f",
+              "cwire_vbp vbp 0 70f",
+              "cwire_vbpc vbpc 0 70f"]
 
     # every run measures one settled edge; the search stops on the first run within the tolerance,
     # the first step uses the corner's gain and later ones the secant of the last two runs
@@ -307,8 +441,9 @@ def run():
     process_name = os.environ.get("SIGNOFF_PROCESS", "tt")
     if process_name not in START:
         raise InlError(f"no start code for process {process_name}")
+    cells = netlist.read_text()
     deck.write_text(build_deck(header.resolve(), netlist.resolve(), fref, raw_path.resolve(),
-                               START[process_name]))
+                               line_ports(cells), idac_base(cells), START[process_name]))
     print(f"inl: running ngspice on {deck}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines = []

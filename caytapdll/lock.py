@@ -14,12 +14,15 @@ LOCK_LIMIT = 80
 # The search run ends at lock, or two cycles past the limit after reset release.
 SEARCH_CYCLES = loopdeck.RESET_CYCLES + LOCK_LIMIT + 2
 
-# Hold run: nominal supply until cycle 8, 20 mV above it until 13, 20 mV below until 18.
-# Each window of three edges starts a cycle or more after a step. Against windows of four
-# edges three cycles after the steps of 8, 15 and 22, this moved the phase error of the seven
-# sign-off points by 6 ps at most and the supply shift by 0.005 tap, for 18 % less time.
-HOLD_STEPS = (8, 13, 18)
-HOLD_SETTLE = 2
+# Hold run: nominal supply until cycle 22, 20 mV above it until 27, 20 mV below until 32.
+# The run starts from the operating point of a line that does not switch, and the line's
+# delay then creeps up while its nodes and the buffer pair's servo settle: at ff_hot and
+# 40 MHz it read 1.7 ns short on the first edge, 260 ps on the sixth and 140 ps on the
+# eighteenth, against 136 ps on the thirty-eighth. The window before the steps therefore
+# takes the edges from cycle 18 on; each window after a step takes the last three edges
+# before the next change.
+HOLD_STEPS = (22, 27, 32)
+HOLD_SETTLE = 18
 SUPPLY_STEP = lockfig.SUPPLY_STEP
 
 # Step caps chosen against a 20 ps reference run (doc/lock.rst): the hold run measures
@@ -39,12 +42,13 @@ class LockError(Exception):
     pass
 
 
-def search_deck(header, netlist, fref, raw_path):
+def search_deck(header, netlist, fref, raw_path, duty=loopdeck.DUTY):
     lines = ["caytapdll lock search from reset, logic in Icarus"]
-    lines += loopdeck.top_lines(header, netlist, ROOT / "spice" / "dll.spice", fref, "{vdd}")
+    lines += loopdeck.top_lines(header, netlist, ROOT / "spice" / "dll.spice", fref, "{vdd}",
+                                duty=duty)
     lines += loopdeck.logic_lines(ROOT)
-    saved = "v(ref) v(rst_n) v(locked) " + " ".join(f"v(code{bit})"
-                                                    for bit in range(loopdeck.CODE_BITS))
+    saved = "v(ref) v(rst_n) v(locked) v(boost) " + " ".join(f"v(code{bit})"
+                                                             for bit in range(loopdeck.CODE_BITS))
     stop = SEARCH_CYCLES / fref
     lines += ["", loopdeck.SEARCH_OPTIONS,
               ".control",
@@ -59,13 +63,13 @@ def search_deck(header, netlist, fref, raw_path):
     return "\n".join(lines)
 
 
-def hold_deck(header, netlist, fref, code, raw_path):
+def hold_deck(header, netlist, fref, code, raw_path, duty=loopdeck.DUTY):
     first, second, end = (cycle / fref for cycle in HOLD_STEPS)
     supply = (f"pwl(0 {{vdd}} {first:.6e} {{vdd}} {first + 1e-9:.6e} {{vdd+{SUPPLY_STEP}}} "
               f"{second:.6e} {{vdd+{SUPPLY_STEP}}} {second + 1e-9:.6e} {{vdd-{SUPPLY_STEP}}})")
     lines = [f"caytapdll hold at code {code}, supply steps of {SUPPLY_STEP * 1e3:g} mV"]
     lines += loopdeck.top_lines(header, netlist, ROOT / "spice" / "dll.spice", fref, supply,
-                                code=code)
+                                code=code, duty=duty)
     saved = "v(ref) v(vsup) " + " ".join(f"v(tap_p{tap}) v(tap_n{tap})" for tap in lockfig.CHAIN)
     lines += ["", loopdeck.HOLD_OPTIONS,
               ".control",
@@ -91,6 +95,13 @@ def environment_number(name):
         return float(value)
     except ValueError:
         raise LockError(f"{name} is not a number: {value}") from None
+
+
+def duty_cycle():
+    # signoff passes --at duty=VALUE as SIGNOFF_DUTY; without it the reference is symmetric
+    if not os.environ.get("SIGNOFF_DUTY"):
+        return loopdeck.DUTY
+    return environment_number("SIGNOFF_DUTY")
 
 
 def run_ngspice(work, deck_name, text, label):
@@ -124,21 +135,35 @@ def run():
     work = Path(environment("SIGNOFF_DIR")).resolve()
     vdd = environment_number("SIGNOFF_VDD")
     fref = environment_number("SIGNOFF_FREF")
+    duty = duty_cycle()
     for path in (header, netlist, work, ROOT / "build" / "logic" / "dll_ctrl_cosim.vvp"):
         if not path.exists():
             raise LockError(f"{path} does not exist")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    print(f"lock: corner {corner}, reference {fref / 1e6:g} MHz", flush=True)
+    print(f"lock: corner {corner}, reference {fref / 1e6:g} MHz, duty cycle {duty:g}", flush=True)
 
     # search from reset until lock
     search_raw = work / "search.raw"
     search_raw.unlink(missing_ok=True)
-    cpu = run_ngspice(work, SEARCH_DECK, search_deck(header, netlist, fref, search_raw), "search")
+    cpu = run_ngspice(work, SEARCH_DECK, search_deck(header, netlist, fref, search_raw, duty),
+                      "search")
     waves = rawfile.read(search_raw)
+
+    # read the code of the last search decision
+    end_code, end_time = lockfig.search_end(waves, vdd, fref, loopdeck.CODE_BITS)
+    if end_code is None:
+        print("lock: boost never falls, so the search did not end", flush=True)
+    else:
+        print(f"lock: the search ended at {end_time * 1e9:.2f} ns with code {end_code}", flush=True)
+        print(f"search_end_code = {end_code}")
+
     cycles, lock = lockfig.lock_cycles(waves, vdd, fref)
     if cycles is None:
         print(f"lock: locked never rises within {SEARCH_CYCLES} cycles, so no lock figures")
+        print(f"lock: the search run took {cpu:.1f} s of CPU time", flush=True)
         return
+    if end_code is None:
+        raise LockError("locked rises, but boost never fell to end the search")
     code = lockfig.code_at(waves, vdd, waves.time[-1], loopdeck.CODE_BITS)
     print(f"lock: locked after {cycles} cycles at code {code}", flush=True)
     print(f"lock_cycles = {cycles}")
@@ -147,7 +172,8 @@ def run():
     # hold at the frozen code with supply steps
     hold_raw = work / "hold.raw"
     hold_raw.unlink(missing_ok=True)
-    cpu += run_ngspice(work, HOLD_DECK, hold_deck(header, netlist, fref, code, hold_raw), "hold")
+    cpu += run_ngspice(work, HOLD_DECK, hold_deck(header, netlist, fref, code, hold_raw, duty),
+                       "hold")
     results = lockfig.hold_figures(rawfile.read(hold_raw), vdd, fref, HOLD_SETTLE / fref)
     print(f"delay_periods = {results['delay_periods']:.5f}")
     print(f"phase_error_ps = {results['phase_error_ps']:.2f}")

@@ -138,6 +138,34 @@ def code_at(waves, vdd, moment, bits):
     return code
 
 
+def search_end(waves, vdd, fref, bits):
+    # boost falls on the edge of the last search decision, which also sets the code
+    waves.require("rst_n", "boost")
+    time = waves.time
+    releases = edges.crossings(time, waves["rst_n"], vdd / 2, "rise")
+    if len(releases) == 0:
+        raise LockFigureError("rst_n never rises")
+    release = float(releases[0])
+    boost = waves["boost"]
+    at_release = float(np.interp(release, time, boost))
+    if at_release < 0.9 * vdd:
+        raise LockFigureError(f"boost is at {at_release:.3f} V at reset release, not high")
+
+    falls = edges.crossings(time, boost, vdd / 2, "fall")
+    falls = falls[falls > release]
+    if len(falls) == 0:
+        return None, None
+    fall = float(falls[0])
+    rises = edges.crossings(time, boost, vdd / 2, "rise")
+    rises = rises[rises > fall]
+    if len(rises):
+        raise LockFigureError(f"boost rises again at {rises[0] * 1e9:.2f} ns after it fell at "
+                              f"{fall * 1e9:.2f} ns")
+
+    # read the code a quarter period on, well before tracking can move it
+    return code_at(waves, vdd, fall + 0.25 / fref, bits), fall
+
+
 def hold_figures(waves, vdd, fref, settle):
     waves.require("ref", "vsup", *[f"tap_{half}{tap}" for tap in CHAIN for half in "pn"])
     time = waves.time

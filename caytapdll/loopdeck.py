@@ -17,6 +17,10 @@ SEARCH_OPTIONS = ".options klu xtrtol=7"
 LOGIC_DELAY = "200p"
 HOLD_OPTIONS = ".options klu"
 
+# Reference duty cycle unless the bench is given one, and the source's edge time
+DUTY = 0.5
+REFERENCE_EDGE = 1e-9
+
 
 class DeckError(Exception):
     pass
@@ -45,26 +49,41 @@ def code_levels(code):
     return therm, binary
 
 
-def top_lines(header, netlist, top, fref, supply, bench_supply="vsup", code=None):
-    # A held code ties the IDAC inputs to the rails, which the supply steps still reach.
+def check_duty(duty, fref):
+    # the pulse source needs its 1 ns edges inside both halves of the period
+    if not isinstance(duty, (int, float)) or not 0 < duty < 1:
+        raise DeckError(f"reference duty cycle {duty!r} is not a number between 0 and 1")
+    if min(duty, 1 - duty) / fref <= REFERENCE_EDGE:
+        raise DeckError(f"reference duty cycle {duty:g} leaves no room for the 1 ns edges at "
+                        f"{fref / 1e6:g} MHz")
+
+
+def top_lines(header, netlist, top, fref, supply, bench_supply="vsup", code=None, duty=DUTY):
+    check_duty(duty, fref)
+
+    # A held code ties the IDAC inputs and the boost input to the rails, which the supply steps
+    # still reach.
     if code is None:
         therm = names("therm", THERM_CELLS)
         binary = names("bin", BINARY_BITS)
+        boost = "boost"
     else:
         therm, binary = ([RAIL[on] for on in levels] for levels in code_levels(code))
+        boost = RAIL[False]
     taps_p = names("tap_p", TAPS)
     taps_n = names("tap_n", TAPS)
     lines = [f".include {header}",
              f".include {netlist}",
              f".include {top}",
              f".param fref={fref:.9g}",
+             f".param duty={duty:.9g}",
              "",
              "* supply through its source impedance",
              f"vsup vsup 0 {supply}",
              "rsup vsup vdd 2",
              "",
              "* reference through 50 ohm with 1 ns edges",
-             "vref refs 0 pulse(0 {vdd} 2n 1n 1n {0.5/fref-1n} {1/fref})",
+             "vref refs 0 pulse(0 {vdd} 2n 1n 1n {duty/fref-1n} {1/fref})",
              "rref refs ref 50",
              "",
              "* bench reference current with its source impedance",
@@ -74,7 +93,7 @@ def top_lines(header, netlist, top, fref, supply, bench_supply="vsup", code=None
              "",
              "* loop under test",
              "xdut vdd 0 ref iref"]
-    lines += continued(therm + binary + taps_p + taps_n + ["late", "clk_s", "dll"])
+    lines += continued(therm + binary + taps_p + taps_n + ["late", "clk_s", boost, "dll"])
 
     lines += ["", "* next-stage input on every tap, estimated"]
     for tap in range(TAPS):
@@ -104,14 +123,15 @@ def logic_lines(root, vvp="dll_ctrl_cosim.vvp"):
               + ["lateb", "rst_n", "clk"])
     digital_in = ([f"d_tc{bit}" for bit in range(9, -1, -1)] + ["d_force"]
                   + [f"d_tap{tap}" for tap in range(15, -1, -1)] + ["d_late", "d_rst_n", "d_clk"])
-    digital_out = ([f"d_code{bit}" for bit in range(CODE_BITS - 1, -1, -1)] + ["d_locked"]
+    digital_out = (["d_boost"] + [f"d_code{bit}" for bit in range(CODE_BITS - 1, -1, -1)]
+                   + ["d_locked"]
                    + [f"d_bin{bit}" for bit in range(BINARY_BITS - 1, -1, -1)]
                    + [f"d_therm{index}" for index in range(THERM_CELLS - 1, -1, -1)])
     driven = (["d_locked"] + [f"d_therm{index}" for index in range(THERM_CELLS)]
               + [f"d_bin{bit}" for bit in range(BINARY_BITS)]
-              + [f"d_code{bit}" for bit in range(CODE_BITS)])
+              + [f"d_code{bit}" for bit in range(CODE_BITS)] + ["d_boost"])
     analog = (["locked"] + names("therma", THERM_CELLS) + names("bina", BINARY_BITS)
-              + names("code", CODE_BITS))
+              + names("code", CODE_BITS) + ["boosta"])
 
     lines = ["", "* reset released after four reference cycles through a kit buffer",
              f"vrst rsts 0 pwl(0 0 {{{RESET_CYCLES}/fref}} 0 {{{RESET_CYCLES}/fref+1n}} {{vdd}})",
@@ -131,4 +151,6 @@ def logic_lines(root, vvp="dll_ctrl_cosim.vvp"):
     lines += ["+ ] dll_logic", "aout ["] + continued(driven) + ["+ ] ["] + continued(analog)
     lines += ["+ ] to_analog", "clocked locked 0 5f"]
     lines += [f"ccode{bit} code{bit} 0 1f" for bit in range(CODE_BITS)]
+    lines += ["", "* kit-cell driver of the line's pbias boost",
+              f"xdboost boosta {KIT_POWER} boost {BUFFER}"]
     return lines

@@ -9,10 +9,16 @@ import klayout.db as db
 
 # Unit counts of line_bias in spice/dll_line.spice
 ICTL_DIODE_UNITS = 4      # nfet diode units on ictl
-PBIAS_NFET_UNITS = 8      # nfet mirror units of the pbias leg
-PBIAS_PFET_UNITS = 4      # pfet diode units of the pbias leg
+LEG_NFET_UNITS = 2        # nfet mirror units of the always-on pbias leg
+LEG_PFET_UNITS = 1        # pfet diode units of the always-on pbias leg
+BOOST_NFET_UNITS = 6      # nfet mirror units switched by boost
+BOOST_PFET_UNITS = 3      # pfet diode units switched by boost
+COPY_NFET_UNITS = 2       # nfet mirror units of the pbuf copy leg
+COPY_PFET_UNITS = 1       # pfet units of the pbuf copy leg
 RESISTOR_SEGMENTS = 4     # tracking resistor segments in series, each of size track_resistor
-BUFFER_SEGMENTS = 8       # segments from ictl to nbuf, and again from pbias to pbuf
+
+# The copy sets pbuf to the voltage of pbias only while its devices are those of the always-on leg.
+assert (COPY_NFET_UNITS, COPY_PFET_UNITS) == (LEG_NFET_UNITS, LEG_PFET_UNITS), "copy leg must match the leg"
 
 # Device sizes from spice/dll_line.spice: (w, l) in um, or (w, l, units) for a device that the schematic
 # splits into equal units in parallel. The units are drawn as one device of their summed width, because LVS
@@ -33,13 +39,19 @@ SIZES = {
     "input_p": (1, 0.15), "input_n": (0.5, 0.15),
     "pass_p": (0.5, 0.15), "pass_n": (0.42, 0.15),
     "bias_ndiode": (1, 2.9), "bias_nmirror": (1, 2.9), "bias_pdiode": (5.8, 1.8),
-    "decap": (16, 16),
+    "leg_switch": (2, 0.15), "boost_switch": (6, 0.15),
+    "servo_diode": (1, 2.9), "servo_feed": (1.6, 1.8), "servo_trim": (4, 2),
+    "servo_tail": (0.5, 11.6), "servo_input": (4, 4), "servo_cascode": (2, 1),
+    "servo_mirror": (1, 2), "servo_mirror_cascode": (4, 1), "servo_cap": (10, 10),
     "track_resistor": (0.35, 27),
 }
 
 # Devices drawn in fingers along the stack, each finger an equal share of the width. The long sources are
 # folded, because at one finger they set the stage pitch.
 FINGERS = {"sense_psource": 5, "half_psource": 3, "buffer_psource": 3}
+
+# The servo's trim is drawn as separate 1 um fingers side by side, as in the schematic's nf=4.
+TRIM_FINGERS = 4
 
 STAGES = 17
 
@@ -73,6 +85,13 @@ BIAS_GATES = ("stage", "buffer", "either")
 # switch in opposite directions and their coupling counts twice.
 TRACKS = ["A", "M", "B"]
 TRACK_LAYER = {"A": "met2", "M": "met1", "B": "met2", "LA": "met1", "LB": "met1", "T": "met1"}
+
+# Pads that go up to met3 share the middle track with the local nets. The bias cell keeps its own nets on
+# met1 at the heights of A and B.
+TRACK_ALIASES = {"T": "M", "LA": "A", "LB": "B"}
+
+# channel tracks of the servo, all on met1
+SERVO_TRACKS = ["low", "middle", "high"]
 
 
 def snap(value):
@@ -110,22 +129,32 @@ class Drawing:
 class Device:
     """One transistor of a stack; kind None is an empty stretch that keeps the next one in place."""
 
-    def __init__(self, kind, size, gate):
+    def __init__(self, kind, size, gate, pad="left", parts=1):
         self.kind = kind
         self.w, self.l, self.fingers = drawn(size)
+        self.w /= parts
         self.gate = gate  # "in", "rail", a bias line ("stage", "buffer") or "either"
+        self.pad = pad
         # Fold into an odd count only, because the row after the last finger must be the inner node that the
         # next device in the stack shares.
         assert self.fingers % 2 == 1, f"{size} needs an odd finger count"
 
 
 class Column:
+    """A p stack over an n stack. Gate, out and outer name one (track, net) for both stacks, or a dict by side."""
+
     def __init__(self, p=(), n=(), gate=None, out=None, tie=False, outer=None, diode=None, gate_rail=None):
         self.p, self.n = list(p), list(n)
-        self.gate, self.out, self.tie, self.outer, self.diode = gate, out, tie, outer, diode
-        self.gate_rail = gate_rail
+        self.gate, self.out, self.outer = self.sides(gate), self.sides(out), self.sides(outer)
+        self.tie, self.diode, self.gate_rail = tie, diode, gate_rail
         widths = [device.w for device in self.p + self.n if device.kind]
         self.width = max(widths)
+
+    @staticmethod
+    def sides(value):
+        if isinstance(value, dict):
+            return {"p": value.get("p"), "n": value.get("n")}
+        return {"p": value, "n": value}
 
     @staticmethod
     def depth(stack):
@@ -133,18 +162,17 @@ class Column:
 
 
 class Row:
-    """Vertical frame shared by every cell of the line: rails, bias lines and channel tracks."""
+    """Vertical frame shared by the cells of one row: rails, bias lines and channel tracks."""
 
-    def __init__(self, columns):
+    def __init__(self, columns, tracks=TRACKS):
         self.n_depth = max(Column.depth(column.n) for column in columns)
         self.p_depth = max(Column.depth(column.p) for column in columns)
         self.n_top = snap(STACK_START + self.n_depth)
-        self.track = {name: snap(self.n_top + TRACK * (index + 1)) for index, name in enumerate(TRACKS)}
-        # Pads that go up to met3 share the middle track with the local nets. The bias cell keeps its own
-        # nets on met1 at the heights of A and B.
-        self.track["T"] = self.track["M"]
-        self.track["LA"], self.track["LB"] = self.track["A"], self.track["B"]
-        self.p_bottom = snap(self.track[TRACKS[-1]] + TRACK)
+        self.track = {name: snap(self.n_top + TRACK * (index + 1)) for index, name in enumerate(tracks)}
+        for alias, name in TRACK_ALIASES.items():
+            if name in self.track:
+                self.track[alias] = self.track[name]
+        self.p_bottom = snap(self.track[tracks[-1]] + TRACK)
         self.height = snap(self.p_bottom + self.p_depth + STACK_START)
         stage_line = snap(STACK_START + DIFF_END + 0.08 + CONTACT / 2)
         self.lines = {("n", "stage"): stage_line, ("n", "buffer"): BUFFER_LINE,
@@ -152,13 +180,16 @@ class Row:
                       ("p", "buffer"): snap(self.height - BUFFER_LINE)}
         self.nbias = self.lines[("n", "stage")]
 
+        # A bias line also serves as a track, for an output that lands on it from the channel.
+        self.track.update(self.lines)
+
 
 class Builder:
     def __init__(self, drawing, row):
         self.d, self.row = drawing, row
 
     # draw rails, taps, wells, implants and bias lines across a cell
-    def frame(self, cell, width):
+    def frame(self, cell, width, lines=None):
         d, row, top = self.d, self.row, self.row.height
         for y, implant in ((0, "psdm"), (top, "nsdm")):
             d.box(cell, "met1", 0, y - RAIL / 2, width, y + RAIL / 2)
@@ -175,8 +206,9 @@ class Builder:
         d.box(cell, "nsdm", 0, IMPLANT_SPLIT, width, row.n_top + 0.3)
         d.box(cell, "psdm", 0, row.p_bottom - 0.3, width, top - IMPLANT_SPLIT)
         d.box(cell, "nwell", 0, row.p_bottom - 0.45, width, top + 0.6)
-        for y in row.lines.values():
-            d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
+        for key, y in row.lines.items():
+            if lines is None or key in lines:
+                d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
         d.box(cell, "boundary", 0, 0, width, top)
 
     # draw one stack from the rail inwards, ending at the channel, and return its contact rows and gate pads
@@ -198,10 +230,20 @@ class Builder:
                 previous = None
                 continue
             w = device.w
+            extension = PAD_GAP + CONTACT + 0.05
             d.box(cell, "diff", xl, start, xl + w, position)
-            d.box(cell, "poly", xl - PAD_GAP - CONTACT - 0.05, gate0, xl + w + ENDCAP, gate1)
-            if device.kind == "pfet_lvt":
-                d.box(cell, "lvtn", xl - 0.18, gate0 - sign * 0.18, xl + w + 0.18, gate1 + sign * 0.18)
+            if device.pad == "left":
+                d.box(cell, "poly", xl - extension, gate0, xl + w + ENDCAP, gate1)
+            else:
+                d.box(cell, "poly", xl - ENDCAP, gate0, xl + w + extension, gate1)
+
+            # Run the low-threshold implant on to the gate of a low-threshold neighbour, because two separate
+            # implants would stand closer than their spacing allows.
+            if device.kind.endswith("_lvt"):
+                low_edge = gate0 - sign * 0.18
+                if previous is not None and previous.kind.endswith("_lvt"):
+                    low_edge = start - sign * DIFF_END
+                d.box(cell, "lvtn", xl - 0.18, low_edge, xl + w + 0.18, gate1 + sign * 0.18)
             # contact the start of a run of devices
             if previous is None:
                 rows.append(self.contact_row(cell, xl, w, start + sign * DIFF_END / 2, "outer"))
@@ -216,7 +258,7 @@ class Builder:
                 finger_rows.append((finger % 2 == 0, position, reach))
                 folded = device.w
 
-            # add the gate pad left of the diffusion
+            # add the gate pad beside the diffusion
             low, high = sorted((gate0, gate1))
             if device.gate in BIAS_GATES:
                 if side == "n":
@@ -225,7 +267,7 @@ class Builder:
                     cy = high - 0.08 - CONTACT / 2
             else:
                 cy = (low + high) / 2
-            px = xl - PAD_GAP - CONTACT / 2
+            px = xl - PAD_GAP - CONTACT / 2 if device.pad == "left" else xl + w + PAD_GAP + CONTACT / 2
             d.box(cell, "poly", px - 0.135, cy - 0.165, px + 0.135, cy + 0.165)
             d.square(cell, "licon", px, cy, CONTACT)
             d.square(cell, "npc", px, cy, CONTACT + 0.2)
@@ -281,91 +323,109 @@ class Builder:
     # draw one p stack over one n stack and return its connection points on the channel tracks
     def column(self, cell, xl, column):
         d, row = self.d, self.row
-        p_rows, p_pads = self.stack(cell, xl, column.p, "p") if column.p else ([], [])
-        n_rows, n_pads = self.stack(cell, xl, column.n, "n") if column.n else ([], [])
+        rows, pads = {}, {}
+        for side in ("p", "n"):
+            stack = getattr(column, side)
+            rows[side], pads[side] = self.stack(cell, xl, stack, side) if stack else ([], [])
+        rails = {"p": row.height, "n": 0}
         out_x = xl + 0.21
         points = []
 
         # tie the rail ends, or both ends of a dummy
-        for rows, rail in ((p_rows, row.height), (n_rows, 0)):
-            for role, y in rows:
-                if column.tie or (role == "outer" and column.outer is None):
-                    d.box(cell, "li", out_x - CONTACT / 2, y, out_x + CONTACT / 2, rail)
+        for side in ("p", "n"):
+            for role, y in rows[side]:
+                if column.tie or (role == "outer" and column.outer[side] is None):
+                    d.box(cell, "li", out_x - CONTACT / 2, y, out_x + CONTACT / 2, rails[side])
 
         # Run the tie of a gate-only dummy across the channel, where the sense buffer that it stands for has
         # its output, so the stage output sees the same wiring next to both.
-        if column.tie and column.gate:
-            (p_inner,) = [y for role, y in p_rows if role == "inner"]
-            (n_inner,) = [y for role, y in n_rows if role == "inner"]
+        if column.tie and column.p and column.n and any(column.gate.values()):
+            (p_inner,) = [y for role, y in rows["p"] if role == "inner"]
+            (n_inner,) = [y for role, y in rows["n"] if role == "inner"]
             d.box(cell, "li", out_x - CONTACT / 2, n_inner, out_x + CONTACT / 2, p_inner - 2 * CONTACT)
 
         # join the inner ends to the output
-        if column.out:
-            inner = [y for role, y in p_rows + n_rows if role == "inner"]
-            low = min(inner + [row.track[column.out[0]]])
-            high = max(inner + [row.track[column.out[0]]])
-            d.box(cell, "li", out_x - CONTACT / 2, low - CONTACT / 2, out_x + CONTACT / 2, high + CONTACT / 2)
-            points.append((column.out, out_x))
+        for side in ("p", "n"):
+            out = column.out[side]
+            inner = [y for role, y in rows[side] if role == "inner"]
+            if out and inner:
+                y = row.track[out[0]]
+                low, high = min(inner + [y]), max(inner + [y])
+                d.box(cell, "li", out_x - CONTACT / 2, low - CONTACT / 2, out_x + CONTACT / 2, high + CONTACT / 2)
+                points.append((out, out_x))
 
         # join the switch gates to the input
-        if column.gate:
-            ins = [cy for gate, px, cy in p_pads + n_pads if gate == "in"]
-            px = xl - PAD_GAP - CONTACT / 2
-            y = row.track[column.gate[0]]
-            d.box(cell, "li", px - CONTACT / 2, min(ins + [y]) - 0.165, px + CONTACT / 2, max(ins + [y]) + 0.165)
-            points.append((column.gate, px))
+        for side in ("p", "n"):
+            gate = column.gate[side]
+            ins = [(px, cy) for kind, px, cy in pads[side] if kind == "in"]
+            if gate and ins:
+                y = row.track[gate[0]]
+                for px in sorted({px for px, cy in ins}):
+                    ys = [cy for x, cy in ins if x == px] + [y]
+                    d.box(cell, "li", px - CONTACT / 2, min(ys) - 0.165, px + CONTACT / 2, max(ys) + 0.165)
+                    points.append((gate, px))
 
-        # hold the gate at a rail
-        if column.gate_rail:
+        # hold the gate at a rail, or at a bias line
+        if column.gate_rail in row.lines:
+            line = row.lines[column.gate_rail]
+            for gate, px, cy in pads["p"] + pads["n"]:
+                d.box(cell, "li", px - CONTACT / 2, min(cy, line) - 0.165, px + CONTACT / 2, max(cy, line) + 0.165)
+                d.square(cell, "mcon", px, line, CONTACT)
+        elif column.gate_rail:
             rail = 0 if column.gate_rail == "vss" else row.height
-            for gate, px, cy in p_pads + n_pads:
+            for gate, px, cy in pads["p"] + pads["n"]:
                 d.box(cell, "li", px - CONTACT / 2, min(cy - 0.165, rail), px + CONTACT / 2, max(cy + 0.165, rail))
 
         # join the diode's bias pad to its output
         if column.diode:
-            pads = p_pads if column.diode == "p" else n_pads
-            y = row.track[column.out[0]]
-            for gate, px, cy in pads:
+            out = column.out[column.diode]
+            y = row.track[out[0]]
+            for gate, px, cy in pads[column.diode]:
                 if gate in BIAS_GATES:
                     d.box(cell, "li", px - CONTACT / 2, min(cy, y) - 0.165, px + CONTACT / 2, max(cy, y) + 0.165)
-                    points.append((column.out, px))
+                    points.append((out, px))
 
         # take the outer ends to a signal, right of the diffusion
-        if column.outer:
-            right = xl + column.width + 0.2 + CONTACT / 2
-            outer = [y for role, y in p_rows + n_rows if role == "outer"]
-            for y in outer:
-                d.box(cell, "li", xl + 0.045, y - CONTACT / 2, right + CONTACT / 2, y + CONTACT / 2)
-            y = row.track[column.outer[0]]
-            d.box(cell, "li", right - CONTACT / 2, min(outer + [y]) - CONTACT / 2, right + CONTACT / 2, max(outer + [y]) + CONTACT / 2)
-            points.append((column.outer, right))
+        right = xl + column.width + 0.2 + CONTACT / 2
+        for side in ("p", "n"):
+            outer = [y for role, y in rows[side] if role == "outer"]
+            if column.outer[side] and outer:
+                for y in outer:
+                    d.box(cell, "li", xl + 0.045, y - CONTACT / 2, right + CONTACT / 2, y + CONTACT / 2)
+                y = row.track[column.outer[side][0]]
+                d.box(cell, "li", right - CONTACT / 2, min(outer + [y]) - CONTACT / 2, right + CONTACT / 2,
+                      max(outer + [y]) + CONTACT / 2)
+                points.append((column.outer[side], right))
 
+        points = list(dict.fromkeys(points))
         for (track, net), x in points:
             y = row.track[track]
             d.square(cell, "mcon", x, y, CONTACT)
             d.box(cell, "met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-            if TRACK_LAYER[track] == "met2":
+            if TRACK_LAYER.get(track) == "met2":
                 via1(d, cell, x, y)
         return [(track, net, x) for (track, net), x in points]
 
     # place columns side by side in a new cell
     @staticmethod
-    def positions(columns):
-        x, xs = 0.6, []
+    def positions(columns, start=0.6):
+        x, xs = start, []
         for column in columns:
             xs.append(x)
-            x = snap(x + column.width + COLUMN_GAP + (0.4 if column.outer else 0))
+            x = snap(x + column.width + COLUMN_GAP + (0.4 if any(column.outer.values()) else 0))
         return xs, snap(x - 0.1)
 
-    def columns(self, name, columns, width=0):
+    def columns(self, name, columns, width=0, xs=None, lines=None):
         cell = self.d.cell(name)
         self.straps = []
         points = []
-        xs, natural = self.positions(columns)
+        if xs is None:
+            xs = self.positions(columns)[0]
         for x, column in zip(xs, columns):
             points += self.column(cell, x, column)
+        natural = max(self.positions([column], x)[1] for x, column in zip(xs, columns))
         width = max(width, natural)
-        self.frame(cell, width)
+        self.frame(cell, width, lines)
         return Placed(cell, width, points, self.straps)
 
 
@@ -375,12 +435,12 @@ class Placed:
 
 
 # build devices and columns
-def p(size, gate="in", kind="pfet"):
-    return Device(kind, size, gate)
+def p(size, gate="in", kind="pfet", pad="left", parts=1):
+    return Device(kind, size, gate, pad, parts)
 
 
-def n(size, gate="in"):
-    return Device("nfet", size, gate)
+def n(size, gate="in", kind="nfet", pad="left"):
+    return Device(kind, size, gate, pad)
 
 
 def gap(size):
@@ -426,8 +486,8 @@ def taps_columns(kind):
                inverter("buffer_pout", "buffer_nout", ("M", "mid_a"), ("T", "tap_a")),
                starved("buffer", ("B", "out_b"), ("M", "mid_b")),
                inverter("buffer_pout", "buffer_nout", ("M", "mid_b"), ("T", "tap_b"))]
-    columns.append(sense(("A", "out_a"), ("T", "clock_ramp")) if kind == "clock" else dummy(("A", "out_a"), "sense"))
-    columns.append(sense(("B", "out_b"), ("T", "sense")) if kind in ("sense", "clock") else dummy(("B", "out_b"), "sense"))
+    columns.append(sense(("A", "out_a"), ("T", "clock_ramp")) if kind == "end" else dummy(("A", "out_a"), "sense"))
+    columns.append(sense(("B", "out_b"), ("T", "sense")) if kind == "end" else dummy(("B", "out_b"), "sense"))
     return columns
 
 
@@ -442,16 +502,21 @@ def load_columns():
     return columns
 
 
+# three inverters after a clock buffer's front end
+def clock_back_end(prefix, out):
+    return [inverter("clock_p", "clock_n", ("T", prefix + "_ramp"), ("M", prefix + "_mid")),
+            inverter("clock_p", "clock_n", ("M", prefix + "_mid"), ("M", prefix + "_midb")),
+            inverter("clock_pout", "clock_nout", ("M", prefix + "_midb"), ("T", out))]
+
+
 # Clock back end first, away from the splitter. The splitter drives spb on track A and spa on track B,
 # because the first switching dummy stage takes its inputs swapped.
 def input_columns():
-    return [inverter("clock_p", "clock_n", ("T", "clock_ramp"), ("M", "clock_mid")),
-            inverter("clock_p", "clock_n", ("M", "clock_mid"), ("M", "clock_midb")),
-            inverter("clock_pout", "clock_nout", ("M", "clock_midb"), ("T", "clk_s")),
-            inverter("input_p", "input_n", ("T", "ref"), ("M", "refb")),
-            inverter("input_p", "input_n", ("M", "refb"), ("B", "spa")),
-            Column([p("pass_p", "rail")], [], None, ("A", "spb"), outer=("M", "refb"), gate_rail="vss"),
-            Column([], [n("pass_n", "rail")], None, ("A", "spb"), outer=("M", "refb"), gate_rail="vdd")]
+    return clock_back_end("clock", "clk_s") + [
+        inverter("input_p", "input_n", ("T", "ref"), ("M", "refb")),
+        inverter("input_p", "input_n", ("M", "refb"), ("B", "spa")),
+        Column([p("pass_p", "rail")], [], None, ("A", "spb"), outer=("M", "refb"), gate_rail="vss"),
+        Column([], [n("pass_n", "rail")], None, ("A", "spb"), outer=("M", "refb"), gate_rail="vdd")]
 
 
 def bias_columns():
@@ -459,22 +524,60 @@ def bias_columns():
     for unit in range(ICTL_DIODE_UNITS):
         columns.append(Column([], [n("bias_ndiode", "stage")], None, ("LA", "ictl"), diode="n"))
 
-    # pair the pbias leg's pfet diode and nfet mirror units in columns, and let the spare units of the
-    # larger count stand alone
-    for unit in range(max(PBIAS_NFET_UNITS, PBIAS_PFET_UNITS)):
-        pfets = [p("bias_pdiode", "stage")] if unit < PBIAS_PFET_UNITS else []
-        nfets = [n("bias_nmirror", "stage")] if unit < PBIAS_NFET_UNITS else []
-        columns.append(Column(pfets, nfets, None, ("LB", "pbias"), diode="p"))
+    # Draw the copy leg of pbuf right beside the always-on leg, from the same entries, and the boost units
+    # last, so the boost pin stays next to the input cell.
+    columns += leg_columns(LEG_NFET_UNITS, LEG_PFET_UNITS, "pan", "pap", "stage", "leg_switch", None,
+                           ("p", "stage"), "pbias")
+    columns += leg_columns(COPY_NFET_UNITS, COPY_PFET_UNITS, "rbn", "rbp", "buffer", "leg_switch", None,
+                           ("p", "buffer"), "pbuf")
+    columns += leg_columns(BOOST_NFET_UNITS, BOOST_PFET_UNITS, "pbn", "pbp", "stage", "boost_switch", "boost",
+                           ("p", "stage"), "pbias")
     return columns
 
 
-# Resistor strings, top to bottom, as (first net, last net, segments). The buffer string from ictl starts on
-# the side where the tracking string ends, so the two meet on met1.
-STRINGS = [("vdd", "ictl", RESISTOR_SEGMENTS), ("ictl", "nbuf", BUFFER_SEGMENTS), ("pbias", "pbuf", BUFFER_SEGMENTS)]
+# Pair a leg's pfet diode and nfet mirror units in columns, let the spare units of the larger count stand
+# alone, and add one nfet switch from each side's node to the leg's output line. A switch without a gate net
+# is always on.
+def leg_columns(nfets, pfets, n_net, p_net, pgate, switch, gate, line, net):
+    columns = []
+    for unit in range(max(nfets, pfets)):
+        stacks = {"p": [p("bias_pdiode", pgate)] if unit < pfets else [],
+                  "n": [n("bias_nmirror", "stage")] if unit < nfets else []}
+        columns.append(Column(stacks["p"], stacks["n"], None, {"p": ("LB", p_net), "n": ("LA", n_net)}))
+    for track, node in (("LA", n_net), ("LB", p_net)):
+        if gate:
+            columns.append(Column([], [n(switch)], ("M", gate), (line, net), outer=(track, node)))
+        else:
+            columns.append(Column([], [n(switch, "rail")], None, (line, net), outer=(track, node), gate_rail="vdd"))
+    return columns
+
+
+# Servo of nbuf. The input pair and the mirror pairs stand in two equal columns, side by side in the same
+# orientation, each with its side's mirror over its cascode and input device. The tail, the diode and the
+# pole capacitor stand on the vss rail, and the trim fingers and the feed hang over them from vdd.
+def servo_columns():
+    sides = []
+    for input_gate, out in (("buffer", "d"), ("stage", "o")):
+        sides.append(Column([p("servo_mirror", kind="pfet_lvt"), p("servo_mirror_cascode", kind="pfet_lvt")],
+                            [n("servo_input", input_gate), n("servo_cascode", kind="nfet_lvt", pad="right")],
+                            {"p": ("middle", "d"), "n": ("low", "ictl")}, ("middle", out),
+                            outer={"n": ("high", "tail")}))
+    lower = sides + [
+        Column([], [n("servo_tail")], ("low", "ictl"), ("high", "tail"), gate_rail=("n", "stage")),
+        Column([], [n("servo_diode", "buffer")], None, ("low", "nbuf"), diode="n"),
+        Column([], [n("servo_cap")], ("middle", "o"), tie=True)]
+    upper = [Column([p("servo_trim", kind="pfet_lvt", parts=TRIM_FINGERS)], [], ("middle", "o"), ("low", "nbuf"))
+             for finger in range(TRIM_FINGERS)]
+    upper.append(Column([p("servo_feed", "stage")], [], None, ("low", "nbuf")))
+    return lower, upper
+
+
+# resistor strings, top to bottom, as (first net, last net, segments)
+STRINGS = [("vdd", "ictl", RESISTOR_SEGMENTS)]
 
 # Lanes of the met2 risers from the string ends, as offsets from the middle of a left end. A right end
 # takes the mirrored offset.
-LANES = {"vdd": -0.5, "ictl": 0.5, "nbuf": -0.98, "pbias": -1.46, "pbuf": 0.02}
+LANES = {"vdd": -0.5, "ictl": 0.5}
 
 
 # draw the high-resistance poly along x, with the heads of the kit's generator, and return the riser points
@@ -503,16 +606,12 @@ def resistors(drawing, name):
             ends[(index, side)] = (middle, y)
     d.box(cell, "psdm", x0 - 0.775, -2.2 * count - 0.95, x1 + 0.775, -2.2 + 0.95)
 
-    # join each string in series, alternating sides, and join the two strings on ictl
+    # join each string in series, alternating sides
     other = {"left": "right", "right": "left"}
-    risers, first_index, side = [], 0, "left"
+    risers, first_index = [], 0
     for first_net, last_net, segments in STRINGS:
-        if first_net != "ictl":
-            side = "left"
-            risers.append((first_net, first_index, side))
-        else:
-            (x, y0), (_, y1) = ends[(first_index - 1, side)], ends[(first_index, side)]
-            d.box(cell, "met1", x - 0.5, y1, x + 0.5, y0)
+        side = "left"
+        risers.append((first_net, first_index, side))
         for step in range(segments - 1):
             side = other[side]
             (x, y0), (_, y1) = ends[(first_index + step, side)], ends[(first_index + step + 1, side)]
@@ -531,56 +630,46 @@ def resistors(drawing, name):
     return cell, points
 
 
-# Draw a decoupling device with its drain and source on its body tap, gate pad on the right, and return the
-# pad and the tap's centre line.
-def decap(drawing, cell, kind, x0, y0):
-    d = drawing
-    w, l = drawn("decap")[:2]
-    x1, y1 = x0 + w, y0 + l + 2 * DIFF_END
-    implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    d.box(cell, "diff", x0, y0, x1, y1)
-    px, cy = x1 + PAD_GAP + CONTACT / 2, y0 + DIFF_END + l / 2
-    d.box(cell, "poly", x0 - ENDCAP, y0 + DIFF_END, px + 0.135, y1 - DIFF_END)
-    d.box(cell, "poly", px - 0.135, cy - 0.165, px + 0.135, cy + 0.165)
-    d.square(cell, "licon", px, cy, CONTACT)
-    d.square(cell, "npc", px, cy, CONTACT + 0.2)
-    d.box(cell, "li", px - CONTACT / 2, cy - 0.165, px + CONTACT / 2, cy + 0.165)
+# draw the servo in a row of its own, with its own rails and the three bias lines that it uses
+def servo(drawing):
+    lower, upper = servo_columns()
+    row = Row(lower + upper, SERVO_TRACKS)
+    builder = Builder(drawing, row)
+    xs = Builder.positions(lower)[0]
 
-    # Run the tap around three sides, because the far corners of a 16 um device lie beyond the 15 um latch-up
-    # distance from a tap on one side.
-    tap0, tap1 = x0 - 0.81, x0 - 0.4
-    tap_x = (tap0 + tap1) / 2
-    d.box(cell, "tap", tap0, y0 - 0.81, tap1, y1 + 0.81)
-    for low, high in ((y0 - 0.81, y0 - 0.4), (y1 + 0.4, y1 + 0.81)):
-        middle = (low + high) / 2
-        d.box(cell, "tap", tap0, low, x1, high)
-        d.box(cell, "li", tap_x - CONTACT / 2, middle - CONTACT / 2, x1 - 0.12, middle + CONTACT / 2)
-        for index in range(int((x1 - tap1 - 0.2) / 0.34)):
-            d.square(cell, "licon", tap1 + 0.2 + 0.34 * index, middle, CONTACT)
-    count = int((y1 - y0 - 0.4) / 0.34) + 1
-    for index in range(count):
-        d.square(cell, "licon", tap_x, y0 + 0.2 + CONTACT / 2 + 0.34 * index, CONTACT)
-    d.box(cell, "li", tap_x - CONTACT / 2, y0 - 0.6, tap_x + CONTACT / 2, y1 + 0.6)
-    for y in (y0 + DIFF_END / 2, y1 - DIFF_END / 2):
-        contacts = int((w - 0.12 - CONTACT) / 0.34 + 1e-6) + 1
-        span = (2 * contacts - 1) * CONTACT
-        start = snap(x0 + (w - span) / 2)
-        for index in range(contacts):
-            d.box(cell, "licon", start + 0.34 * index, y - CONTACT / 2, start + 0.34 * index + CONTACT, y + CONTACT / 2)
-        d.box(cell, "li", tap_x - CONTACT / 2, y - CONTACT / 2, start + span + 0.08, y + CONTACT / 2)
-    for index in range(count // 2):
-        d.square(cell, "mcon", tap_x, y0 + 0.2 + CONTACT / 2 + 0.68 * index, CONTACT)
-    d.box(cell, "met1", tap_x - 0.2, y0, tap_x + 0.2, y1)
+    # hang the trim and the feed over the capacitor, clear of its gate strip
+    xs += Builder.positions(upper, xs[-1] + 0.5)[0]
+    placed = builder.columns("line_servo", lower + upper, xs=xs,
+                             lines=[("n", "stage"), ("n", "buffer"), ("p", "stage")])
+    join_tracks(drawing, placed.cell, row, [(placed, 0, {})])
 
-    # implants and well
-    split = (x0 + tap1) / 2
-    d.box(cell, implant, split, y0 - 0.13, x1 + 0.13, y1 + 0.13)
-    d.box(cell, tap_implant, tap0 - 0.13, y0 - 0.94, split, y1 + 0.94)
-    d.box(cell, tap_implant, split, y0 - 0.94, x1 + 0.13, y0 - 0.13)
-    d.box(cell, tap_implant, split, y1 + 0.13, x1 + 0.13, y1 + 0.94)
-    if kind == "p":
-        d.box(cell, "nwell", tap0 - 0.2, y0 - 1.01, x1 + 0.2, y1 + 1.01)
-    return (px, cy), tap_x
+    # extend the well past the ends of the tap strip
+    drawing.box(placed.cell, "nwell", -0.4, row.p_bottom - 0.45, placed.width + 0.4, row.height + 0.6)
+    return placed, row
+
+
+# Join every net's points along its channel track and return them. No two nets may share a stretch of one
+# height, whatever the track's name.
+def join_tracks(drawing, cell, row, placements):
+    wires = {}
+    for placed, origin, nets in placements:
+        for track, net, px in placed.points:
+            wires.setdefault((track, nets.get(net, net)), []).append(origin + px)
+    spans = {}
+    for (track, net), xs in wires.items():
+        y = row.track[track]
+        if track == "T":
+            spans.setdefault(y, []).extend((x - 0.175, x + 0.175, net) for x in xs)
+            continue
+        start, end = min(xs) - 0.145, max(xs) + 0.145
+        spans.setdefault(y, []).append((start, end, net))
+        if len(xs) > 1 and track not in row.lines:
+            drawing.box(cell, TRACK_LAYER.get(track, "met1"), start, y - 0.07, end, y + 0.07)
+    for y, group in spans.items():
+        group.sort()
+        for (start0, end0, net0), (start1, end1, net1) in zip(group, group[1:]):
+            assert net0 == net1 or start1 - end0 >= 0.14, f"{net0} and {net1} overlap at y = {y}"
+    return wires
 
 
 def via1(drawing, cell, x, y):
@@ -609,24 +698,26 @@ def tap_names(stage):
 def build(path):
     drawing = Drawing()
     d = drawing
-    sets = {"stage": stage_columns(), "taps": taps_columns("plain"), "taps_sense": taps_columns("sense"),
-            "taps_clock": taps_columns("clock"), "load": load_columns(), "input": input_columns(),
+    sets = {"stage": stage_columns(), "taps": taps_columns("plain"), "taps_end": taps_columns("end"),
+            "load": load_columns(), "input": input_columns(), "clock_end": clock_back_end("clkd", "clkd"),
             "bias": bias_columns()}
     row = Row([column for columns in sets.values() for column in columns])
     builder = Builder(drawing, row)
 
-    # draw the cells
+    # Draw the cells. Stages 0 and 16 carry the same loads cell, a sense buffer on one half and a clock buffer
+    # on the other, so both end stages see the same loads.
     print("drawing cells")
     stage = builder.columns("line_stage", sets["stage"])
-    loads = ("taps", "taps_sense", "taps_clock", "load")
+    loads = ("taps", "taps_end", "load")
     width = max(Builder.positions(sets[name])[1] for name in loads)
     taps = builder.columns("line_taps", sets["taps"], width)
-    taps_sense = builder.columns("line_taps_sense", sets["taps_sense"], width)
-    taps_clock = builder.columns("line_taps_clock", sets["taps_clock"], width)
+    taps_end = builder.columns("line_taps_clock", sets["taps_end"], width)
     load = builder.columns("line_load", sets["load"], width)
     entry = builder.columns("line_input", sets["input"])
+    clock_end = builder.columns("line_clock_end", sets["clock_end"])
     bias = builder.columns("line_bias", sets["bias"])
     resistor_cell, resistor_ends = resistors(drawing, "line_resistor")
+    servo_placed, servo_row = servo(drawing)
 
     # list the slots: two switching dummy stages, stages 0 to 16 and the load-only dummy stage
     slots = [(("spb", "spa"), ("dsa", "dsb"), "buffer", taps, {"tap_a": "dtap1a", "tap_b": "dtap1b"}),
@@ -635,13 +726,16 @@ def build(path):
     for stage_index in range(STAGES):
         after = (f"s{stage_index}a", f"s{stage_index}b")
         tap_a, tap_b = tap_names(stage_index)
-        kind = {0: taps_clock, STAGES - 1: taps_sense}.get(stage_index, taps)
+        kind = taps_end if stage_index in (0, STAGES - 1) else taps
         choice = "buffer" if stage_index == 0 else "stage"
-        slots.append((before, after, choice, kind, {"tap_a": tap_a, "tap_b": tap_b, "sense": f"s{stage_index}"}))
+        nets = {"tap_a": tap_a, "tap_b": tap_b, "sense": f"s{stage_index}"}
+        if stage_index == STAGES - 1:
+            nets["clock_ramp"] = "clkd_ramp"
+        slots.append((before, after, choice, kind, nets))
         before = after
     slots.append((before, ("lda", "ldb"), "buffer", load, {}))
 
-    # place bias, input and every slot in one row
+    # place bias, input, every slot and the back end of stage 16's clock buffer in one row
     top = d.cell("dll_line")
     x = 0.0
     placements = []
@@ -667,33 +761,14 @@ def build(path):
         nets = {**outputs, "mid_a": f"mid{slot}a", "mid_b": f"mid{slot}b", "clock_ramp": "clock_ramp", **loads_nets}
         place(kind, x + stage.width, nets)
         x += pitch
-    length = x
+    place(clock_end, x, {})
+    length = x + clock_end.width
 
-    # join the cells along the channel tracks, and check that no two nets share a stretch of track
+    # join the cells along the channel tracks
     print("wiring the channel")
-    wires = {}
-    for placed, origin, nets in placements:
-        for track, net, px in placed.points:
-            wires.setdefault((track, nets.get(net, net)), []).append(origin + px)
-    by_track = {}
-    for (track, net), xs in wires.items():
-        if track == "T":
-            for x in xs:
-                by_track.setdefault("M", []).append((x - 0.175, x + 0.175, net))
-            continue
-        start, end = min(xs) - 0.145, max(xs) + 0.145
-        by_track.setdefault(track, []).append((start, end, net))
-        if len(xs) > 1:
-            y = row.track[track]
-            d.box(top, TRACK_LAYER[track], start, y - 0.07, end, y + 0.07)
-    for name in ("A", "B"):
-        by_track.setdefault("L" + name, []).extend(by_track.pop(name, []))
-    for track, spans in by_track.items():
-        spans.sort()
-        for (start0, end0, net0), (start1, end1, net1) in zip(spans, spans[1:]):
-            assert start1 - end0 >= 0.14, f"{net0} and {net1} overlap on track {track}"
+    wires = join_tracks(d, top, row, placements)
 
-    # bring the ports above the row on met3; run the clock ramp and the sense wires over it on met4
+    # bring the ports above the row on met3; run the clock ramps and the sense wires over it on met4
     ports = {}
     clock_y = row.height - 3.2
     t = row.track["T"]
@@ -703,15 +778,16 @@ def build(path):
         for px in xs:
             via1(d, top, px, t)
             via2(d, top, px, t)
-        if net == "clock_ramp":
+        if net in ("clock_ramp", "clkd_ramp"):
             for px in xs:
                 d.box(top, "met3", px - 0.15, t, px + 0.15, clock_y)
                 via3(d, top, px, clock_y)
             d.box(top, "met4", min(xs), clock_y - 0.15, max(xs), clock_y + 0.15)
             continue
         (px,) = xs
-        # The dummy taps' outputs are inner nets, so they end in a stub of met3's minimum area without a pin.
-        if net.startswith("dtap"):
+        # The outputs of the dummy taps and of stage 16's clock buffer are inner nets, so they end in a stub of
+        # met3's minimum area without a pin.
+        if net.startswith("dtap") or net == "clkd":
             d.box(top, "met3", px - 0.15, t - 0.2, px + 0.15, t + 0.7)
             continue
         if net in ("s0", "s16"):
@@ -728,31 +804,38 @@ def build(path):
         d.box(top, "met4", px, sense_y - 0.15, end, sense_y + 0.15)
         d.label(top, "met4", net, end - (0.2 if net == "s0" else -0.2), sense_y)
 
-    # join the resistor strings to vdd and to the bias lines
-    lines = {"vdd": row.height, "ictl": row.nbias, "nbuf": row.lines[("n", "buffer")],
-             "pbias": row.lines[("p", "stage")], "pbuf": row.lines[("p", "buffer")]}
+    # bring boost up to a pin from its last switch, the one nearest the input cell's pins
+    px = max(wires[("M", "boost")])
+    via1(d, top, px, t)
+    via2(d, top, px, t)
+    d.box(top, "met3", px - 0.15, t, px + 0.15, row.height + 1.0)
+    d.label(top, "met3", "boost", px, row.height + 0.8)
+
+    # join the tracking resistor to vdd and ictl
+    lines = {"vdd": row.height, "ictl": row.nbias}
     for x, y, to in [(x, y, lines[net]) for net, (x, y) in resistor_ends.items()]:
         via1(d, top, x, y)
         d.box(top, "met2", x - 0.16, y, x + 0.16, to)
         via1(d, top, x, to)
 
-    # Place the decoupling of the buffer pair left of the resistor, and bring its gates up on met2 into the
-    # left ends of the buffer lines, so the lines stay clear of the resistor's own met2.
-    print("drawing the decoupling")
-    decap_cell = d.cell("line_decap")
-    bottom = -1.5 - drawn("decap")[1] - 2 * DIFF_END
-    (n_px, n_cy), n_tap = decap(d, decap_cell, "n", -17.5, bottom)
-    (p_px, p_cy), p_tap = decap(d, decap_cell, "p", -36.0, bottom)
-    top.insert(db.DCellInstArray(decap_cell.cell_index(), db.DTrans()))
-    for px, cy, line in ((n_px, n_cy, row.lines[("n", "buffer")]), (p_px, p_cy, row.lines[("p", "buffer")])):
-        d.square(top, "mcon", px, cy, CONTACT)
-        via1(d, top, px, cy)
-        d.box(top, "met2", px - 0.16, cy, px + 0.16, line)
-        via1(d, top, px, line)
-        d.box(top, "met1", px, line - 0.15, 0, line + 0.15)
-    for tap_x, rail in ((n_tap, 0), (p_tap, row.height)):
-        d.box(top, "met1", tap_x - 0.2, bottom, tap_x + 0.2, rail)
-        d.box(top, "met1", tap_x, rail - RAIL / 2, 0, rail + RAIL / 2)
+    # Place the servo under the bias mirror, right of the resistor, and join its rails and lines to the
+    # row's on met2 risers right of it. The risers from its top come first, so no riser crosses a stub.
+    print("drawing the servo")
+    servo_x = snap(resistor_cell.dbbox().right + 2.0)
+    servo_y = snap(-2.0 - servo_row.height)
+    top.insert(db.DCellInstArray(servo_placed.cell.cell_index(), db.DTrans(db.DVector(servo_x, servo_y))))
+    joins = [(servo_row.lines[("p", "stage")], row.lines[("p", "stage")], 0.3),
+             (servo_row.height, row.height, RAIL), (0, 0, RAIL),
+             (servo_row.lines[("n", "buffer")], row.lines[("n", "buffer")], 0.3),
+             (servo_row.lines[("n", "stage")], row.lines[("n", "stage")], 0.3)]
+    right = servo_x + servo_placed.width
+    for index, (local, to, wide) in enumerate(joins):
+        x = right + 0.6 * (index + 1)
+        y = servo_y + local
+        d.box(top, "met1", right - 0.1, y - wide / 2, x + 0.16, y + wide / 2)
+        via1(d, top, x, y)
+        d.box(top, "met2", x - 0.16, y, x + 0.16, to)
+        via1(d, top, x, to)
 
     # extend the well past the ends of the tap strip
     d.box(top, "nwell", -0.4, row.p_bottom - 0.45, length + 0.4, row.height + 0.6)

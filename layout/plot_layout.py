@@ -17,9 +17,9 @@ for layer in view.each_layer():
     if layer.source_layer == 235:
         layer.visible = False
 
-# show the bias end: decoupling, mirror, resistors, input, both switching dummies and stages 0 and 1
+# show the bias end: mirror, resistor, servo, input, both switching dummies and stages 0 and 1
 layout = view.cellview(0).layout()
 top = layout.top_cell().dbbox()
-view.zoom_box(pya.DBox(top.left - 1, top.bottom - 1, top.left + 220, top.top + 2))
-view.save_image(png, 1760, 380)
+view.zoom_box(pya.DBox(top.left - 1, top.bottom - 1, top.left + 200, top.top + 2))
+view.save_image(png, 1760, 420)
 print(f"wrote {png}")

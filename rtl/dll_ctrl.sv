@@ -12,7 +12,8 @@ module dll_ctrl (
   output logic [62:0] therm,
   output logic [3:0]  bin,
   output logic        locked,
-  output logic [9:0]  code
+  output logic [9:0]  code,
+  output logic        boost
 );
 
   typedef enum logic [1:0] {
@@ -46,6 +47,7 @@ module dll_ctrl (
   logic        step_up;
   logic        reversed;
   logic        lock_request;
+  logic        search_done;
 
   // Stop every clock but the lock flag's once locked
   clock_gate gate (
@@ -134,6 +136,8 @@ module dll_ctrl (
   assign lock_request = (phase == TRACK) && decide && stepped && reversed &&
                         (late_q != step_up);
 
+  assign search_done = (phase == SEARCH) && decide && (step == LAST_STEP);
+
   // Search, then track
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
@@ -158,8 +162,8 @@ module dll_ctrl (
           if (decide) begin
             if (too_long) search_code <= code_up[10] ? 10'd1023 : code_up[9:0];
             else          search_code <= code_down;
-            if (step == LAST_STEP) phase <= TRACK;
-            else                   step  <= step + 4'd1;
+            if (search_done) phase <= TRACK;
+            else             step  <= step + 4'd1;
           end
 
         // At the second reversal the step is skipped: the code just judged is frozen.
@@ -175,6 +179,13 @@ module dll_ctrl (
         default: phase <= START;
       endcase
     end
+
+  // Boost the line's pbias leg until the search ends
+  // The flag comes from its own flip-flop, set by reset, so the leg switches
+  // once, without a glitch, on the edge that takes the last search decision.
+  always_ff @(posedge gclk or negedge reset_n)
+    if (!reset_n) boost <= 1'b1;
+    else          boost <= (phase != TRACK) && !search_done;
 
   // Hold the lock flag on the free-running clock
   always_ff @(posedge clk or negedge reset_n)

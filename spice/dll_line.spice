@@ -97,11 +97,14 @@ xda outa vdd vss line_dummy
 xdb outb vdd vss line_dummy
 .ends line_taps
 
-* stage 16 loads: the sense buffer on the falling half, so the detector sees a rising ramp
+* Stage 16 loads: the sense buffer on the falling half, so the detector sees
+* a rising ramp, and a clock buffer with an open output on the other, so both
+* end stages carry exactly the loads of stage 0. A gate-only dummy there left
+* 35 ps of half asymmetry between the two ends.
 .subckt line_taps_sense outa outb tapa tapb sense vdd vss nbias pbias
 xta outa tapa vdd vss nbias pbias line_buffer
 xtb outb tapb vdd vss nbias pbias line_buffer
-xda outa vdd vss line_dummy
+xca outa clkd vdd vss nbias pbias line_clkbuf
 xsb outb sense vdd vss nbias pbias line_sense
 .ends line_taps_sense
 
@@ -127,13 +130,45 @@ xp2 out midb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xn2 out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends line_clkbuf
 
+* Drive of the buffer pair's nfet line. A diode unit holds nbuf, fed by a
+* pfet on pbias that follows every code step at once, and a servo trims the
+* feed until nbuf sits at the voltage of ictl. Its only load on ictl and pbias
+* is gates. The servo is biased from ictl, so its speed follows the line
+* current at every code.
+.subckt line_nservo vdd vss ictl pbias nbuf sense
+* Diode and coarse feed. The feed gives 60 to 75 % of a diode unit's current
+* at every corner, so the trim always conducts.
+xnd nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpf nbuf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1.8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* trim
+xpt nbuf o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+
+* Servo tail at about an eighth of a diode unit's current
+xt tail ictl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=11.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* input pair, the sensed nbuf on the diode side
+xa ca sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb cb ictl tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cascodes with their gates on ictl. Their low threshold leaves the input
+* pair 0.2 V of drain voltage at 1.62 V, and the first stage's gain of some
+* thousands keeps the trim's own offset under 0.1 mV.
+xca d ictl ca vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb o ictl cb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* self-cascoded mirror
+xla la d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua d d la vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlb lb d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub o d lb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Dominant pole at o, about 0.8 pF: 57 to 78 degrees of margin against the diode's pole
+xco vss o vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends line_nservo
+
 * Bias mirror of the line. ictl is the nfet diode and pbias the pfet one;
 * they bias the halves and keepers of stages 1 to 16 and nothing else. Every source kicks its gate line
 * when its switch opens or closes, and 16 stages at lock hold exactly two
 * edges at all times, so the kicks sum to a constant. The buffers, stage 0 and
-* the three dummy stages run from a separate pair, nbuf and pbuf, which is
-* heavily decoupled.
-.subckt line_bias vdd vss ictl pbias nbuf pbuf
+* the three dummy stages run from a separate pair, nbuf and pbuf, which takes
+* no charge from ictl or pbias.
+.subckt line_bias vdd vss ictl pbias nbuf pbuf boost
 * Four source units in the nfet diode against the two of each half source,
 * so a half carries half the diode current.
 xnd1 ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -149,60 +184,56 @@ xr2 tr1 tr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr3 tr2 tr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xr4 tr3 ictl vss sky130_fd_pr__res_high_po w=0.35 l=27
 
-* pbias leg: eight nfet units into four pfet diode units, so the leg carries
-* twice the diode current and each pfet unit a half's current. At the diode
-* current alone pbias settled with 34 ns at tt, and the search misjudged its
-* trials at 40 MHz until tracking ran out of cycles.
-xnm1 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm2 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm3 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm4 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm5 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm6 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm7 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnm8 pbias ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
-xpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
-xpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
-xpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+* pbias leg once the search has ended: two nfet units into one pfet diode
+* unit, so the pfet unit carries a half's current. It reaches pbias through
+* switches that are always on, so it sees the same drop as the boost units
+* and pbias keeps its level when they go off. Tracking waits four cycles a
+* step, which is long enough for this leg.
+xnm1 pan ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm2 pan ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1 pap pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xsan pan vdd pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsap pap vdd pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Buffer pair: ictl and pbias through about 200 kohm of poly each into the
-* decoupling. The buffers and end stages then run at exactly the stage
-* current at every corner, where mirrored stacks had left stage 0 10 % fast at
-* ss_cold, and their kicks stay off the main pair. At 50 kohm the decoupling
-* pulled 6 to 8 % of every code step back through the feed for 110 ns, which
-* stretched the bias settling seen by the search.
-xrnb1 ictl nbr1 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb2 nbr1 nbr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb3 nbr2 nbr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb4 nbr3 nbr4 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb5 nbr4 nbr5 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb6 nbr5 nbr6 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb7 nbr6 nbr7 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrnb8 nbr7 nbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb1 pbias pbr1 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb2 pbr1 pbr2 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb3 pbr2 pbr3 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb4 pbr3 pbr4 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb5 pbr4 pbr5 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb6 pbr5 pbr6 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb7 pbr6 pbr7 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrpb8 pbr7 pbuf vss sky130_fd_pr__res_high_po w=0.35 l=27
+* Boost units, on while boost is high during the search, which bring the leg
+* to twice the diode current. At the diode current alone pbias settled with
+* 34 ns at tt and the 40 MHz search misjudged its trials. nfet and pfet units
+* switch together, so pbias keeps its level and tracking re-centres what
+* mismatch moves. The switches are nfets, because pbias sits at 0.21 V at
+* the slow cold corner.
+xnm3 pbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm4 pbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm5 pbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm6 pbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm7 pbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm8 pbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2 pbp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpd3 pbp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xpd4 pbp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xsbn pbn boost pbias vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbp pbp boost pbias vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Decouple the buffer pair only. A cap on ictl or pbias slows the bias after
-* a code step; the buffers' bias may settle slowly, because every tap, both
-* sense outputs and the clock move together with it.
-xcnb vss nbuf vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcpb vdd pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pbuf: a copy of the leg's always-on units and switches, so it sits at
+* exactly the leg's voltages. Its diode also takes the net charge that the
+* buffers' sources kick into pbuf once the line runs. Fed through 200 kohm,
+* pbuf sat 12 mV off pbias 400 ns into a held run.
+xnr1 rbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 rbn ictl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr rbp pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1.8 ad=1.68 as=1.68 pd=12.18 ps=12.18
+xsrn rbn vdd pbuf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrp rbp vdd pbuf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nbuf from its servo
+xservo vdd vss ictl pbias nbuf nbuf line_nservo
 .ends line_bias
 
 .subckt dll_line vdd vss ref ictl
 + tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
 + tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
-+ s0 s16 clk_s
++ s0 s16 clk_s boost
 
 * bias mirror
-xbias vdd vss ictl pbias nbuf pbuf line_bias
+xbias vdd vss ictl pbias nbuf pbuf boost line_bias
 
 * input buffer and splitter: the pass gate matches the second inverter's delay
 xpi1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

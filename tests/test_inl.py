@@ -61,23 +61,146 @@ def test_reversed_line_fails():
         inl.inl_taps(times)
 
 
+# netlist of the blocks
+
+SMALL = (ROOT / "tests/cases/inl_blocks_small.spice").read_text()
+LINE_PORTS = (["vdd", "vss", "ref", "ictl"] + [f"tap_p{tap}" for tap in range(17)]
+              + [f"tap_n{tap}" for tap in range(17)] + ["s0", "s16", "clk_s"])
+BASE = inl.IdacBase(100, 25, 1.5)
+
+
+def test_line_ports_are_read_across_continuations():
+    assert inl.line_ports(SMALL) == LINE_PORTS + ["boost"]
+
+
+def test_idac_base_is_read():
+    # the cascode length comes from the cell's default, the rest from the base cell's line
+    assert inl.idac_base(SMALL) == inl.IdacBase(64, 16, 2.0)
+    assert inl.idac_base(SMALL.replace("cascode_fingers=16 $", "cascode_fingers=16 "
+                                       "cascode_length=3 $")) == inl.IdacBase(64, 16, 3.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("fingers=64", "fingers=6x4"), "not a number"),
+    (("fingers=64", "fingers=64.5"), "not whole"),
+    (("therm1 ictl", "vdd ictl"), "2 cells tied on"),
+    (("vdd ictl dll_idac_cell fingers=64", "therm0 ictl dll_idac_cell fingers=64"),
+     "0 cells tied on"),
+    ((".subckt dll_idac_cell", ".subckt dll_idac_unit"), "0 definitions of dll_idac_cell"),
+    ((".ends dll_idac\n", ""), "no .ends"),
+    ((".subckt dll_line", ".subckt dll_line_core"), "0 definitions of dll_line"),
+])
+def test_garbled_blocks_fail(change, message):
+    text = SMALL.replace(*change)
+    assert text != SMALL
+    with pytest.raises(inl.InlError, match=message):
+        inl.idac_base(text)
+        inl.line_ports(text)
+
+
+def test_line_nets_follow_the_port_order():
+    assert inl.line_nets(LINE_PORTS)[:5] == ["vdd", "0", "ref", "ictl", "tap_p0"]
+    reordered = ["ictl", "vss", "vdd", "ref"] + LINE_PORTS[4:]
+    assert inl.line_nets(reordered)[:4] == ["ictl", "0", "vdd", "ref"]
+    assert inl.line_nets(LINE_PORTS + ["boost"])[-1] == "0"
+    assert inl.line_nets(["boost"] + LINE_PORTS)[0] == "0"
+
+
+def test_unknown_or_missing_line_port_fails():
+    with pytest.raises(inl.InlError, match="does not know: trim"):
+        inl.line_nets(LINE_PORTS + ["trim"])
+    with pytest.raises(inl.InlError, match="lacks the ports tap_n9"):
+        inl.line_nets([port for port in LINE_PORTS if port != "tap_n9"])
+
+
+def merged_cell(base, codes, tmp_path):
+    # evaluate the deck's own parameter lines in ngspice, code by code as the search sets them
+    lines = ["merged cell rule", ".param code=0", *inl.merged_cell_lines(base),
+             ".subckt cell a fingers=1 cascode_fingers=1 cascode_length=1",
+             "rf a 0 {fingers}", "rc a 0 {cascode_fingers}", "rl a 0 {cascode_length}", ".ends",
+             "x1 a cell fingers={idac_fingers} cascode_fingers={idac_cascode_fingers}",
+             "+ cascode_length={idac_cascode_length}", "va a 0 1", ".control"]
+    for code in codes:
+        lines += [f"alterparam code = {code}", "reset",
+                  'echo "cell $&@r.x1.rf[resistance] $&@r.x1.rc[resistance] '
+                  '$&@r.x1.rl[resistance]"']
+    lines += [".endc", ".end"]
+    (tmp_path / "rule.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "rule.sp"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    cells = [tuple(float(word) for word in line.split()[1:])
+             for line in result.stdout.splitlines() if line.startswith("cell ")]
+    assert len(cells) == len(codes), result.stdout + result.stderr
+    return cells
+
+
+def test_merged_cell_keeps_the_cascode_density(tmp_path):
+    # ngspice prints five digits
+    cells = merged_cell(BASE, [0, 295, 1, 923], tmp_path)
+    assert cells[0] == pytest.approx((100, 25, 1.5), rel=1e-4)
+    assert cells[1] == pytest.approx((395, 99, 1.5 * 4 * 99 / 395), rel=1e-4)
+    assert cells[2] == pytest.approx((101, 25, 1.5 * 4 * 25 / 101), rel=1e-4)
+    assert cells[3] == pytest.approx((1023, 256, 1.5 * 4 * 256 / 1023), rel=1e-4)
+
+
+def test_merged_cell_rule_gives_each_cell_of_the_idac(tmp_path):
+    # codes below zero take the base away, leaving the drawn cells of 16, 8, 4, 2 and 1 LSB
+    cells = merged_cell(BASE, [-84, -92, -96, -98, -99], tmp_path)
+    expected = [(16, 4, 1.5), (8, 2, 1.5), (4, 1, 1.5), (2, 1, 3), (1, 1, 6)]
+    for cell, drawn in zip(cells, expected):
+        assert cell == pytest.approx(drawn)
+
+
 # deck text
 
+def deck_lines(tmp_path, ports=LINE_PORTS):
+    deck = inl.build_deck(Path("/h/header.spice"), Path("/n/cells.spice"), FREF,
+                          tmp_path / "x.raw", ports, BASE)
+    joined = deck.replace("\n+", "")
+    return deck.splitlines(), joined.splitlines()
+
+
 def test_deck_connects_the_blocks(tmp_path):
-    deck = inl.build_deck(Path("/h/header.spice"), Path("/n/cells.spice"), FREF, tmp_path / "x.raw")
-    lines = deck.splitlines()
+    lines, statements = deck_lines(tmp_path)
     assert lines[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
-    instance = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
-    assert "xidac" not in instance and "xbias" not in instance
-    assert "iidac vdd ictl {(code+100)*2.52e-08}" in lines
+    instance = {line.split()[0]: line.split()[1:] for line in statements if line.startswith("x")}
     assert instance["xline"][:4] == ["vdd", "0", "ref", "ictl"] and len(instance["xline"]) == 42
     assert instance["xline"][4] == "tap_p0" and instance["xline"][21] == "tap_n0"
     assert instance["xpd"] == ["vdd", "0", "s0", "s16", "late", "dll_pd"]
+    assert instance["xbias"] == ["vdd", "0", "iref", "vbp", "vbpc", "dll_bias"]
+    assert instance["xidac"] == ["vdd", "0", "vbp", "vbpc", "vdd", "ictl", "dll_idac_cell",
+                                 "fingers={idac_fingers}",
+                                 "cascode_fingers={idac_cascode_fingers}",
+                                 "cascode_length={idac_cascode_length}"]
     assert instance["xsampler16"] == ["tap_p16", "0", "0", "vdd", "vdd", "sample16",
                                       "sky130_fd_sc_hd__buf_1"]
+    assert ".param idac_fingers={code+100}" in lines
+    assert "iiref vsup iref 10u" in lines and "riref iref 0 20meg" in lines
+    assert "ciref iref 0 1p" in lines
     assert "rref ref_source ref 50" in lines and "rsup vsup vdd 2" in lines
     assert f".param tref={PERIOD:.9e}" in lines
     assert sum(line.startswith("cload_") for line in lines) == 34
+
+
+def test_deck_has_no_ideal_source_on_the_bias(tmp_path):
+    _, statements = deck_lines(tmp_path)
+    sources = [line.split() for line in statements if line[:1] in ("i", "v", "e", "g", "b")]
+    assert all(not {"ictl", "vbp", "vbpc"} & set(words[1:3]) for words in sources)
+
+
+def test_line_is_placed_before_the_bias_and_idac(tmp_path):
+    # mismatch is drawn in netlist order, so nothing with devices may precede the line
+    _, statements = deck_lines(tmp_path)
+    instances = [line.split()[0] for line in statements if line.startswith("x")]
+    assert instances[0] == "xline"
+    assert instances[-2:] == ["xbias", "xidac"]
+
+
+def test_boost_is_tied_low(tmp_path):
+    _, statements = deck_lines(tmp_path, LINE_PORTS + ["boost"])
+    xline = next(line.split() for line in statements if line.startswith("xline "))
+    assert xline[-3:] == ["clk_s", "0", "dll_line"]
+    assert len(xline) == 44
 
 
 # search log
@@ -184,11 +307,15 @@ def test_missing_tap_fails(tmp_path):
 
 # whole command on a behavioural stand-in of the blocks
 
-# the stand-in's supply-tracking share, in codes, as in the line
+# The stand-in's bias turns the 10 uA reference into vbp at 0.1 V a uA, and each IDAC finger
+# sources 25 nA a volt of vbp, so a wrong reference or a wrong finger count moves the code.
+# The supply-tracking share is given in codes, as in the line.
 TRACK_CODES = 290
+BASE_CODES = 100
+LSB = 25e-9 * 10e-6 * 1e5 * 20e6 / (1e5 + 20e6)
 
 
-def standin_netlist():
+def standin_netlist(boost=False):
     # every stage delays by RC ln 2 with a conductance of standin_gain * v(ictl)^standin_power,
     # and ictl is linear in the code, so the code for one period is known
     taps_p = " ".join(f"tap_p{tap}" for tap in range(17))
@@ -199,9 +326,24 @@ def standin_netlist():
              "r1 D VGND 10meg", "r2 CLK VGND 10meg", "r3 Q VGND 1meg", ".ends",
              ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X",
              "r1 A VGND 10meg", "r2 X VGND 1meg", ".ends"]
+    lines += [".subckt dll_bias vdd vss iref vbp vbpc", "rref iref vss 100k",
+              "bvbp vbp vss v=v(iref)", "rvbpc vbpc vss 1meg", ".ends"]
+    lines += [".subckt dll_idac_cell vdd vss vbp vbpc in ictl fingers=16 cascode_fingers=4",
+              "+ cascode_length=1.5",
+              "bsource vdd ictl i={fingers*25n}*v(vbp)*v(in)/v(vdd)", ".ends",
+              ".subckt dll_idac vdd vss vbp vbpc therm0 bin0 ictl",
+              f"xbase vdd vss vbp vbpc vdd ictl dll_idac_cell fingers={BASE_CODES}",
+              "+ cascode_fingers=25",
+              "xunary0 vdd vss vbp vbpc therm0 ictl dll_idac_cell",
+              "xbinary0 vdd vss vbp vbpc bin0 ictl dll_idac_cell fingers=1 cascode_fingers=1",
+              "+ cascode_length=6", ".ends"]
+
+    # a boost that is not tied low draws the line's current away
     lines += [f".subckt dll_line vdd vss ref ictl {taps_p}",
-              f"+ {taps_n} s0 s16 clk_s", "rload ictl vss 100",
-              f"rtrack vdd ictl {1.8 / (TRACK_CODES * inl.IDAC_LSB):.6g}"]
+              f"+ {taps_n} s0 s16 clk_s" + (" boost" if boost else ""), "rload ictl vss 100",
+              f"rtrack vdd ictl {1.8 / (TRACK_CODES * LSB):.6g}"]
+    if boost:
+        lines.append("bboost ictl vss i=v(boost)*10u")
     previous = "ref"
     for tap in range(17):
         lines += [f"bcharge{tap} {previous} rc{tap} "
@@ -220,7 +362,7 @@ def standin_netlist():
 
 
 def ictl(code):
-    return (code + inl.IDAC_BASE_CODES + TRACK_CODES) * inl.IDAC_LSB * 100
+    return (code + BASE_CODES + TRACK_CODES) * LSB * 100
 
 
 def run_command(tmp_path, gain_scale=1.0, power=1, netlist=None):
@@ -253,6 +395,20 @@ def test_command_finds_one_period(tmp_path, power):
     assert float(figures["inl_tap"]) < 0.005
     assert int(figures["search_runs"]) <= inl.MAX_RUNS
     assert (tmp_path / "work" / inl.DECK_NAME).is_file()
+
+
+def test_command_ties_the_boost_low(tmp_path):
+    result, figures = run_command(tmp_path, netlist=standin_netlist(boost=True))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert abs(int(figures["lock_code"]) - 512) <= 20
+
+
+def test_command_fails_without_the_idac_cell(tmp_path):
+    netlist = standin_netlist().replace(".subckt dll_idac_cell", ".subckt dll_idac_unit")
+    result, figures = run_command(tmp_path, netlist=netlist)
+    assert result.returncode != 0
+    assert "dll_idac_cell" in result.stderr
+    assert not (tmp_path / "work" / inl.DECK_NAME).exists()
 
 
 def test_command_stops_each_run_at_the_edge(tmp_path):

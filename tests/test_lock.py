@@ -34,11 +34,16 @@ def test_code_out_of_range_fails(code):
         loopdeck.code_levels(code)
 
 
-def dut_ports(deck):
+def dut_line(deck):
     flat = " ".join(line.lstrip("+") for line in deck.split("xdut ", 1)[1].split("\n*")[0]
                     .splitlines())
     ports = flat.split()
-    assert ports[-1] == "dll" and len(ports) == 4 + 63 + 4 + 34 + 2 + 1
+    assert ports[-1] == "dll" and len(ports) == 4 + 63 + 4 + 34 + 3 + 1
+    return ports
+
+
+def dut_ports(deck):
+    ports = dut_line(deck)
     return ports[4:4 + 63], ports[4 + 63:4 + 67]
 
 
@@ -52,6 +57,8 @@ def test_hold_deck_ties_the_code_to_the_rails(tmp_path):
     assert found["xs16"] == ["tap_p16", "0", "0", "vdd", "vdd", "tap16", loopdeck.BUFFER]
     assert "alogic" not in deck and "d_cosim" not in deck
     assert ".param fref=24000000" in deck
+    assert dut_line(deck)[-4:] == ["late", "clk_s", "0", "dll"]
+    assert "xdboost" not in found
 
 
 def test_search_deck_drives_the_code_from_kit_buffers(tmp_path):
@@ -61,6 +68,44 @@ def test_search_deck_drives_the_code_from_kit_buffers(tmp_path):
     assert found["xdb3"] == ["bina3", "0", "0", "vdd", "vdd", "bin3", loopdeck.BUFFER]
     assert dut_ports(deck) == ([f"therm{index}" for index in range(63)],
                                ["bin0", "bin1", "bin2", "bin3"])
+    assert dut_line(deck)[-4:] == ["late", "clk_s", "boost", "dll"]
+    assert found["xdboost"] == ["boosta", "0", "0", "vdd", "vdd", "boost", loopdeck.BUFFER]
+    saved = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert "v(boost)" in saved.split()
+
+
+def reference_pulse(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("vref "))
+    return line.split("pulse(")[1].rstrip(")").split()
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_both_decks_take_the_duty_cycle(tmp_path, duty):
+    for deck in (lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "s.raw", duty),
+                 lock.hold_deck(HEADER, NETLIST, 40e6, 512, tmp_path / "h.raw", duty)):
+        assert f".param duty={duty:g}" in deck.splitlines()
+        assert reference_pulse(deck)[5:] == ["{duty/fref-1n}", "{1/fref}"]
+
+
+def test_duty_cycle_defaults_to_half(tmp_path):
+    deck = lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "s.raw")
+    assert ".param duty=0.5" in deck.splitlines()
+
+
+@pytest.mark.parametrize("duty", [0, 1, 1.5, -0.2, "0.4", 0.02, 0.98])
+def test_bad_duty_cycle_fails(tmp_path, duty):
+    with pytest.raises(loopdeck.DeckError, match="duty cycle"):
+        lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "s.raw", duty)
+
+
+def test_duty_cycle_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DUTY", raising=False)
+    assert lock.duty_cycle() == 0.5
+    monkeypatch.setenv("SIGNOFF_DUTY", "0.4")
+    assert lock.duty_cycle() == 0.4
+    monkeypatch.setenv("SIGNOFF_DUTY", "forty")
+    with pytest.raises(lock.LockError, match="SIGNOFF_DUTY"):
+        lock.duty_cycle()
 
 
 def test_hold_deck_steps_the_supply(tmp_path):
@@ -68,9 +113,9 @@ def test_hold_deck_steps_the_supply(tmp_path):
     supply_line = next(line for line in deck.splitlines() if line.startswith("vsup "))
     values = supply_line.split("pwl(")[1].rstrip(")").split()
     times = [float(value) for value in values[0::2]]
-    assert times == pytest.approx([0, 320e-9, 321e-9, 520e-9, 521e-9])
+    assert times == pytest.approx([0, 880e-9, 881e-9, 1080e-9, 1081e-9])
     assert values[1::2] == ["{vdd}", "{vdd}", "{vdd+0.02}", "{vdd+0.02}", "{vdd-0.02}"]
-    assert "tran 1e-10 7.200000e-07 0 1e-10" in deck
+    assert "tran 1e-10 1.280000e-06 0 1e-10" in deck
 
 
 def test_search_deck_stops_at_lock(tmp_path):
@@ -89,10 +134,12 @@ def test_search_deck_bridges_the_code_readback(tmp_path):
     deck = lock.search_deck(HEADER, NETLIST, 40e6, tmp_path / "search.raw")
     flat = " ".join(line.lstrip("+") for line in deck.splitlines())
     outputs = flat.split("alogic [")[1].split("] dll_logic")[0].split("] [")[1].split()
-    assert outputs[:11] == [f"d_code{bit}" for bit in range(9, -1, -1)] + ["d_locked"]
-    assert outputs[-1] == "d_therm0" and len(outputs) == 78
-    analog = flat.split("aout [")[1].split("] to_analog")[0].split("] [")[1].split()
-    assert analog[-10:] == [f"code{bit}" for bit in range(10)]
+    assert outputs[:12] == ["d_boost"] + [f"d_code{bit}" for bit in range(9, -1, -1)] + ["d_locked"]
+    assert outputs[-1] == "d_therm0" and len(outputs) == 79
+    driven, analog = (part.split() for part in
+                      flat.split("aout [")[1].split("] to_analog")[0].split("] ["))
+    assert analog[-11:] == [f"code{bit}" for bit in range(10)] + ["boosta"]
+    assert driven[-11:] == [f"d_code{bit}" for bit in range(10)] + ["d_boost"]
 
 
 def test_loop_deck_keeps_the_reference_current_apart(tmp_path):
@@ -154,12 +201,12 @@ NETLIST_PORTS = ("module dll_ctrl(clk, rst_n, late, " + ", ".join(f"\\tap[{tap}]
                  + ", test_force, " + ", ".join(f"\\test_code[{bit}] " for bit in range(10))
                  + ", " + ", ".join(f"\\therm[{index}] " for index in range(63))
                  + ", " + ", ".join(f"\\bin[{bit}] " for bit in range(4)) + ", locked, "
-                 + ", ".join(f"\\code[{bit}] " for bit in range(10)) + ");\n")
+                 + ", ".join(f"\\code[{bit}] " for bit in range(10)) + ", boost);\n")
 
 
 def test_gate_wrapper_maps_ports_to_vector_bits():
     ports = gates_cosim.module_ports(NETLIST_PORTS)
-    assert len(ports) == 108
+    assert len(ports) == 109
     assert [gates_cosim.connection(port) for port in ports[:4]] == ["din[0]", "din[1]", "din[2]",
                                                                      "din[3]"]
     assert gates_cosim.connection("\\tap[15]") == "din[18]"
@@ -168,16 +215,20 @@ def test_gate_wrapper_maps_ports_to_vector_bits():
     assert gates_cosim.connection("\\bin[0]") == "dout[63]"
     assert gates_cosim.connection("locked") == "dout[67]"
     assert gates_cosim.connection("\\code[9]") == "dout[77]"
+    assert gates_cosim.connection("boost") == "dout[78]"
     text = gates_cosim.wrapper(ports)
     assert "@(posedge dout[67]);" in text and "repeat (4) @(posedge din[0]);" in text
+    assert "output wire [78:64] dout_high," in text
 
 
 def test_gate_wrapper_rejects_unknown_or_missing_ports():
     ports = gates_cosim.module_ports(NETLIST_PORTS)
     with pytest.raises(gates_cosim.WrapperError, match="spare"):
         gates_cosim.wrapper(ports + ["spare"])
-    with pytest.raises(gates_cosim.WrapperError, match="77 of the 78"):
+    with pytest.raises(gates_cosim.WrapperError, match="78 of the 79"):
         gates_cosim.wrapper([port for port in ports if port != "locked"])
+    with pytest.raises(gates_cosim.WrapperError, match="78 of the 79"):
+        gates_cosim.wrapper([port for port in ports if port != "boost"])
     with pytest.raises(gates_cosim.WrapperError, match="no module"):
         gates_cosim.module_ports("module other(a);")
 

@@ -173,3 +173,62 @@ def test_missing_vector_fails(tmp_path):
 def test_wrong_reference_frequency_fails(tmp_path):
     with pytest.raises(lockfig.LockFigureError, match="period"):
         lockfig.hold_figures(record(tmp_path), VDD, 40e6, 2 * PERIOD)
+
+
+def search_waves(tmp_path, fall=47.0 * PERIOD, trial=604, end_code=419, rise=None,
+                 boost_start=VDD, drop=(), end=60 * PERIOD):
+    # the code moves from the last trial to the search end code on the edge where boost falls
+    events = [] if fall is None else [(fall, False)]
+    if rise is not None:
+        events.append((rise, True))
+    signals = {"rst_n": ramps([(2.3 * PERIOD, True)], 1e-9, 0, VDD, 0)}
+    boost = [(0.0, boost_start)]
+    for time, rising in events:
+        before, after = (0, VDD) if rising else (VDD, 0)
+        boost += [(time - 0.1e-9, before), (time + 0.1e-9, after)]
+    signals["boost"] = boost
+    for bit in range(10):
+        old = VDD if trial >> bit & 1 else 0.0
+        new = VDD if end_code >> bit & 1 else 0.0
+        change = fall if fall is not None else end
+        signals[f"code{bit}"] = [(0.0, old), (change - 0.1e-9, old), (change + 0.05e-9, new)]
+    grid = np.unique(np.concatenate([[time for time, _ in points] for points in signals.values()]
+                                    + [np.linspace(0, end, 2001)]))
+    grid = grid[(grid >= 0) & (grid <= end)]
+    vectors = {name: np.interp(grid, *zip(*points)) for name, points in signals.items()
+               if name not in drop}
+    rawfile.write(tmp_path / "search.raw", grid, vectors)
+    return rawfile.read(tmp_path / "search.raw")
+
+
+@pytest.mark.parametrize("trial, end_code", [(604, 419), (419, 604), (0, 1023)])
+def test_search_end_reads_the_code_after_boost_falls(tmp_path, trial, end_code):
+    code, when = lockfig.search_end(search_waves(tmp_path, trial=trial, end_code=end_code),
+                                    VDD, FREF, 10)
+    assert code == end_code
+    assert when == pytest.approx(47 * PERIOD, abs=0.05e-9)
+
+
+def test_search_end_without_a_fall_gives_nothing(tmp_path):
+    assert lockfig.search_end(search_waves(tmp_path, fall=None), VDD, FREF, 10) == (None, None)
+
+
+def test_boost_low_at_release_fails(tmp_path):
+    with pytest.raises(lockfig.LockFigureError, match="not high"):
+        lockfig.search_end(search_waves(tmp_path, boost_start=0.0, fall=None), VDD, FREF, 10)
+
+
+def test_boost_rising_again_fails(tmp_path):
+    with pytest.raises(lockfig.LockFigureError, match="rises again"):
+        lockfig.search_end(search_waves(tmp_path, rise=50 * PERIOD), VDD, FREF, 10)
+
+
+def test_record_ending_at_the_fall_fails(tmp_path):
+    with pytest.raises(lockfig.LockFigureError, match="record ends"):
+        lockfig.search_end(search_waves(tmp_path, end=47.1 * PERIOD), VDD, FREF, 10)
+
+
+@pytest.mark.parametrize("missing", ["boost", "rst_n", "code4"])
+def test_search_end_without_a_vector_fails(tmp_path, missing):
+    with pytest.raises(rawfile.RawFileError, match=missing):
+        lockfig.search_end(search_waves(tmp_path, drop=(missing,)), VDD, FREF, 10)

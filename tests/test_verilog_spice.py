@@ -84,3 +84,33 @@ def test_command_line_writes_answer(tmp_path):
     status = verilog_spice.main([str(CASES / "verilog_spice_small.v"), "-o", str(output)])
     assert status == 0
     assert output.read_text() == (CASES / "verilog_spice_small.spice").read_text()
+
+
+def wide_netlist(outputs):
+    ports = ", ".join(["a"] + [f"\\y[{index}] " for index in range(outputs)])
+    lines = [f"module wide({ports});", "  input a;"]
+    lines += [f"  output \\y[{index}] ;" for index in range(outputs)]
+    lines += [f"  sky130_fd_sc_hd__buf_1 u{index} (.A(a), .X(\\y[{index}] ));"
+              for index in range(outputs)]
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def subckt_ports(spice):
+    lines = spice.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+@pytest.mark.parametrize("outputs", [3, 120])
+def test_supplies_are_the_first_ports(outputs, kit):
+    print(f"converting a netlist of {outputs + 1} ports")
+    cells, library_outputs = kit
+    module = verilog_spice.parse_verilog(wide_netlist(outputs))
+    ports = subckt_ports(verilog_spice.convert(module, cells, library_outputs, "wide.v"))
+    assert ports[:3] == ["vdd", "vss", "a"]
+    assert ports[3:] == [f"y{index}" for index in range(outputs)]

@@ -53,8 +53,8 @@ ain [ tie tie tie tie tie tie tie tie tie tie tie tap15 tap14 tap13 tap12 tap11 
 alogic [ d_test_code9 d_test_code8 d_test_code7 d_test_code6 d_test_code5 d_test_code4
 + d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_test_force d_tap15 d_tap14 d_tap13
 + d_tap12 d_tap11 d_tap10 d_tap9 d_tap8 d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
-+ d_late d_rst_n d_clk ] [ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2
-+ d_code1 d_code0 d_locked d_bin3 d_bin2 d_bin1 d_bin0 d_therm62 d_therm61 d_therm60 d_therm59
++ d_late d_rst_n d_clk ] [ d_boost d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
++ d_code2 d_code1 d_code0 d_locked d_bin3 d_bin2 d_bin1 d_bin0 d_therm62 d_therm61 d_therm60 d_therm59
 + d_therm58 d_therm57 d_therm56 d_therm55 d_therm54 d_therm53 d_therm52 d_therm51 d_therm50
 + d_therm49 d_therm48 d_therm47 d_therm46 d_therm45 d_therm44 d_therm43 d_therm42 d_therm41
 + d_therm40 d_therm39 d_therm38 d_therm37 d_therm36 d_therm35 d_therm34 d_therm33 d_therm32
@@ -63,9 +63,9 @@ alogic [ d_test_code9 d_test_code8 d_test_code7 d_test_code6 d_test_code5 d_test
 + d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4
 + d_therm3 d_therm2 d_therm1 d_therm0 ] dll_logic
 aout [ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_locked
-+ d_therm0 d_therm31 d_therm32 d_therm62 ] [ code0_drive code1_drive code2_drive code3_drive
-+ code4_drive code5_drive code6_drive code7_drive code8_drive code9_drive locked_drive
-+ therm0_drive therm31_drive therm32_drive therm62_drive ] to_analog
++ d_therm0 d_therm31 d_therm32 d_therm62 d_boost ] [ code0_drive code1_drive code2_drive
++ code3_drive code4_drive code5_drive code6_drive code7_drive code8_drive code9_drive
++ locked_drive therm0_drive therm31_drive therm32_drive therm62_drive boost_drive ] to_analog
 
 * Kit buffers as the IDAC-side loads
 xcode0 code0_drive 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
@@ -83,6 +83,7 @@ xtherm0 therm0_drive 0 0 vdd vdd therm0 sky130_fd_sc_hd__buf_1
 xtherm31 therm31_drive 0 0 vdd vdd therm31 sky130_fd_sc_hd__buf_1
 xtherm32 therm32_drive 0 0 vdd vdd therm32 sky130_fd_sc_hd__buf_1
 xtherm62 therm62_drive 0 0 vdd vdd therm62 sky130_fd_sc_hd__buf_1
+xboost boost_drive 0 0 vdd vdd boost sky130_fd_sc_hd__buf_1
 
 * Lock bench accuracy setting
 .options klu xtrtol=3
@@ -95,5 +96,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata cosim_reset.txt v(rst_n) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(locked) v(therm0) v(therm31) v(therm32) v(therm62)
++ v(boost)
 .endc
 .end

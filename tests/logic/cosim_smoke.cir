@@ -3,7 +3,7 @@
 * Run from the project root after building build/logic/dll_ctrl_cosim.vvp.
 * d_cosim lists each vector most significant bit first: din[29] (test_code[9])
 * leads the input list and din[0] (clk) ends it, dout[77] (code[9]) leads the
-* output list and dout[0] (therm[0]) ends it.
+* output list and dout[0] (therm[0]) ends it. dout[78] (boost) leads the output list.
 
 .model dll_logic d_cosim simulation="ivlng" sim_args=["build/logic/dll_ctrl_cosim.vvp"] delay=200p
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p)
@@ -58,8 +58,8 @@ ain [ test_code9 test_code8 test_code7 test_code6 test_code5 test_code4 test_cod
 adut [ d_test_code9 d_test_code8 d_test_code7 d_test_code6 d_test_code5 d_test_code4
 + d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_test_force d_tap15 d_tap14 d_tap13
 + d_tap12 d_tap11 d_tap10 d_tap9 d_tap8 d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
-+ d_late d_rst_n d_clk ] [ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2
-+ d_code1 d_code0 d_locked d_bin3 d_bin2 d_bin1 d_bin0 d_therm62 d_therm61 d_therm60 d_therm59
++ d_late d_rst_n d_clk ] [ d_boost d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
++ d_code2 d_code1 d_code0 d_locked d_bin3 d_bin2 d_bin1 d_bin0 d_therm62 d_therm61 d_therm60 d_therm59
 + d_therm58 d_therm57 d_therm56 d_therm55 d_therm54 d_therm53 d_therm52 d_therm51 d_therm50
 + d_therm49 d_therm48 d_therm47 d_therm46 d_therm45 d_therm44 d_therm43 d_therm42 d_therm41
 + d_therm40 d_therm39 d_therm38 d_therm37 d_therm36 d_therm35 d_therm34 d_therm33 d_therm32
@@ -68,9 +68,9 @@ adut [ d_test_code9 d_test_code8 d_test_code7 d_test_code6 d_test_code5 d_test_c
 + d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4
 + d_therm3 d_therm2 d_therm1 d_therm0 ] dll_logic
 aout [ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8 d_code9 d_locked
-+ d_bin0 d_bin1 d_bin2 d_bin3 d_therm0 d_therm31 d_therm32 d_therm62 ] [ code0 code1 code2 code3
-+ code4 code5 code6 code7 code8 code9 locked bin0 bin1 bin2 bin3 therm0 therm31 therm32 therm62
-+ ] to_analog
++ d_bin0 d_bin1 d_bin2 d_bin3 d_therm0 d_therm31 d_therm32 d_therm62 d_boost ] [ code0 code1
++ code2 code3 code4 code5 code6 code7 code8 code9 locked bin0 bin1 bin2 bin3 therm0 therm31
++ therm32 therm62 boost ] to_analog
 ccode0 code0 0 5f
 ccode1 code1 0 5f
 ccode2 code2 0 5f
@@ -90,6 +90,7 @@ ctherm0 therm0 0 5f
 ctherm31 therm31 0 5f
 ctherm32 therm32 0 5f
 ctherm62 therm62 0 5f
+cboost boost 0 5f
 
 .control
 set num_threads=1
@@ -98,6 +99,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata build/logic/cosim/cosim_smoke.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(locked) v(bin0) v(bin1) v(bin2) v(bin3) v(therm0)
-+ v(therm31) v(therm32) v(therm62)
++ v(therm31) v(therm32) v(therm62) v(boost)
 .endc
 .end

@@ -4,6 +4,11 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/synth/dll_ctrl.spice
 
+* Define vdd as a parameter, as the sign-off header does. ngspice drops a subcircuit port after
+* the 100th that shares a parameter's name, so a netlist with its supplies last runs unpowered
+* here and never leaves reset.
+.param vdd=1.8
+
 * Supply, clock and reset through source resistance
 vsupply vdd_source 0 1.8
 rsupply vdd_source vdd 1
@@ -43,15 +48,15 @@ rcode7 test_code7 vss 1k
 rcode8 test_code8 vss 1k
 rcode9 test_code9 vss 1k
 
-xdut clk rst_n late tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
-+ tap14 tap15 test_force test_code0 test_code1 test_code2 test_code3 test_code4 test_code5
+xdut vdd vss clk rst_n late tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
++ tap13 tap14 tap15 test_force test_code0 test_code1 test_code2 test_code3 test_code4 test_code5
 + test_code6 test_code7 test_code8 test_code9 therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18
 + therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29
 + therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40
 + therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
 + therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 bin0
-+ bin1 bin2 bin3 locked code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdd vss
++ bin1 bin2 bin3 locked code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 boost
 + dll_ctrl
 
 * Output loads
@@ -133,6 +138,7 @@ ccode6 code6 0 2f
 ccode7 code7 0 2f
 ccode8 code8 0 2f
 ccode9 code9 0 2f
+cboost boost 0 2f
 
 .control
 set num_threads=1
@@ -146,7 +152,7 @@ save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(the
 + v(therm49) v(therm50) v(therm51) v(therm52) v(therm53) v(therm54) v(therm55) v(therm56)
 + v(therm57) v(therm58) v(therm59) v(therm60) v(therm61) v(therm62) v(bin0) v(bin1) v(bin2)
 + v(bin3) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-+ v(code8) v(code9)
++ v(code8) v(code9) v(boost)
 tran 1n 130n
 set wr_singlescale
 set wr_vecnames
@@ -160,6 +166,6 @@ wrdata gate_reset.txt v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5
 + v(therm47) v(therm48) v(therm49) v(therm50) v(therm51) v(therm52) v(therm53) v(therm54)
 + v(therm55) v(therm56) v(therm57) v(therm58) v(therm59) v(therm60) v(therm61) v(therm62)
 + v(bin0) v(bin1) v(bin2) v(bin3) v(locked) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(code5) v(code6) v(code7) v(code8) v(code9) v(boost)
 .endc
 .end

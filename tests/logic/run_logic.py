@@ -52,6 +52,28 @@ LINE_CASES = [
     ("late_clock_24MHz", 41.667, 0.6, 60.0, 18.0, 1.3, 2.2, {}),
 ]
 
+# Lock shift cases: the line's code-to-delay relation moves by this many codes when boost falls,
+# as if the search had ended that far from the settled code. Each runs beside its base case.
+SHIFT_BASES = ("typical_24MHz", "slow_24MHz", "hyperbolic_40MHz", "code880_40MHz_duty40")
+SHIFTS = (4, -4, 8, -8)
+
+
+def shift_name(base, shift):
+    return f"{base}_shift{shift:+d}"
+
+
+def shift_cases():
+    bases = {case[0]: case for case in LINE_CASES}
+    cases = []
+    for base in SHIFT_BASES:
+        name, *settings, scenario = bases[base]
+        for shift in SHIFTS:
+            cases.append((shift_name(base, shift), *settings, {**scenario, "shift": shift}))
+    return cases
+
+
+LINE_CASES += shift_cases()
+
 # Listed misses: cases known to fail, with the cause
 # A listed case that fails prints MISS and is counted apart. A listed case that
 # passes fails, so that the list is kept current.
@@ -63,6 +85,19 @@ LISTED_MISSES = {
     "fast_40MHz": "two bias poles of 54 ns: the bias residual of the last step freezes the code "
                   "1.3 LSB from the ideal",
     "late_clock_40MHz": "two bias poles of 54 ns, as slow_40MHz (112 cycles)",
+    "typical_24MHz_shift-8": "the search ends 10.3 LSB above the shifted code, and tracking "
+                             "walks one LSB every four cycles (96 cycles)",
+    "slow_24MHz_shift-8": "the search ends 10.2 LSB above the shifted code (96 cycles)",
+    "hyperbolic_40MHz_shift+4": "two bias poles of 54 ns: the bias residual of the last step "
+                                "freezes the code one LSB below the shifted code",
+    "hyperbolic_40MHz_shift-4": "the search ends 7 LSB above the shifted code (88 cycles)",
+    "hyperbolic_40MHz_shift+8": "two bias poles of 54 ns: the code freezes one LSB below the "
+                                "shifted code, as hyperbolic_40MHz_shift+4",
+    "hyperbolic_40MHz_shift-8": "the search ends 11 LSB above the shifted code (104 cycles)",
+    "code880_40MHz_duty40_shift+4": "two bias poles of 54 ns: the bias residual of the last step "
+                                    "freezes the code 1.4 LSB above the shifted code",
+    "code880_40MHz_duty40_shift-4": "the search ends 7.4 LSB above the shifted code (84 cycles)",
+    "code880_40MHz_duty40_shift-8": "the search ends 11.4 LSB above the shifted code (100 cycles)",
 }
 
 # Time-outs only catch a hung simulator, and a time-out fails its check.
@@ -136,6 +171,7 @@ def rtl_tests(tally, reset_only=False):
     reset_vvp = compile_bench("tb_reset", RTL + [HERE / "tb_reset.sv"], tally)
 
     # Lock with a behavioural line
+    results = {}
     if lock_vvp:
         for name, period, duty, delay0, delay1023, fixed, skew, scenario in LINE_CASES:
             arguments = [f"+case={name}", f"+period={period}", f"+duty={duty}", f"+d0={delay0}",
@@ -149,6 +185,8 @@ def rtl_tests(tally, reset_only=False):
             found = re.search(r"^RESULT \S+ (.*)$", text, re.M)
             detail = found.group(1) if found else "no result line"
             passed = failures == 0 and found is not None
+            if found:
+                results[name] = dict(re.findall(r"(\w+)=(\S+)", found.group(1)))
             if name in LISTED_MISSES:
                 if passed:
                     tally.record(False, f"lock {name}", "passes but is listed as a miss")
@@ -156,6 +194,8 @@ def rtl_tests(tally, reset_only=False):
                     tally.miss(f"lock {name}", f"{detail} (listed: {LISTED_MISSES[name]})")
             else:
                 tally.record(passed, f"lock {name}", detail)
+
+        shift_record(results, tally)
 
     # Directed sequences
     if directed_vvp:
@@ -175,6 +215,29 @@ def rtl_tests(tally, reset_only=False):
                 tally.record(unknown == 0, "reset unknown outputs", str(unknown))
             else:
                 tally.record(False, "reset unknown outputs", "not reported")
+
+
+# Print the lock cycles and frozen code of every shift against its base case
+def shift_record(results, tally):
+    print(f"== Lock shift record, bias poles of {BIAS_TAU_NS:g} ns", flush=True)
+    print(f"{'case':<24} {'shift':>5} {'cycles':>7} {'cost':>5} {'search end':>10} "
+          f"{'frozen':>6} {'ideal':>8} {'end - ideal':>11}")
+    for base in SHIFT_BASES:
+        if base not in results:
+            tally.record(False, f"shift record {base}", "the base case gave no result")
+            continue
+        base_cycles = int(results[base]["lock_cycles"].split(",")[0])
+        for shift in (0,) + SHIFTS:
+            name = base if shift == 0 else shift_name(base, shift)
+            found = results.get(name)
+            if found is None:
+                print(f"{base:<24} {shift:>+5d} {'none':>7}")
+                continue
+            cycles = int(found["lock_cycles"].split(",")[0])
+            offset = int(found["search_end"]) - float(found["ideal"])
+            print(f"{base:<24} {shift:>+5d} {cycles:>7d} {cycles - base_cycles:>+5d} "
+                  f"{found['search_end']:>10} {found['code']:>6} {found['ideal']:>8} "
+                  f"{offset:>+11.2f}", flush=True)
 
 
 # Record each step's summary line, and fail on checks outside any step
@@ -210,6 +273,17 @@ def levels(waves, names, time):
     return bits
 
 
+def crossings(waves, name, direction, level=0.9):
+    value = waves[f"v({name})"] - level
+    time = waves["time"]
+    if direction == "rise":
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    share = -value[index] / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
 def first_rise(waves, name, level=0.9):
     time = waves["time"]
     value = waves[f"v({name})"]
@@ -242,12 +316,12 @@ def cosim_tests(tally):
     # Check bit order, timing and values
     code_bits = [f"code{i}" for i in range(10)]
     watched = code_bits + ["locked", "bin0", "bin1", "bin2", "bin3",
-                           "therm0", "therm31", "therm32", "therm62"]
+                           "therm0", "therm31", "therm32", "therm62", "boost"]
     checks = [
-        ("cosim reset", 20e-9, "0" * 19),
-        ("cosim first trial 512", 100e-9, "0000000001" + "0" + "0000" + "1100"),
-        ("cosim search 1023", 1.6e-6, "1111111111" + "0" + "1111" + "1111"),
-        ("cosim test_force 678", 2.0e-6, "0110010101" + "0" + "0110" + "1110"),
+        ("cosim reset", 20e-9, "0" * 19 + "1"),
+        ("cosim first trial 512", 100e-9, "0000000001" + "0" + "0000" + "1100" + "1"),
+        ("cosim search 1023", 1.6e-6, "1111111111" + "0" + "1111" + "1111" + "0"),
+        ("cosim test_force 678", 2.0e-6, "0110010101" + "0" + "0110" + "1110" + "0"),
     ]
     for label, time, expected in checks:
         seen = levels(waves, watched, time)
@@ -259,6 +333,15 @@ def cosim_tests(tally):
         ok = rise is not None and edge_ns < rise * 1e9 < edge_ns + 0.5
         shown = f"{rise * 1e9:.3f} ns" if rise is not None else "never"
         tally.record(ok, f"cosim {name} rise", f"{shown}, clock edge at {edge_ns} ns")
+
+    # boost falls with the last search decision on edge 44 (1112.5 ns) and never rises again
+    # after its first output at 0.2 ns
+    falls = crossings(waves, "boost", "fall")
+    rises = crossings(waves, "boost", "rise")
+    rises = rises[rises > 2e-9]
+    ok = len(falls) == 1 and 1112.5 < falls[0] * 1e9 < 1113.0 and len(rises) == 0
+    tally.record(ok, "cosim boost fall", f"falls at {np.round(falls * 1e9, 3)} ns, rises at "
+                 f"{np.round(rises * 1e9, 3)} ns, clock edge at 1112.5 ns")
 
 
 # Messages of the d_cosim model and the Icarus shim that end a trustworthy run
@@ -317,6 +400,11 @@ def cosim_reset_tests(tally):
         tally.record(seen == expected, label, f"code {seen} at {time * 1e9:.0f} ns, expected {expected}")
     locked = levels(waves, ["locked"], 375e-9)
     tally.record(locked == "0", "cosim reset locked low", f"locked {locked}")
+
+    # boost stays high through the reset and both searches, which never end in this deck
+    boost = waves["v(boost)"][waves["time"] > 2e-9]
+    tally.record(bool(np.all(boost > 1.2)), "cosim reset boost high",
+                 f"boost from {boost.min():.3f} to {boost.max():.3f} V after 2 ns")
 
     # Time code9 against the reset and the clock edges
     time = waves["time"]
@@ -382,17 +470,18 @@ def gate_tests(tally):
     waves = read_wrdata(waves_path)
 
     outputs = ([f"therm{i}" for i in range(63)] + [f"bin{i}" for i in range(4)] + ["locked"]
-               + [f"code{i}" for i in range(10)])
-    zero = "0" * 78
-    trial = "1" * 32 + "0" * 31 + "0000" + "0" + "0" * 9 + "1"
+               + [f"code{i}" for i in range(10)] + ["boost"])
+    reset = "0" * 78 + "1"
+    trial = "1" * 32 + "0" * 31 + "0000" + "0" + "0" * 9 + "1" + "1"
 
-    # Reset holds code 0 until the first trial at clock edge 3 (113 ns)
-    bad = [t for t in waves["time"] if 1e-9 <= t <= 112e-9 and levels(waves, outputs, t) != zero]
+    # Reset holds code 0 and boost high until the first trial at clock edge 3 (113 ns)
+    bad = [t for t in waves["time"] if 1e-9 <= t <= 112e-9 and levels(waves, outputs, t) != reset]
     tally.record(not bad, "gates reset code 0",
-                 "every output low to 112 ns" if not bad else f"not all low at {bad[0] * 1e9:.1f} ns")
+                 "boost high and every other output low to 112 ns" if not bad
+                 else f"{levels(waves, outputs, bad[0])} at {bad[0] * 1e9:.1f} ns")
     bad = [t for t in waves["time"] if t >= 116e-9 and levels(waves, outputs, t) != trial]
     tally.record(not bad, "gates first trial 512",
-                 "therm 0 to 31 and code9 high from 116 ns" if not bad
+                 "therm 0 to 31, code9 and boost high from 116 ns" if not bad
                  else f"{levels(waves, outputs, bad[0])} at {bad[0] * 1e9:.1f} ns")
 
 

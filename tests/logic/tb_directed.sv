@@ -1,4 +1,4 @@
-// Directed testbench: sampling edges, decision rule, tracking, test mode
+// Directed testbench: sampling edges, decision rule, tracking, boost, test mode
 
 `timescale 1ns / 1ps
 
@@ -16,6 +16,7 @@ module tb_directed;
   logic [3:0]  bin;
   logic        locked;
   logic [9:0]  code;
+  logic        boost;
 
   int failures = 0;
   int checks = 0;
@@ -31,7 +32,8 @@ module tb_directed;
     .therm     (therm),
     .bin       (bin),
     .locked    (locked),
-    .code      (code)
+    .code      (code),
+    .boost     (boost)
   );
 
   always #(PERIOD / 2.0) clk = !clk;
@@ -194,7 +196,7 @@ module tb_directed;
 
   always @(dut.gclk or dut.reset_sync or dut.tap_q or dut.tap0_q or dut.late_q or
            dut.phase or dut.search_code or dut.step or dut.wait_count or
-           dut.stepped or dut.step_up or dut.reversed or locked or therm or bin or code)
+           dut.stepped or dut.step_up or dut.reversed or locked or therm or bin or code or boost)
     if (watching) toggles++;
 
   task automatic reset_dut();
@@ -202,7 +204,13 @@ module tb_directed;
     rst_n = 1'b0;
     late = 1'b0;
     tap = '0;
-    repeat (3) @(posedge clk);
+    #1;
+    if (boost !== 1'b1) fail($sformatf("boost %b once reset is asserted", boost));
+    repeat (3) begin
+      @(posedge clk);
+      #1;
+      if (boost !== 1'b1) fail($sformatf("boost %b in reset", boost));
+    end
     @(negedge clk);
     #3;
     cycle = 0;
@@ -210,17 +218,14 @@ module tb_directed;
     driving = 1'b1;
   endtask
 
-  // Run one planned test and compare after every edge
-  task automatic run_planned(input string name, input int final_code, input int planned_lock);
-    int failures_before = failures;
-    test_name = name;
-    plan_run();
-    reset_dut();
-    while (cycle < last_edge) begin
+  // Compare with the plan after every edge up to the last one given
+  // boost falls on the last search decision and stays low through tracking and lock.
+  task automatic follow_plan(input int last);
+    while (cycle < last) begin
       @(posedge clk);
       #1;
       checks++;
-      if (^{therm, bin, code, locked} === 1'bx) begin
+      if (^{therm, bin, code, locked, boost} === 1'bx) begin
         fail($sformatf("unknown output at edge %0d", cycle));
         break;
       end
@@ -232,9 +237,23 @@ module tb_directed;
         fail($sformatf("locked %b at edge %0d, lock expected at edge %0d", locked, cycle, lock_edge));
         break;
       end
+      if (boost != (cycle < decision_edge(9))) begin
+        fail($sformatf("boost %b at edge %0d, the search ends at edge %0d", boost, cycle,
+                       decision_edge(9)));
+        break;
+      end
       if (cycle == lock_edge + 1) watching = 1'b1;
     end
     watching = 1'b0;
+  endtask
+
+  // Run one planned test and compare after every edge
+  task automatic run_planned(input string name, input int final_code, input int planned_lock);
+    int failures_before = failures;
+    test_name = name;
+    plan_run();
+    reset_dut();
+    follow_plan(last_edge);
     if (lock_edge > 0 && toggles != 0)
       fail($sformatf("%0d changes while locked", toggles));
     toggles = 0;
@@ -272,6 +291,38 @@ module tb_directed;
     track_length = length;
     for (int j = 0; j < length; j++) track_script[j] = script[j];
     run_planned(name, frozen, lock_at);
+  endtask
+
+  // Reset between two edges: boost rises at once, and the search after release lowers it again
+  task automatic boost_reset_test(input string name, input int reset_edge);
+    int failures_before = failures;
+    test_name = name;
+    use_taps = 0;
+    constant_pattern = 0;
+    threshold = 601;
+    track_length = 3;
+    {track_script[2], track_script[1], track_script[0]} = 3'b101;
+    plan_run();
+    reset_dut();
+    follow_plan(reset_edge);
+    if (toggles != 0) fail($sformatf("%0d changes while locked", toggles));
+    if (boost !== (reset_edge < decision_edge(9)))
+      fail($sformatf("boost %b before the reset at edge %0d", boost, reset_edge));
+
+    #3;
+    rst_n = 1'b0;
+    #0.5;
+    if (boost !== 1'b1 || locked !== 1'b0 || code !== 10'd0)
+      fail($sformatf("boost %b, locked %b, code %0d just after reset", boost, locked, code));
+
+    // Search again from the release
+    reset_dut();
+    follow_plan(last_edge);
+    toggles = 0;
+    if (code != 601 || lock_edge != 56)
+      fail($sformatf("code %0d, lock edge %0d after the second release", code, lock_edge));
+    $display("%s %s: reset after edge %0d, code %0d, lock edge %0d",
+             (failures == failures_before) ? "PASS" : "FAIL", name, reset_edge, code, lock_edge);
   endtask
 
   // Force a code, then let the search code back
@@ -336,6 +387,11 @@ module tb_directed;
     track_test("track_down_first", 1, 601, 16'b0110, 4, 602, 60);
     track_test("track_long_run", 0, 300, 16'b100111, 6, 300, 68);
     track_test("track_saturated", 0, 1024, 16'b101, 3, 1022, 56);
+
+    // Boost through a reset in the search, in tracking and after lock
+    boost_reset_test("boost_reset_search", 20);
+    boost_reset_test("boost_reset_tracking", 50);
+    boost_reset_test("boost_reset_locked", 62);
 
     $display("END directed failures=%0d checks=%0d", failures, checks);
     $finish;

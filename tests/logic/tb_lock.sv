@@ -18,6 +18,7 @@ module tb_lock;
   int    reset_at          = 0;
   int    reset_locked      = 0;
   int    force_locked      = 0;
+  int    shift_codes       = 0;
   int    lock_limit        = 80;
   int    hold_cycles       = 40;
 
@@ -37,9 +38,12 @@ module tb_lock;
     endcase
   endfunction
 
-  // Line constants: D(c) = fixed + gain / (c + offset)
+  // Line constants: D(c) = fixed + gain / (c - shift + offset)
+  // The shift is 0 until the search ends, and then moves the settled code by
+  // shift_codes, as if the search had ended that far from it.
   real line_gain;
   real line_offset;
+  real line_shift = 0.0;
 
   logic        ref_clk = 1'b0;
   logic        clk = 1'b0;
@@ -52,6 +56,7 @@ module tb_lock;
   logic [3:0]  bin;
   logic        locked;
   logic [9:0]  code;
+  logic        boost;
 
   int failures = 0;
 
@@ -65,7 +70,8 @@ module tb_lock;
     .therm     (therm),
     .bin       (bin),
     .locked    (locked),
-    .code      (code)
+    .code      (code),
+    .boost     (boost)
   );
 
   task automatic fail(input string message);
@@ -74,7 +80,7 @@ module tb_lock;
   endtask
 
   function automatic real line_delay(input real level);
-    return fixed_ns + line_gain / (level + line_offset);
+    return fixed_ns + line_gain / (level - line_shift + line_offset);
   endfunction
 
   // Decode the IDAC inputs as the IDAC sees them
@@ -160,6 +166,7 @@ module tb_lock;
   bit model_up;
   int model_reversals;
   int lock_cycle;
+  int search_end_code;
 
   task automatic model_reset();
     cycle = 0;
@@ -172,6 +179,7 @@ module tb_lock;
     model_up = 0;
     model_reversals = 0;
     lock_cycle = -1;
+    search_end_code = -1;
   endtask
 
   always @(negedge clk)
@@ -192,8 +200,12 @@ module tb_lock;
             model_code = clamp(model_code + step_size(model_step));
           else
             model_code = clamp(model_code - step_size(model_step));
-          if (model_step == 9) model_tracking = 1;
-          else                 model_step++;
+          if (model_step == 9) begin
+            model_tracking = 1;
+            search_end_code = model_code;
+          end else begin
+            model_step++;
+          end
           model_next_edge = cycle + 4;
         end else begin
           bit up;
@@ -216,12 +228,14 @@ module tb_lock;
   // Compare with the design after every edge
   always @(posedge clk) begin
     #1;
-    if (^{therm, bin, code, locked} === 1'bx)
+    if (^{therm, bin, code, locked, boost} === 1'bx)
       fail("unknown output");
     else if (!rst_n) begin
-      if (code !== (test_force ? test_code : 10'd0) || locked !== 1'b0)
-        fail($sformatf("code %0d, locked %b in reset", code, locked));
+      if (code !== (test_force ? test_code : 10'd0) || locked !== 1'b0 || boost !== 1'b1)
+        fail($sformatf("code %0d, locked %b, boost %b in reset", code, locked, boost));
     end else if (counting) begin
+      if (boost !== !model_tracking)
+        fail($sformatf("boost %b, expected %b at edge %0d", boost, !model_tracking, cycle));
       if (code !== (test_force ? test_code : model_code[9:0]))
         fail($sformatf("code %0d, expected %0d at edge %0d", code, model_code, cycle));
       if (idac_code(therm, bin) != code)
@@ -243,8 +257,16 @@ module tb_lock;
 
   always @(dut.gclk or dut.reset_sync or dut.tap_q or dut.tap0_q or dut.late_q or
            dut.phase or dut.search_code or dut.step or dut.wait_count or
-           dut.stepped or dut.step_up or dut.reversed or locked or therm or bin or code)
+           dut.stepped or dut.step_up or dut.reversed or locked or therm or bin or code or boost)
     if (watching) toggles++;
+
+  // Move the line's code-to-delay relation when the search ends
+  always @(negedge boost)
+    if (counting && shift_codes != 0 && line_shift == 0.0) begin
+      line_shift = shift_codes;
+      $display("INFO %s: line shifted by %0d codes at edge %0d, search end code %0d",
+               case_name, shift_codes, cycle, search_end_code);
+    end
 
   // Assert reset a third of a period after this edge, release it four edges later
   task automatic pulse_reset(input string why);
@@ -291,6 +313,7 @@ module tb_lock;
     void'($value$plusargs("reset_at=%d", reset_at));
     void'($value$plusargs("reset_locked=%d", reset_locked));
     void'($value$plusargs("force=%d", force_locked));
+    void'($value$plusargs("shift=%d", shift_codes));
 
     alpha = 1.0 - $exp(-0.02 / (bias_tau_ns * $ln(10.0) / 3.8897));
     model_reset();
@@ -346,7 +369,7 @@ module tb_lock;
       repeat (hold_cycles) @(posedge clk);
       watching = 1'b0;
 
-      ideal_code = line_gain / (period_ns - fixed_ns) - line_offset;
+      ideal_code = line_gain / (period_ns - fixed_ns) - line_offset + line_shift;
       final_periods = line_delay(bias_level) / period_ns;
 
       if (final_periods < 0.75 || final_periods > 1.5)
@@ -356,8 +379,10 @@ module tb_lock;
       if (toggles != 0)
         fail($sformatf("%0d changes in %0d cycles after lock", toggles, hold_cycles));
 
-      $display("RESULT %s lock_cycles=%s code=%0d ideal=%0.2f delay_periods=%0.4f toggles=%0d",
-               case_name, lock_list, code, ideal_code, final_periods, toggles);
+      $display({"RESULT %s lock_cycles=%s code=%0d ideal=%0.2f delay_periods=%0.4f ",
+                "toggles=%0d search_end=%0d shift=%0d"},
+               case_name, lock_list, code, ideal_code, final_periods, toggles, search_end_code,
+               shift_codes);
     end
 
     $display("END %s failures=%0d", case_name, failures);

@@ -17,9 +17,10 @@ module tb_reset;
   logic [3:0]  bin;
   logic        locked;
   logic [9:0]  code;
+  logic        boost;
 
-  logic [77:0] outputs;
-  logic [77:0] unknown_seen = '0;
+  logic [78:0] outputs;
+  logic [78:0] unknown_seen = '0;
   int          failures = 0;
   int          checks = 0;
   string       step_name = "";
@@ -34,10 +35,14 @@ module tb_reset;
     .therm     (therm),
     .bin       (bin),
     .locked    (locked),
-    .code      (code)
+    .code      (code),
+    .boost     (boost)
   );
 
-  assign outputs = {code, locked, bin, therm};
+  // Reset values: boost high, every other output low
+  localparam logic [78:0] RESET_OUTPUTS = {1'b1, 78'd0};
+
+  assign outputs = {boost, code, locked, bin, therm};
 
   always #(PERIOD / 2.0) if (clock_running) clk = !clk;
 
@@ -59,12 +64,14 @@ module tb_reset;
   // Check every output bit for X or Z, and the reset values
   task automatic check_outputs(input bit in_reset);
     checks++;
-    for (int i = 0; i < 78; i++)
+    for (int i = 0; i < 79; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_seen[i] = 1'b1;
     if (^outputs === 1'bx)
       fail($sformatf("unknown output %b", outputs));
-    else if (in_reset && outputs != '0)
+    else if (in_reset && outputs != RESET_OUTPUTS)
       fail($sformatf("outputs %h in reset", outputs));
+    else if (!in_reset && locked && boost)
+      fail("boost high while locked");
     if (^{dut.reset_sync, dut.tap_q, dut.tap0_q, dut.late_q, dut.phase, dut.search_code,
           dut.step, dut.wait_count, dut.stepped, dut.step_up, dut.reversed} === 1'bx)
       fail("unknown register state");
