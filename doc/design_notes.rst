@@ -744,3 +744,168 @@ because stopping about 500 LSB of sources at once would change their gate
 charge on ``vbp``, which holds about 10,000 um2 of source gates and a diode
 of 2.5 uA, and so move the line after lock. This is an estimate; it was not
 simulated.
+
+Buffer pair with its own drive
+------------------------------
+
+The buffer pair took its charge from the line's diodes through the 200 kohm
+feeds (Search misled by the buffer pair's settling), and the 25 kohm feed
+without decoupling, the first attempt at the ``phase_error`` row, pulled every
+code step of the search. The second attempt gave the pair a drive whose only
+load on ``ictl`` and ``pbias`` is gates.
+
+* A servo with a Miller capacitor and a unit sink on ``ictl`` held ``nbuf``
+  within 0.05 % of current at every corner, but a code step from 0 to 512 first
+  pulled ``nbuf`` 170 mV the wrong way through the capacitor and then slewed
+  for 0.5 us, because the sink follows ``ictl`` at once and the servo does not.
+  It was replaced by a diode unit on ``nbuf``, fed by a pfet on ``pbias`` that
+  follows each step at once, with a cascoded servo trimming the feed (design
+  bench ``bufpair``: 0.06 % or less, 57 degrees of margin or more, at every
+  corner, schematic).
+* A copy leg for ``pbuf`` switched off after the search, with the 200 kohm feed
+  left to hold the level, failed in a held run at ff_hot and 40 MHz: 400 ns in,
+  ``pbuf`` sat 12 mV below ``pbias`` in its cycle average and was still
+  moving. Once the line switches, the buffers' sources take a net charge from
+  their gate line until the line reaches its periodic state, and a feed of
+  200 kohm settles that with about 1.2 us. The copy leg is therefore always on
+  and the feed and both decoupling devices are gone.
+* A copy leg of a half unit, a pfet diode of 2.9/1.8, sat 11 to 19 mV off
+  ``pbias`` at every corner, because the model's threshold follows the
+  finger width. The copy therefore repeats the leg's always-on units exactly.
+* Redrawing the pbias diode as fingers of 2.9 um, so that a half unit could
+  be copied, would have moved a half's pfet current by 10 to 19 % against the
+  drawn 1.935 um fingers of the sources, and was not made.
+
+To pay for the copy leg and the servo, the pbias leg runs at twice the diode
+current only while ``boost`` is high, during the search, and at half the diode
+current from then on. With the leg at half the diode current ``pbias``
+settles with 55 ns at tt (``idac`` bench, ``boost`` low, schematic), so
+tracking, which waits four cycles, judges a 40 MHz step with about 0.16 LSB
+still to come, against the 0.1 LSB that the plan asks. A tracking decision
+can then freeze one LSB off, 28 ps at 40 MHz. The mismatch of the units that
+switch off moves ``pbias`` at the end of the search. This is estimated at
+about 1.3 % of a half's pfet current (one sigma), or about six LSB at
+40 MHz, which tracking has to walk back; it was not simulated.
+
+Lock bench runs of the new drive on the extracted line, in run folders of
+their own (hold window from cycle 18, see the next note):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 14 20 20
+
+   * - Point
+     - Cycles
+     - Search end
+     - Frozen code
+     - Phase error (ps)
+     - Supply shift (tap)
+   * - tt, 24 MHz
+     - 60
+     - 97
+     - 96
+     - 54.5
+     - 0.112
+   * - tt, 32 MHz
+     - 56
+     - 295
+     - 295
+     - 124.0
+     - 0.119
+   * - tt, 40 MHz
+     - 68
+     - 497
+     - 498
+     - 114.3
+     - 0.114
+   * - ss_cold, 24 MHz
+     - 56
+     - 71
+     - 71
+     - 65.6
+     - 0.032
+   * - ss_cold, 40 MHz
+     - 68
+     - 471
+     - 470
+     - 8.3
+     - 0.064
+   * - ff_hot, 24 MHz
+     - 56
+     - 161
+     - 161
+     - 138.0
+     - 0.111
+   * - ff_hot, 40 MHz
+     - 60
+     - 629
+     - 628
+     - 116.1
+     - 0.129
+
+Every search ended within one LSB of the frozen code, and every point meets
+the ``phase_error`` row, with 12 ps to spare at ff_hot and 24 MHz. The
+landed line read 218 ps at ff_hot and 40 MHz with the same late hold window
+(its sign-off run read 240 ps with the early one), so the drive took about
+100 ps off that point. What is left, 54 to 138 ps short at tt and ff_hot,
+is not yet found.
+
+Hold run read during the line's warm-up
+---------------------------------------
+
+The hold run starts from the operating point of a line that does not switch.
+At ff_hot and 40 MHz (schematic line with the new drive, 40 cycles at a
+fixed code) the first edge read 1.7 ns short, the sixth 260 ps, the
+eighteenth 140 ps and the thirty-eighth 136 ps. The hold run took its window
+before the supply steps from the fourth to the sixth edge, so it read the
+line several hundred ps short at that point. The window now takes the
+edges before cycle 22, from cycle 18 on, and the supply steps follow at 22
+and 27, which makes the hold run 32 cycles long against 18 and adds about
+7 CPU minutes to each lock point. The landed line's sign-off figures were
+taken with the early window; at ff_hot and 40 MHz the late window read
+218 ps against its 240 ps.
+
+Supply current with the leg boosted during the search only
+------------------------------------------------------------
+
+The first attempt at the ``supply_current`` row, a pbias leg of one and a
+half times the diode current, lost lock at 40 MHz (Supply current with a
+lighter pbias leg). The second keeps the leg at twice the diode current
+while the search runs and drops it to half the diode current once the
+search has ended, with the buffer pair's copy leg and servo added (Buffer
+pair with its own drive). At tt and 40 MHz, code 498 held, the split of the
+extracted line gives 237.97 uA against 251.44 uA for the landed line: the
+pbias leg takes 11.07 uA against 44.33 uA, the copy leg 11.07 uA, the servo
+6.35 uA and the clock buffer that stage 16 now carries 2.30 uA (line page,
+Supply current). The ``supply`` bench, locked from reset with the logic,
+gives 243.23 uA (loop 239.78 uA, logic 3.45 uA), which meets the row. It is
+13 uA over the plan's 230 uA budget; the IDAC cells that are off (13.2 uA)
+and the first switching dummy's tap loads (1.9 uA) are the levers left, and
+were not taken.
+
+Nominal INL doubled without the buffer pair's decoupling
+--------------------------------------------------------
+
+With the feeds, the 16/16 decoupling devices of ``nbuf`` and ``pbuf`` went
+too, because the copy leg and the servo hold the pair at low impedance. The
+nominal INL of the extracted line (``inl`` bench, ``--samples 0``) then read
+0.0339, 0.0330 and 0.0392 tap at tt, ss_cold and ff_hot, against 0.0171,
+0.0220 and 0.0168 tap for the landed line, in an eight-tap wave with its
+peaks near taps 4 and 12. That is the pattern of a bias ripple at twice the
+reference frequency, which now reaches the tap buffers. Both devices put
+back into the schematic took a nominal schematic run at tt from 0.0445 to
+0.0266 tap at the same frozen code (104). They are not in the drawn core
+yet, because the servo's margin and the lock runs must be checked again
+with 2.2 pF more on ``nbuf``; the copy leg has no loop and takes the
+decoupling on ``pbuf`` as it is.
+
+The ``bufstep`` design bench times the line after a code step from 0 to the
+corner's 40 MHz lock code with ``boost`` on (extracted line). Four cycles
+after the step the line read 170, 377 and 98 ps short of its settled delay
+at tt, ss_cold and ff_hot (7.1, 17.5 and 4.5 LSB), and ten cycles after it
+103, 156 and 100 ps short (4.3, 7.3 and 4.6 LSB), so the 0.25 LSB that the
+plan asks four cycles after such a step is not met. The line reads short,
+so part of the bias overshoots after a large step; which node does is not
+found. The search still ended within two LSB of the frozen code at all
+fifteen lock points that were run, because its redundant steps and tracking
+take up what the first trials misjudge.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work started, by reading and arithmetic,
 with no simulation. A second reading of the plan added cases S1 to S3. The
 first cut's figures were then reviewed, and the revised plan with them, as
-R8 to R16. Each
+R8 to R16, and the drawn build's figures with the third revision as R17 to
+R23. Each
 row gives the failing case, its severity, the fix that the design carries and
 the bench or run that covers it, with the result of that run so far. Figures
 are from the schematic unless a row says otherwise.
@@ -25,12 +26,12 @@ are from the schematic unless a row says otherwise.
      - serious
      - Identical sense buffers on stages 0 and 16 feed the phase detector,
        each with the same load. ``clk_s`` drives the logic only.
-     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner (sign-off
-       run, extracted line): 106.6 to 240.3 ps, over 150 ps at ff_hot 40 MHz
-       and at tt 32 MHz (open). Most of it is the buffer pair's feed current
-       (design notes, Search misled by the buffer pair's settling); in
-       fixed-code runs the detector changes its decision where the sense
-       ramps cross within about 5 ps
+     - ``lock`` ``phase_error_ps`` at 24 and 40 MHz, every corner, and at tt
+       32 MHz (extracted line, with the buffer pair's own drive): 8.3 to
+       138.0 ps, met. At tt and 40 MHz the held line is short by 107 to 130 ps
+       at every half of stages 0 to 16 while the detector reads it short,
+       so the rest of the error lies between the search and the held run,
+       or in the sense path; it is not found
    * - R2
      - Taps 0 and 16 carried the phase detector and taps 1 to 15 the
        samplers, moving the INL end points by 0.02 to 0.04 tap; tap buffer
@@ -188,3 +189,65 @@ are from the schematic unless a row says otherwise.
        co-simulation.
      - ``lock`` at tt, 24 MHz (sign-off run): 1362 s of CPU for a 60-cycle
        search and 448 s for the hold run, over the 12-minute budget
+   * - R17
+     - The buffer pair follows the main pair through 200 kohm feeds; its
+       charging current takes about 1.5 LSB from the line's diode during the
+       search, so the line locks 106 to 300 ps short.
+     - serious
+     - ``pbuf`` from an always-on copy of the pbias leg's always-on units,
+       ``nbuf`` from a diode unit fed from ``pbias`` and trimmed by a servo
+       biased from ``ictl``; their only load on the main pair is gates. The
+       feeds and decoupling are gone.
+     - ``bufpair`` bench, every corner, schematic bias: see the line page.
+       ``lock`` on the extracted line, seven sign-off points: 8.3 to 138.0 ps
+       (met), against 106.6 to 240.3 ps. The ``bufstep`` bench's 0.25 LSB after
+       four cycles for a step from code 0 is not met and cannot be with the
+       main pair's own settling (design notes, Buffer pair with its own drive)
+   * - R18
+     - Stage 0 carries the clock buffer on half a and stage 16 a gate-only
+       dummy; about 35 ps of half asymmetry between the ends.
+     - moderate
+     - Stage 16 carries a clock buffer with an open output on half a.
+     - Held run at tt, 40 MHz, code 498, extracted line, stage 0 to stage 16
+       at half supply: half a rising against half b falling 18.2 ps, half a
+       falling against half b rising 2.7 ps (over the 10 ps aim on one edge)
+   * - R19
+     - Tracking walks one LSB every four cycles, so a search ending 7 LSB off
+       does not lock within 86 cycles.
+     - serious
+     - The search ends within 3 LSB of the settled code through R17; 1 LSB
+       tracking steps that saturate at 0 and 1023.
+     - ``lock``, seven sign-off points: search end within 1 LSB of the frozen
+       code at every point. Icarus lock-shift record (logic page): a shift of
+       -4 LSB costs 16 cycles and -8 LSB 32 cycles
+   * - R20
+     - The supply split predated the pbias leg at twice the diode current, so
+       its levers could not reach 230 uA.
+     - serious
+     - Split redone on the landed line (line page). The pbias leg runs at
+       twice the diode current during the search only and at half of it
+       afterwards; the copy leg and the servo take 17.4 uA.
+     - Split of the new line at tt, 40 MHz, code 498, extracted line:
+       237.97 uA without the logic, against 251.44 uA for the landed line.
+       ``supply`` bench: see the README
+   * - R21
+     - The detector's sense path has an offset sigma of 55 ps over 30
+       mismatch samples at tt.
+     - moderate
+     - None yet.
+     - ``pd`` bench over 30 mismatch samples at tt: not run, because a sample
+       takes about 5 CPU minutes and the CPU went to the lock and band runs
+   * - R22
+     - The INL bench fed ``ictl`` from an ideal current source.
+     - moderate
+     - ``ictl`` from ``dll_bias`` and one ``dll_idac_cell`` standing for the
+       cells that are on; the line placed first in the deck.
+     - Old and new bench on the landed line, 8 seeds and the nominal line at
+       each corner (lock page, Line current of the INL bench): mean + 3 sigma
+       within 0.004 tap
+   * - R23
+     - At tt and 40 MHz the phase error read 218 ps with a 58 % reference
+       duty cycle against 143 ps at 50 %.
+     - moderate
+     - Band runs at 40 and 60 % duty.
+     - ``make lock-band``: see the lock page, Band runs

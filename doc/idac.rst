@@ -239,8 +239,17 @@ decoupling, 50 kohm feeds pulled a slow tail of every step back into both
 lines (31.6 and 46.8 ns at tt with the pbias leg at twice the diode current).
 The design now has 200 kohm feeds and the leg at twice the diode current,
 which gave ``nbias_tau_ns`` = 21.7 and ``pbias_tau_ns`` = 28.3 at tt
-(schematic, 109 s of CPU). The other corners were not run again, and the
-settling within 0.1 LSB now takes 270 to 330 ns because of the feeds' tail.
+(schematic, 109 s of CPU), and the settling within 0.1 LSB took 270 to 330 ns
+because of the feeds' tail.
+
+The buffer pair now has its own drive and no feeds (line page, Bias), and
+the pbias leg runs at twice the diode current only while ``boost`` is high.
+The bench holds ``boost`` high, as during the search. At tt it gives
+``nbias_tau_ns`` = 21.7 and ``pbias_tau_ns`` = 27.7, with 0.1 LSB settling in
+99 and 114 ns (schematic). With ``boost`` low, as in tracking, the leg runs at
+half the diode current and gives 22.0 and 54.8 ns, with 0.1 LSB settling in
+96 and 237 ns (a hand run of the bench with ``boost`` tied low). The other
+corners were not run again.
 
 Running the bench
 -----------------

@@ -14,9 +14,10 @@ Every stage output drives a tap buffer (``line_buffer``: a starved inverter,
 then a plain one) on each half, and a gate-only dummy (``line_dummy``) of the
 sense buffer input on each half. Stage 0 carries the sense buffer ``s0`` on
 half b and the clock buffer on half a, and stage 16 carries the sense buffer
-``s16`` on half b. The clock buffer starts with the same starved front end as
-the sense buffer, so stages 0 to 16 all present the same input on both
-halves.
+``s16`` on half b and a second clock buffer, with its output open, on half a.
+Both end stages therefore carry exactly the same loads. The clock buffer
+starts with the same starved front end as the sense buffer, so stages 0 to
+16 all present the same input on both halves.
 
 Ports
 -----
@@ -40,6 +41,10 @@ Ports
      - Sense ramps of stages 0 and 16 for the phase detector
    * - ``clk_s``
      - Logic clock, from the clock buffer on stage 0
+   * - ``boost``
+     - High while the search runs: the pbias leg runs at twice the diode
+       current. Low from the end of the search on, and in every held-code
+       bench
 
 Bias
 ----
@@ -55,8 +60,8 @@ The bias mirror ``line_bias`` has two pairs of outputs.
    * - ``ictl``, ``pbias``
      - The halves and keepers of stages 1 to 16, nothing else
    * - ``nbuf``, ``pbuf``
-     - Tap, sense and clock buffers, and stage 0, the switching dummy and the
-       load-only dummy with their keepers
+     - Tap, sense and clock buffers, and stage 0, the two switching dummies and
+       the load-only dummy with their keepers
 
 Every source kicks its gate line through its channel charge when its
 switch opens or closes. At lock the 16 stages on ``ictl`` and ``pbias`` hold
@@ -69,17 +74,82 @@ cut from 0.057 to 0.001 tap in a hand run at fixed current.
 
 Each half has one pfet source of 5.8/1.8 um and two nfet source units of
 1/2.9 um. The nfet diode has four units, so a half carries half the diode
-current (``ictl`` and the supply-tracking share). The pbias leg has eight nfet
-units into four pfet diodes of the half's pfet size, so the leg carries twice
-the diode current and each pfet diode a half's current. The buffer pair
-(``nbuf``, ``pbuf``) takes ``ictl`` and ``pbias`` through about 200 kohm of
-poly each into 16/16 decoupling devices, so its lines sit at the gate
-voltages of a stage's sources and stage 0 runs at the current of every other
-stage. The feed, the decoupling and the buffers' gates settle with about
-1.3 us, and while they settle the feed's current moves the main pair (see
-the design notes, Search misled by the buffer pair's settling). Stage 0 runs
-from the buffer pair, because its delay comes before tap 0 and before
-``s0``.
+current (``ictl`` and the supply-tracking share). Once the search has ended,
+the pbias leg is two nfet units into one pfet diode of the half's pfet size,
+so the pfet diode carries a half's current. While the search runs (``boost``
+high) six more nfet units and three more pfet diodes join it, which brings
+the leg to twice the diode current and ``pbias`` to the settling that the
+search needs. The boost units and the always-on units reach ``pbias``
+through nfet switches of the same size per unit, so ``pbias`` keeps its level
+when the boost units go off, and tracking takes up what mismatch moves.
+
+The buffer pair (``nbuf``, ``pbuf``) draws no charge from ``ictl`` or
+``pbias``. Their only load on the main pair is gates.
+
+* ``pbuf`` is the diode of an exact copy of the leg's always-on units and
+  switches: two nfet units on ``ictl`` into one pfet diode unit. It sits at
+  the voltage of ``pbias`` at every corner and code, and its diode takes the
+  net charge that the buffers kick into ``pbuf`` when the line starts.
+* ``nbuf`` is held by a diode unit, fed by a small pfet on ``pbias`` that
+  follows every code step at once, and a servo (``line_nservo``) trims that
+  feed until ``nbuf`` sits at the voltage of ``ictl``. The servo is a
+  cascoded differential stage biased from ``ictl``, with its dominant pole on
+  an 0.8 pF MOS capacitor, so its speed follows the line current.
+
+Stage 0 runs from the buffer pair, because its delay comes before tap 0 and
+before ``s0``. Before this drive, the pair took ``ictl`` and ``pbias``
+through about 200 kohm of poly into decoupling devices. The feed, the
+decoupling and the buffers' gates settled with about 1.3 us, and while they
+settled the feed's current moved the main pair (see the design notes, Search
+misled by the buffer pair's settling, and Buffer pair with its own drive).
+
+The ``bufpair`` design bench checks the drive at every corner. It holds the
+IDAC at codes 0, 1023 and the corner's 40 MHz lock code, with ``boost`` low
+and high, and compares a half's nfet and pfet sources on each pair, with their
+drains 0.3 V from the rail. It opens the servo's loop in a copy at the same
+three codes, and ramps the supply from zero to time both pairs into 1 mV of
+the main pair. The bias is the schematic with the extracted wiring as
+capacitors, and the buffer pair's gate load as devices of the same area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - ``bufpair``, schematic bias
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Worst nfet source error (%)
+     - -0.032
+     - -0.064
+     - 0.036
+   * - Worst pfet source error (%)
+     - -0.023
+     - -0.054
+     - 0.003
+   * - Least servo phase margin (deg)
+     - 60.3
+     - 55.6
+     - 61.5
+   * - Lowest servo crossover (MHz)
+     - 0.32
+     - 0.30
+     - 0.34
+   * - Least servo loop gain (dB)
+     - 42.4
+     - 43.2
+     - 37.7
+   * - Pair within 1 mV after the ramp (us)
+     - 11.0
+     - 12.4
+     - 9.9
+   * - Main pair within 1 mV of its end (us)
+     - 13.6
+     - 14.6
+     - 12.9
+
+The pair settles no later than the main pair, whose start is set by the
+IDAC's bias on its large gate area. Each corner took about 3 CPU minutes.
 
 The pfet source sets the headroom. At the slow cold corner (1.62 V) a 4/2.5
 um pfet needs a source-gate voltage close to the whole supply at a half's
@@ -407,45 +477,324 @@ stage bench. The budget for the whole loop at tt is 230 uA, and the line with
 its bias and the IDAC reads 225.1 uA. With the earlier sizes the whole loop
 drew 315.8 uA, of which 311.0 uA came from the blocks in this bench.
 
-The split below comes from a hand run of the stage bench's current run at tt
-and code 686, with a 0 V source in each supply branch and between the IDAC
-and ``ictl``.
+The split below is of the landed build (commit 529b9ef) at tt, 1.8 V, 27 C
+and 40 MHz, with the code held at 498, the lock code of the sign-off run at
+this point. The deck is written by ``caytapdll/split.py`` from the project's
+netlists. It takes the held-code top of the lock bench, so the supply comes
+through 2 ohm, the reference through 50 ohm with 1 ns edges and ``iref`` from
+its bench source with 20 Mohm and 1 pF, and every tap carries 10 fF and a
+kit-cell sampler. The loop is flattened, and a 0 V source is placed in every
+supply branch. The line is the schematic with the drawn wiring that the design
+benches carry: 4.4 and 4.6 fF on each stage output with 1.55 fF between its
+halves, the bias line capacitors and 20 fF on each sense wire. The reference
+current is fed apart and is not counted, as in the supply bench.
 
-.. list-table::
+The table comes from one run of ``python3 -m caytapdll.split`` with its
+defaults, which starts from the operating point at the code and lasts 60
+periods. The figures are means over periods 56 to 60. The total moved by
+0.005 uA against the four periods before, but ``nbuf`` was still settling
+with the buffer pair's 1.3 us (1.8 mV above ``ictl``), and the total moved by
+0.3 uA over the last 30 periods, so the figures hold to about 0.3 uA. The branches sum to the
+supply current within 0.001 %. The run took 904 s of CPU time.
+
+.. list-table:: Supply split, schematic with drawn wiring, tt, 40 MHz, code 498 held
    :header-rows: 1
-   :widths: 60 20
+   :widths: 70 20
 
    * - Branch
      - Current (uA)
-   * - Stages, with the switching and load-only dummies
-     - 90.4
-   * - Tap, sense and clock buffers
-     - 53.7
-   * - pbias leg
-     - 26.5
-   * - IDAC into ``ictl``
-     - 20.0
-   * - IDAC cells that are off, into ``vss``
-     - 8.3
-   * - IDAC bias sinks and cascode gate
-     - 3.5
-   * - Reference current
-     - 10.0
-   * - Supply-tracking share into the nfet diode
-     - 7.3
-   * - Buffer pair legs
-     - 4.2
+   * - pbias leg (eight nfet units into four pfet diodes)
+     - 44.33
+   * - Supply-tracking resistor into the nfet diode
+     - 7.64
+   * - IDAC cells that are on, into ``ictl``
+     - 15.08
+   * - IDAC cells that are off, dumped into ``vss``
+     - 13.24
+   * - IDAC bias
+     - 3.51
+   * - Stages 1 to 16 (4.68 to 4.71 each)
+     - 75.08
+   * - Stage 0
+     - 4.71
+   * - First switching dummy stage
+     - 4.13
+   * - Second switching dummy stage
+     - 4.70
+   * - Load-only dummy stage
+     - 4.97
+   * - Tap buffers of stages 0 to 16
+     - 46.58
+   * - Tap buffers of the two switching dummy stages
+     - 2.34
+   * - Sense buffers
+     - 4.35
+   * - Clock buffer
+     - 1.69
    * - Input buffer and splitter
-     - 1.2
+     - 1.18
+   * - Detector
+     - 2.39
+   * - Kit-cell samplers on the taps
+     - 3.78
+   * - Kit-cell loads on ``late`` and ``clk_s``
+     - 0.68
+   * - Gate-only dummies, ``line_load``, buffer pair decoupling, wiring to ``vdd``
+     - 0.00
    * - Total
-     - 225.1
+     - 240.39
 
-The stages and buffers draw two thirds of the total, and they follow the
-node capacitance and the wiring rather than the bias ratios. The 8.3 uA of
-the IDAC cells that are off could be saved by powering them down once the
-loop has locked. The pbias leg already carries just the diode current. A leg
-of twice the diode current would settle ``pbias`` faster (see the IDAC
-document) but adds 26.5 uA.
+The bias was probed off the supply as well. The nfet diode sinks 22.73 uA,
+the sum of the IDAC's 15.08 uA and the tracking share, so the pbias leg
+carries 1.95 times the diode current. The buffer pair's feeds carry 0.006 uA
+each while ``nbuf`` and ``pbuf`` settle.
+
+The same deck without the 0 V sources (``--whole``) gave 240.38 uA (940 s).
+With the extracted line of the same commit in place of the schematic and its
+drawn wiring (``--whole --line``, with the netlist that ``signoff sim``
+extracts), it gave 251.44 uA (955 s) and a line delay of 0.9951 periods, where
+the sign-off hold run read 0.99426 at this code. The schematic line with the
+drawn wiring delays 1.155 periods at code 498. The sign-off supply bench gave
+253.6 uA for the loop.
+
+The extracted line draws 11.1 uA more than the schematic. The drawn wiring of
+the stage outputs matches the extraction (5.9 to 6.2 fF a node), but the
+extraction holds about 160 fF more on full-swing nodes that the drawn set
+leaves out: 74 fF on the 34 tap ports, 50 fF on the tap buffers' inner nodes,
+11 fF on the clock buffer's ramp and about 28 fF elsewhere. At 1.8 V and 40
+MHz that is about 12 uA, close to the difference. It also holds 77 fF on the
+sources' drain nodes, which swing only partly. These are estimates from the
+sums of the extracted capacitors, not runs. The extracted devices also differ from the schematic. Every pfet
+source of a half, a tap buffer and a sense buffer is drawn as fingers (three
+of 1.935/1.8 um for 5.8/1.8, three of 0.965/1.8 for 2.9/1.8, five of
+3.48/1.8 for 17.4/1.8), and the two nfet source units of a half as one
+2/2.9 device, while the diodes of the bias mirror stay single units. The kit
+bins its models by finger width, which is the likely reason why the
+extracted line delays one period at the code where the schematic delays
+1.155. That was not separated by a run. The bias, IDAC and pbias leg
+branches are the same in both.
+
+The remaining 2.2 uA between the held extracted run and the sign-off's 253.6
+uA come from the bench. The sign-off run averages cycles 4 to 8 after a
+search, with the IDAC inputs on 67 kit buffers and the buffer pair still
+settling from the search, while the held run starts from the operating point
+of the code. These causes were not separated by a run.
+
+The levers below are priced at the same point. Each rerun
+(``--variant NAME --cycles 32``) changes one thing in the deck and lasts 32
+periods, and its total over periods 28 to 32 is set
+against the landed deck's 240.69 uA over the same periods.
+
+.. list-table:: Levers at tt, 40 MHz, code 498, schematic with drawn wiring
+   :header-rows: 1
+   :widths: 44 14 42
+
+   * - Lever
+     - Saving (uA)
+     - Source
+   * - (a) pbias leg at the diode current, four nfet units into two pfet
+       diodes
+     - 22.19
+     - Rerun ``pbias_half`` (451 s, 218.50 uA). Half of the leg is 22.17
+   * - (b) IDAC cells that are off powered down
+     - 13.23
+     - Rerun ``idac_off_down`` (343 s, 227.46 uA). The off cells' branch is
+       13.24
+   * - (c) First switching dummy stage without its tap loads
+     - 1.94
+     - Rerun ``dummy_taps_off`` (443 s, 238.75 uA): its tap buffers 1.17, its
+       own stage 0.74, the second dummy 0.13
+   * - (d) Buffer pair fed from copy legs of a quarter and a half of the
+       diode current, poly feeds removed
+     - -17.39
+     - Rerun ``copy_legs`` (853 s, 258.08 uA), of which the legs draw 17.16.
+       By arithmetic they add 0.75 times the diode current, 17.05
+
+Levers (a), (b) and (c) together save 37.4 uA, and (d) costs 17.4 uA. Taken
+from the sign-off's 257.0 uA, all four would give about 237 uA. The savings
+are schematic figures. The static ones, (a), (b) and
+(d), do not depend on the wiring, and (c) would be somewhat larger on the
+extracted line, whose tap ports carry more wiring. Removing the first
+dummy's tap loads also changes the edge that stage 0 receives, which the
+two-dummy input was added for (stage 1 was 2.5 % short at ss_cold with one
+dummy). Its effect on stage 1 at ss_cold was not run.
+
+KLU stops on a time step too small at the first time point of the
+``copy_legs`` deck, so that rerun uses the Sparse solver. The landed deck
+under Sparse gave 240.69 uA over periods 28 to 32, as under KLU. The copy legs
+as sized here do not match the main pair. The quarter leg's half-width pfet
+unit puts ``nbuf`` 15.6 mV above ``ictl`` at the end of the run, against
+1.8 mV with the poly feed, so the buffers, stage 0 and the dummy stages would
+run at another current than stages 1 to 16.
+
+Split of the present line
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The working tree has since changed the bias end of the line, as described
+under Bias. The held deck ties ``boost`` low, so only the always-on group of
+the pbias leg runs. The buffer pair's poly feeds and decoupling devices are
+gone, and stage 16 carries a clock buffer with an open output on half a.
+Levers (a) and (d) above are therefore part of the line in another form, and
+their variants have left the generator.
+
+The present split comes from one run of the generator on the extracted line,
+with the deck ``build/work/F/split/split.sp``::
+
+    python3 -m caytapdll.split --out build/work/F/split --spice build/work/F/spice \
+        --header build/work/F/header_tt.spice --line build/work/F/dll_line_extracted.spice
+
+The netlists are copies of the working tree's ``spice`` folder, taken when
+``git diff --stat`` against 529b9ef read 38 files changed, 2146 insertions and
+591 deletions, with the generator and its tests still untracked. The
+extracted ``dll_line`` and the model header come from
+``signoff sim signoff/dll.toml stage --corner tt`` on the GDS of
+``make layout``, where Netgen found that the circuits match. The point is
+that of the landed split: tt, 1.8 V, 27 C, 40 MHz and code 498 held, 60
+periods from the operating point, with means over periods 56 to 60. The 40
+MHz lock code of the present line at tt is not known yet, so 498 is the
+landed line's code. At that code the extracted line delays 0.9963 periods.
+
+The run took 909 s of CPU time. The branches sum to the supply current
+within 0.001 %, and the total moved by 0.001 uA against the four periods
+before. Read from the run's raw file, the total over periods 26 to 30 was
+within 0.002 uA of the final one, and over the last period ``nbuf`` sat
+0.26 mV below ``ictl`` and ``pbuf`` 0.18 mV above ``pbias``, so the bias had
+settled.
+
+.. list-table:: Supply split, tt, 40 MHz, code 498 held
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Branch
+     - Landed, schematic with drawn wiring (uA)
+     - Present, extracted line (uA)
+   * - pbias leg, the whole leg in the landed line and the always-on group in
+       the present one
+     - 44.33
+     - 11.07
+   * - pbias leg, boost group, off
+     - none
+     - 0.00
+   * - Copy leg of ``pbuf``
+     - none
+     - 11.07
+   * - Servo of ``nbuf``
+     - none
+     - 6.35
+   * - Supply-tracking resistor into the nfet diode
+     - 7.64
+     - 7.65
+   * - IDAC cells that are on, into ``ictl``
+     - 15.08
+     - 15.08
+   * - IDAC cells that are off, dumped into ``vss``
+     - 13.24
+     - 13.24
+   * - IDAC bias
+     - 3.51
+     - 3.51
+   * - Stages 1 to 16
+     - 75.08
+     - 74.47
+   * - Stage 0
+     - 4.71
+     - 4.68
+   * - First switching dummy stage
+     - 4.13
+     - 4.12
+   * - Second switching dummy stage
+     - 4.70
+     - 4.66
+   * - Load-only dummy stage
+     - 4.97
+     - 4.73
+   * - Tap buffers of stages 0 to 16
+     - 46.58
+     - 56.10
+   * - Tap buffers of the two switching dummy stages
+     - 2.34
+     - 2.95
+   * - Sense buffers
+     - 4.35
+     - 4.45
+   * - Clock buffer
+     - 1.69
+     - 3.12
+   * - Clock buffer on stage 16, open output
+     - none
+     - 2.30
+   * - Input buffer and splitter
+     - 1.18
+     - 1.63
+   * - Detector
+     - 2.39
+     - 2.34
+   * - Kit-cell samplers on the taps
+     - 3.78
+     - 3.78
+   * - Kit-cell loads on ``late`` and ``clk_s``
+     - 0.68
+     - 0.66
+   * - Gate-only dummies, ``line_load``, wiring to ``vdd``, and the landed
+       buffer pair decoupling
+     - 0.00
+     - 0.01
+   * - Total
+     - 240.39
+     - 237.97
+
+The present line draws 237.97 uA, 8.0 uA over the budget of 230 uA. That is
+13.47 uA under the landed line's extracted run (251.44 uA with
+``--whole --line``), and the bias end accounts for it. The pbias leg draws
+33.26 uA less, because at a held code only its always-on group runs, at 0.487
+times the diode current of 22.72 uA (1.95 times before). The copy leg adds
+11.07 uA, exactly the always-on group's current. The servo adds 6.35 uA, of
+which its diode takes 5.68 uA (a quarter of the nfet diode current, as one
+unit against four) and its amplifier 0.67 uA. The clock buffer on stage 16
+adds 2.30 uA. These four changes come to -13.54 uA, within 0.07 uA of the
+change between the two extracted totals.
+
+Against the landed schematic split the line's own branches differ mainly by
+the extraction: the tap buffers draw 9.52 uA more, the clock buffer 1.43 uA,
+the dummies' tap buffers 0.61 uA and the input buffer 0.45 uA. That is close
+to the 11.1 uA that the landed extracted run drew over the schematic. Stages 1
+to 16 read 4.64 to 4.70 uA each. A schematic split of the present line was
+not run, so the extraction and the new bias are not separated branch by
+branch. The probes gave 15.08 uA from the IDAC and 22.72 uA into the nfet
+diode. Levers (b) and (c) and the ``boost_on`` variant were not rerun on the
+present line.
+
+Running the split
+~~~~~~~~~~~~~~~~~
+
+You run the split with::
+
+    python3 -m caytapdll.split --out build/work/NAME/split
+
+It prints every branch as ``branch NAME = VALUE uA``, the bias probes (the
+IDAC output, the nfet diode and the servo's diode), the sum against the
+supply, ``delay_periods`` and ``idd_ua``. It exits with 1 when an element on
+``vdd`` falls in no branch, when a probe finds nothing to cut, when the
+branches miss the supply current by more than 1 %, or when ngspice fails.
+
+``--variant`` picks one change against the line as it stands: ``boost_on``
+(the boost group on, as during the search), ``idac_off_down`` (the IDAC
+cells that are off left out) or ``dummy_taps_off`` (the first switching
+dummy stage without its tap loads). ``--whole`` leaves out the 0 V sources.
+``--line`` puts an extracted ``dll_line`` netlist in place of the schematic
+and its drawn wiring. The extraction is flat, so its elements are placed in
+branches by the node names that Magic keeps from the schematic
+(``xt9_xta_sp`` is a node of the tap buffer ``xt9.xta``), and a device with
+no such node by the line nets it connects. The variants change the schematic,
+so they can't be combined with ``--line``.
+
+``--spice`` names the folder of the netlists, and ``--cycles`` and
+``--window`` the run length and the averaging window in periods.
+``--header`` takes the model header of a ``signoff sim`` run at tt, and
+without it the deck calls the kit's ``.lib`` at tt. The landed runs used
+copies of the commit's netlists, the header of a ``signoff sim`` run at tt
+and one ngspice thread each. A run of 60 periods takes about 15 minutes of
+CPU time.
 
 Running the benches
 -------------------

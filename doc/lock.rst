@@ -35,6 +35,145 @@ through taps 4, 8 and 12 to tap 16.
      - Larger change of the line delay after the upward and the downward
        step, in taps of one sixteenth of the period (hold run)
 
+Search end and duty cycle
+-------------------------
+
+The search run saves the logic's ``boost`` output with the code readback.
+``boost`` falls on the edge of the last search decision, and the code read a
+quarter period after that fall is printed as ``search_end_code``, ahead of the
+lock figures. The bench fails if ``boost`` is not high at reset release or
+rises again after its fall, and prints no search end code when it never falls.
+The hold run ties the line's ``boost`` input to ground, as the search leaves
+it.
+
+The reference has a duty cycle of 0.5 unless the bench is given another with
+``--at duty=VALUE``, which signoff passes to the bench as ``SIGNOFF_DUTY``.
+Both runs then use it for the width of the reference pulse, for example::
+
+   signoff sim signoff/dll.toml lock --corner tt --at fref=40e6 --at duty=0.4
+
+Band runs
+~~~~~~~~~
+
+``make lock-band`` runs the lock bench outside CI at 28 and 36 MHz at every
+corner, and at tt and 40 MHz with duty cycles of 0.4 and 0.6. Each of the
+eight points runs in its own folder under ``build/lock-band/`` (for example
+``build/lock-band/ss_cold-36e6``), eight at a time, about 5 CPU hours in all.
+``scripts/lock_band.py`` then reads the bench log of every point, prints one
+table and writes it to ``build/lock-band/table.rst``. A row gives the lock
+cycles, the search end code, the frozen code and their difference, the delay
+in periods, the phase error, the supply step and the CPU time of both runs,
+and names each limit that the point misses (the search end against 3 LSB
+from the frozen code, the others against their rows). The script exits with
+1 when a point can't be read, for example when its bench stopped with an
+error.
+
+The band was run once on the extracted line with the buffer pair's own
+drive (``make lock-band``, the eight points eight at a time on this machine,
+188 CPU minutes in all):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 8 10 12 10 10 14 12 12
+
+   * - Corner
+     - fref (MHz)
+     - Duty
+     - Lock cycles
+     - Search end
+     - Frozen code
+     - End - frozen (LSB)
+     - Phase error (ps)
+     - Supply step (tap)
+     - CPU (s)
+   * - tt
+     - 28
+     - 0.5
+     - 64
+     - 195
+     - 195
+     - 0
+     - 103.0
+     - 0.118
+     - 1522
+   * - tt
+     - 36
+     - 0.5
+     - 56
+     - 395
+     - 395
+     - 0
+     - 98.7
+     - 0.120
+     - 1284
+   * - ss_cold
+     - 28
+     - 0.5
+     - 64
+     - 161
+     - 161
+     - 0
+     - 11.8
+     - 0.032
+     - 1496
+   * - ss_cold
+     - 36
+     - 0.5
+     - 60
+     - 361
+     - 360
+     - +1
+     - 51.2
+     - 0.028
+     - 1256
+   * - ff_hot
+     - 28
+     - 0.5
+     - 60
+     - 279
+     - 278
+     - +1
+     - 126.5
+     - 0.121
+     - 1539
+   * - ff_hot
+     - 36
+     - 0.5
+     - 56
+     - 511
+     - 511
+     - 0
+     - 123.4
+     - 0.129
+     - 1322
+   * - tt
+     - 40
+     - 0.4
+     - 72
+     - 497
+     - 495
+     - +2
+     - 27.8
+     - 0.115
+     - 1476
+   * - tt
+     - 40
+     - 0.6
+     - 68
+     - 497
+     - 496
+     - +1
+     - 69.4
+     - 0.115
+     - 1409
+
+No point misses a limit, and every search ends within 2 LSB of the frozen
+code. The phase error still moves with the duty cycle at tt and 40 MHz:
+27.8 ps at 40 %, 114.3 ps at 50 % (the sign-off point) and 69.4 ps at 60 %,
+against 143 and 218 ps for the landed line at 50 and 58 %. The mechanism is
+not found; with the new drive the three duty cycles stay within 87 ps of
+each other and within the row.
+
 Run time and accuracy
 ---------------------
 
@@ -359,6 +498,199 @@ buffers on the IDAC inputs, moved a trial. A coarser cap moved the decision
 code by up to two codes at ss_cold and 24 MHz (see Static phase error), at
 35 ps a code.
 
+Line current of the INL bench
+-----------------------------
+
+The INL bench holds the code for the whole run, and ``ictl`` comes from the
+loop's own transistors. ``dll_bias`` is fed from the bench reference current
+(10 uA with 20 Mohm and 1 pF), and one ``dll_idac_cell`` stands for every
+IDAC cell that is on at the held code, with its input tied to ``vdd``. The
+cells that are off are left out. The merged cell has one source finger an
+LSB (the base cell's 100 plus the code) and cascode fingers at the base
+cell's density of one finger for 4 LSB. Where the count is not a multiple of
+4, the cascode fingers are rounded to a whole number and their length is
+stretched to keep the density, as in the 2 and 1 LSB cells. The bench reads
+the base cell's fingers and cascode length from ``dll_idac`` and the line's
+ports from ``dll_line`` in the netlist under test, and ties a ``boost`` port
+of the line to ground, because the boost is off while the code is held. The
+deck also carries the estimated wiring of the IDAC row and of the routes
+between the blocks (80 fF on ``ictl``, 70 fF on ``vbp`` and on ``vbpc``).
+Mismatch of the merged cell moves the current, and with it the delay at the
+held code, but it is common to every stage and does not enter the INL
+against the line through the end taps.
+
+ngspice draws the kit's mismatch device by device in the order of the
+netlist, so the line is placed first in the deck and the bias and IDAC last.
+The line, the detector and the loads then keep the draws that a deck without
+the bias and IDAC gives them. This was checked on the deck of sample 1 of the
+previous bench (tt, seed 1, ideal current into ``ictl``), run by hand in
+ngspice with a bias and a merged cell of 387 fingers added, the cell driving
+50 kohm in place of ``ictl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 16 20
+
+   * - Deck (tt, seed 1, extracted line)
+     - Line delay (ps)
+     - INL (tap)
+     - Largest tap move (ps)
+   * - As the bench
+     - 31296.90
+     - 0.04231
+     -
+   * - Bias and IDAC added after the loads
+     - 31296.62
+     - 0.04230
+     - 0.32
+   * - Bias and IDAC added before the line
+     - 31333.76
+     - 0.05050
+     - 239
+   * - Bias and IDAC added after the loads, on a supply of their own
+     - 31296.90
+     - 0.04231
+     - 0.001
+
+The move of the second deck grows evenly along the line. It comes from the
+20 uA that the added blocks draw through the 2 ohm supply resistor, and it
+is gone when they have a supply of their own.
+
+Both benches were then run on the same draws at every corner, nominal
+(``--samples 0``) and with 8 mismatch samples (``--samples 8``, seeds 1 to
+8), with ``signoff sim`` on the ``inl`` bench and ``--corner C --at
+fref=32e6``. The line is extracted from its layout, and the detector, bias and IDAC are
+schematics. The previous bench held 25.2 nA a code above a base of 100 codes
+as an ideal current into ``ictl``. Every sample found its period in the first
+run, at the corner's start code (287, 251 and 384), so both benches froze the
+same code and the held current set where the delay fell in the 3 % window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Sample
+     - tt, ideal
+     - tt, IDAC
+     - ss_cold, ideal
+     - ss_cold, IDAC
+     - ff_hot, ideal
+     - ff_hot, IDAC
+   * - nominal
+     - 0.01713
+     - 0.01714
+     - 0.02204
+     - 0.01815
+     - 0.01677
+     - 0.02128
+   * - 1
+     - 0.04231
+     - 0.04307
+     - 0.04987
+     - 0.05208
+     - 0.04312
+     - 0.04177
+   * - 2
+     - 0.05116
+     - 0.05254
+     - 0.05580
+     - 0.05323
+     - 0.05124
+     - 0.05463
+   * - 3
+     - 0.04379
+     - 0.04308
+     - 0.06134
+     - 0.05727
+     - 0.05061
+     - 0.05004
+   * - 4
+     - 0.04281
+     - 0.04726
+     - 0.05846
+     - 0.05719
+     - 0.03519
+     - 0.04220
+   * - 5
+     - 0.02125
+     - 0.02197
+     - 0.04236
+     - 0.04175
+     - 0.02852
+     - 0.02839
+   * - 6
+     - 0.03823
+     - 0.03671
+     - 0.05037
+     - 0.04418
+     - 0.03110
+     - 0.03358
+   * - 7
+     - 0.04401
+     - 0.04365
+     - 0.05041
+     - 0.04840
+     - 0.04922
+     - 0.04948
+   * - 8
+     - 0.05625
+     - 0.05654
+     - 0.06389
+     - 0.06029
+     - 0.05518
+     - 0.05628
+   * - Mean of 1 to 8
+     - 0.04248
+     - 0.04310
+     - 0.05406
+     - 0.05180
+     - 0.04302
+     - 0.04455
+   * - Sigma of 1 to 8
+     - 0.01027
+     - 0.01052
+     - 0.00711
+     - 0.00659
+     - 0.01018
+     - 0.00992
+   * - Mean plus 3 sigma
+     - 0.07328
+     - 0.07466
+     - 0.07538
+     - 0.07156
+     - 0.07356
+     - 0.07430
+
+The INL is in taps. Per sample, the two benches correlate with coefficients
+of 0.985, 0.935 and 0.964 at tt, ss_cold and ff_hot, and differ by at most
+0.0045, 0.0062 and 0.0070 tap. The IDAC's own mismatch moves a sample's
+frozen delay by up to 0.42, 0.55 and 0.74 ns against the ideal current,
+which places it elsewhere in the 3 % window. The nominal figures
+match those of the whole IDAC at the held code (0.01712, 0.01819 and
+0.02150 tap, see Run time and accuracy) more closely than the ideal
+current's did. Eight samples resolve the mean plus 3 sigma to about
+0.01 tap, so the table shows that the change keeps the draws and moves no
+figure beyond that. The row itself is judged on 30 samples.
+
+A sample took 60.1 s of CPU time on average with the bias and IDAC (53.7 to
+66.1 s over the 24 samples) and 61.1 s with the ideal current (55.5 to
+64.2 s), three samples at a time on a machine shared with other runs. The
+16 transistors that the bias and the merged cell add cost no time that
+these runs can resolve.
+
+The runs were made on commit 529b9ef, with ``spice/dll_line.spice`` as
+committed there (``git diff --stat`` empty, md5sum
+``8c43600f61f6702f3cffeaf4e08bb0e4``) and the layout built from it. The four
+block netlists and the layout were copied under ``build/`` before the first
+run, and every run of both benches read those copies through a copy of the
+configuration, so that later changes of the line in the working tree did not
+reach them. The new bench was also run once, nominal at tt with
+``--schematic``, on a later line that has the ``boost`` port (md5sum
+``4c67a14fb849a93ab4909f969ca7185b``). It tied ``boost`` to ground and ran.
+Its figures are those of a line still being changed and are not recorded
+here. The extracted line could not be run then, because its layout had no
+``boost`` label yet.
+
 Static phase error
 ------------------
 
@@ -459,9 +791,10 @@ out of reach of the benches' settings, because the detector alone asks for
 20 ps cap in the hold run would remove its own 22 ps at 3.4 times the
 transient time.
 
-The fixed-code runs above start from the operating point, and the search run
-from reset, so the two differ in the state of the line's buffer pair, which
-follows the main bias through 200 kohm with about 1.3 us. On the present line
+The fixed-code runs above were made on the landed line with its 200 kohm
+feeds. They start from the operating point, and the search run from reset,
+so the two differ in the state of the line's buffer pair, which follows the
+main bias through 200 kohm with about 1.3 us. On the present line
 at tt and 32 MHz the search run froze code 295 where its own edges read the
 line 9 to 41 ps short, and a fixed-code run at 295 read it 207 ps short after
 ten cycles. The difference is the buffer pair's feed current, which is of

@@ -49,6 +49,10 @@ Ports
    * - ``code[9:0]``
      - out
      - Readback of the code in use
+   * - ``boost``
+     - out
+     - High from reset to the last search decision: the line's ``pbias`` leg
+       runs at twice the diode current while it is high
 
 Operation
 ---------
@@ -162,6 +166,18 @@ LSB plus that residual from the ideal code (see the listed misses below).
 At the ends of the range a step is not taken, but the direction is still
 recorded.
 
+Boost
+~~~~~
+
+``boost`` comes from its own flip-flop on the gated clock, which reset sets.
+It is high while ``rst_n`` is low and through the search, and falls on the
+edge that takes the last search decision (edge 44 after release), which is
+also the edge where the search end code is applied. It stays low through
+tracking and while locked, and a reset at any time sets it again at once.
+While it is high the line's ``pbias`` leg runs at twice the diode current,
+which speeds the bias for the search. The leg then drops to the diode current,
+and tracking re-centres the code on what that switch moves.
+
 Lock time
 ~~~~~~~~~
 
@@ -242,17 +258,18 @@ Co-simulation in ngspice
 ``dll_ctrl_cosim`` wraps the logic for the ``d_cosim`` model with Icarus
 (``simulation="ivlng"``). Its input vector ``din[29:0]`` is
 {``test_code[9:0]``, ``test_force``, ``tap[15:0]``, ``late``, ``rst_n``,
-``clk``}, so bit 0 is ``clk``. Its output is {``code[9:0]``, ``locked``,
-``bin[3:0]``, ``therm[62:0]``}, bits 77 down to 0, so bit 0 is ``therm[0]``.
-The Icarus shim carries at most 32 bits a port, so the output is split into
-``dout_high[77:64]``, ``dout_middle[63:32]`` and ``dout_low[31:0]``. Declared
-in that order, they take exactly the positions that one 78-bit vector would.
+``clk``}, so bit 0 is ``clk``. Its output is {``boost``, ``code[9:0]``,
+``locked``, ``bin[3:0]``, ``therm[62:0]``}, bits 78 down to 0, so bit 0 is
+``therm[0]`` and bit 78 is ``boost``. The Icarus shim carries at most 32 bits
+a port, so the output is split into ``dout_high[78:64]``,
+``dout_middle[63:32]`` and ``dout_low[31:0]``. Declared in that order, they
+take exactly the positions that one 79-bit vector would.
 
 Note these rules of the shim when you write a deck:
 
 * Each vector is listed most significant bit first. The input list starts
   with ``test_code[9]`` and ends with ``clk``, and the output list starts with
-  ``code[9]`` and ends with ``therm[0]``.
+  ``boost``, then ``code[9]``, and ends with ``therm[0]``.
 * The shim steps in units of the simulation precision, so the RTL carries
   ```timescale 1ns / 1ps``. A coarser precision moves every output to a
   whole time unit.
@@ -286,7 +303,7 @@ The instance used in ``tests/logic/cosim_smoke.cir`` is::
    .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
    adut [ d_test_code9 ... d_test_code0 d_test_force d_tap15 ... d_tap0
    +      d_late d_rst_n d_clk ]
-   +    [ d_code9 ... d_code0 d_locked d_bin3 ... d_bin0 d_therm62 ... d_therm0 ]
+   +    [ d_boost d_code9 ... d_code0 d_locked d_bin3 ... d_bin0 d_therm62 ... d_therm0 ]
    +    dll_logic
 
 Gate-level netlist
@@ -298,8 +315,15 @@ low-power and probe cells), ties constants with ``conb_1`` and buffers
 port-to-port nets. ``caytapdll/verilog_spice.py`` then writes one
 ``.subckt dll_ctrl`` of kit cell instances, with the ports in this order::
 
-   clk rst_n late tap0 ... tap15 test_force test_code0 ... test_code9
-   therm0 ... therm62 bin0 ... bin3 locked code0 ... code9 vdd vss
+   vdd vss clk rst_n late tap0 ... tap15 test_force test_code0 ... test_code9
+   therm0 ... therm62 bin0 ... bin3 locked code0 ... code9 boost
+
+The supplies come first because ngspice drops a subcircuit port after the
+100th when a ``.param`` has the same name, and the sign-off header defines
+``vdd``. With the supplies as ports 109 and 110 the logic ran unpowered under
+sign-off and never left reset. ``gate_reset.cir`` defines ``.param vdd=1.8``
+for this reason, and with the supplies moved back to the end it reads every
+output at 0 V.
 
 Cell pins follow the kit's SPICE netlist, with ``VPWR`` and ``VPB`` on
 ``vdd`` and ``VGND`` and ``VNB`` on ``vss``. The file does not include the kit
@@ -339,25 +363,31 @@ failures and listed misses. It exits non-zero on any failure. ``--only rtl``,
        ``late``. ``late`` is unknown around every rising edge, so only a
        falling-edge capture passes. Searches that saturate at 0 and 1023, the
        decision rule on 9 fixed patterns, scripted tracking sequences with
-       known frozen codes and lock edges, and ``test_force``.
+       known frozen codes and lock edges, and ``test_force``. ``boost`` is
+       checked on every edge (high in reset and up to edge 43, low from
+       edge 44), and a reset in the search, in tracking and after lock must
+       set it within 0.5 ns and let the next search lower it again.
    * - ``tb_reset.sv``
-     - Every output known and zero in reset with the clock stopped low,
-       running and stopped high, and after a reset while locked. It reports
-       the number of output bits ever unknown as ``unknown_outputs``.
+     - Every output known and at its reset value (``boost`` high, every
+       other output low) in reset with the clock stopped low, running and
+       stopped high, and after a reset while locked. It reports the number
+       of output bits ever unknown as ``unknown_outputs``.
    * - ``cosim_smoke.cir``
      - The ``.vvp`` in ngspice through ``d_cosim``: reset, the first trial on
        edge 3 and the second on edge 8 (within 0.5 ns), a search to 1023,
-       and a forced code.
+       ``boost`` falling once, within 0.5 ns of edge 44, and a forced code.
    * - ``cosim_reset.cir``
      - The ``.vvp`` through ``d_cosim`` with kit-cell clock, reset and tap
        drivers and loads at ``xtrtol=3``: no message from the shim or the
        model, reset asserted in the middle of the search, the first trial
-       after each release and the second trial after the second release. The
+       after each release and the second trial after the second release, with
+       ``boost`` high throughout. The
        same deck with a 50 ps ``d_cosim`` delay must still report a time
        reversal, which shows that the deck exercises the hazard.
    * - ``gate_reset.cir``
-     - The kit-cell netlist at typical: every output low in reset, and the
-       first trial (512) on edge 3.
+     - The kit-cell netlist at typical, under ``.param vdd=1.8`` as in a
+       sign-off deck: ``boost`` high and every other output low in reset,
+       and the first trial (512) on edge 3.
 
 The bias of every ``tb_lock.sv`` case has an effective time constant of
 54 ns, which is 1.5 times the slowest simulated on transistors so far (36 ns,
@@ -516,7 +546,7 @@ Listed misses
 ~~~~~~~~~~~~~
 
 Four cases at 40 MHz fail and are kept as listed misses (``LISTED_MISSES``
-in ``run_logic.py``). The runner prints them as ``MISS`` and fails if one of
+in ``run_logic.py``), beside nine cases of the lock shift record below. The runner prints them as ``MISS`` and fails if one of
 them passes, so that the list stays current. With two bias poles of 54 ns a
 decision judged W = 4 cycles after its step sees the bias 1.9 effective time
 constants on, so late search trials are misjudged and tracking has to walk
@@ -534,3 +564,207 @@ The planted fault ``tests/faults/search_early.patch`` makes every search
 decision one cycle early. ``python3 tests/logic/run_logic.py --only rtl``
 then prints ``FAIL lock`` for every line case that is not a listed miss,
 because the reference model no longer matches the design.
+
+Lock shift record
+~~~~~~~~~~~~~~~~~
+
+Tracking walks one LSB every four cycles, so every LSB between the search
+end code and the settled code costs four cycles of the 80. The shift cases
+measure that cost. In each one the line's code-to-delay relation moves by a
+number of codes at the moment ``boost`` falls, so the settled code moves up
+(positive shift) or down (negative shift) by that many codes, as if the search
+had ended that far off. The cases reuse four line cases, with the same bias
+poles of 54 ns, and each shift case is named after its base case with the
+shift appended (``typical_24MHz_shift-8``). ``run_logic.py`` prints the
+record below after the lock cases. *Cost* is the lock cycle count against the
+unshifted case, and *End - settled* is the search end code less the ideal
+code of the shifted line. The figures are from
+``python3 tests/logic/run_logic.py --only rtl`` (Icarus, the behavioural line
+of ``tb_lock.sv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 10 8 12 10 10 16
+
+   * - Base case
+     - Shift
+     - Lock cycles
+     - Cost
+     - Search end
+     - Frozen
+     - Ideal
+     - End - settled
+   * - typical_24MHz
+     - 0
+     - 64
+     -
+     - 187
+     - 185
+     - 184.74
+     - +2.26
+   * - typical_24MHz
+     - +4
+     - 60
+     - -4
+     - 187
+     - 188
+     - 188.74
+     - -1.74
+   * - typical_24MHz
+     - -4
+     - 80
+     - +16
+     - 187
+     - 181
+     - 180.74
+     - +6.26
+   * - typical_24MHz
+     - +8
+     - 76
+     - +12
+     - 187
+     - 192
+     - 192.74
+     - -5.74
+   * - typical_24MHz (miss)
+     - -8
+     - 96
+     - +32
+     - 187
+     - 177
+     - 176.74
+     - +10.26
+   * - slow_24MHz
+     - 0
+     - 64
+     -
+     - 341
+     - 339
+     - 338.81
+     - +2.19
+   * - slow_24MHz
+     - +4
+     - 60
+     - -4
+     - 341
+     - 342
+     - 342.81
+     - -1.81
+   * - slow_24MHz
+     - -4
+     - 80
+     - +16
+     - 341
+     - 335
+     - 334.81
+     - +6.19
+   * - slow_24MHz
+     - +8
+     - 76
+     - +12
+     - 341
+     - 346
+     - 346.81
+     - -5.81
+   * - slow_24MHz (miss)
+     - -8
+     - 96
+     - +32
+     - 341
+     - 331
+     - 330.81
+     - +10.19
+   * - hyperbolic_40MHz
+     - 0
+     - 72
+     -
+     - 283
+     - 281
+     - 280.00
+     - +3.00
+   * - hyperbolic_40MHz (miss)
+     - +4
+     - 64
+     - -8
+     - 283
+     - 283
+     - 284.00
+     - -1.00
+   * - hyperbolic_40MHz (miss)
+     - -4
+     - 88
+     - +16
+     - 283
+     - 277
+     - 276.00
+     - +7.00
+   * - hyperbolic_40MHz (miss)
+     - +8
+     - 80
+     - +8
+     - 283
+     - 287
+     - 288.00
+     - -5.00
+   * - hyperbolic_40MHz (miss)
+     - -8
+     - 104
+     - +32
+     - 283
+     - 273
+     - 272.00
+     - +11.00
+   * - code880_40MHz_duty40
+     - 0
+     - 68
+     -
+     - 883
+     - 880
+     - 879.60
+     - +3.40
+   * - code880_40MHz_duty40 (miss)
+     - +4
+     - 64
+     - -4
+     - 883
+     - 885
+     - 883.60
+     - -0.60
+   * - code880_40MHz_duty40 (miss)
+     - -4
+     - 84
+     - +16
+     - 883
+     - 876
+     - 875.60
+     - +7.40
+   * - code880_40MHz_duty40
+     - +8
+     - 80
+     - +12
+     - 883
+     - 887
+     - 887.60
+     - -4.60
+   * - code880_40MHz_duty40 (miss)
+     - -8
+     - 100
+     - +32
+     - 883
+     - 872
+     - 871.60
+     - +11.40
+
+In every base case the search ends 2 to 3.4 LSB above the ideal code, so a
+negative shift adds to that distance and a positive one first takes it away.
+Every shift of -4 costs 16 cycles, and every shift of -8 costs 32, which is
+four cycles for each LSB. A shift of -4 still locks within 80 cycles at
+24 MHz (80 exactly), but not at 40 MHz (84 and 88), and no shift of -8 locks
+within 80 cycles (96 to 104). A shift of +8 locks in 76 to 80 cycles. The
+other misses are frozen codes rather than lock times: at 40 MHz the bias
+residual of the last step (two poles of 54 ns, judged after four cycles)
+froze ``hyperbolic_40MHz`` one LSB below the shifted code for shifts of +4
+and +8, and ``code880_40MHz_duty40`` 1.4 LSB above it for +4, the same
+mechanism as ``fast_40MHz``. A search that ends 6.2 LSB above the settled
+code therefore uses the whole 80 cycles at 24 MHz, and one that ends 7 LSB
+above it misses the limit at 40 MHz.

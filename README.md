@@ -10,81 +10,81 @@ phase accumulator selects. Tap INL is the main figure.
 
 ```
  ref --> dll_line: input buffer, two dummies, stage 0 ... stage 16, load dummy --> tap_p/tap_n[16:0]
- iref -> dll_bias -vbp,vbpc-> dll_idac --ictl--> line bias mirror + supply-tracking resistor
+ iref -> dll_bias -vbp,vbpc-> dll_idac --ictl--> line bias: main pair, boost leg, pbuf copy, nbuf servo
      sense ramp s0 (stage 0) --> dll_pd (strongARM clocked by s0 OR s16, NOR latch) <-- s16 (stage 16)
      clock buffer 0 -clk_s-+            | late
      tap ports 0..15 --> samplers ------+
                                         v
                    dll_ctrl (clocked by clk_s): redundant search, tracking, lock detector, test
                         | therm[62:0], bin[3:0] --> dll_idac
-                        + locked, code[9:0]
+                        + locked, code[9:0], boost (high during the search) --> line bias
 ```
 
 ## Results
 
-Figures are from `signoff run signoff/dll.toml` on the design of commit
-709b626, run in the project tree on this machine's 8 cores (the sign-off run
-that CI makes), unless a row says otherwise. The drawn line (`dll_line`) is
-simulated as extracted from its layout in every loop bench, and the IDAC,
-its bias and the detector as schematics. The corners are tt at 1.8 V and
-27 C, ss_cold at 1.62 V and -20 C and ff_hot at 1.98 V and 85 C. A row that
-is not met is listed, with its reason, in `signoff/pending`.
+The figures below come from `signoff sim` runs of each bench on this
+commit's design, each in a run folder of its own on this machine, unless a
+row says otherwise. They are the benches and settings of the sign-off run
+that CI makes. The drawn line (`dll_line`) is simulated as extracted from
+its layout in every loop bench, and the IDAC, its bias and the detector as
+schematics. The corners are tt at 1.8 V and 27 C, ss_cold at 1.62 V and
+-20 C and ff_hot at 1.98 V and 85 C. A row that is not met is listed, with
+its reason, in `signoff/pending`.
 
 | Row of the specification | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 64 cycles | tt | met |
-| Lock from reset (`lock`) | at most 80 cycles | 68 cycles (56 to 68) | tt, 40 MHz | met |
-| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.990 to 0.997 periods | ff_hot, 40 MHz | met |
-| Static phase error (`phase_error`) | at most 150 ps | 240.3 ps (106.6 to 143.4 ps at the other points; 165.1 ps at tt, 32 MHz) | ff_hot, 40 MHz | not met |
+| Lock from reset, 32 MHz, typical (`lock_tt`) | at most 80 cycles | 56 cycles | tt | met |
+| Lock from reset (`lock`) | at most 80 cycles | 68 cycles (56 to 68) | tt and ss_cold, 40 MHz | met |
+| Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.99536 to 0.99967 periods | ff_hot, 40 MHz | met |
+| Static phase error (`phase_error`) | at most 150 ps | 138.0 ps (8.3 to 124.0 ps at the other points) | ff_hot, 24 MHz | met |
 | Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.129 tap | ff_hot, 40 MHz | met |
-| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.097 tap (0.073 at tt, 0.082 at ff_hot) | ss_cold | met |
-| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.097 tap | ss_cold | printed only |
-| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 257.0 uA (loop 253.6, logic 3.4) | tt | not met |
+| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.115 tap over 8 samples (0.099 at ss_cold; nominal 0.033 to 0.039) | ff_hot | met on 8 samples |
+| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.115 tap over 8 samples | ff_hot | printed only |
+| Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 243.2 uA (loop 239.8, logic 3.5) | tt | met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | Icarus | met |
-| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2535 ns, 0.2334 ns, 0 | slow and fast Liberty, 5 % derate | met |
-| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5365 ns | slow Liberty | not met |
-| Line delay at 16 uA, extracted (`line_delay`, the project's own, `signoff/dll_line.toml`) | 17 to 33 ns | 23.06 to 26.76 ns | ss_cold to ff_hot | met |
+| Routed logic: setup slack, hold slack, router violations | at least 0, at least 0, 0 | 1.2713 ns, 0.2268 ns, 0 | slow and fast Liberty, 5 % derate | met |
+| Routed sampler clock (`sampler_clock`, the project's own) | at most 0.5 ns | 0.5432 ns | slow Liberty | not met |
+| Line delay at 16 uA, extracted (`line_delay`, the project's own, `signoff/dll_line.toml`) | 17 to 33 ns | 23.07 to 26.72 ns | ss_cold to ff_hot | met |
 
 The lock bench's figures at each point (search run, then hold run at the
 frozen code):
 
-| Corner | fref | Lock cycles | Code | Delay (periods) | Phase error (ps) | Supply step (tap) | CPU of both runs |
-|---|---|---|---|---|---|---|---|
-| tt | 24 MHz | 60 | 96 | 0.99735 | 110.5 | 0.094 | 1810 s |
-| tt | 32 MHz | 64 | 295 | 0.99472 | 165.1 | 0.109 | 1549 s |
-| tt | 40 MHz | 68 | 498 | 0.99426 | 143.4 | 0.104 | 1437 s |
-| ss_cold | 24 MHz | 64 | 71 | 0.99744 | 106.6 | 0.010 | 1847 s |
-| ss_cold | 40 MHz | 56 | 473 | 0.99445 | 138.7 | 0.116 | 1227 s |
-| ff_hot | 24 MHz | 60 | 160 | 0.99674 | 135.9 | 0.099 | 1885 s |
-| ff_hot | 40 MHz | 60 | 632 | 0.99039 | 240.3 | 0.129 | 1385 s |
+| Corner | fref | Lock cycles | Search end code | Frozen code | Delay (periods) | Phase error (ps) | Supply step (tap) | CPU of both runs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24 MHz | 60 | 97 | 96 | 0.99869 | 54.5 | 0.112 | 1989 s |
+| tt | 32 MHz | 56 | 295 | 295 | 0.99603 | 124.0 | 0.119 | 1558 s |
+| tt | 40 MHz | 68 | 497 | 498 | 0.99543 | 114.3 | 0.114 | 1558 s |
+| ss_cold | 24 MHz | 56 | 71 | 71 | 0.99843 | 65.6 | 0.032 | 1864 s |
+| ss_cold | 40 MHz | 68 | 471 | 470 | 0.99967 | 8.3 | 0.064 | 1415 s |
+| ff_hot | 24 MHz | 56 | 161 | 161 | 0.99669 | 138.0 | 0.111 | 1967 s |
+| ff_hot | 40 MHz | 60 | 629 | 628 | 0.99536 | 116.1 | 0.129 | 1592 s |
 
-The line ends short of one period at every point, by 106 to 240 ps. Most of
-this is the line's buffer bias pair, which follows the main bias through a
-200 kohm feed with about 1.3 us: during the search its feed current holds the
-line current low, so the search freezes a code two to four LSB high, and the
-hold run, which starts from the operating point, sees the opposite. A 25
-kohm feed without decoupling met the row at two points but lost lock at tt
-and 40 MHz (`doc/design_notes.rst`, Search misled by the buffer pair's
-settling).
+The line's buffer bias pair now has a drive of its own (an always-on copy of
+the pbias leg for `pbuf`, a diode with a servo-trimmed feed for `nbuf`),
+which takes no charge from the main pair, and the pbias leg runs at twice
+the diode current only while the search runs. The hold run now takes its
+window from cycle 18, because the line read up to several hundred ps short
+while it warmed up from the operating point (`doc/design_notes.rst`, Buffer
+pair with its own drive, and Hold run read during the line's warm-up). The
+line still locks 8 to 138 ps short of one period, and the cause of that rest
+is not found. The band runs outside CI are in `doc/lock.rst`, Band runs.
 
-The INL bench holds the code as a current into `ictl` in place of the
-IDAC's transistors, which halved its CPU time. With the IDAC's devices gone
-from the netlist each seed draws the line's mismatch anew, and the earlier
-draw of 30 samples gave 0.094, 0.120 and 0.096 tap at tt, ss_cold and
-ff_hot (`doc/lock.rst`, Run time and accuracy).
+Without the buffer pair's decoupling, which went with its feeds, the
+nominal INL of the extracted line doubled to 0.033 to 0.039 tap, in the
+eight-tap wave of a bias ripple. Putting the decoupling back took a nominal
+schematic run from 0.0445 to 0.0266 tap; it is not drawn yet (design notes,
+Nominal INL doubled without the buffer pair's decoupling).
 
-CPU time of one run of each bench in this sign-off run: `lock` 1227 to
-1885 s (search and hold), `inl` 48 to 113 s a sample on the extracted line
-(61 s on average), `supply` 1312 s, `logic` about 3 minutes, and `flow`
-about 6 minutes of wall time on two cores. The design benches (`stage`,
-`idac`, `pd`, `mismatch`) are not run by the sign-off, because no row reads
-them, and take 1 to 5 CPU minutes a corner with `signoff sim`. The sign-off
-run's simulations took 58 minutes of wall time on 8 cores, against the
-45-minute aim: the seven lock runs took about 31 minutes, and the supply run
-started only after the 90 INL samples. `.ci/run` on a clean clone of commit
-d9582c3 took 63.6 minutes and gave the same figures.
+CPU time of one run of each bench: `lock` 1415 to 1989 s (search and hold),
+`supply` 1024 s for its loop run, `inl` about 60 s a sample, `logic` about
+3 minutes, and `flow` about 8 minutes of wall time on two cores. The design
+benches (`stage`, `idac`, `pd`, `mismatch`, `bufpair`, `bufstep`) are not run
+by the sign-off, because no row reads them, and take 1 to 10 CPU minutes a
+corner with `signoff sim`. With the hold run at 32 cycles each lock point
+takes 24 to 33 CPU minutes, so a whole sign-off run on 8 cores is over the
+45-minute aim.
 
 ## Commands
 
@@ -101,13 +101,12 @@ then held at the frozen code through two supply steps:
 
     make lock
 
-It prints the lock cycle count, the frozen code, the line delay in periods,
-the static phase error and the supply-step shift, and judges each against
-its row. In the sign-off run this point took 1549 s of CPU (64-cycle search,
-then the hold run), so expect about half an hour on one core. The command exits
-with 1 while a row that it judges is missed, and at present the static phase
-error at this point (165 ps against 150 ps) is, so `make lock` ends with
-exit 1 after printing every figure.
+It prints the lock cycle count, the search end code, the frozen code, the
+line delay in periods, the static phase error and the supply-step shift, and
+judges each against its row. This point took 1558 s of CPU (56-cycle search,
+then the 32-cycle hold run), so expect about half an hour on one core, after
+the build. The command exits with 1 if a row that it judges is missed; on
+this design every one is met and it ends with exit 0.
 
 Run the tests, which build everything from source, run the unit and logic
 tests and `signoff run` on every configuration in `signoff/`, and print the
@@ -117,8 +116,11 @@ open items:
 
 `.ci/run` checks the tools, installs the Python test runner and the layout module, and calls
 `make test`. Other targets: `make layout` draws the line core into
-`build/layout/dll_line.gds`, and `make supply-compare` runs the split supply
-bench against the whole run with the logic as kit cells (over an hour).
+`build/layout/dll_line.gds`, `make lock-band` runs the lock bench at 28 and
+36 MHz at every corner and at 40 MHz with 40 and 60 % duty (eight points,
+about five CPU hours, eight at a time), and `make supply-compare` runs the
+split supply bench against the whole run with the logic as kit cells (over
+an hour).
 
 ## Layout of the repository
 
