@@ -897,7 +897,10 @@ back into the schematic took a nominal schematic run at tt from 0.0445 to
 0.0266 tap at the same frozen code (104). They are not in the drawn core
 yet, because the servo's margin and the lock runs must be checked again
 with 2.2 pF more on ``nbuf``; the copy leg has no loop and takes the
-decoupling on ``pbuf`` as it is.
+decoupling on ``pbuf`` as it is. Over 30 samples (sign-off run of commit
+21cacec) the INL reads 0.102, 0.117 and 0.110 tap mean + 3 sigma at tt,
+ss_cold and ff_hot, against 0.073, 0.097 and 0.082 tap for the landed line,
+so the row is met with less margin and the stretch row is further off.
 
 The ``bufstep`` design bench times the line after a code step from 0 to the
 corner's 40 MHz lock code with ``boost`` on (extracted line). Four cycles

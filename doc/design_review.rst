@@ -39,10 +39,11 @@ are from the schematic unless a row says otherwise.
      - serious
      - Every tap port carries one load (dummy samplers on taps 0 and 16, and
        gate-only dummies of the sense and clock buffers on every stage).
-     - ``inl`` with 30 samples on the extracted line (sign-off run): mean +
-       3 sigma 0.073 tap at tt, 0.097 at ss_cold, 0.082 at ff_hot (met; the
-       earlier draw of samples gave 0.094, 0.120 and 0.096); ``model`` is
-       not built yet
+     - ``inl`` with 30 samples on the extracted line (sign-off run of commit
+       21cacec, ``ictl`` from the bias and the IDAC): mean + 3 sigma 0.102 tap
+       at tt, 0.117 at ss_cold, 0.110 at ff_hot (met; the landed line gave
+       0.073, 0.097 and 0.082 before its buffer pair lost its decoupling);
+       ``model`` is not built yet
    * - R3
      - One device per IDAC unit would be about 1,450 cascoded sources and
        would double every run time.
@@ -139,8 +140,8 @@ are from the schematic unless a row says otherwise.
        on their own bias pair.
      - ``mismatch`` bench: stage 1.21 to 1.28 %, tap buffer 0.72 to 1.17 %
        (over 1.0 % at ss_cold). ``inl`` on the extracted line (sign-off
-       run): mean + 3 sigma 0.073, 0.097 and 0.082 tap at tt, ss_cold and
-       ff_hot (met)
+       run of commit 21cacec): mean + 3 sigma 0.102, 0.117 and 0.110 tap at
+       tt, ss_cold and ff_hot (met)
    * - R11
      - The supply bench with the logic as 331 kit cells ran over an hour
        without a figure.
@@ -175,7 +176,8 @@ are from the schematic unless a row says otherwise.
      - serious
      - Half node held near 20 fF with the mismatch sizes.
      - ``mismatch`` bench: 27.2 to 44.2 fF of half-node charge over the
-       swing (over). ``supply``: 257.0 uA at tt, 40 MHz (open)
+       swing (over). ``supply``: 243.23 uA at tt, 40 MHz (sign-off run of
+       commit 21cacec), met
    * - R15
      - A redundant search near code 0 or 1023 wraps and never locks.
      - moderate
@@ -229,7 +231,7 @@ are from the schematic unless a row says otherwise.
        afterwards; the copy leg and the servo take 17.4 uA.
      - Split of the new line at tt, 40 MHz, code 498, extracted line:
        237.97 uA without the logic, against 251.44 uA for the landed line.
-       ``supply`` bench: see the README
+       ``supply`` bench (sign-off run): 243.23 uA, met
    * - R21
      - The detector's sense path has an offset sigma of 55 ps over 30
        mismatch samples at tt.
@@ -244,7 +246,8 @@ are from the schematic unless a row says otherwise.
        cells that are on; the line placed first in the deck.
      - Old and new bench on the landed line, 8 seeds and the nominal line at
        each corner (lock page, Line current of the INL bench): mean + 3 sigma
-       within 0.004 tap
+       within 0.004 tap. ``inl`` with 30 samples on the new line (sign-off
+       run): 0.102, 0.117 and 0.110 tap, met
    * - R23
      - At tt and 40 MHz the phase error read 218 ps with a 58 % reference
        duty cycle against 143 ps at 50 %.

@@ -10,10 +10,15 @@ tying each IDAC input to ``vdd`` or ground. Both runs carry the same
 kit-cell loads on the taps, on ``late`` and on ``clk_s``. You start it with
 ``make lock`` or ``signoff sim signoff/dll.toml lock --corner tt --at fref=32e6``.
 
-The hold run keeps the supply at nominal for eight reference cycles, then
-20 mV above it until cycle 13 and 20 mV below it until cycle 18. Each figure
+The hold run keeps the supply at nominal for 22 reference cycles, then
+20 mV above it until cycle 27 and 20 mV below it until cycle 32. Each figure
 is taken from the last three edges before the next step, followed from tap 0
-through taps 4, 8 and 12 to tap 16.
+through taps 4, 8 and 12 to tap 16, and the window before the steps must
+start at cycle 18 or later. The run starts from the operating point of a
+line that does not switch, and its delay creeps up over the first cycles
+(design notes, Hold run read during the line's warm-up). Until this
+revision the steps came at cycles 8 and 13 and the first window at the
+fourth edge, which read the line during that warm-up.
 
 .. list-table::
    :header-rows: 1

@@ -22,10 +22,10 @@ phase accumulator selects. Tap INL is the main figure.
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench on this
-commit's design, each in a run folder of its own on this machine, unless a
-row says otherwise. They are the benches and settings of the sign-off run
-that CI makes. The drawn line (`dll_line`) is simulated as extracted from
+The figures below come from `signoff run signoff/dll.toml` in `.ci/run` on
+a clean clone of commit 21cacec on this machine's 8 cores (the sign-off run
+that CI makes); `signoff sim` runs of the same benches before it gave the
+same lock and supply figures. The INL rows come from that run alone. The drawn line (`dll_line`) is simulated as extracted from
 its layout in every loop bench, and the IDAC, its bias and the detector as
 schematics. The corners are tt at 1.8 V and 27 C, ss_cold at 1.62 V and
 -20 C and ff_hot at 1.98 V and 85 C. A row that is not met is listed, with
@@ -38,8 +38,8 @@ its reason, in `signoff/pending`.
 | Line delay at lock (`harmonic`) | 0.75 to 1.5 periods | 0.99536 to 0.99967 periods | ff_hot, 40 MHz | met |
 | Static phase error (`phase_error`) | at most 150 ps | 138.0 ps (8.3 to 124.0 ps at the other points) | ff_hot, 24 MHz | met |
 | Delay shift for a 20 mV supply step (`supply_step`) | at most 0.25 tap | 0.129 tap | ff_hot, 40 MHz | met |
-| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.115 tap over 8 samples (0.099 at ss_cold; nominal 0.033 to 0.039) | ff_hot | met on 8 samples |
-| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.115 tap over 8 samples | ff_hot | printed only |
+| Tap INL at 32 MHz, mean + 3 sigma of 30 samples, extracted line (`inl`) | at most 0.15 tap | 0.117 tap (0.102 at tt, 0.110 at ff_hot; nominal 0.033 to 0.039) | ss_cold | met |
+| Tap INL, stretch (`inl_stretch`) | at most 0.08 tap | 0.117 tap | ss_cold | printed only |
 | Supply current, locked, 40 MHz (`supply_current`) | at most 250 uA | 243.2 uA (loop 239.8, logic 3.5) | tt | met |
 | Model against transistors (`model_agreement`) | at most 0.03 tap | no model yet | | not built |
 | Logic bench around the model (`logic_bench`) | 0 failures | no model yet | | not built |
@@ -53,13 +53,13 @@ frozen code):
 
 | Corner | fref | Lock cycles | Search end code | Frozen code | Delay (periods) | Phase error (ps) | Supply step (tap) | CPU of both runs |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24 MHz | 60 | 97 | 96 | 0.99869 | 54.5 | 0.112 | 1989 s |
-| tt | 32 MHz | 56 | 295 | 295 | 0.99603 | 124.0 | 0.119 | 1558 s |
-| tt | 40 MHz | 68 | 497 | 498 | 0.99543 | 114.3 | 0.114 | 1558 s |
-| ss_cold | 24 MHz | 56 | 71 | 71 | 0.99843 | 65.6 | 0.032 | 1864 s |
-| ss_cold | 40 MHz | 68 | 471 | 470 | 0.99967 | 8.3 | 0.064 | 1415 s |
-| ff_hot | 24 MHz | 56 | 161 | 161 | 0.99669 | 138.0 | 0.111 | 1967 s |
-| ff_hot | 40 MHz | 60 | 629 | 628 | 0.99536 | 116.1 | 0.129 | 1592 s |
+| tt | 24 MHz | 60 | 97 | 96 | 0.99869 | 54.5 | 0.112 | 1899 s |
+| tt | 32 MHz | 56 | 295 | 295 | 0.99603 | 124.0 | 0.119 | 1532 s |
+| tt | 40 MHz | 68 | 497 | 498 | 0.99543 | 114.3 | 0.114 | 1534 s |
+| ss_cold | 24 MHz | 56 | 71 | 71 | 0.99843 | 65.6 | 0.032 | 1805 s |
+| ss_cold | 40 MHz | 68 | 471 | 470 | 0.99967 | 8.3 | 0.064 | 1396 s |
+| ff_hot | 24 MHz | 56 | 161 | 161 | 0.99669 | 138.0 | 0.111 | 1890 s |
+| ff_hot | 40 MHz | 60 | 629 | 628 | 0.99536 | 116.1 | 0.129 | 1489 s |
 
 The line's buffer bias pair now has a drive of its own (an always-on copy of
 the pbias leg for `pbuf`, a diode with a servo-trimmed feed for `nbuf`),
@@ -77,14 +77,17 @@ eight-tap wave of a bias ripple. Putting the decoupling back took a nominal
 schematic run from 0.0445 to 0.0266 tap; it is not drawn yet (design notes,
 Nominal INL doubled without the buffer pair's decoupling).
 
-CPU time of one run of each bench: `lock` 1415 to 1989 s (search and hold),
-`supply` 1024 s for its loop run, `inl` about 60 s a sample, `logic` about
+CPU time of one run of each bench in that run: `lock` 1396 to 1899 s (search
+and hold), `supply` 1263 s for its loop run, `inl` about 60 s a sample, `logic` about
 3 minutes, and `flow` about 8 minutes of wall time on two cores. The design
 benches (`stage`, `idac`, `pd`, `mismatch`, `bufpair`, `bufstep`) are not run
 by the sign-off, because no row reads them, and take 1 to 10 CPU minutes a
 corner with `signoff sim`. With the hold run at 32 cycles each lock point
-takes 24 to 33 CPU minutes, so a whole sign-off run on 8 cores is over the
-45-minute aim.
+takes 23 to 32 CPU minutes. `.ci/run` on a clean clone of commit 21cacec took
+65.0 minutes of wall time and 316 CPU minutes, against the 45-minute aim: the
+sign-off run of `dll.toml` took 61 minutes, because the seven lock runs take
+about 32 minutes and the supply run (21 CPU minutes) starts after the 90 INL
+samples.
 
 ## Commands
 
