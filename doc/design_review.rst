@@ -148,9 +148,10 @@ are from the schematic unless a row says otherwise.
      - serious
      - Split run: the loop with the kit-cell logic co-simulated in Icarus,
        the logic's power from the kit's Liberty with its recorded activity.
-     - ``supply`` ``idd_ua``: 257.0 uA at tt, 40 MHz, in 1312 s of
-       CPU (open). The whole kit-cell run of ``make supply-compare`` ran once and
-       did not lock, so the comparison has no figure yet.
+     - ``supply`` ``idd_ua``: 243.23 uA at tt, 40 MHz, in 1263 s of CPU
+       (sign-off run of commit 21cacec, met). The whole kit-cell run, once
+       its logic was powered, gave 241.81 uA, so the split agrees within
+       0.6 % (lock page, Supply bench)
    * - R12
      - The sign-off run took 93 of CI's 120 minutes.
      - serious

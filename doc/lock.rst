@@ -825,4 +825,12 @@ lock within half a cycle of the co-simulated one, or the bench fails.
 
 ``make supply-compare`` runs the split bench and the whole run with the logic
 as kit cells (``benches/supply_whole.sp``, over an hour of CPU) over the same
-window, for the 3 % agreement that the split needs.
+window, for the 3 % agreement that the split needs. Its whole run had never
+locked, because the kit-cell netlist had its power ports after the 100th and
+ran unpowered under signoff (the power ports now come first, and the logic's
+reset test catches an unpowered netlist). On commit 21cacec, at tt and
+40 MHz on the extracted line, the two parts were run one after the other in
+run folders of their own: the split bench gave 243.23 uA (loop 239.78,
+logic 3.45) and the whole run 241.81 uA, locked at 1.584 us, so the split
+reads 0.6 % high. The whole run took about 63 minutes of wall time on one
+core of a loaded machine.
