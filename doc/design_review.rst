@@ -203,9 +203,10 @@ are from the schematic unless a row says otherwise.
        feeds and decoupling are gone.
      - ``bufpair`` bench, every corner, schematic bias: see the line page.
        ``lock`` on the extracted line, seven sign-off points: 8.3 to 138.0 ps
-       (met), against 106.6 to 240.3 ps. The ``bufstep`` bench's 0.25 LSB after
-       four cycles for a step from code 0 is not met and cannot be with the
-       main pair's own settling (design notes, Buffer pair with its own drive)
+       (met), against 106.6 to 240.3 ps. The ``bufstep`` bench's 0.25 LSB four
+       cycles after a step from code 0 is not met: the line reads 98 to 377
+       ps short there (design notes, Nominal INL doubled without the buffer
+       pair's decoupling)
    * - R18
      - Stage 0 carries the clock buffer on half a and stage 16 a gate-only
        dummy; about 35 ps of half asymmetry between the ends.
