@@ -5,7 +5,7 @@ The plan was reviewed before design work started, by reading and arithmetic,
 with no simulation. A second reading of the plan added cases S1 to S3. The
 first cut's figures were then reviewed, and the revised plan with them, as
 R8 to R16, and the drawn build's figures with the third revision as R17 to
-R23. Each
+R24. Each
 row gives the failing case, its severity, the fix that the design carries and
 the bench or run that covers it, with the result of that run so far. Figures
 are from the schematic unless a row says otherwise.
@@ -256,3 +256,9 @@ are from the schematic unless a row says otherwise.
      - moderate
      - Band runs at 40 and 60 % duty.
      - ``make lock-band``: see the lock page, Band runs
+   * - R24
+     - Reset released 1 us after a supply ramp leaves the IDAC bias
+       unsettled, so the search ends at full scale.
+     - moderate
+     - ``rst_n`` held low 20 us after power-up (logic page).
+     - Start-up run, tt, 40 MHz: unlocked after 82 cycles. Not rerun.

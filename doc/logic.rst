@@ -24,7 +24,9 @@ Ports
      - ``clk_s``; its rising edge is within 0.5 ns of the tap 0 rising edge
    * - ``rst_n``
      - in
-     - Asynchronous reset, active low, released through two flip-flops on ``clk``
+     - Asynchronous reset, active low, released through two flip-flops on
+       ``clk``. Hold it low for at least 20 us after ``vdd`` and ``iref`` are
+       up.
    * - ``late``
      - in
      - Phase detector output, high when tap 16 is late against tap 0 (line too long)
@@ -63,6 +65,11 @@ edge of ``clk`` after ``rst_n`` rises. A reset asserted at any time, also in
 the middle of the search or after lock, clears the code and ``locked`` at once
 and opens the clock gate, and the search starts again from its first trial
 after release. Edges below are counted from the rise of ``rst_n``.
+
+After power-up, ``rst_n`` must stay low for at least 20 us after ``vdd`` and
+``iref`` have reached their levels, because the IDAC's bias takes that long to
+settle (IDAC page, Bias). A search released earlier sees a starved line, ends
+at full scale and does not lock within 80 cycles.
 
 Search
 ~~~~~~

@@ -6,7 +6,10 @@ caytapdll is a 16-phase register-controlled delay-locked loop on SKY130 with
 current-starved line whose 10-bit IDAC code is searched after reset until the
 line delays exactly one period. A lock detector then freezes the code and the
 line runs open loop, so its 16 taps are the phases that the synthesizer's
-phase accumulator selects. Tap INL is the main figure.
+phase accumulator selects. Tap INL is the main figure. Hold `rst_n` low for
+at least 20 us after `vdd` and `iref` are up, because the IDAC's bias takes
+that long to settle. A search released earlier ends at full scale and does not
+lock within 80 cycles.
 
 ```
  ref --> dll_line: input buffer, two dummies, stage 0 ... stage 16, load dummy --> tap_p/tap_n[16:0]
