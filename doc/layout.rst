@@ -253,7 +253,9 @@ Wiring
 ------
 
 The rails are met1 over tap strips along the whole row, so every cell is tied
-to its well and substrate. Four bias lines run the length of the row on met1,
+to its well and substrate. Each strip's implant runs 0.125 um past both ends
+of the strip, in the row and in the servo's row, so the strip is enclosed by
+it at a row's end (rules nsd.5a and psd.5a). Four bias lines run the length of the row on met1,
 two beside each rail. The buffer pair (``nbuf``, ``pbuf``) lies next to the
 rails and the stage pair (``ictl``, ``pbias``) inside it. Every source gate
 reaches its line through its own poly contact and a strip of local

@@ -77,6 +77,7 @@ TAP_HALF = 0.205
 STACK_START = 0.555      # first diffusion edge from a rail centre
 BUFFER_LINE = 0.55       # buffer bias line from a rail centre; the stage line lies inside it
 IMPLANT_SPLIT = 0.355    # tap implant meets the device implant here
+IMPLANT_OVER = 0.125     # implant past the end of a tap strip, so the strip at a row's end is enclosed (nsd.5a, psd.5a)
 COLUMN_GAP = 0.8
 GRID = 0.005
 BIAS_GATES = ("stage", "buffer", "either")
@@ -194,7 +195,7 @@ class Builder:
         for y, implant in ((0, "psdm"), (top, "nsdm")):
             d.box(cell, "met1", 0, y - RAIL / 2, width, y + RAIL / 2)
             d.box(cell, "tap", 0, y - TAP_HALF, width, y + TAP_HALF)
-            d.box(cell, implant, 0, y - IMPLANT_SPLIT, width, y + IMPLANT_SPLIT)
+            d.box(cell, implant, -IMPLANT_OVER, y - IMPLANT_SPLIT, width + IMPLANT_OVER, y + IMPLANT_SPLIT)
             d.box(cell, "li", 0, y - CONTACT / 2, width, y + CONTACT / 2)
             count = int((width - 0.6) / 0.34) + 1
             start = (width - (count - 1) * 0.34) / 2
