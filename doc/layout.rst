@@ -253,13 +253,13 @@ Wiring
 ------
 
 The rails are met1 over tap strips along the whole row, so every cell is tied
-to its well and substrate. Each strip's implant runs 0.125 um past both ends
-of the strip, in the row and in the servo's row, so the strip is enclosed by
-it at a row's end (rules nsd.5a and psd.5a). Four bias lines run the length of the row on met1,
-two beside each rail. The buffer pair (``nbuf``, ``pbuf``) lies next to the
-rails and the stage pair (``ictl``, ``pbias``) inside it. Every source gate
-reaches its line through its own poly contact and a strip of local
-interconnect.
+to its well and substrate. Each cell draws its strip's implant 0.125 um and its
+well 0.4 um past both ends of the strip, so the strips at the ends of the row
+and of the servo's row are enclosed (rules nsd.5a and psd.5a). Four bias lines
+run the length of the row on met1, two beside each rail. The buffer pair
+(``nbuf``, ``pbuf``) lies next to the rails and the stage pair (``ictl``,
+``pbias``) inside it. Every source gate reaches its line through its own poly
+contact and a strip of local interconnect.
 
 The sources of the halves and keepers in the stage cell run their strips to
 the outer line and carry no contact to either line. The contact is placed

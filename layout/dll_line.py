@@ -78,6 +78,7 @@ STACK_START = 0.555      # first diffusion edge from a rail centre
 BUFFER_LINE = 0.55       # buffer bias line from a rail centre; the stage line lies inside it
 IMPLANT_SPLIT = 0.355    # tap implant meets the device implant here
 IMPLANT_OVER = 0.125     # implant past the end of a tap strip, so the strip at a row's end is enclosed (nsd.5a, psd.5a)
+WELL_OVER = 0.4          # well past the end of a tap strip, for the n tap at a row's end
 COLUMN_GAP = 0.8
 GRID = 0.005
 BIAS_GATES = ("stage", "buffer", "either")
@@ -206,7 +207,7 @@ class Builder:
                     d.square(cell, "mcon", x, y, CONTACT)
         d.box(cell, "nsdm", 0, IMPLANT_SPLIT, width, row.n_top + 0.3)
         d.box(cell, "psdm", 0, row.p_bottom - 0.3, width, top - IMPLANT_SPLIT)
-        d.box(cell, "nwell", 0, row.p_bottom - 0.45, width, top + 0.6)
+        d.box(cell, "nwell", -WELL_OVER, row.p_bottom - 0.45, width + WELL_OVER, top + 0.6)
         for key, y in row.lines.items():
             if lines is None or key in lines:
                 d.box(cell, "met1", 0, y - 0.15, width, y + 0.15)
@@ -643,9 +644,6 @@ def servo(drawing):
     placed = builder.columns("line_servo", lower + upper, xs=xs,
                              lines=[("n", "stage"), ("n", "buffer"), ("p", "stage")])
     join_tracks(drawing, placed.cell, row, [(placed, 0, {})])
-
-    # extend the well past the ends of the tap strip
-    drawing.box(placed.cell, "nwell", -0.4, row.p_bottom - 0.45, placed.width + 0.4, row.height + 0.6)
     return placed, row
 
 
@@ -837,9 +835,6 @@ def build(path):
         via1(d, top, x, y)
         d.box(top, "met2", x - 0.16, y, x + 0.16, to)
         via1(d, top, x, to)
-
-    # extend the well past the ends of the tap strip
-    d.box(top, "nwell", -0.4, row.p_bottom - 0.45, length + 0.4, row.height + 0.6)
 
     # label the rails and the control input
     d.label(top, "met1", "vss", 0.5, 0)
